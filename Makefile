@@ -1,0 +1,40 @@
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+PYTHON ?= python3
+
+CELLS := pixel pixel_array
+SPICE := $(CELLS:%=build/spice/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all layout netlists test signoff clean
+
+all: netlists layout
+
+netlists: $(SPICE)
+
+layout: $(GDS)
+
+build/spice/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/spice $(HOME)/.xschem
+	$(XSCHEM) -o build/spice $<
+	@test -s $@
+
+build/gds/pixel.gds: cells/pixel.tcl
+	@mkdir -p build/gds build/mag
+	$(MAGIC) cells/pixel.tcl < /dev/null
+	@test -s $@
+
+build/gds/pixel_array.gds: cells/pixel_array.tcl cells/pixel.tcl $(wildcard meadow/*.tcl)
+	@mkdir -p build/gds build/mag
+	$(MAGIC) cells/pixel_array.tcl < /dev/null
+	@test -s $@
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/meadow.toml
+
+clean:
+	rm -rf build spec
