@@ -1,0 +1,33 @@
+# meadow-column
+
+meadow-column is a library of parameterised Magic Tcl layout primitives for the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5 and cap_mim_m3_1). The library is proved by a 4T active pixel on a 10 um pitch, a 4x4 array tiled by the library, and a column correlated double sampling readout, all signed off after extraction at tt 27 C, ss 85 C and ff -40 C and under mismatch.
+
+The pixel follows the photogate APS sequence of "CMOS active pixel image sensor" (section II) with an n+ to p-well photodiode in place of the photogate. The transfer gate is driven to VTXH (3.0 V), well below the 5 V rail, so that it acts as a barrier below the floating diffusion and moves the whole signal charge. Each column samples its reset and signal levels onto two 1 pF hold capacitors and reads the difference through a PMOS follower pair onto a differential bus.
+
+## Commands
+
+On a fresh machine of the project's kind, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every layout, netlist and bench input from source into build/, then runs `signoff run signoff/meadow.toml` |
+| `make test` | runs the project's own tcltest suites and ends with a line `N passed, N failed` |
+
+`make` alone builds without signing off. `.ci/run` installs what is missing, runs both and prints signoff/pending.
+
+## Tools
+
+The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Python 3 with numpy, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| meadow/ | the `meadow` Tcl package (`package require meadow` in Magic) |
+| cells/ | Magic Tcl scripts of the pixel and the array |
+| xschem/ | schematics and symbols |
+| benches/ | testbench scripts and their numpy post-processing |
+| sizing/ | timing and sizing shared by benches and layout |
+| signoff/ | sign-off configuration, the locked limits copy, pending list |
+| tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
+| doc/ | design review and notes |
