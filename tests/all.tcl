@@ -26,11 +26,21 @@ foreach file [lsort [glob -nocomplain $here/*.test]] {
     set first [gets $handle]
     close $handle
     if {[string trim $first] eq "# magic"} {
-        set command [list magic -dnull -noconsole -rcfile $magicrc $file]
+        # Magic runs a command-line file as a script only when its name ends in .tcl.
+        set handle [file tempfile wrapper meadow-test.tcl]
+        close $handle
+        set out [open $wrapper w]
+        puts $out [list source $file]
+        close $out
+        set command [list magic -dnull -noconsole -rcfile $magicrc $wrapper]
     } else {
         set command [list [info nameofexecutable] $file]
     }
     set status [catch {exec {*}$command < /dev/null 2>@1} output]
+    if {[info exists wrapper]} {
+        file delete $wrapper
+        unset wrapper
+    }
     puts $output
 
     # COUNTS
