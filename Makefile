@@ -25,7 +25,7 @@ build/gds/pixel.gds: cells/pixel.tcl
 	$(MAGIC) cells/pixel.tcl < /dev/null
 	@test -s $@
 
-build/gds/pixel_array.gds: cells/pixel_array.tcl cells/pixel.tcl $(wildcard meadow/*.tcl)
+build/gds/pixel_array.gds: cells/pixel_array.tcl build/gds/pixel.gds $(wildcard meadow/*.tcl)
 	@mkdir -p build/gds build/mag
 	$(MAGIC) cells/pixel_array.tcl < /dev/null
 	@test -s $@

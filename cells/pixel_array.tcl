@@ -1,0 +1,163 @@
+drc off
+units microns
+set root [pwd]
+lappend auto_path $root
+package require meadow
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Four sides of a square ring between two offsets from the core box
+proc ring {layer low high inner outer} {
+    set a [expr {$low - $outer}]
+    set b [expr {$low - $inner}]
+    set c [expr {$high + $inner}]
+    set d [expr {$high + $outer}]
+    rect $layer $a $a $d $b
+    rect $layer $a $c $d $d
+    rect $layer $a $b $b $c
+    rect $layer $c $b $d $c
+}
+
+# Contact cuts of 0.17 um along the centre line of a ring
+proc ring_cuts {layer low high offset pitch} {
+    set near [expr {$low - $offset}]
+    set far [expr {$high + $offset}]
+    set count [expr {int(($far - $near - 1.0) / $pitch)}]
+    set start [expr {($near + $far - $count * $pitch) / 2.0}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set along [expr {$start + $i * $pitch}]
+        foreach {x y} [list $along $near $along $far $near $along $far $along] {
+            box values [expr {$x - 0.085}]um [expr {$y - 0.085}]um \
+                [expr {$x + 0.085}]um [expr {$y + 0.085}]um
+            paint $layer
+        }
+    }
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+set pitch 10.0
+set size 4
+set core [expr {$pitch * $size}]
+set edge 2.6
+
+# Magic keeps a subcell's path relative to the folder it was loaded from,
+# so the array is drawn and saved from the folder of its pixel.
+file mkdir build/mag build/gds
+cd build/mag
+load pixel -silent
+# meadow::tile saves the box and restores it, so one must exist first.
+box values 0 0 0 0
+meadow::tile -cell pixel -rows $size -cols $size -pitch $pitch -name pixel_array
+load pixel_array -silent
+
+# P-TAP RING
+ring psd 0 $core 0.30 0.80
+ring_cuts psc 0 $core 0.55 0.50
+ring locali 0 $core 0.385 0.715
+ring_cuts mcon 0 $core 0.55 1.00
+ring metal1 0 $core 0.30 0.80
+
+# Every row's VSS line joins the ring on both sides.
+for {set row 0} {$row < $size} {incr row} {
+    set y [expr {$row * $pitch}]
+    rect metal1 -0.30 [expr {$y + 0.30}] 0 [expr {$y + 0.80}]
+    rect metal1 $core [expr {$y + 0.30}] [expr {$core + 0.30}] [expr {$y + 0.80}]
+}
+
+# N-WELL GUARD RING
+# The n-tap is a 5 V tap, so its well becomes thick-oxide well. The well
+# keeps 0.45 um from the p-tap ring and at least 1.6 um from the pixels'
+# own thick-oxide areas.
+ring nwell 0 $core 1.25 2.32
+ring mvnsd 0 $core 1.58 1.99
+ring_cuts mvnsc 0 $core 1.785 0.50
+ring locali 0 $core 1.62 1.95
+ring_cuts mcon 0 $core 1.785 1.00
+ring metal1 0 $core 1.47 2.10
+
+# ROW LINES
+# SEL, RST and TX of every row run out to the left edge on metal 2.
+for {set row 0} {$row < $size} {incr row} {
+    set y [expr {$row * $pitch}]
+    foreach {low high} {1.75 2.05 3.40 3.70 4.40 4.70} {
+        rect metal2 -$edge [expr {$y + $low}] 0 [expr {$y + $high}]
+    }
+}
+
+# COLUMN LINES
+# Columns 0 and 2 leave at the bottom and columns 1 and 3 at the top,
+# where their column blocks sit.
+for {set col 0} {$col < $size} {incr col} {
+    set x [expr {$col * $pitch}]
+    if {$col % 2 == 0} {
+        rect metal3 [expr {$x + 9.00}] -$edge [expr {$x + 9.40}] 0
+    } else {
+        rect metal3 [expr {$x + 9.00}] $core [expr {$x + 9.40}] [expr {$core + $edge}]
+    }
+}
+
+# VDDPIX STRAPS
+# The VDDPIX lines join on metal 4 straps below and above the array.
+set straps [list -$edge [expr {0.60 - $edge}] [expr {$core + $edge - 0.60}] [expr {$core + $edge}]]
+for {set col 0} {$col < $size} {incr col} {
+    set x [expr {$col * $pitch}]
+    rect metal3 [expr {$x + 5.00}] -$edge [expr {$x + 5.50}] 0
+    rect metal3 [expr {$x + 5.00}] $core [expr {$x + 5.50}] [expr {$core + $edge}]
+    foreach {low high} $straps {
+        set y [expr {($low + $high) / 2.0}]
+        rect via3 [expr {$x + 5.09}] [expr {$y - 0.16}] [expr {$x + 5.41}] [expr {$y + 0.16}]
+    }
+}
+foreach {low high} $straps {
+    rect metal4 -$edge $low [expr {$core + $edge}] $high
+}
+
+# PORTS
+set index 0
+port_label VDD metal1 -2.10 19.75 -1.47 20.25 [incr index]
+port_label VDDPIX metal4 -$edge -$edge [expr {0.40 - $edge}] [expr {0.60 - $edge}] [incr index]
+port_label VSS metal1 -0.80 19.75 -0.30 20.25 [incr index]
+foreach {name low high} {SEL 1.75 2.05 RST 3.40 3.70 TX 4.40 4.70} {
+    for {set row 0} {$row < $size} {incr row} {
+        set y [expr {$row * $pitch}]
+        port_label $name\[$row\] metal2 -$edge [expr {$y + $low}] [expr {0.40 - $edge}] \
+            [expr {$y + $high}] [incr index]
+    }
+}
+for {set col 0} {$col < $size} {incr col} {
+    set x [expr {$col * $pitch}]
+    if {$col % 2 == 0} {
+        set y1 -$edge
+        set y2 [expr {0.40 - $edge}]
+    } else {
+        set y1 [expr {$core + $edge - 0.40}]
+        set y2 [expr {$core + $edge}]
+    }
+    port_label COL\[$col\] metal3 [expr {$x + 9.00}] $y1 [expr {$x + 9.40}] $y2 [incr index]
+}
+
+# OUTPUT
+save pixel_array
+cd $root
+gds write build/gds/pixel_array.gds
+
+drc style drc(full)
+drc on
+box values -${edge}um -${edge}um [expr {$core + $edge}]um [expr {$core + $edge}]um
+drc check
+drc catchup
+puts "pixel_array DRC errors: [drc listall count total]"
+foreach {why boxes} [drc listall why] {
+    foreach area $boxes {
+        puts "  $why: $area"
+    }
+}
+quit -noprompt
