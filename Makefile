@@ -20,6 +20,8 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/spice $<
 	@test -s $@
 
+build/spice/pixel_array.spice: xschem/pixel.sch xschem/pixel.sym
+
 build/gds/pixel.gds: cells/pixel.tcl
 	@mkdir -p build/gds build/mag
 	$(MAGIC) cells/pixel.tcl < /dev/null
