@@ -1,0 +1,285 @@
+package require Tcl 8.6
+
+set root [pwd]
+set timing [source [file join $root sizing timing.tcl]]
+
+# BENCH CONSTANTS
+# Full scale was found once on the tt schematic, where it brings FD down to
+# about 2.3 V. It is 2.95 nA for the 4.0 us of integration, about 73600 e-.
+set full_scale_current 2.95e-9
+set sweep_fractions {0 0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.8 1.0}
+set fit_points {3 6}                    ;# 15 to 45 % of full scale
+set low_points {0 4}                    ;# dark to 20 % of full scale
+set load_current 8e-6
+set load_cap 2e-12
+set test_charge 1e-15
+set test_window {1.0 1.2}               ;# row us, held state after reset
+set test_samples {0.95 2.0}
+set fd_step_volts 0.010
+set preamble_us 0.5
+set max_step_ns 2
+set spice_options "gmin=1e-15 reltol=1e-5"   ;# figures are read to 0.1 mV
+
+proc fail {message} {
+    puts stderr "pixel bench: $message"
+    exit 1
+}
+
+foreach name {HEADER NETLIST DIR TEMP CORNER} {
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+        fail "SIGNOFF_$name is not set; run the bench through signoff"
+    }
+}
+set work $env(SIGNOFF_DIR)
+
+# TIME BASE
+# Through the preamble and the flush the pixel is selected and held in reset
+# with the load on, so the column line is biased before the row starts. A
+# follower that charges the line from 0 V bootstraps FD above its soft-reset
+# level, where RST can't pull it back.
+set edge [dict get $timing edge_us]
+set offset [expr {$preamble_us - [dict get $timing flush start]}]
+
+proc at {row_us} {
+    global offset
+    return [expr {($row_us + $offset) * 1e-6}]
+}
+
+proc window {name} {
+    global timing
+    set start [dict get $timing $name start]
+    return [list $start [expr {$start + [dict get $timing $name width]}]]
+}
+
+proc held {stop level} {
+    global edge
+    return [list 0 $level [at $stop] $level [at [expr {$stop + $edge}]] 0]
+}
+
+proc raised {start stop level} {
+    global edge
+    return [list [at $start] 0 [at [expr {$start + $edge}]] $level [at $stop] $level [at [expr {$stop + $edge}]] 0]
+}
+
+proc pwl {pairs} {
+    set words {}
+    foreach {time value} $pairs {
+        lappend words [format %.7e $time] $value
+    }
+    return "pwl([join $words])"
+}
+
+lassign [window flush] flush_start flush_end
+lassign [window rst] rst_start rst_end
+lassign [window sel] sel_start sel_end
+lassign [window tx] tx_start tx_end
+lassign [window shr] shr_start shr_end
+lassign [window shs] shs_start shs_end
+set vtxh [dict get $timing vtxh]
+
+set rst_wave [concat [held $flush_end {{vdd}}] [raised $rst_start $rst_end {{vdd}}]]
+set tx_wave [concat [raised $flush_start $flush_end $vtxh] [raised $tx_start $tx_end $vtxh]]
+set sel_wave [concat [held $flush_end {{vdd}}] [raised $sel_start $sel_end {{vdd}}]]
+set load_wave [concat [held $flush_end $load_current] [raised $sel_start $sel_end $load_current]]
+
+# NETLIST COPY
+# The bench's copy of the pixel brings PD and FD out as ports, so stimuli and
+# probes stay in the deck. Both nets are found by their schematic names.
+proc probed_netlist {text} {
+    regsub -all {\n\+} $text " " text
+    set lines [split $text \n]
+    set start -1
+    set stop -1
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set words [regexp -all -inline {\S+} [string tolower [lindex $lines $index]]]
+        if {$start < 0 && [lindex $words 0] eq ".subckt" && [lindex $words 1] eq "pixel"} {
+            set start $index
+        } elseif {$start >= 0 && [lindex $words 0] eq ".ends"} {
+            set stop $index
+            break
+        }
+    }
+    if {$start < 0 || $stop < 0} {
+        error "the netlist has no complete .subckt pixel"
+    }
+
+    set ports {}
+    foreach word [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end] {
+        if {[string match *=* $word]} {
+            error "the pixel subcircuit takes a parameter ($word) that the bench does not set"
+        }
+        lappend ports [string tolower $word]
+    }
+
+    set nets {}
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string index [lindex $words 0] 0] in {* ""}} continue
+        foreach word [lrange $words 1 end] {
+            if {![string match *=* $word]} {
+                dict set nets $word 1
+            }
+        }
+    }
+    foreach net {pd fd} {
+        if {$net in $ports} {
+            error "[string toupper $net] is already a port of the pixel"
+        }
+        if {![dict exists $nets $net]} {
+            error "the pixel netlist has no net [string toupper $net]"
+        }
+    }
+
+    set body [lrange $lines [expr {$start + 1}] $stop]
+    return [list $ports [join [linsert $body 0 ".subckt pixel_probed [join $ports] pd fd"] \n]]
+}
+
+set handle [open $env(SIGNOFF_NETLIST)]
+set netlist [read $handle]
+close $handle
+if {[catch {probed_netlist $netlist} result]} {
+    fail $result
+}
+lassign $result ports probed
+foreach port $ports {
+    if {$port ni {vddpix vss col sel rst tx}} {
+        fail "the pixel has a port [string toupper $port] that the bench does not drive"
+    }
+}
+set handle [open [file join $work pixel_probed.spice] w]
+puts $handle $probed
+close $handle
+
+# DECKS
+proc instance {name} {
+    global ports
+    set nodes [lmap port $ports {
+        dict get [dict create vddpix vddpix vss 0 col col_$name sel sel rst rst tx tx] $port
+    }]
+    return "x$name [join $nodes] pd_$name fd_$name pixel_probed"
+}
+
+proc charge_pulse {node name charge window} {
+    global edge
+    lassign $window start stop
+    set current [expr {$charge / (($stop - $edge - $start) * 1e-6)}]
+    return "i${node}_$name ${node}_$name 0 [pwl [raised $start [expr {$stop - $edge}] $current]]"
+}
+
+proc write_deck {file title stop_us outputs members} {
+    global env work rst_wave tx_wave sel_wave load_wave load_cap max_step_ns spice_options
+    set lines [list "* $title" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"[file join $work pixel_probed.spice]\"" \
+        ".option $spice_options" \
+        "vdd vddpix 0 {vdd}" \
+        "vrst rst 0 [pwl $rst_wave]" \
+        "vtx tx 0 [pwl $tx_wave]" \
+        "vsel sel 0 [pwl $sel_wave]"]
+    set vectors {}
+    foreach {name extra} $members {
+        lappend lines [instance $name] \
+            "iload_$name col_$name 0 [pwl $load_wave]" \
+            "cload_$name col_$name 0 $load_cap" \
+            {*}$extra
+        foreach node $outputs {
+            lappend vectors v(${node}_$name)
+        }
+    }
+    lappend lines .control \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 1n [format %.7e [at $stop_us]] 0 ${max_step_ns}n" \
+        "wrdata [file join $work [file rootname $file].txt] [join $vectors]" \
+        quit \
+        .endc \
+        .end
+    set handle [open [file join $work $file] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc simulate {file} {
+    global work
+    set log [file join $work [file rootname $file].log]
+    set data [file join $work [file rootname $file].txt]
+    file delete -force $data $log
+    set status [catch {exec ngspice -b [file join $work $file] >& $log} message]
+    set text ""
+    if {[file exists $log]} {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+    }
+    set pattern {(?im)^\s*(error|fatal)\M.*$|timestep too small|simulation\(s\) aborted|undefined parameter|unable to open|no such vector|could not find.*$}
+    if {[regexp $pattern $text found]} {
+        fail "ngspice stopped on $file ([string trim $found]); see $log"
+    }
+    if {$status} {
+        fail "ngspice failed on $file: [lindex [split $message \n] 0]"
+    }
+    if {![file exists $data]} {
+        fail "ngspice wrote no [file tail $data]; see $log"
+    }
+    return $data
+}
+
+proc post {arguments} {
+    global root
+    if {[catch {exec python3 [file join $root benches pixel_post.py] {*}$arguments 2>@1} output]} {
+        fail "post-processing failed: $output"
+    }
+    set found {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            fail "post-processing printed an unreadable line: $line"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# CAPACITANCES
+set corner $env(SIGNOFF_CORNER)
+set members [list \
+    ref {} \
+    fdcap [list [charge_pulse fd fdcap $test_charge $test_window]] \
+    pdcap [list [charge_pulse pd pdcap $test_charge $test_window]]]
+write_deck caps.sp "pixel capacitance by charge injection, $corner" [expr {[lindex $test_samples 1] + 0.1}] {fd pd} $members
+set data [simulate caps.sp]
+set figures [post [list caps --data $data --charge $test_charge \
+    --before [at [lindex $test_samples 0]] --after [at [lindex $test_samples 1]]]]
+
+# PHOTOCURRENT SWEEP
+# Light is on from the end of the flush to the rising edge of TX, so each
+# point transfers exactly its current times the integration time. Light left
+# on through the transfer would add the charge of the whole TX pulse.
+set members {}
+set currents {}
+foreach fraction $sweep_fractions {
+    set name s[llength $currents]
+    set current [expr {$fraction * $full_scale_current}]
+    lappend currents $current
+    lappend members $name [list "iph_$name pd_$name 0 [pwl [raised $flush_end $tx_start $current]]"]
+}
+set step_charge [expr {[dict get $figures fd_cap_ff] * 1e-15 * $fd_step_volts}]
+set step_window [list [expr {$rst_end + 2 * $edge}] [expr {$shr_start - $edge}]]
+lappend members step [list [charge_pulse fd step $step_charge $step_window]]
+write_deck sweep.sp "pixel photocurrent sweep, $corner" $sel_end {fd pd col} $members
+set data [simulate sweep.sp]
+set figures [dict merge $figures [post [list sweep --data $data \
+    --currents [join $currents ,] \
+    --integration [expr {($tx_start - $flush_end) * 1e-6}] \
+    --flush-end [at $flush_end] \
+    --tx-high [at [expr {$tx_start + $edge}]] [at $tx_end] \
+    --samples [at $shr_end] [at $shs_end] \
+    --step [at [expr {$rst_end + $edge}]] [at $shr_end] \
+    --fit {*}$fit_points \
+    --low-fit {*}$low_points \
+    --pd-cap-ff [dict get $figures pd_cap_ff] \
+    --temp $env(SIGNOFF_TEMP)]]]
+
+dict for {name value} $figures {
+    puts "$name = $value"
+}
