@@ -121,6 +121,14 @@ test input-sweep-fit-order {a fit range given backwards fails} -body {
     refused [sweep sweep_least_last.txt --fit 2 0] {two points of the sweep in order}
 } -result 1
 
+test input-sweep-fit-last {a fit range ending on the last point is read} -body {
+    lindex [sweep sweep_least_last.txt --fit 1 2] 0
+} -result 0
+
+test input-sweep-fit-past-end {a fit range one point past the sweep fails} -body {
+    refused [sweep sweep_least_last.txt --fit 1 3] {two points of the sweep in order}
+} -result 1
+
 # SWEEP ARITHMETIC
 test sweep-figures {every sweep figure from the hand case} -body {
     lassign [sweep sweep_least_last.txt] code output
