@@ -8,8 +8,12 @@ set timing [source [file join $root sizing timing.tcl]]
 # about 2.3 V. It is 2.95 nA for the 4.0 us of integration, about 73600 e-.
 set full_scale_current 2.95e-9
 set sweep_fractions {0 0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.8 1.0}
-set fit_points {3 6}                    ;# 15 to 45 % of full scale
-set low_points {0 4}                    ;# dark to 20 % of full scale
+
+# The conversion gain is fitted from 15 to 45 % of full scale. Below that the
+# barrier leaves part of a small charge in PD, which the low fit shows.
+set fit_points {3 6}
+set low_points {0 4}
+
 set load_current 8e-6
 set load_cap 2e-12
 set test_charge 1e-15
