@@ -32,7 +32,7 @@ build/gds/pixel_array.gds: cells/pixel_array.tcl build/gds/pixel.gds $(wildcard 
 	$(MAGIC) cells/pixel_array.tcl < /dev/null
 	@test -s $@
 
-test:
+test: layout
 	tclsh tests/all.tcl
 
 signoff: all
