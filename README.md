@@ -31,3 +31,7 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
 | doc/ | design review and notes |
+
+## CI time
+
+The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` on 2026-12-22: 18 s (well under a minute) with the pixel and the array signed off and the pixel testbench at three corners. The budget is 60 minutes on two cores.
