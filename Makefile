@@ -7,7 +7,7 @@ CELLS := pixel pixel_array
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout netlists test signoff clean
+.PHONY: all layout netlists primitives test signoff clean
 
 all: netlists layout
 
@@ -32,11 +32,19 @@ build/gds/pixel_array.gds: cells/pixel_array.tcl build/gds/pixel.gds $(wildcard 
 	$(MAGIC) cells/pixel_array.tcl < /dev/null
 	@test -s $@
 
+primitives: build/primitives.stamp
+
+build/primitives.stamp: cells/primitives.tcl $(wildcard meadow/*.tcl) $(wildcard tests/cases/*.tcl)
+	@mkdir -p build/gds build/mag build/spice
+	$(MAGIC) cells/primitives.tcl < /dev/null
+	@touch $@
+
 test: layout
 	tclsh tests/all.tcl
 
 signoff: all
 	signoff run signoff/meadow.toml
+
 
 clean:
 	rm -rf build spec
