@@ -31,11 +31,11 @@ namespace eval ::meadow {
 }
 
 # GRID
-proc ::meadow::OnGrid {microns} {
+proc ::meadow::FingerSnap {microns} {
     return [expr {round(floor($microns / 0.005 + 1e-6)) * 0.005}]
 }
 
-proc ::meadow::GridValue {type key value} {
+proc ::meadow::FingerGrid {type key value} {
     set steps [expr {$value / 0.005}]
     if {abs($steps - round($steps)) > 1e-6} {
         Fail $type "$key $value is not on the 0.005 um grid"
@@ -55,12 +55,12 @@ proc ::meadow::FingerSize {type parameters} {
         if {$value > $most} {
             Fail $type "$key $value is above the maximum of $most"
         }
-        dict set parameters $key [GridValue $type $key $value]
+        dict set parameters $key [FingerGrid $type $key $value]
     }
     return $parameters
 }
 
-proc ::meadow::Dummies {type value} {
+proc ::meadow::FingerDummies {type value} {
     if {[regexp {^-[0-9]+$} $value]} {
         Fail $type "dummies $value is negative"
     }
@@ -184,7 +184,7 @@ proc ::meadow::RowBreaks {rows} {
 }
 
 # Nets in the order of the port list, then any others by name
-proc ::meadow::PortOrder {nets ports} {
+proc ::meadow::FingerPortOrder {nets ports} {
     set ordered {}
     foreach port $ports {
         if {$port in $nets} {
@@ -201,7 +201,7 @@ proc ::meadow::PortOrder {nets ports} {
 
 # Tracks of one zone from the row outwards: nets with a single track
 # first, then joined nets from the innermost comb out
-proc ::meadow::ZoneOrder {nets joined} {
+proc ::meadow::FingerZoneOrder {nets joined} {
     set single {}
     foreach net $nets {
         if {$net ni $joined} {
@@ -217,24 +217,24 @@ proc ::meadow::ZoneOrder {nets joined} {
     return [concat $single $combed]
 }
 
-proc ::meadow::Frame {frame y} {
+proc ::meadow::RowY {frame y} {
     lassign $frame base flip
     return [expr {$flip ? $base - $y : $base + $y}]
 }
 
 # Row shapes to cell coordinates. A wire is {wire x y track} and runs on
 # metal 1 from y to the bus at track.
-proc ::meadow::FrameShapes {frame shapes} {
+proc ::meadow::RowShapes {frame shapes} {
     set result {}
     foreach shape $shapes {
         if {[lindex $shape 0] eq "wire"} {
             lassign $shape kind x y track
-            lappend result [list wire $x [Frame $frame $y] $track]
+            lappend result [list wire $x [RowY $frame $y] $track]
             continue
         }
         lassign $shape layer x1 y1 x2 y2
-        set a [Frame $frame $y1]
-        set b [Frame $frame $y2]
+        set a [RowY $frame $y1]
+        set b [RowY $frame $y2]
         lappend result [list $layer $x1 [expr {min($a, $b)}] $x2 [expr {max($a, $b)}]]
     }
     return $result
@@ -245,7 +245,7 @@ proc ::meadow::FrameShapes {frame shapes} {
 # interconnect all round. With metal set, each side also carries metal 1
 # (layers sideleft and sideright mark them for the port label and for the
 # join between rows).
-proc ::meadow::RingShapes {layer x1 y1 x2 y2 width metal} {
+proc ::meadow::FingerRing {layer x1 y1 x2 y2 width metal} {
     set tap [dict get $layer tap]
     set contact [dict get $layer tapcontact]
     set half [expr {($width - 0.17) / 2.0}]
@@ -326,7 +326,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             set start [expr {$i + 1}]
         }
     }
-    set centre [OnGrid [expr {$l / 2.0}]]
+    set centre [FingerSnap [expr {$l / 2.0}]]
 
     # DIFFUSIONS AND RINGS
     # A diffusion is {x net active group}. It is active when it touches a
@@ -394,7 +394,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
         incr rownumber
     }
     dict for {zone nets} $zones {
-        dict set zones $zone [PortOrder [lsort -unique $nets] $ports]
+        dict set zones $zone [FingerPortOrder [lsort -unique $nets] $ports]
     }
     set gatenets [dict get $zones gate]
     set middle ""
@@ -406,7 +406,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     set bused [concat {*}[dict values $zones]]
 
     set joined $sidenets
-    foreach net [PortOrder [lsort -unique $bused] $ports] {
+    foreach net [FingerPortOrder [lsort -unique $bused] $ports] {
         if {$net in $joined} continue
         if {[llength [lsearch -all -exact $bused $net]] > 1} {
             lappend joined $net
@@ -417,19 +417,19 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     set top [expr {$w + $ringtop + $ring + $margin}]
     set tracks {}
     set y [expr {$bottom - $clearance}]
-    foreach net [ZoneOrder [dict get $zones sd0] $joined] {
+    foreach net [FingerZoneOrder [dict get $zones sd0] $joined] {
         lappend tracks [list $net sd0 $y]
         set y [expr {$y - $pitch}]
     }
     set y [expr {$top + $clearance}]
     if {[llength $rows] == 1} {
-        foreach net [ZoneOrder $gatenets $joined] {
+        foreach net [FingerZoneOrder $gatenets $joined] {
             lappend tracks [list $net gate0 $y]
             set y [expr {$y + $pitch}]
         }
         set frames {{0 0}}
     } else {
-        set outward [ZoneOrder $sidenets $joined]
+        set outward [FingerZoneOrder $sidenets $joined]
         foreach net [lreverse $outward] {
             lappend tracks [list $net gate0 $y]
             set y [expr {$y + $pitch}]
@@ -446,7 +446,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
         set base [expr {2 * $top + $gap}]
         set frames [list {0 0} [list $base 1]]
         set y [expr {$base - $bottom + $clearance}]
-        foreach net [ZoneOrder [dict get $zones sd1] $joined] {
+        foreach net [FingerZoneOrder [dict get $zones sd1] $joined] {
             lappend tracks [list $net sd1 $y]
             set y [expr {$y + $pitch}]
         }
@@ -482,7 +482,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             lappend local [list metal1 [expr {$x1 + 0.02}] [expr {$w + $pcbottom - 0.03}] \
                 [expr {$x2 - 0.02}] [expr {$w + $pctop + 0.03}]]
             lappend local [list wire [expr {$x1 + $centre}] [expr {$w + $pcbottom - 0.03}] \
-                [TrackFor $tracks $net $zone $middle]]
+                [FingerTrack $tracks $net $zone $middle]]
         }
 
         # sources and drains
@@ -498,12 +498,12 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             if {!$active} continue
             lappend local [list mcon $x1 $inset $x2 [expr {$w - $inset}]]
             lappend local [list metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $w]
-            lappend local [list wire $x $w [TrackFor $tracks $net sd$rownumber ""]]
+            lappend local [list wire $x $w [FingerTrack $tracks $net sd$rownumber ""]]
         }
 
         foreach item $rowrings {
             lassign $item group net inner outer
-            lappend local {*}[RingShapes $layer $inner -$tapgap $outer [expr {$w + $ringtop}] \
+            lappend local {*}[FingerRing $layer $inner -$tapgap $outer [expr {$w + $ringtop}] \
                 $ring [expr {$net ni $bused}]]
             if {$well ne "" && $wells eq "group"} {
                 lappend local [list $well [expr {$inner - $ring - $wellmargin}] \
@@ -512,7 +512,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             }
         }
 
-        lappend shapes {*}[FrameShapes $frame $local]
+        lappend shapes {*}[RowShapes $frame $local]
         incr rownumber
     }
 
@@ -524,7 +524,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
                 lappend box [lrange $shape 1 end]
             }
         }
-        lassign [BoxExtent $box] a b c d
+        lassign [FingerExtent $box] a b c d
         lappend shapes [list $well [expr {$a - $wellmargin}] [expr {$b - $wellmargin}] \
             [expr {$c + $wellmargin}] [expr {$d + $wellmargin}]]
     }
@@ -536,12 +536,12 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     }
     dict for {side boxes} $sides {
         if {[llength $boxes] < 2} continue
-        lassign [BoxExtent $boxes] a b c d
+        lassign [FingerExtent $boxes] a b c d
         lappend shapes [list metal1 $a $b $c $d]
     }
 
     # WIRES AND BUSES
-    set extent [ShapeExtent $shapes]
+    set extent [FingerShapeExtent $shapes]
     lassign $extent xmin ymin xmax ymax
     set combs [dict create]
     set index 0
@@ -616,8 +616,8 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
 
     # PAINT
     # The lower left corner of the cell is placed at the origin.
-    lassign [ShapeExtent $drawn] xmin ymin xmax ymax
-    PaintShapes $drawn $xmin $ymin
+    lassign [FingerShapeExtent $drawn] xmin ymin xmax ymax
+    FingerPaint $drawn $xmin $ymin
     foreach item $labels {
         lassign $item name layername x1 y1 x2 y2 index
         pin $name $layername [expr {$x1 - $xmin}] [expr {$y1 - $ymin}] \
@@ -626,7 +626,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     return [list [expr {$xmax - $xmin}] [expr {$ymax - $ymin}]]
 }
 
-proc ::meadow::TrackFor {tracks net zone middle} {
+proc ::meadow::FingerTrack {tracks net zone middle} {
     if {$net eq $middle} {
         set zone gate
     }
@@ -638,7 +638,7 @@ proc ::meadow::TrackFor {tracks net zone middle} {
     error "meadow: no $zone track for net $net"
 }
 
-proc ::meadow::BoxExtent {boxes} {
+proc ::meadow::FingerExtent {boxes} {
     lassign [lindex $boxes 0] xmin ymin
     set xmax $xmin
     set ymax $ymin
@@ -652,18 +652,18 @@ proc ::meadow::BoxExtent {boxes} {
     return [list $xmin $ymin $xmax $ymax]
 }
 
-proc ::meadow::ShapeExtent {shapes} {
+proc ::meadow::FingerShapeExtent {shapes} {
     set boxes {}
     foreach shape $shapes {
         if {[lindex $shape 0] in {wire sideleft sideright}} continue
         lappend boxes [lrange $shape 1 end]
     }
-    return [BoxExtent $boxes]
+    return [FingerExtent $boxes]
 }
 
 # Coordinates are rounded to the 0.005 um grid after the shift, because
 # sums of decimal lengths in floating point carry small errors.
-proc ::meadow::PaintShapes {shapes dx dy} {
+proc ::meadow::FingerPaint {shapes dx dy} {
     variable paintorder
     foreach name $paintorder {
         foreach shape $shapes {

@@ -20,7 +20,7 @@ proc ::meadow::diffpair_check {parameters} {
     if {$rows > 2} {
         Fail diffpair "rows $rows is not 1 or 2"
     }
-    set dummies [Dummies diffpair [dict get $parameters dummies]]
+    set dummies [FingerDummies diffpair [dict get $parameters dummies]]
     set source [Choice diffpair source [dict get $parameters source] {shared split}]
     set well [Choice diffpair well [dict get $parameters well] {shared source}]
     if {$well eq "source" && [dict get $parameters device] ne "pfet_g5v0d10v5"} {

@@ -27,7 +27,7 @@ proc ::meadow::mirror_check {parameters} {
         lappend counts [Whole mirror "ratio entry" $entry 1]
     }
     dict set parameters ratio $counts
-    dict set parameters dummies [Dummies mirror [dict get $parameters dummies]]
+    dict set parameters dummies [FingerDummies mirror [dict get $parameters dummies]]
     return $parameters
 }
 

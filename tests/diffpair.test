@@ -396,7 +396,7 @@ test diffpair-breaks-needed {fingers with no common net are broken apart} -body 
 } -result 1
 
 test diffpair-extent-order {the extent of boxes is the same in either order} -body {
-    list [meadow::BoxExtent {{0 0 1 1} {-1 2 3 0.5}}] [meadow::BoxExtent {{-1 2 3 0.5} {0 0 1 1}}]
+    list [meadow::FingerExtent {{0 0 1 1} {-1 2 3 0.5}}] [meadow::FingerExtent {{-1 2 3 0.5} {0 0 1 1}}]
 } -result {{-1 0 3 2} {-1 0 3 2}}
 
 # DRC
