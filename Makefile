@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all layout netlists primitives test signoff clean
 
-all: netlists layout
+all: netlists layout primitives
 
 netlists: $(SPICE)
 
@@ -42,8 +42,12 @@ build/primitives.stamp: cells/primitives.tcl $(wildcard meadow/*.tcl) $(wildcard
 test: layout
 	tclsh tests/all.tcl
 
+# Both configurations run even when the first fails, so one run shows everything.
 signoff: all
-	signoff run signoff/meadow.toml
+	status=0; \
+	signoff run signoff/meadow.toml || status=1; \
+	signoff run signoff/primitives.toml || status=1; \
+	exit $$status
 
 
 clean:

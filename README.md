@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds every layout, netlist and bench input from source into build/, then runs `signoff run signoff/meadow.toml` |
+| `make signoff` | builds every layout, netlist and bench input from source into build/, then runs `signoff run signoff/meadow.toml` and `signoff run signoff/primitives.toml` |
 | `make test` | runs the project's own tcltest suites and ends with a line `N passed, N failed` |
 
 `make` alone builds without signing off. `.ci/run` installs what is missing, runs both and prints signoff/pending.
