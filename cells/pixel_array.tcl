@@ -9,34 +9,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Four sides of a square ring between two offsets from the core box
-proc ring {layer low high inner outer} {
-    set a [expr {$low - $outer}]
-    set b [expr {$low - $inner}]
-    set c [expr {$high + $inner}]
-    set d [expr {$high + $outer}]
-    rect $layer $a $a $d $b
-    rect $layer $a $c $d $d
-    rect $layer $a $b $b $c
-    rect $layer $c $b $d $c
-}
-
-# Contact cuts of 0.17 um along the centre line of a ring
-proc ring_cuts {layer low high offset pitch} {
-    set near [expr {$low - $offset}]
-    set far [expr {$high + $offset}]
-    set count [expr {int(($far - $near - 1.0) / $pitch)}]
-    set start [expr {($near + $far - $count * $pitch) / 2.0}]
-    for {set i 0} {$i <= $count} {incr i} {
-        set along [expr {$start + $i * $pitch}]
-        foreach {x y} [list $along $near $along $far $near $along $far $along] {
-            box values [expr {$x - 0.085}]um [expr {$y - 0.085}]um \
-                [expr {$x + 0.085}]um [expr {$y + 0.085}]um
-            paint $layer
-        }
-    }
-}
-
 proc port_label {name layer x1 y1 x2 y2 index} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -58,30 +30,30 @@ box values 0 0 0 0
 meadow::tile -cell pixel -rows $size -cols $size -pitch $pitch -name pixel_array
 load pixel_array -silent
 
-# P-TAP RING
-ring psd 0 $core 0.30 0.80
-ring_cuts psc 0 $core 0.55 0.50
-ring locali 0 $core 0.385 0.715
-ring_cuts mcon 0 $core 0.55 1.00
-ring metal1 0 $core 0.30 0.80
+# GUARD RINGS
+# The p-tap ring is a thin-oxide tap, so it adds no thick-oxide area
+# beside the pixels. The n-well ring keeps 0.45 um from the p-tap ring and
+# at least 1.6 um from the pixels' own thick-oxide areas.
+set ptap [meadow::guardring kind ptap voltage 1.8 width 0.50 net VSS name pixel_array_ptap \
+    inner [list -0.30 -0.30 [expr {$core + 0.30}] [expr {$core + 0.30}]]]
+set nwell [meadow::guardring kind nwell voltage 5.0 width 0.41 net VDD name pixel_array_nwell \
+    inner [list -1.25 -1.25 [expr {$core + 1.25}] [expr {$core + 1.25}]]]
+foreach ring [list $ptap $nwell] {
+    load $ring -silent
+    save $ring
+}
+load pixel_array -silent
+foreach ring [list $ptap $nwell] {
+    box values 0 0 0 0
+    getcell $ring child 0 0 parent 0 0
+}
 
-# Every row's VSS line joins the ring on both sides.
+# Every row's VSS line joins the p-tap ring on both sides.
 for {set row 0} {$row < $size} {incr row} {
     set y [expr {$row * $pitch}]
     rect metal1 -0.30 [expr {$y + 0.30}] 0 [expr {$y + 0.80}]
     rect metal1 $core [expr {$y + 0.30}] [expr {$core + 0.30}] [expr {$y + 0.80}]
 }
-
-# N-WELL GUARD RING
-# The n-tap is a 5 V tap, so its well becomes thick-oxide well. The well
-# keeps 0.45 um from the p-tap ring and at least 1.6 um from the pixels'
-# own thick-oxide areas.
-ring nwell 0 $core 1.25 2.32
-ring mvnsd 0 $core 1.58 1.99
-ring_cuts mvnsc 0 $core 1.785 0.50
-ring locali 0 $core 1.62 1.95
-ring_cuts mcon 0 $core 1.785 1.00
-ring metal1 0 $core 1.47 2.10
 
 # ROW LINES
 # SEL, RST and TX of every row run out to the left edge on metal 2.
