@@ -72,7 +72,7 @@ The architecture plan had one review before any design work. The reviewers had n
      - medium
      - Each capacitor is 16 units of 5.44 um (62.5 fF), two units wide, with CR and CS as mirror images. Full dummy units sit at the ends and minimum-width capm strips along the long sides (about 17.7 um wide). The p-tap ring of the column pair runs under the array edge.
      - meadow::caparray with the column's parameters, at most 20 um wide including the ring, clean on Magic and KLayout DRC.
-     - The capacitor array primitive is not built yet. It stands in the pending list.
+     - Built. The case caparray_column is 16.48 um wide including its dummy ring and passes both DRC decks in the primitives sign-off, where the row column_caparray_width (at most 20 um) holds it. The p-tap ring under the array edge comes with the column block.
    * - R11
      - Offset at 120 samples of 15 s, readout at 9 min and settle at 3 min, plus DRC, LVS and extraction of about 34 cells and six fault reruns, add up to 70 to 110 min when run one at a time.
      - medium
