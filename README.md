@@ -23,7 +23,7 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 
 | folder | contents |
 |---|---|
-| meadow/ | the `meadow` Tcl package of primitives (`package require meadow` in Magic), described in doc/library.rst |
+| meadow/ | the `meadow` Tcl package of primitives (`package require meadow` in Magic), described in the library reference |
 | cells/ | Magic Tcl scripts of the pixel, the array and the primitive cases |
 | xschem/ | schematics and symbols |
 | benches/ | testbench scripts and their numpy post-processing |
