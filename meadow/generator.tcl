@@ -163,15 +163,22 @@ proc ::meadow::Generate {type arguments} {
 # The LVS schematic of a primitive, written by TYPE_netlist from the same
 # parameters without reading the layout.
 proc ::meadow::Netlist {type name arguments} {
-    set parameters [${type}_defaults]
-    foreach {key value} $arguments {
+    return [${type}_netlist $name [Settle $type $arguments]]
+}
+
+# Full parameter set from a partial one, as the query procs take it
+proc ::meadow::Settle {type parameters} {
+    if {[catch {llength $parameters} count] || $count % 2 != 0} {
+        Fail $type "parameters must be key value pairs, got \"$parameters\""
+    }
+    set settled [${type}_defaults]
+    foreach {key value} $parameters {
         set key [string trimleft $key -]
         if {$key eq "name"} continue
-        if {![dict exists $parameters $key]} {
-            Fail $type "unknown parameter \"$key\""
+        if {![dict exists $settled $key]} {
+            Fail $type "unknown parameter \"$key\", expected one of [join [dict keys $settled] {, }]"
         }
-        dict set parameters $key $value
+        dict set settled $key $value
     }
-    set parameters [${type}_check $parameters]
-    return [${type}_netlist $name $parameters]
+    return [${type}_check $settled]
 }

@@ -73,23 +73,6 @@ proc ::meadow::NetName {type value} {
     return $value
 }
 
-# Full parameter set from a partial one, as the query procs take it
-proc ::meadow::Settle {type parameters} {
-    if {[catch {llength $parameters} count] || $count % 2 != 0} {
-        Fail $type "parameters must be key value pairs, got \"$parameters\""
-    }
-    set settled [${type}_defaults]
-    foreach {key value} $parameters {
-        set key [string trimleft $key -]
-        if {$key eq "name"} continue
-        if {![dict exists $settled $key]} {
-            Fail $type "unknown parameter \"$key\", expected one of [join [dict keys $settled] {, }]"
-        }
-        dict set settled $key $value
-    }
-    return [${type}_check $settled]
-}
-
 # GENERATOR
 proc ::meadow::guardring {args} {return [Generate guardring $args]}
 
