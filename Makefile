@@ -4,7 +4,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 
 CELLS := pixel pixel_array
-SPICE := $(CELLS:%=build/spice/%.spice)
+SCHEMATICS := $(CELLS) column
+SPICE := $(SCHEMATICS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all layout netlists primitives test signoff clean
