@@ -1,6 +1,8 @@
 package require Tcl 8.6
 
 set root [pwd]
+set bench_name pixel
+source [file join $root benches common.tcl]
 set timing [source [file join $root sizing timing.tcl]]
 
 # BENCH CONSTANTS
@@ -24,16 +26,7 @@ set preamble_us 0.5
 set max_step_ns 2
 set spice_options "gmin=1e-15 reltol=1e-5"   ;# figures are read to 0.1 mV
 
-proc fail {message} {
-    puts stderr "pixel bench: $message"
-    exit 1
-}
-
-foreach name {HEADER NETLIST DIR TEMP CORNER} {
-    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
-        fail "SIGNOFF_$name is not set; run the bench through signoff"
-    }
-}
+require_environment {HEADER NETLIST DIR TEMP CORNER}
 set work $env(SIGNOFF_DIR)
 
 # TIME BASE
@@ -87,61 +80,8 @@ set sel_wave [concat [held $flush_end {{vdd}}] [raised $sel_start $sel_end {{vdd
 set load_wave [concat [held $flush_end $load_current] [raised $sel_start $sel_end $load_current]]
 
 # NETLIST COPY
-# The bench's copy of the pixel brings PD and FD out as ports, so stimuli and
-# probes stay in the deck. Both nets are found by their schematic names.
-proc probed_netlist {text} {
-    regsub -all {\n\+} $text " " text
-    set lines [split $text \n]
-    set start -1
-    set stop -1
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        set words [regexp -all -inline {\S+} [string tolower [lindex $lines $index]]]
-        if {$start < 0 && [lindex $words 0] eq ".subckt" && [lindex $words 1] eq "pixel"} {
-            set start $index
-        } elseif {$start >= 0 && [lindex $words 0] eq ".ends"} {
-            set stop $index
-            break
-        }
-    }
-    if {$start < 0 || $stop < 0} {
-        error "the netlist has no complete .subckt pixel"
-    }
-
-    set ports {}
-    foreach word [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end] {
-        if {[string match *=* $word]} {
-            error "the pixel subcircuit takes a parameter ($word) that the bench does not set"
-        }
-        lappend ports [string tolower $word]
-    }
-
-    set nets {}
-    foreach line [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[string index [lindex $words 0] 0] in {* ""}} continue
-        foreach word [lrange $words 1 end] {
-            if {![string match *=* $word]} {
-                dict set nets $word 1
-            }
-        }
-    }
-    foreach net {pd fd} {
-        if {$net in $ports} {
-            error "[string toupper $net] is already a port of the pixel"
-        }
-        if {![dict exists $nets $net]} {
-            error "the pixel netlist has no net [string toupper $net]"
-        }
-    }
-
-    set body [lrange $lines [expr {$start + 1}] $stop]
-    return [list $ports [join [linsert $body 0 ".subckt pixel_probed [join $ports] pd fd"] \n]]
-}
-
-set handle [open $env(SIGNOFF_NETLIST)]
-set netlist [read $handle]
-close $handle
-if {[catch {probed_netlist $netlist} result]} {
+set netlist [read_text $env(SIGNOFF_NETLIST)]
+if {[catch {probed_copy $netlist pixel {pd fd} pixel_probed} result]} {
     fail $result
 }
 lassign $result ports probed
@@ -150,9 +90,7 @@ foreach port $ports {
         fail "the pixel has a port [string toupper $port] that the bench does not drive"
     }
 }
-set handle [open [file join $work pixel_probed.spice] w]
-puts $handle $probed
-close $handle
+write_text [file join $work pixel_probed.spice] $probed
 
 # DECKS
 proc instance {name} {
@@ -204,46 +142,6 @@ proc write_deck {file title stop_us outputs members} {
     close $handle
 }
 
-proc simulate {file} {
-    global work
-    set log [file join $work [file rootname $file].log]
-    set data [file join $work [file rootname $file].txt]
-    file delete -force $data $log
-    set status [catch {exec ngspice -b [file join $work $file] >& $log} message]
-    set text ""
-    if {[file exists $log]} {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-    }
-    set pattern {(?im)^\s*(error|fatal)\M.*$|timestep too small|simulation\(s\) aborted|undefined parameter|unable to open|no such vector|could not find.*$}
-    if {[regexp $pattern $text found]} {
-        fail "ngspice stopped on $file ([string trim $found]); see $log"
-    }
-    if {$status} {
-        fail "ngspice failed on $file: [lindex [split $message \n] 0]"
-    }
-    if {![file exists $data]} {
-        fail "ngspice wrote no [file tail $data]; see $log"
-    }
-    return $data
-}
-
-proc post {arguments} {
-    global root
-    if {[catch {exec python3 [file join $root benches pixel_post.py] {*}$arguments 2>@1} output]} {
-        fail "post-processing failed: $output"
-    }
-    set found {}
-    foreach line [split [string trim $output] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            fail "post-processing printed an unreadable line: $line"
-        }
-        dict set found $name $value
-    }
-    return $found
-}
-
 # CAPACITANCES
 set corner $env(SIGNOFF_CORNER)
 set members [list \
@@ -252,7 +150,7 @@ set members [list \
     pdcap [list [charge_pulse pd pdcap $test_charge $test_window]]]
 write_deck caps.sp "pixel capacitance by charge injection, $corner" [expr {[lindex $test_samples 1] + 0.1}] {fd pd} $members
 set data [simulate caps.sp]
-set figures [post [list caps --data $data --charge $test_charge \
+set figures [post pixel_post.py [list caps --data $data --charge $test_charge \
     --before [at [lindex $test_samples 0]] --after [at [lindex $test_samples 1]]]]
 
 # PHOTOCURRENT SWEEP
@@ -272,7 +170,7 @@ set step_window [list [expr {$rst_end + 2 * $edge}] [expr {$shr_start - $edge}]]
 lappend members step [list [charge_pulse fd step $step_charge $step_window]]
 write_deck sweep.sp "pixel photocurrent sweep, $corner" $sel_end {fd pd col} $members
 set data [simulate sweep.sp]
-set figures [dict merge $figures [post [list sweep --data $data \
+set figures [dict merge $figures [post pixel_post.py [list sweep --data $data \
     --currents [join $currents ,] \
     --integration [expr {($tx_start - $flush_end) * 1e-6}] \
     --flush-end [at $flush_end] \
