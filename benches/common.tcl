@@ -28,6 +28,37 @@ proc write_text {path text} {
     close $handle
 }
 
+# TIME BASE
+# Row times are in us. Each bench sets timing, offset and edge.
+proc at {row_us} {
+    global offset
+    return [expr {($row_us + $offset) * 1e-6}]
+}
+
+proc window {name} {
+    global timing
+    set start [dict get $timing $name start]
+    return [list $start [expr {$start + [dict get $timing $name width]}]]
+}
+
+proc held {stop level} {
+    global edge
+    return [list 0 $level [at $stop] $level [at [expr {$stop + $edge}]] 0]
+}
+
+proc raised {start stop level} {
+    global edge
+    return [list [at $start] 0 [at [expr {$start + $edge}]] $level [at $stop] $level [at [expr {$stop + $edge}]] 0]
+}
+
+proc pwl {pairs} {
+    set words {}
+    foreach {time value} $pairs {
+        lappend words [format %.7e $time] $value
+    }
+    return "pwl([join $words])"
+}
+
 # NETLIST COPIES
 # Continuation lines are joined first, so every device is one line.
 proc subcircuit {text cell} {

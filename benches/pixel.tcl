@@ -37,35 +37,6 @@ set work $env(SIGNOFF_DIR)
 set edge [dict get $timing edge_us]
 set offset [expr {$preamble_us - [dict get $timing flush start]}]
 
-proc at {row_us} {
-    global offset
-    return [expr {($row_us + $offset) * 1e-6}]
-}
-
-proc window {name} {
-    global timing
-    set start [dict get $timing $name start]
-    return [list $start [expr {$start + [dict get $timing $name width]}]]
-}
-
-proc held {stop level} {
-    global edge
-    return [list 0 $level [at $stop] $level [at [expr {$stop + $edge}]] 0]
-}
-
-proc raised {start stop level} {
-    global edge
-    return [list [at $start] 0 [at [expr {$start + $edge}]] $level [at $stop] $level [at [expr {$stop + $edge}]] 0]
-}
-
-proc pwl {pairs} {
-    set words {}
-    foreach {time value} $pairs {
-        lappend words [format %.7e $time] $value
-    }
-    return "pwl([join $words])"
-}
-
 lassign [window flush] flush_start flush_end
 lassign [window rst] rst_start rst_end
 lassign [window sel] sel_start sel_end

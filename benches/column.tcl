@@ -1,0 +1,336 @@
+package require Tcl 8.6
+
+set root [pwd]
+set bench_name column
+source [file join $root benches common.tcl]
+set timing [source [file join $root sizing timing.tcl]]
+
+# BENCH CONSTANTS
+set line_reference_current 1e-6         ;# into the NBIAS reference, about 8 uA in the load
+set buffer_reference_current 0.5e-6     ;# out of the PBIAS reference, standing current of each follower
+set bus_current 5e-6                    ;# ideal bus load on OUTR and OUTS
+set line_cap 2e-12
+set bus_cap 2e-12
+set hold_cap 1e-12                      ;# nominal CR and CS, for the hand kT/C
+set fd_sweep {2.0 4.2 0.01}
+set fd_floor 2.3
+set noise_band {1 1e10}
+set points_per_decade 20
+set spice_options "gmin=1e-15 reltol=1e-5"
+
+# A node that a switch leaves floating is held to the column line through
+# this resistor, which ngspice treats as noiseless. Its pole with the hold
+# capacitor lies near 0.1 Hz, below the noise band.
+set hold_resistance 1e12
+
+require_environment {HEADER NETLIST DIR TEMP CORNER}
+set work $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+
+# TIME BASE
+set preamble_us 0.5
+set edge [dict get $timing edge_us]
+set offset [expr {$preamble_us - [dict get $timing flush start]}]
+lassign [window flush] flush_start flush_end
+lassign [window rst] rst_start rst_end
+lassign [window shr] shr_start shr_end
+lassign [window shs] shs_start shs_end
+set vtxh [dict get $timing vtxh]
+
+# The CDS period runs from the end of the reset sample to the end of the signal sample.
+set cds_period [expr {($shs_end - $shr_end) * 1e-6}]
+
+# NETLIST COPIES
+set netlist [read_text $env(SIGNOFF_NETLIST)]
+set cells {
+    pixel {copy pixel_probed nets {fd} ports {vddpix vss col sel rst tx}}
+    column {copy column_probed nets {hr hs} ports {col nbias pbias shr shs csel vdd vss outr outs}}
+}
+dict for {cell settings} $cells {
+    if {[catch {probed_copy $netlist $cell [dict get $settings nets] [dict get $settings copy]} result]} {
+        fail $result
+    }
+    lassign $result ports text
+    foreach port $ports {
+        if {$port ni [dict get $settings ports]} {
+            fail "the $cell has a port [string toupper $port] that the bench does not drive"
+        }
+    }
+    foreach port [dict get $settings ports] {
+        if {$port ni $ports} {
+            fail "the $cell has no port [string toupper $port]"
+        }
+    }
+    dict set cells $cell order [concat $ports [dict get $settings nets]]
+    dict set cells $cell text $text
+}
+
+# SWITCHES
+# The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so every
+# device that is on as a switch during a .noise run is replaced, in these
+# copies only, by a resistor of 1/gds at the same operating point. Switches
+# are found by the ports that reach them, which an extracted netlist keeps.
+proc kit_device {words} {
+    set model [lindex $words 5]
+    if {[string index [lindex $words 0] 0] ne "x" || ![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} $model -> type]} {
+        return ""
+    }
+    return $type
+}
+
+proc find_devices {cell type role nets} {
+    global cells
+    set found {}
+    foreach line [split [dict get $cells $cell text] \n] {
+        set words [device_words $line]
+        if {[kit_device $words] ne $type} continue
+        lassign $words name drain gate source
+        if {($role eq "gate" && $gate in $nets) || ($role eq "channel" && ($drain in $nets || $source in $nets))} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+# Names as ngspice flattens them inside the instance.
+proc flat_name {instance device type} {
+    return "m.$instance.$device.msky130_fd_pr__${type}_g5v0d10v5"
+}
+
+set instances {pixel xpix column xcol}
+set phases {
+    track {
+        select {pixel nfet gate sel}
+        switch {column nfet gate shr}
+        inverter {column pfet gate csel}
+    }
+    read {
+        select {pixel nfet gate sel}
+        column_select {column pfet channel {outr outs}}
+        inverter {column nfet gate csel}
+    }
+}
+dict for {phase groups} $phases {
+    dict for {group selection} $groups {
+        lassign $selection cell type role nets
+        set devices [find_devices $cell $type $role $nets]
+        if {$devices eq ""} {
+            fail "the $cell has no $type with its [expr {$role eq "gate" ? "gate on" : "channel at"}] [string toupper [join $nets /]], the $group switch of the $phase phase"
+        }
+        dict set switches $phase $group [list $cell $type $devices]
+    }
+}
+
+proc replaced_copy {cell phase resistances} {
+    global cells
+    set lines {}
+    foreach line [split [dict get $cells $cell text] \n] {
+        set words [device_words $line]
+        set name [lindex $words 0]
+        if {[dict exists $resistances $name]} {
+            lassign $words name drain gate source
+            set line "r$name $drain $source [format %.6e [dict get $resistances $name]]"
+        }
+        lappend lines $line
+    }
+    set first [lindex $lines 0]
+    regsub {^\.subckt \S+} $first ".subckt ${cell}_$phase" first
+    return [join [lreplace $lines 0 0 $first] \n]
+}
+
+# DECKS
+proc instance {name cell copy nodes} {
+    global cells
+    set words [lmap port [dict get $cells $cell order] {dict get $nodes $port}]
+    return "$name [join $words] $copy"
+}
+
+# Levels of the controls, 0 or the supply, and what drives FD.
+proc chain {copies controls fd extra} {
+    global line_reference_current buffer_reference_current bus_current line_cap bus_cap
+    set level [lmap name {sel rst shr shs csel} {expr {[dict get $controls $name] ? "{vdd}" : 0}}]
+    lassign $level sel rst shr shs csel
+    set lines [list \
+        "vdd vdd 0 {vdd}" \
+        "vsel sel 0 $sel" \
+        "vrst rst 0 $rst" \
+        "vtx tx 0 0" \
+        "vshr shr 0 $shr" \
+        "vshs shs 0 $shs" \
+        "vcsel csel 0 $csel" \
+        [instance xpix pixel [dict get $copies pixel] {vddpix vdd vss 0 col col sel sel rst rst tx tx fd fd}] \
+        [instance xcol column [dict get $copies column] {
+            col col nbias nbias pbias pbias shr shr shs shs csel csel vdd vdd vss 0 outr outr outs outs hr hr hs hs}] \
+        "iline_reference vdd nbias $line_reference_current" \
+        "xline_reference nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8" \
+        "ibuffer_reference pbias 0 $buffer_reference_current" \
+        "xbuffer_reference pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8" \
+        "cline col 0 $line_cap" \
+        "cbus_r outr 0 $bus_cap" \
+        "cbus_s outs 0 $bus_cap"]
+    if {[dict get $controls csel]} {
+        lappend lines "ibus_r vdd outr $bus_current" "ibus_s vdd outs $bus_current"
+    }
+    if {$fd ne ""} {
+        lappend lines "vfd fd 0 $fd"
+    }
+    return [concat $lines $extra]
+}
+
+proc holders {nodes} {
+    global hold_resistance
+    return [lmap node $nodes {string cat "rhold_$node $node col $hold_resistance noisy=0"}]
+}
+
+proc write_deck {file title includes circuit control} {
+    global env work spice_options
+    set lines [list "* $title" ".include \"$env(SIGNOFF_HEADER)\""]
+    foreach name $includes {
+        lappend lines ".include \"[file join $work $name]\""
+    }
+    lappend lines ".option $spice_options" {*}$circuit .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        {*}$control quit .endc .end
+    write_text [file join $work $file] [join $lines \n]
+}
+
+# One row of numbers under a row of names, as wrdata writes an operating point.
+proc read_row {path} {
+    set lines [lmap line [split [read_text $path] \n] {expr {[string trim $line] eq "" ? [continue] : $line}}]
+    if {[llength $lines] != 2} {
+        fail "[file tail $path] holds [llength $lines] lines, not a header and one row"
+    }
+    lassign $lines names values
+    if {[llength $names] != [llength $values]} {
+        fail "[file tail $path] has [llength $values] values against [llength $names] names"
+    }
+    set row {}
+    foreach name $names value $values {
+        if {![string is double -strict $value] || $value in {nan inf -inf}} {
+            fail "[file tail $path] holds $value for $name"
+        }
+        dict set row $name $value
+    }
+    return $row
+}
+
+foreach cell {pixel column} {
+    write_text [file join $work [dict get $cells $cell copy].spice] [dict get $cells $cell text]
+}
+set probed [dict create pixel pixel_probed column column_probed]
+set includes {pixel_probed.spice column_probed.spice}
+
+# RESET LEVEL
+# FD is reset as in the row, after the flush, with the pixel selected and the
+# line biased throughout. It is read at the end of the reset sample. A reset
+# from the operating point alone leaves FD some 0.3 V higher.
+set rst_wave [concat [held $flush_end {{vdd}}] [raised $rst_start $rst_end {{vdd}}]]
+set tx_wave [raised $flush_start $flush_end $vtxh]
+set reset_read [at $shr_end]
+set circuit [lmap line [chain $probed {sel 1 rst 0 shr 1 shs 1 csel 1} "" {}] {
+    switch -glob -- $line {
+        "vrst *" {string cat "vrst rst 0 " [pwl $rst_wave]}
+        "vtx *" {string cat "vtx tx 0 " [pwl $tx_wave]}
+        default {set line}
+    }
+}]
+write_deck reset.sp "column chain, FD reset level, $corner" $includes $circuit [list \
+    [format "tran 1n %.7e 0 2n" [at [expr {$shr_end + 0.1}]]] \
+    "wrdata [file join $work reset.txt] v(fd) v(col)"]
+set reset_data [simulate reset.sp]
+
+# DC SWEEP
+lassign $fd_sweep sweep_start sweep_stop sweep_step
+write_deck dc.sp "column chain, FD swept, $corner" $includes [chain $probed {sel 1 rst 0 shr 1 shs 1 csel 1} $sweep_start {}] [list \
+    "dc vfd $sweep_start $sweep_stop $sweep_step" \
+    "wrdata [file join $work dc.txt] v(col) v(hr) v(hs) v(outr) v(outs)"]
+set dc_data [simulate dc.sp]
+set figures [post column_post.py [list sweep --data $dc_data --reset $reset_data --reset-time $reset_read --floor $fd_floor]]
+set fd_reset [dict get $figures fd_reset_v]
+
+# OPERATING POINTS
+# Track: SHR on, as at the end of the reset sample. Read: both samples held
+# and CSEL on. FD sits at its reset level in both.
+set phase_controls {
+    track {sel 1 rst 0 shr 1 shs 0 csel 0}
+    read {sel 1 rst 0 shr 0 shs 0 csel 1}
+}
+set phase_holders {track {hs} read {hr hs}}
+dict for {phase controls} $phase_controls {
+    set names {}
+    set vectors {}
+    dict for {group found} [dict get $switches $phase] {
+        lassign $found cell type devices
+        foreach device $devices {
+            lappend names "$cell $device"
+            lappend vectors "@[flat_name [dict get $instances $cell] $device $type]\[gds\]"
+        }
+    }
+    set control {op}
+    set written {}
+    for {set index 0} {$index < [llength $vectors]} {incr index} {
+        lappend control "let gds_$index = [lindex $vectors $index]"
+        lappend written gds_$index
+    }
+    lappend control "wrdata [file join $work op_$phase.txt] v(col) v(hr) v(hs) v(outr) [join $written]"
+    write_deck op_$phase.sp "column chain, $phase operating point, $corner" $includes \
+        [chain $probed $controls [format %.6f $fd_reset] [holders [dict get $phase_holders $phase]]] $control
+    set row [read_row [simulate op_$phase.sp]]
+
+    set resistances {pixel {} column {}}
+    for {set index 0} {$index < [llength $names]} {incr index} {
+        lassign [lindex $names $index] cell device
+        set conductance [dict get $row gds_$index]
+        if {$conductance <= 0} {
+            fail "$device of the $cell has gds $conductance in the $phase phase, so it is not on"
+        }
+        dict set resistances $cell $device [expr {1.0 / $conductance}]
+    }
+    dict set operating $phase $row
+    foreach cell {pixel column} {
+        write_text [file join $work ${cell}_$phase.spice] [replaced_copy $cell $phase [dict get $resistances $cell]]
+    }
+}
+
+# NOISE
+# Contributors are named by the devices that ngspice lists in its noise plot.
+proc group_argument {phase name devices} {
+    return [list --group "$phase:$name=[join $devices ,]"]
+}
+
+proc gated {cell instance type nets} {
+    return [lmap device [find_devices $cell $type gate $nets] {flat_name $instance $device $type}]
+}
+
+proc resistors {phase group} {
+    global switches instances
+    lassign [dict get $switches $phase $group] cell type devices
+    return [lmap device $devices {string cat "r." [dict get $instances $cell] ".r$device"}]
+}
+
+set noise_control [list "set sqrnoise" \
+    "noise v(OUTPUT) vfd dec $points_per_decade [join $noise_band] 1" \
+    "setplot noise1" "set filetype=ascii" "write [file join $work DATA]"]
+set outputs {track hr read outr,outs}
+dict for {phase controls} $phase_controls {
+    set control [string map [list OUTPUT [dict get $outputs $phase] DATA noise_$phase.txt] $noise_control]
+    set copies [dict create pixel pixel_$phase column column_$phase]
+    set circuit [chain $copies $controls "dc [format %.6f $fd_reset] ac 1" [holders [dict get $phase_holders $phase]]]
+    write_deck noise_$phase.sp "column chain, $phase phase noise, $corner" [list pixel_$phase.spice column_$phase.spice] $circuit $control
+    dict set noise_data $phase [simulate noise_$phase.sp]
+}
+
+set arguments [list noise --track [dict get $noise_data track] --read [dict get $noise_data read] \
+    --period $cds_period --band {*}$noise_band --temp $env(SIGNOFF_TEMP) --hold-cap $hold_cap --line-cap $line_cap]
+lappend arguments {*}[group_argument track follower [gated pixel xpix nfet {fd}]]
+lappend arguments {*}[group_argument track select [resistors track select]]
+lappend arguments {*}[group_argument track load [gated column xcol nfet {nbias}]]
+lappend arguments {*}[group_argument track reference [list m.xline_reference.msky130_fd_pr__nfet_g5v0d10v5]]
+lappend arguments {*}[group_argument track switch [resistors track switch]]
+lappend arguments {*}[group_argument track buffer_track [gated column xcol pfet {hr hs pbias}]]
+lappend arguments {*}[group_argument read buffer [concat [gated column xcol pfet {hr hs pbias}] [resistors read column_select]]]
+lappend arguments {*}[group_argument read buffer_reference [list m.xbuffer_reference.msky130_fd_pr__pfet_g5v0d10v5]]
+set figures [dict merge $figures [post column_post.py $arguments]]
+
+dict for {name value} $figures {
+    puts "$name = $value"
+}

@@ -1,0 +1,81 @@
+import argparse
+import math
+
+import numpy as np
+
+
+class Unreadable(Exception):
+    pass
+
+
+class Table:
+    def __init__(self, path, scale="time", unit="s"):
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise Unreadable(f"{path}: {error.strerror}") from None
+        lines = [line for line in text.split("\n") if line.strip()]
+        if not lines:
+            raise Unreadable(f"{path} is empty")
+
+        header = lines[0].split()
+        if header[0] != scale:
+            raise Unreadable(f"{path} does not start with a header line naming {scale}")
+        self.names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
+        if len(set(self.names)) != len(self.names):
+            raise Unreadable(f"{path} names a column twice")
+
+        rows = []
+        for number, line in enumerate(lines[1:], 2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise Unreadable(f"{path} line {number} has {len(fields)} fields against {len(header)} names")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
+        if len(rows) < 2:
+            raise Unreadable(f"{path} holds fewer than two {scale} points")
+        self.data = np.array(rows)
+        if not np.all(np.isfinite(self.data)):
+            raise Unreadable(f"{path} holds NaN or an infinite value")
+        self.time = self.data[:, 0]
+        if np.any(np.diff(self.time) < 0):
+            raise Unreadable(f"{path} has {scale} running backwards")
+        self.path = path
+        self.unit = unit
+
+    def column(self, name):
+        if name not in self.names:
+            raise Unreadable(f"{self.path} has no column {name}")
+        return self.data[:, self.names.index(name)]
+
+    def _inside(self, time):
+        if not self.time[0] <= time <= self.time[-1]:
+            raise Unreadable(f"{self.path} covers {self.time[0]:g} to {self.time[-1]:g} {self.unit}, not {time:g} {self.unit}")
+
+    def at(self, name, time):
+        self._inside(time)
+        return float(np.interp(time, self.time, self.column(name)))
+
+    def lowest(self, name, start, stop):
+        self._inside(start)
+        self._inside(stop)
+        values = self.column(name)
+        inside = values[(self.time >= start) & (self.time <= stop)]
+        return float(min(inside.min(initial=math.inf), self.at(name, start), self.at(name, stop)))
+
+
+def positive(text):
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return value
