@@ -115,7 +115,7 @@ dict for {phase groups} $phases {
         lassign $selection cell type role nets
         set devices [find_devices $cell $type $role $nets]
         if {$devices eq ""} {
-            fail "the $cell has no $type with its [expr {$role eq "gate" ? "gate on" : "channel at"}] [string toupper [join $nets /]], the $group switch of the $phase phase"
+            fail "the $cell has no $type with its [expr {$role eq "gate" ? "gate on" : "channel at"}] [string toupper [join $nets /]], which the $phase phase needs as a switch"
         }
         dict set switches $phase $group [list $cell $type $devices]
     }

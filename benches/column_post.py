@@ -111,10 +111,16 @@ class Spectra:
 
 
 def density_on(frequency, density, grid):
-    """Interpolated as straight lines in log-log, which suits white, 1/f and pole slopes."""
-    floor = np.log(np.finfo(float).tiny)
-    logs = np.log(np.maximum(density, np.finfo(float).tiny))
-    return np.exp(np.maximum(np.interp(np.log(grid), np.log(frequency), logs), floor))
+    """Straight lines in log-log between positive points, which suits white, 1/f and pole slopes; linear next to a zero."""
+    logs = np.log(frequency)
+    right = np.clip(np.searchsorted(logs, np.log(grid)), 1, len(logs) - 1)
+    left = right - 1
+    share = (np.log(grid) - logs[left]) / (logs[right] - logs[left])
+    low, high = density[left], density[right]
+    positive = (low > 0) & (high > 0)
+    safe_low, safe_high = np.where(positive, low, 1.0), np.where(positive, high, 1.0)
+    logarithmic = np.exp(np.log(safe_low) * (1 - share) + np.log(safe_high) * share)
+    return np.where(positive, logarithmic, low * (1 - share) + high * share)
 
 
 def integral(frequency, density, band, period=None):

@@ -1,0 +1,352 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set cases [file join $root tests cases column_bench]
+set post [file join $root benches column_post.py]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] column_bench_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# HELPERS
+proc run {args} {
+    set errors [file join $::scratch stderr.txt]
+    set code 0
+    if {[catch {exec {*}$args 2> $errors} output options]} {
+        set code 1
+        lassign [dict get $options -errorcode] kind - status
+        if {$kind eq "CHILDSTATUS"} {
+            set code $status
+        }
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    set handle [open $errors]
+    set text [read $handle]
+    close $handle
+    return [list $code $output $text]
+}
+
+proc figures {output} {
+    set found {}
+    foreach line [split [string trim $output] \n] {
+        regexp {^(\w+) = (\S+)$} $line -> name value
+        dict set found $name $value
+    }
+    return $found
+}
+
+proc near {value expected {tolerance 1e-6}} {
+    expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-12)}
+}
+
+proc refused {result pattern} {
+    lassign $result code output text
+    expr {$code != 0 && [string trim $output] eq "" && [regexp -- $pattern $text]}
+}
+
+proc figure {result name} {
+    lassign $result code output
+    if {$code != 0} {
+        return "exit $code"
+    }
+    return [dict get [figures $output] $name]
+}
+
+proc sweep {data {reset reset_basic.txt} args} {
+    run python3 $::post sweep --data [file join $::cases $data] --reset [file join $::cases $reset] \
+        --reset-time 5.3e-6 --floor 2.3 {*}$args
+}
+
+set groups {--group track:follower=m.xpix.m1 --group track:switch=r.xcol.rsw --group read:buffer=m.xcol.mbuf}
+
+proc noise {track {read noise_read.txt} args} {
+    set arguments [list --track [file join $::cases $track] --read [file join $::cases $read] \
+        --period 1e-3 --band 1 1250 --temp 27 --hold-cap 1e-12 --line-cap 2e-12]
+    if {![string match *--group* $args]} {
+        lappend arguments {*}$::groups
+    }
+    run python3 $::post noise {*}$arguments {*}$args
+}
+
+# White density S over the band with the CDS weight 4 sin^2(pi f T), in closed form.
+proc weighted_white {density start stop period} {
+    set pi [expr {acos(-1)}]
+    expr {$density * (2 * ($stop - $start) - (sin(2 * $pi * $stop * $period) - sin(2 * $pi * $start * $period)) / ($pi * $period))}
+}
+
+# SWEEP ARITHMETIC
+test sweep-figures {every sweep figure from the hand case} -body {
+    lassign [sweep dc_least_first.txt] code output
+    set values [figures $output]
+    list $code [near [dict get $values fd_reset_v] 3.0] [near [dict get $values dout_dfd] 0.6] \
+        [near [dict get $values line_min_v] 0.8] [near [dict get $values out_span_v] 0.56]
+} -result {0 1 1 1 1}
+
+test sweep-least-first {the least gain is taken when it is the first segment above the floor} -body {
+    near [figure [sweep dc_least_first.txt] dout_dfd] 0.6
+} -result 1
+
+test sweep-least-last {the least gain is taken when it is the last segment under the reset level} -body {
+    near [figure [sweep dc_least_last.txt] dout_dfd] 0.6
+} -result 1
+
+test sweep-least-middle {the least gain is taken when it is a middle segment} -body {
+    near [figure [sweep dc_least_middle.txt] dout_dfd] 0.6
+} -result 1
+
+test sweep-outside-range {segments below the floor and above the reset level are left out} -body {
+    list [near [figure [sweep dc_least_last.txt] dout_dfd] 0.6] [near [figure [sweep dc_least_last.txt reset_top.txt] dout_dfd] 0.1]
+} -result {1 1}
+
+test sweep-line-between {the line level is read between sweep points} -body {
+    near [figure [sweep dc_least_first.txt reset_basic.txt --floor 2.35] line_min_v] 0.85
+} -result 1
+
+test sweep-reset-at-end {a reset level on the last sweep point is read} -body {
+    lindex [sweep dc_least_first.txt reset_top.txt] 0
+} -result 0
+
+test sweep-reset-past-end {a reset level just past the sweep fails} -body {
+    refused [sweep dc_least_first.txt reset_high.txt] {covers 2 to 3.2 V, not 3.21 V}
+} -result 1
+
+test sweep-floor-at-start {a floor on the first sweep point is read} -body {
+    lindex [sweep dc_least_first.txt reset_basic.txt --floor 2.0] 0
+} -result 0
+
+test sweep-floor-past-start {a floor just below the sweep fails} -body {
+    refused [sweep dc_least_first.txt reset_basic.txt --floor 1.99] {covers 2 to 3.2 V, not 1.99 V}
+} -result 1
+
+test sweep-reset-at-floor {a reset level on the floor fails} -body {
+    refused [sweep dc_least_first.txt reset_basic.txt --floor 3.0] {not above the floor}
+} -result 1
+
+# SWEEP INPUT
+test sweep-missing {a missing sweep file fails} -body {
+    refused [sweep dc_absent.txt] {No such file}
+} -result 1
+
+test sweep-truncated {a sweep cut short fails} -body {
+    refused [sweep dc_truncated.txt] {line 9 has 3 fields}
+} -result 1
+
+test sweep-text {a sweep field that is not a number fails} -body {
+    refused [sweep dc_text.txt] {line 5 holds a field that is not a number}
+} -result 1
+
+test sweep-no-line {a sweep without the column line fails} -body {
+    refused [sweep dc_no_col.txt] {no column col}
+} -result 1
+
+test sweep-no-fd {a reset run without FD fails} -body {
+    refused [sweep dc_least_first.txt reset_no_fd.txt] {no column fd}
+} -result 1
+
+test sweep-wrong-scale {a transient table given as the sweep fails} -body {
+    refused [sweep reset_basic.txt] {does not start with a header line naming v-sweep}
+} -result 1
+
+# NOISE ARITHMETIC
+# The hand case holds white densities: follower 1e-12, switch 2e-12 and an
+# ungrouped resistor 0.5e-12 V^2/Hz in the track phase, buffer 1e-12 in the read phase.
+test noise-cds-weight {the track phase is weighted by 4 sin^2(pi f T), against the closed form} -body {
+    set values [figures [lindex [noise noise_track.txt] 1]]
+    set expected [expr {sqrt([weighted_white 3.5e-12 1 1250 1e-3]) * 1e6}]
+    list [near [dict get $values noise_track_uv] $expected 1e-3] \
+        [near [dict get $values noise_follower_uv] [expr {sqrt([weighted_white 1e-12 1 1250 1e-3]) * 1e6}] 1e-3] \
+        [near [dict get $values noise_switch_uv] [expr {sqrt([weighted_white 2e-12 1 1250 1e-3]) * 1e6}] 1e-3] \
+        [near [dict get $values noise_track_other_uv] [expr {sqrt([weighted_white 0.5e-12 1 1250 1e-3]) * 1e6}] 1e-3]
+} -result {1 1 1 1}
+
+test noise-weight-not-flat {the weighted figure differs from twice the flat integral by the sine term} -body {
+    set weighted [figure [noise noise_track.txt] noise_track_uv]
+    expr {abs($weighted / (sqrt(2 * 3.5e-12 * 1249) * 1e6) - 1) > 0.05}
+} -result 1
+
+test noise-read-flat {the read phase is integrated without weight} -body {
+    set values [figures [lindex [noise noise_track.txt] 1]]
+    list [near [dict get $values noise_read_uv] [expr {sqrt(1e-12 * 1249) * 1e6}] 1e-3] \
+        [near [dict get $values noise_buffer_uv] [expr {sqrt(1e-12 * 1249) * 1e6}] 1e-3] \
+        [near [dict get $values noise_read_other_uv] 0]
+} -result {1 1 1}
+
+test noise-read-flicker {a 1/f density between the frequency points integrates to its logarithm} -body {
+    near [figure [noise noise_track.txt noise_read_flicker.txt] noise_read_uv] [expr {sqrt(1e-10 * log(1250)) * 1e6}] 1e-4
+} -result 1
+
+test noise-total {the two phases add as power} -body {
+    set values [figures [lindex [noise noise_track.txt] 1]]
+    set expected [expr {sqrt([weighted_white 3.5e-12 1 1250 1e-3] + 1e-12 * 1249) * 1e6}]
+    near [dict get $values read_noise_uv] $expected 1e-3
+} -result 1
+
+test noise-ktc {hand kT/C at the corner temperature, alone and with the line capacitance in series} -body {
+    set values [figures [lindex [noise noise_track.txt {noise_read.txt} --temp 85] 1]]
+    set thermal [expr {1.380649e-23 * 358.15}]
+    list [near [dict get $values ktc_hand_uv] [expr {sqrt($thermal / 1e-12) * 1e6}]] \
+        [near [dict get $values ktc_line_uv] [expr {sqrt($thermal / 1e-12 * 2.0 / 3.0) * 1e6}]] \
+        [near [dict get $values ktc_switch_uv] [expr {sqrt([weighted_white 2e-12 1 1250 1e-3] / 2) * 1e6}] 1e-3]
+} -result {1 1 1}
+
+test noise-band-at-end {a band ending on the last frequency is read} -body {
+    lindex [noise noise_track.txt noise_read.txt --band 1 1e4] 0
+} -result 0
+
+test noise-band-past-end {a band just past the last frequency fails} -body {
+    refused [noise noise_track.txt noise_read.txt --band 1 1.001e4] {covers 1 to 10000 Hz, not 1 to 10010 Hz}
+} -result 1
+
+test noise-band-before-start {a band starting just under the first frequency fails} -body {
+    refused [noise noise_track.txt noise_read.txt --band 0.999 1250] {not 0.999 to 1250 Hz}
+} -result 1
+
+# NOISE INPUT
+test noise-missing {a missing noise file fails} -body {
+    refused [noise noise_absent.txt] {No such file}
+} -result 1
+
+test noise-empty {an empty noise file fails} -body {
+    refused [noise noise_empty.txt] {no Values section}
+} -result 1
+
+test noise-truncated {a noise file cut short fails} -body {
+    refused [noise noise_truncated.txt] {values against 17 points of 9 variables}
+} -result 1
+
+test noise-nan {a NaN in a noise file fails} -body {
+    refused [noise noise_nan.txt] {NaN}
+} -result 1
+
+test noise-text {a noise value that is not a number fails} -body {
+    refused [noise noise_text.txt] {not a number}
+} -result 1
+
+test noise-order {frequencies out of order fail} -body {
+    refused [noise noise_order.txt] {not positive and rising}
+} -result 1
+
+test noise-negative {a negative device density fails, as a fully-on switch left as a device gives} -body {
+    refused [noise noise_negative.txt] {gives onoise_r.xcol.rsw a negative density}
+} -result 1
+
+test noise-unsummed {device densities that do not add up to the total fail} -body {
+    refused [noise noise_unsummed.txt] {do not add up}
+} -result 1
+
+test noise-not-squared {a spectrum without sqrnoise fails} -body {
+    refused [noise noise_not_squared.txt] {not a squared noise spectrum}
+} -result 1
+
+test noise-no-spectrum {a noise file without onoise_spectrum fails} -body {
+    refused [noise noise_no_spectrum.txt] {no onoise_spectrum}
+} -result 1
+
+test noise-no-devices {a noise file without device densities fails} -body {
+    refused [noise noise_no_devices.txt] {lists no device}
+} -result 1
+
+test noise-read-garbled {a garbled read-phase file fails too} -body {
+    refused [noise noise_track.txt noise_truncated.txt] {noise_truncated.txt holds}
+} -result 1
+
+test noise-unknown-device {a group naming a device that the run does not list fails} -body {
+    refused [noise noise_track.txt noise_read.txt --group track:switch=r.xcol.rsw --group track:follower=m.xpix.m2] \
+        {no noise of device m.xpix.m2}
+} -result 1
+
+test noise-device-twice {a device in two groups of one phase fails} -body {
+    refused [noise noise_track.txt noise_read.txt --group track:switch=r.xcol.rsw --group track:follower=r.xcol.rsw] \
+        {in another group}
+} -result 1
+
+test noise-no-switch {a run without a switch group fails} -body {
+    refused [noise noise_track.txt noise_read.txt --group track:follower=m.xpix.m1] {needs a switch group}
+} -result 1
+
+test noise-garbled-group {a group that cannot be read fails} -body {
+    refused [noise noise_track.txt noise_read.txt --group track:switch=] {not PHASE:NAME=DEVICE}
+} -result 1
+
+# BENCH SCRIPT
+proc bench {netlist {header nokit_header.spice} {path ""}} {
+    global env scratch cases
+    set saved [array get env]
+    array set env [list SIGNOFF_HEADER [file join $cases $header] SIGNOFF_NETLIST [file join $cases $netlist] \
+        SIGNOFF_DIR $scratch SIGNOFF_TEMP 27 SIGNOFF_CORNER tt]
+    if {$path ne ""} {
+        set env(PATH) $path
+    }
+    try {
+        return [run [info nameofexecutable] [file join $::root benches column.tcl]]
+    } finally {
+        restore $saved
+    }
+}
+
+# Unsetting the whole env array would cut it off from the process environment.
+proc restore {saved} {
+    global env
+    foreach name [array names env] {
+        if {![dict exists $saved $name]} {
+            unset env($name)
+        }
+    }
+    array set env $saved
+}
+
+proc first_line {file} {
+    set handle [open [file join $::scratch $file]]
+    set line [gets $handle]
+    close $handle
+    return $line
+}
+
+test bench-no-environment {the bench fails outside signoff} -body {
+    set saved [array get env]
+    array unset env SIGNOFF_*
+    try {
+        refused [run [info nameofexecutable] [file join $root benches column.tcl]] {SIGNOFF_HEADER is not set}
+    } finally {
+        restore $saved
+    }
+} -result 1
+
+test bench-no-column {a netlist without the column fails} -body {
+    refused [bench column_absent.spice] {no complete .subckt column}
+} -result 1
+
+test bench-no-pixel {a netlist without the pixel fails} -body {
+    refused [bench pixel_absent.spice] {no complete .subckt pixel}
+} -result 1
+
+test bench-no-hold-node {a column without HR fails} -body {
+    refused [bench column_no_hr.spice] {the column netlist has no net HR}
+} -result 1
+
+test bench-extra-port {a column port that the bench does not drive fails} -body {
+    refused [bench column_extra_port.spice] {the column has a port TEST}
+} -result 1
+
+test bench-no-switch {a column with no device gated by SHR fails} -body {
+    refused [bench column_no_shr_switch.spice] {no nfet with its gate on SHR, which the track phase needs as a switch}
+} -result 1
+
+test bench-probed-copies {an extracted-style netlist gets HR, HS and FD as ports of the copies} -body {
+    file delete -force [file join $scratch column_probed.spice] [file join $scratch pixel_probed.spice]
+    bench chain_extracted.spice
+    list [first_line column_probed.spice] [first_line pixel_probed.spice]
+} -result {{.subckt column_probed col nbias pbias shr shs csel vdd vss outr outs hr hs} {.subckt pixel_probed vddpix vss col sel rst tx fd}}
+
+test bench-nokit {models of a kit that is not here stop the bench} -body {
+    refused [bench chain_schematic.spice] {ngspice stopped on reset.sp \(Error: Could not find library file nokit}
+} -result 1
+
+test bench-no-ngspice {a missing ngspice fails the bench} -body {
+    file mkdir [file join $scratch empty]
+    refused [bench chain_schematic.spice nokit_header.spice [file join $scratch empty]] {ngspice failed on reset.sp}
+} -result 1
+
+file delete -force $scratch
+cleanupTests
