@@ -285,7 +285,6 @@ dict for {phase controls} $phase_controls {
         }
         dict set resistances $cell $device [expr {1.0 / $conductance}]
     }
-    dict set operating $phase $row
     foreach cell {pixel column} {
         write_text [file join $work ${cell}_$phase.spice] [replaced_copy $cell $phase [dict get $resistances $cell]]
     }
