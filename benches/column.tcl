@@ -8,7 +8,7 @@ set timing [source [file join $root sizing timing.tcl]]
 # BENCH CONSTANTS
 set line_reference_current 1e-6         ;# into the NBIAS reference, about 8 uA in the load
 set buffer_reference_current 0.5e-6     ;# out of the PBIAS reference, standing current of each follower
-set bus_current 5e-6                    ;# ideal bus load on OUTR and OUTS
+set bus_current 5e-6                    ;# ideal bus load on OUTR and OUTS, so it adds no noise
 set line_cap 2e-12
 set bus_cap 2e-12
 set hold_cap 1e-12                      ;# nominal CR and CS, for the hand kT/C
@@ -16,6 +16,7 @@ set fd_sweep {2.0 4.2 0.01}
 set fd_floor 2.3
 set noise_band {1 1e10}
 set points_per_decade 20
+set max_shift_mv 5.0                    ;# node moves allowed when switches become resistors
 set spice_options "gmin=1e-15 reltol=1e-5"
 
 # A node that a switch leaves floating is held to the column line through
@@ -275,6 +276,7 @@ dict for {phase controls} $phase_controls {
     write_deck op_$phase.sp "column chain, $phase operating point, $corner" $includes \
         [chain $probed $controls [format %.6f $fd_reset] [holders [dict get $phase_holders $phase]]] $control
     set row [read_row [simulate op_$phase.sp]]
+    dict set operating $phase $row
 
     set resistances {pixel {} column {}}
     for {set index 0} {$index < [llength $names]} {incr index} {
@@ -306,17 +308,33 @@ proc resistors {phase group} {
     return [lmap device $devices {string cat "r." [dict get $instances $cell] ".r$device"}]
 }
 
-set noise_control [list "set sqrnoise" \
+set noise_control [list op "wrdata [file join $work LEVELS] v(col) v(hr) v(hs) v(outr)" "set sqrnoise" \
     "noise v(OUTPUT) vfd dec $points_per_decade [join $noise_band] 1" \
     "setplot noise1" "set filetype=ascii" "write [file join $work DATA]"]
 set outputs {track hr read outr,outs}
+set largest_shift 0.0
 dict for {phase controls} $phase_controls {
-    set control [string map [list OUTPUT [dict get $outputs $phase] DATA noise_$phase.txt] $noise_control]
+    set control [string map [list OUTPUT [dict get $outputs $phase] DATA noise_$phase.txt LEVELS levels_$phase.txt] $noise_control]
     set copies [dict create pixel pixel_$phase column column_$phase]
     set circuit [chain $copies $controls "dc [format %.6f $fd_reset] ac 1" [holders [dict get $phase_holders $phase]]]
     write_deck noise_$phase.sp "column chain, $phase phase noise, $corner" [list pixel_$phase.spice column_$phase.spice] $circuit $control
     dict set noise_data $phase [simulate noise_$phase.sp]
+
+    # The resistors must leave every node where the switches had it.
+    set levels [file join $work levels_$phase.txt]
+    if {![file exists $levels]} {
+        fail "ngspice wrote no levels_$phase.txt; see [file join $work noise_$phase.log]"
+    }
+    set row [read_row $levels]
+    foreach node {col hr hs outr} {
+        set shift [expr {abs([dict get $row v($node)] - [dict get $operating $phase v($node)]) * 1e3}]
+        if {$shift > $max_shift_mv} {
+            fail "[string toupper $node] moves by [format %.3g $shift] mV in the $phase phase when the switches become resistors"
+        }
+        set largest_shift [expr {max($largest_shift, $shift)}]
+    }
 }
+dict set figures switch_shift_mv [format %.6g $largest_shift]
 
 set arguments [list noise --track [dict get $noise_data track] --read [dict get $noise_data read] \
     --period $cds_period --band {*}$noise_band --temp $env(SIGNOFF_TEMP) --hold-cap $hold_cap --line-cap $line_cap]
