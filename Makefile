@@ -7,9 +7,9 @@ CELLS := pixel pixel_array
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout netlists primitives test signoff clean
+.PHONY: all layout netlists primitives sizing test signoff clean
 
-all: netlists layout primitives
+all: netlists layout primitives sizing
 
 netlists: $(SPICE)
 
@@ -38,6 +38,12 @@ build/primitives.stamp: cells/primitives.tcl $(wildcard meadow/*.tcl) $(wildcard
 	@mkdir -p build/gds build/mag build/spice
 	$(MAGIC) cells/primitives.tcl < /dev/null
 	@touch $@
+
+sizing: build/sizing/sizes.tcl
+
+# The run fails, and leaves no sizes, when a check misses at a locked corner.
+build/sizing/sizes.tcl: $(wildcard sizing/*.tcl) xschem/pixel.sch
+	tclsh sizing/size.tcl build/sizing
 
 test: layout
 	tclsh tests/all.tcl

@@ -1,0 +1,225 @@
+Sizing
+======
+
+The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 30 s on one core (under ``taskset -c 0``).
+
+The pixel device sizes are read from the pixel schematic and VTXH and the sampling windows from the row timing, so neither is typed twice. Every figure below comes from the run of ``make sizing`` on this branch on 2026-12-22, unless another run is named.
+
+Assumptions
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - column line and hold capacitor
+     - 2 pF and 1 pF
+     - the specification's settling row and the hold capacitor size
+   * - largest line step
+     - 1.1 V
+     - full-scale charge of the pixel testbench (73600 e-) at 14.7 uV/e- is 1.08 V
+   * - settling error and window
+     - 1 mV in 2.0 us
+     - the specification, and the shorter of the SHR and SHS windows
+   * - line bias
+     - 8 uA, window 5 to 10 uA
+     - meadow-column architecture, Budgets
+   * - lowest FD level at tt
+     - 2.4 V
+     - pixel testbench at tt, full-scale charge
+   * - FD capacitance
+     - 8.2 fF
+     - pixel testbench at tt
+   * - barrier current
+     - 1 pA
+     - see below
+   * - barrier margin
+     - 0.2 V
+     - design review, R1
+   * - buffer pair offset budget
+     - 0.6 mV
+     - meadow-column architecture, Budgets
+   * - column select on-resistance
+     - at most 1 kohm at a 2.1 V bus
+     - 2 ns on the 2 pF bus, and 10 mV of drop at 10 uA
+   * - mismatch sample
+     - 200 devices of each kind, seed 1
+     - chosen here
+
+The corners are the locked ones (tt 27 C, ss 85 C, ff -40 C, all at 5 V) and the crossing with the least barrier margin in the corner crossings note (ff, 85 C, 4.5 V). The crossing is printed with its verdict and gates nothing.
+
+Results
+-------
+
+.. list-table:: kT/C of one 1 pF hold capacitor
+   :header-rows: 1
+
+   * - Temperature
+     - One capacitor
+     - CDS difference
+   * - 300 K
+     - 64.36 uV
+     - 91.02 uV
+   * - 358 K
+     - 70.30 uV
+     - 99.43 uV
+
+The hold capacitor (16 units of 5.44 x 5.44 um) comes to 999.94 fF with the kit's MIM density (2 fF/um2) and edge growth (0.15 um), 0.006 % under 1.00 pF. The kit's low and high capacitor corners give 860 fF and 1153 fF.
+
+.. list-table:: Column line settling at 8 uA, 1.1 V into 3 pF
+   :header-rows: 1
+
+   * - Corner
+     - Slew
+     - Time constant
+     - 7.0 time constants
+     - Total
+   * - tt
+     - 0.413 us
+     - 86.8 ns
+     - 0.608 us
+     - 1.020 us
+   * - ss_hot
+     - 0.413 us
+     - 103.8 ns
+     - 0.727 us
+     - 1.139 us
+   * - ff_cold
+     - 0.413 us
+     - 68.5 ns
+     - 0.479 us
+     - 0.892 us
+
+The time constant is 3 pF times the resistance into the line, taken from a 1 Hz AC run of the follower (MSF with its body effect, MSEL in series) on an ideal load. Of the two FD levels (lowest and reset) the larger one is used. At 5 uA the slowest total is 1.555 us (ss_hot). A load cut to a tenth (0.8 uA) takes 4.125 us to slew and fails at every corner. The count of time constants is ln(1.1 V / 1 mV), counted from the whole step after the whole slew, so the total is an upper bound.
+
+.. list-table:: TX barrier under VTXH = 2.7 V at 1 pA
+   :header-rows: 1
+
+   * - Corner
+     - Lowest FD
+     - Barrier
+     - Margin
+     - Highest VTXH for 0.2 V
+   * - tt
+     - 2.400 V
+     - 2.148 V
+     - 0.252 V
+     - 2.765 V
+   * - ss_hot
+     - 2.411 V
+     - 2.220 V
+     - 0.192 V (fails)
+     - 2.689 V
+   * - ff_cold
+     - 2.371 V
+     - 2.049 V
+     - 0.322 V
+     - 2.850 V
+   * - ff, 85 C, 4.5 V
+     - 2.115 V
+     - above 2.022 V
+     - under 0.093 V (fails)
+     - 2.169 V
+
+VTXH = 2.7 V misses the 0.2 V margin at ss_hot by 8 mV, so the run fails. The highest VTXH that holds the margin at the locked corners is 2.689 V. With the low-supply crossing as well it is 2.169 V.
+
+.. list-table:: Vgs mismatch, 10/10 um diode-connected at 2 uA, tt_mm
+   :header-rows: 1
+
+   * - Device
+     - Sigma
+     - A
+     - Standard error of A
+   * - nfet_g5v0d10v5
+     - 0.897 mV
+     - 8.97 mV um
+     - 0.45 mV um
+   * - pfet_g5v0d10v5
+     - 1.339 mV
+     - 13.39 mV um
+     - 0.67 mV um
+
+With A = 13.39 mV um the buffer pair needs 996 um2 per device for 0.6 mV, which rounds up to two fingers of 100/5 um (1000 um2, 0.599 mV). The library's diffpair_buffer case (two fingers of 80/5 um, 800 um2) gives 0.669 mV, so it does not meet the computed need. The kit declares threshold mismatch coefficients of 8.2 mV um for the nfet and 12.0 mV um for the pfet, and our one-seed figures lie 1.7 and 2.1 standard errors above them. With the declared 12.0 mV um the 800 um2 case would meet the budget exactly.
+
+.. list-table:: Column sizes written to the sizes dict
+   :header-rows: 1
+
+   * - Part
+     - Device
+     - Size
+   * - line load (mirror_line_load)
+     - nfet_g5v0d10v5
+     - 0.42/8 um per finger, 1:8, 1 uA reference
+   * - sampling switches SHR, SHS
+     - nfet_g5v0d10v5
+     - 2.0/0.5 um
+   * - hold capacitors CR, CS
+     - cap_mim_m3_1
+     - 16 units of 5.44 x 5.44 um each
+   * - buffer pair
+     - pfet_g5v0d10v5
+     - two fingers of 100/5 um per device, two rows
+   * - column select
+     - pfet_g5v0d10v5
+     - 32/0.5 um
+
+The line load carries 7.86 to 8.03 uA at the locked corners with the line at its lowest and highest levels. Its gm is 0.68 to 0.76 of the follower's, which is not well under it. The sampling switch is at most 1.93 kohm at a 2.2 V line, 1.9 ns into 1 pF, under a tenth of the fastest line time constant. The column select at 32 um is 804 ohm at ss_hot with its n-well at VDD.
+
+How the barrier is found
+------------------------
+
+The barrier is the source level at which MTX, with its gate at VTXH and its drain at the lowest FD level, carries 1 pA. At 1 pA an FD that sat on the barrier would lose 0.12 mV over the 1 us TX pulse, a tenth of the settling error. The result depends on this choice: at 10 pA the same run's tables give 0.345, 0.300 and 0.397 V at tt, ss_hot and ff_cold.
+
+- The reset level is the source level at which MRST (gate and drain at VDD) carries the current that ends a 0.5 us soft reset, C_FD·n·kT/q over the pulse width with n = 1.5.
+- The lowest FD level of a corner is the pixel testbench's 2.4 V at tt moved by that corner's reset level against the tt one. This keeps the swing and the RST feedthrough that the testbench saw at tt. The conversion gain spread at the crossings (17.3 to 18.8 uV/e-) moves the swing by about 0.04 V, which this method does not follow.
+- The drain of MTX sits at the lowest FD level, because DIBL moves the barrier by about 45 mV per volt of drain. Points within 3 kT/q of the drain are dropped, since there the drain pinches the current off. A barrier above that limit is reported as "above", and its margin as under 3 kT/q.
+- The highest VTXH is the gate voltage at which MTX carries 1 pA with its source 0.2 V under the lowest FD level.
+
+The pixel testbench measures the margin as the lowest FD level against the PD level at the end of the transfer, which corresponds to a current of about 1 nA through TX. That is why its margins (0.70 V at tt, 0.30 V at ff, 85 C, 4.5 V in the corner crossings note) are larger than these.
+
+Cross-check
+-----------
+
+``tclsh sizing/crosscheck.tcl build/sizing-check``, run once on 2026-12-22, checks kT/C and the settling figures with a second calculation on the kit models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sizing code
+     - Second calculation
+   * - kT/C at 300 K
+     - 64.36 uV
+     - 64.357 uV
+   * - kT/C at 358 K
+     - 70.30 uV
+     - 70.303 uV
+   * - slew rate at 8 uA, tt
+     - 2.667 V/us
+     - 2.634 V/us
+   * - slew rate at 8 uA, ss_hot
+     - 2.667 V/us
+     - 2.594 V/us
+   * - tail time constant, tt
+     - 82.7 to 86.8 ns
+     - 84.0 ns
+   * - tail time constant, ss_hot
+     - 98.1 to 103.8 ns
+     - 99.6 ns
+   * - settling to 1 mV, tt
+     - 1.020 us
+     - 0.810 us
+   * - settling to 1 mV, ss_hot
+     - 1.139 us
+     - 0.899 us
+
+The kT/C check is an ngspice .noise run of a 10 kohm resistor into the 16 kit MIM units, integrated from 1 Hz to 10 THz. The settling check is a transient of MSF and MSEL driving 3 pF against an ideal 8 uA load, with FD falling 1.36 V from its reset level (a 1.10 V step on the line at tt, 1.09 V at ss_hot). Its slew rate is taken between 0.9 V and 0.3 V from the final value and its tail time constant between 10 mV and 1 mV. The sizing code's range for the time constant spans its two FD levels. Both parts agree within 3 %, and the sizing total lies 26 to 27 % above the transient, as an upper bound should.
+
+Not covered
+-----------
+
+- The trnoise amplitudes on the held nodes against .noise, and the conversion gain, full well and photodiode reset noise from the extracted capacitances, are not coded yet.
+- The sampling switch charge injection and the capacitor mismatch (the rest of the column offset budget) are not computed.
+- The column select limit is a stated assumption, not derived from the bus load, which is not sized yet.

@@ -1,0 +1,186 @@
+package require Tcl 8.6
+
+# SCHEMATIC SIZES
+# Pixel device sizes are read from the pixel schematic, which owns them.
+proc sizing::schematic_devices {file names} {
+    if {![file readable $file]} {
+        fail "the schematic $file is missing"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set devices {}
+    foreach name $names {
+        set pattern "\\\{name=$name\n(\[^\\\}\]*)\\\}"
+        if {![regexp $pattern $text -> body]} {
+            fail "$file has no device $name"
+        }
+        set device {}
+        foreach key {W L model} {
+            if {![regexp -line "^$key=(\\S+)\$" $body -> value]} {
+                fail "$name in $file has no $key"
+            }
+            dict set device $key $value
+        }
+        dict set devices $name [dict create model [dict get $device model] \
+            w [positive [dict get $device W] "W of $name"] l [positive [dict get $device L] "L of $name"]]
+    }
+    return $devices
+}
+
+proc sizing::instance {name nodes model w l} {
+    return "x$name [join $nodes] sky130_fd_pr__$model w=$w l=$l"
+}
+
+proc sizing::probe {name model field} {
+    return "@m.x$name.msky130_fd_pr__$model\[$field\]"
+}
+
+proc sizing::echo {name expression} {
+    return [list "let $name = $expression" "echo \"$name = \$&$name\""]
+}
+
+proc sizing::header {title library section temp options} {
+    return [list "* $title" ".lib \"$library\" $section" ".option $options" ".temp $temp"]
+}
+
+# CORNER DECK
+# One run per corner, because each run spends most of its time reading the
+# kit's models. The control block finds the soft reset level first and moves
+# FD to the lowest level of this corner before the barrier and follower runs,
+# since both depend on it. The drain of MTX sits at that lowest FD level,
+# because DIBL of the 0.5 um gate moves the barrier by about 45 mV per volt
+# of drain.
+proc sizing::corner_deck {folder corner settings} {
+    dict with settings {}
+    set nfet nfet_g5v0d10v5
+    set pfet pfet_g5v0d10v5
+    set mtx [dict get $pixel MTX]
+    set mrst [dict get $pixel MRST]
+    set msf [dict get $pixel MSF]
+    set msel [dict get $pixel MSEL]
+    dict with corner {}
+
+    set lines [header "meadow sizing at $name ($process, $temp C, $vdd V)" $library $process $temp $options]
+    lappend lines "vdd vdd 0 $vdd"
+
+    # soft reset level
+    lappend lines "vrst reset 0 3.0" \
+        [instance rst {vdd vdd reset 0} $nfet [dict get $mrst w] [dict get $mrst l]]
+
+    # barrier at VTXH, and the gate that puts it the margin under FD
+    lappend lines "vfd fd 0 2.4" "vtxh txh 0 $vtxh" "vpd pd 0 1.0" \
+        [instance tx {fd txh pd 0} $nfet [dict get $mtx w] [dict get $mtx l]] \
+        "vgate gate 0 $vtxh" "vpdsweep pdsweep 0 1.0" \
+        [instance txsweep {fd gate pdsweep 0} $nfet [dict get $mtx w] [dict get $mtx l]]
+
+    # followers on ideal loads, at the lowest and the reset FD level
+    lappend lines "vfdlow fdlow 0 2.4" "vfdhigh fdhigh 0 3.7"
+    set followers {}
+    foreach level {low high} {
+        foreach current $currents {
+            set tag ${level}_[expr {[llength $followers] / 3}]
+            lappend followers $tag $level $current
+            lappend lines \
+                [instance sf_$tag [list vdd fd$level source_$tag 0] $nfet [dict get $msf w] [dict get $msf l]] \
+                [instance sel_$tag [list source_$tag vdd col_$tag 0] $nfet [dict get $msel w] [dict get $msel l]] \
+                "iload_$tag col_$tag 0 dc $current ac 1"
+        }
+    }
+
+    # followers on the line load mirror
+    lappend lines "iref vdd ref $reference_current" \
+        [instance ref {ref ref 0 0} $nfet [dict get $load w] [dict get $load l]]
+    foreach level {low high} {
+        lappend lines \
+            [instance sf_m$level [list vdd fd$level source_m$level 0] $nfet [dict get $msf w] [dict get $msf l]] \
+            [instance sel_m$level [list source_m$level vdd line_$level 0] $nfet [dict get $msel w] [dict get $msel l]] \
+            "vload_$level line_$level drain_$level 0"
+        for {set finger 1} {$finger <= [dict get $load fingers]} {incr finger} {
+            lappend lines [instance load_${level}_$finger [list drain_$level ref 0 0] $nfet [dict get $load w] [dict get $load l]]
+        }
+    }
+
+    # sampling switch at the top of the line range, 1 mV across
+    set level [dict get $sample level]
+    lappend lines "vhold hold 0 $level" "vholdline holdline 0 [expr {$level + 0.001}]" \
+        [instance hold {holdline vdd hold 0} $nfet [dict get $sample w] [dict get $sample l]]
+
+    # column select candidates at the bottom of the bus range, n-well at VDD
+    set level [dict get $select level]
+    foreach width [dict get $select widths] {
+        set tag [string map {. p} $width]
+        lappend lines "vbus$tag bus$tag 0 $level" "vbuffer$tag buffer$tag 0 [expr {$level + 0.001}]" \
+            [instance select$tag [list bus$tag 0 buffer$tag vdd] $pfet $width [dict get $select l]]
+    }
+
+    # CONTROL
+    lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "dc vrst 2.0 $vdd 0.005" "let reset_current = i(vrst)" \
+        "wrdata [file join $folder reset.txt] reset_current" \
+        "meas dc measured_reset find v(reset) when reset_current=$reset_end"
+    lappend lines {*}[echo reset_level measured_reset]
+    if {$reference eq ""} {
+        lappend lines {*}[echo lowest_fd $lowest_fd]
+    } else {
+        lappend lines {*}[echo lowest_fd "$lowest_fd + reset_level - $reference"]
+    }
+    lappend lines "alter vfd dc = lowest_fd" "alter vfdlow dc = lowest_fd" "alter vfdhigh dc = reset_level" \
+        "alter vpdsweep dc = lowest_fd - $margin"
+
+    lappend lines op
+    foreach {tag level current} $followers {
+        lappend lines {*}[echo col_$tag v(col_$tag)] \
+            {*}[echo gm_$tag [probe sf_$tag $nfet gm]] \
+            {*}[echo gmbs_$tag [probe sf_$tag $nfet gmbs]]
+    }
+    foreach level {low high} {
+        set terms {}
+        for {set finger 1} {$finger <= [dict get $load fingers]} {incr finger} {
+            lappend terms [probe load_${level}_$finger $nfet gm]
+        }
+        lappend lines {*}[echo line_$level v(line_$level)] \
+            {*}[echo mirror_$level i(vload_$level)] \
+            {*}[echo load_gm_$level [join $terms " + "]] \
+            {*}[echo follower_gm_$level [probe sf_m$level $nfet gm]]
+    }
+    lappend lines {*}[echo hold_ron "0.001 / abs(i(vhold))"]
+    foreach width [dict get $select widths] {
+        set tag [string map {. p} $width]
+        lappend lines {*}[echo select_ron_$tag "0.001 / abs(i(vbus$tag))"]
+    }
+
+    lappend lines "ac lin 1 1 1"
+    foreach {tag level current} $followers {
+        lappend lines {*}[echo rout_$tag mag(v(col_$tag))]
+    }
+
+    lappend lines "dc vpd 0.5 3.5 0.005" "let barrier_current = i(vpd)" \
+        "wrdata [file join $folder barrier.txt] v(fd) barrier_current"
+    lassign $gate_sweep first last step
+    lappend lines "dc vgate $first $last $step" \
+        "let gate_current = i(vpdsweep)" "wrdata [file join $folder gate.txt] v(pdsweep) gate_current"
+    lappend lines quit .endc .end
+    return [list [join $lines \n] $followers]
+}
+
+# MISMATCH DECK
+# Diode-connected devices at one fixed seed. The pfet wells sit at their
+# sources, as in the buffer pair.
+proc sizing::mismatch_deck {folder settings} {
+    dict with settings {}
+    set lines [header "meadow sizing, Vgs mismatch of $count devices each at $mismatch_section" \
+        $library $mismatch_section 27 "$options seed=$seed"]
+    lappend lines "vdd vdd 0 5.0"
+    set vectors {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "in$index vdd n$index $diode_current" \
+            [instance n$index [list n$index n$index 0 0] nfet_g5v0d10v5 $diode_size $diode_size] \
+            "ip$index p$index 0 $diode_current" \
+            [instance p$index [list p$index p$index vdd vdd] pfet_g5v0d10v5 $diode_size $diode_size]
+        lappend vectors v(n$index) v(p$index)
+    }
+    lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" op \
+        "wrdata [file join $folder mismatch.txt] [join $vectors]" quit .endc .end
+    return [join $lines \n]
+}

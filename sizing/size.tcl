@@ -1,0 +1,389 @@
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing sizing.tcl]
+source [file join $root sizing decks.tcl]
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh sizing/size.tcl OUTPUT_FOLDER"
+    exit 2
+}
+set output [file normalize [lindex $argv 0]]
+
+# ASSUMPTIONS
+set line_cap 2e-12                      ;# column line, as in every bench
+set hold_target 1e-12
+set hold_unit 5.44                      ;# um, square cap_mim_m3_1 unit
+set hold_units 16
+set step 1.1                            ;# V on the line after a full-scale transfer
+set settle_error 1e-3
+set nominal_current 8e-6
+set bias_window {5e-6 10e-6}
+set fault_current 0.8e-6                ;# load mirror output W cut to a tenth
+set reference_current 1e-6
+set lowest_fd_tt 2.4                    ;# pixel testbench at tt, full-scale charge
+set fd_cap 8.2e-15                      ;# pixel testbench at tt
+set full_scale_electrons 73600
+set cg_col 14.7e-6                      ;# V per electron at the column line
+set slope_factor 1.5                    ;# weak-inversion n of the reset device
+set barrier_margin 0.2
+set offset_budget 0.6e-3
+set select_limit 1000.0                 ;# ohm
+set options "gmin=1e-15"
+set seed 1
+
+# A barrier current of 1 pA moves FD (8.2 fF) by 0.12 mV over the 1 us TX
+# pulse, a tenth of the settling error, so FD sees the barrier as closed.
+set barrier_current 1e-12
+
+set corners {
+    tt         {process tt temp 27  vdd 5.0 locked 1}
+    ss_hot     {process ss temp 85  vdd 5.0 locked 1}
+    ff_cold    {process ff temp -40 vdd 5.0 locked 1}
+    ff_hot_low {process ff temp 85  vdd 4.5 locked 0}
+}
+
+set load {device nfet_g5v0d10v5 w 0.42 l 8 fingers 8}           ;# mirror_line_load case
+set sample {device nfet_g5v0d10v5 w 2.0 l 0.5 level 2.2}        ;# top of the line range
+set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}}
+set buffer_case {w 80 l 5 fingers 2 rows 2}                     ;# diffpair_buffer case
+set buffer_widest 100
+set buffer_grid 0.5
+set mismatch {count 200 diode_current 2e-6 diode_size 10 mismatch_section tt_mm}
+
+# REPORT
+set report {}
+set failures {}
+
+proc say {args} {
+    lappend ::report [join $args]
+}
+
+proc table {header rows} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            if {[string length $cell] > [lindex $widths $index]} {
+                lset widths $index [string length $cell]
+            }
+            incr index
+        }
+    }
+    foreach row [linsert $rows 0 $header] {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format %-*s $width $cell]
+        }
+        say [string trimright [join $cells "  "]]
+    }
+    say
+}
+
+# A failed check at a locked corner stops the run at the end. The crossing
+# is printed with its verdict and gates nothing.
+proc verdict {pass what {locked 1}} {
+    if {!$locked} {
+        return "[expr {$pass ? "pass" : "fail"}] (crossing)"
+    }
+    if {!$pass} {
+        lappend ::failures $what
+        return fail
+    }
+    return pass
+}
+
+proc micro {value {digits 3}} {
+    format %.${digits}f [expr {$value * 1e6}]
+}
+
+file mkdir $output
+file delete -force [file join $output sizes.tcl]
+set status [catch {
+    # INPUTS
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        sizing::fail "PDK_ROOT is not set"
+    }
+    set library [sizing::library $env(PDK_ROOT)]
+    set timing [source [file join $root sizing timing.tcl]]
+    set vtxh [sizing::positive [dict get $timing vtxh] "VTXH of the row timing"]
+    lassign [sizing::pick least [dict create shr [dict get $timing shr width] shs [dict get $timing shs width]]] name window
+    set window [expr {$window * 1e-6}]
+    set reset_width [expr {[dict get $timing rst width] * 1e-6}]
+    set pixel [sizing::schematic_devices [file join $root xschem pixel.sch] {MTX MRST MSF MSEL}]
+    dict for {name device} $pixel {
+        if {[dict get $device model] ne "nfet_g5v0d10v5"} {
+            sizing::fail "$name of the pixel schematic is [dict get $device model], not nfet_g5v0d10v5"
+        }
+    }
+    set work [file join $output work]
+    file delete -force $work
+    file mkdir $work
+
+    # KT/C
+    set rows {}
+    foreach kelvin {300 358} {
+        set single [sizing::ktc $hold_target $kelvin]
+        lappend rows [list $kelvin [micro $single 2] [micro [expr {sqrt(2.0) * $single}] 2]]
+    }
+    say "kT/C of one 1 pF hold capacitor and of the CDS difference"
+    table {"T (K)" "one (uV rms)" "differential (uV rms)"} $rows
+
+    # HOLD CAPACITOR
+    set rows {}
+    foreach corner {nom low high} {
+        set capacitance [sizing::mim_capacitance $hold_unit $hold_unit $hold_units [sizing::mim_parameters $library $corner]]
+        if {$corner eq "nom"} {
+            set hold_cap $capacitance
+        }
+        lappend rows [list $corner [format %.2f [expr {$capacitance * 1e15}]] \
+            [format %+.3f [expr {($capacitance / $hold_target - 1) * 100}]]]
+    }
+    say "Hold capacitor of $hold_units units of $hold_unit x $hold_unit um against 1.00 pF"
+    table {"cap corner" "C (fF)" "error (%)"} $rows
+
+    # CORNER RUNS
+    # The typical corner runs first, because the others place their lowest FD
+    # level by their reset level against the typical one.
+    set currents [list $fault_current [lindex $bias_window 0] $nominal_current]
+    set settings [dict create library $library options $options vtxh $vtxh pixel $pixel \
+        currents $currents reference_current $reference_current load $load sample $sample \
+        select $select lowest_fd $lowest_fd_tt margin $barrier_margin gate_sweep {1.8 4.0 0.005}]
+    set results {}
+    set reference ""
+    dict for {name corner} $corners {
+        set folder [file join $work $name]
+        file mkdir $folder
+        set thermal [expr {$sizing::boltzmann * ([dict get $corner temp] + $sizing::celsius) / $sizing::electron}]
+        set reset_end [expr {$fd_cap * $slope_factor * $thermal / $reset_width}]
+        dict set settings reset_end [format %.4e $reset_end]
+        dict set settings reference $reference
+        lassign [sizing::corner_deck $folder [dict merge $corner [list name $name]] $settings] deck followers
+        set file [file join $folder corner.sp]
+        set handle [open $file w]
+        puts $handle $deck
+        close $handle
+        set text [sizing::simulate $file]
+        dict set results $name [sizing::corner_result $folder $text $followers [dict create \
+            reset_end $reset_end barrier_current $barrier_current thermal $thermal margin $barrier_margin \
+            select_widths [dict get $select widths] reference $reference lowest_fd_tt $lowest_fd_tt]]
+        if {$reference eq ""} {
+            set reference [dict get $results $name reset_level]
+        }
+    }
+    set locked [dict filter $corners script {name corner} {dict get $corner locked}]
+
+    # TX BARRIER
+    set rows {}
+    set margins {}
+    set highest {}
+    dict for {name corner} $corners {
+        set result [dict get $results $name]
+        if {[dict get $result barrier] eq ""} {
+            set barrier above
+            set margin "under [format %.3f [dict get $result margin_floor]]"
+            set pass 0
+        } else {
+            set barrier [format %.3f [dict get $result barrier]]
+            set margin [format %.3f [dict get $result margin]]
+            set pass [sizing::at_least [dict get $result margin] $barrier_margin]
+        }
+        dict set highest $name [dict get $result highest_vtxh]
+        lappend rows [list $name [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] \
+            [format %.3f [dict get $result reset_level]] [format %.3f [dict get $result lowest_fd]] $barrier $margin \
+            [format %.3f [dict get $result highest_vtxh]] \
+            [verdict $pass "barrier margin at $name" [dict get $corner locked]]]
+    }
+    say "TX barrier under VTXH = $vtxh V at [format %g [expr {$barrier_current * 1e12}]] pA, against the lowest FD level"
+    table {corner process "T (C)" "VDD (V)" "reset (V)" "lowest FD (V)" "barrier (V)" "margin (V)" "VTXH max (V)" verdict} $rows
+    lassign [sizing::pick least [dict filter $highest script {name value} {dict exists $locked $name}]] name value
+    say "Highest VTXH that keeps $barrier_margin V at the locked corners: [format %.3f $value] V, set by $name."
+    lassign [sizing::pick least $highest] name value
+    say "With the crossing as well: [format %.3f $value] V, set by $name."
+    say
+
+    # SETTLING
+    set rows {}
+    set totals {}
+    foreach current $currents {
+        dict for {name corner} $corners {
+            set result [dict get $results $name]
+            set outputs {}
+            foreach {tag level bias} [dict get $result followers] {
+                if {$bias == $current} {
+                    dict set outputs $level [dict get $result rout $tag]
+                }
+            }
+            lassign [sizing::pick greatest $outputs] level resistance
+            set figures [sizing::settling $step [expr {$line_cap + $hold_target}] $current $resistance $settle_error $window]
+            if {$current == $fault_current} {
+                set status "[expr {[dict get $figures pass] ? "pass" : "fail"}] (load cut to a tenth)"
+            } else {
+                set status [verdict [dict get $figures pass] "settling at $name, [micro $current 0] uA" [dict get $corner locked]]
+                if {[dict get $corner locked]} {
+                    dict set totals $current $name [dict get $figures total]
+                }
+            }
+            lappend rows [list [micro $current 1] $name [format %.1f [expr {1e6 / $resistance}]] $level \
+                [micro [dict get $figures slew]] [format %.1f [expr {[dict get $figures tau] * 1e9}]] \
+                [format %.2f [dict get $figures count]] [micro [dict get $figures small]] \
+                [micro [dict get $figures total]] $status]
+        }
+    }
+    say "Column line settling to [expr {$settle_error * 1e3}] mV after a $step V step into [format %g [expr {($line_cap + $hold_target) * 1e12}]] pF, in a [micro $window 1] us window"
+    table {"I (uA)" corner "g (uS)" "FD level" "slew (us)" "tau (ns)" taus "small (us)" "total (us)" verdict} $rows
+    foreach current [dict keys $totals] {
+        lassign [sizing::pick greatest [dict get $totals $current]] name value
+        say "Slowest locked corner at [micro $current 0] uA: $name, [micro $value] us."
+    }
+    say "The full-scale charge times the column conversion gain is [format %.2f [expr {$full_scale_electrons * $cg_col}]] V."
+    say
+
+    # FOLLOWER
+    set rows {}
+    dict for {name corner} $corners {
+        set result [dict get $results $name]
+        foreach {tag level bias} [dict get $result followers] {
+            if {$bias == $nominal_current} {
+                lappend rows [list $name $level [format %.3f [dict get $result col $tag]] \
+                    [micro [dict get $result gm $tag] 2] [micro [dict get $result gmbs $tag] 2] \
+                    [format %.1f [expr {[dict get $result rout $tag] / 1e3}]]]
+            }
+        }
+    }
+    say "Pixel follower and select device at [micro $nominal_current 0] uA"
+    table {corner "FD level" "line (V)" "gm (uS)" "gmbs (uS)" "into line (kohm)"} $rows
+
+    # LINE LOAD
+    set rows {}
+    set mirror {}
+    set ratios {}
+    dict for {name corner} $locked {
+        set result [dict get $results $name]
+        foreach level {low high} {
+            set current [dict get $result mirror $level]
+            set ratio [expr {[dict get $result load_gm $level] / [dict get $result follower_gm $level]}]
+            dict set mirror $name/$level $current
+            dict set ratios $name/$level $ratio
+            lappend rows [list $name $level [format %.3f [dict get $result line $level]] [micro $current] \
+                [micro [dict get $result load_gm $level] 2] [format %.2f $ratio]]
+        }
+    }
+    say "Line load of [dict get $load fingers] output fingers of [dict get $load w]/[dict get $load l] um at a [micro $reference_current 0] uA reference"
+    table {corner "FD level" "line (V)" "I (uA)" "load gm (uS)" "load gm / follower gm"} $rows
+    lassign [sizing::pick least $mirror] least_name least
+    lassign [sizing::pick greatest $mirror] greatest_name greatest
+    lassign $bias_window bottom top
+    set status [verdict [expr {[sizing::at_least $least $bottom] && [sizing::at_most $greatest $top]}] "line load current"]
+    say "Least [micro $least] uA ($least_name), greatest [micro $greatest] uA ($greatest_name), in a window of [micro $bottom 0] to [micro $top 0] uA: $status."
+    lassign [sizing::pick greatest $ratios] name ratio
+    say "Greatest load to follower gm ratio: [format %.2f $ratio] ($name)."
+    say
+
+    # SAMPLING SWITCH
+    set resistances {}
+    set taus {}
+    dict for {name corner} $locked {
+        set result [dict get $results $name]
+        dict set resistances $name [dict get $result hold_ron]
+        foreach {tag level bias} [dict get $result followers] {
+            if {$bias == $nominal_current} {
+                dict set taus $name/$level [expr {($line_cap + $hold_target) * [dict get $result rout $tag]}]
+            }
+        }
+    }
+    lassign [sizing::pick greatest $resistances] name resistance
+    lassign [sizing::pick least $taus] fastest tau
+    set hold_tau [expr {$resistance * $hold_target}]
+    set status [verdict [sizing::at_most $hold_tau [expr {$tau / 10.0}]] "sampling switch time constant"]
+    say "Sampling switch [dict get $sample w]/[dict get $sample l] um at [dict get $sample level] V: on-resistance up to [format %.0f $resistance] ohm ($name), [format %.2f [expr {$hold_tau * 1e9}]] ns into 1 pF, against a tenth of the fastest line time constant ([format %.1f [expr {$tau * 1e9}]] ns, $fastest): $status."
+    say
+
+    # COLUMN SELECT
+    set rows {}
+    set worst {}
+    foreach width [dict get $select widths] {
+        set values {}
+        dict for {name corner} $locked {
+            dict set values $name [dict get $results $name select_ron $width]
+        }
+        lassign [sizing::pick greatest $values] name value
+        dict set worst $width $value
+        lappend rows [list $width [dict get $select l] [format %.0f $value] $name]
+    }
+    set chosen [sizing::narrowest $worst $select_limit]
+    say "Column select on-resistance at a [dict get $select level] V bus with the n-well at VDD, against [format %.0f $select_limit] ohm"
+    table {"W (um)" "L (um)" "worst R (ohm)" corner} $rows
+    verdict [expr {$chosen ne ""}] "column select size"
+    if {$chosen eq ""} {
+        sizing::fail "no column select width in the list meets [format %.0f $select_limit] ohm"
+    }
+    say "Chosen: W = [format %g $chosen] um, L = [dict get $select l] um, [format %.0f [dict get $worst $chosen]] ohm at worst."
+    say
+
+    # MISMATCH
+    set folder [file join $work mismatch]
+    file mkdir $folder
+    set file [file join $folder mismatch.sp]
+    set handle [open $file w]
+    puts $handle [sizing::mismatch_deck $folder [dict merge $mismatch [dict create library $library options $options seed $seed]]]
+    close $handle
+    sizing::simulate $file
+    set count [dict get $mismatch count]
+    set coefficients [sizing::mismatch_result [file join $folder mismatch.txt] $count 5.0 [dict get $mismatch diode_size]]
+    set rows {}
+    foreach device {nfet pfet} {
+        lassign [dict get $coefficients $device] sigma coefficient mean
+        lappend rows [list ${device}_g5v0d10v5 [format %.4f $mean] [format %.4f [expr {$sigma * 1e3}]] \
+            [format %.2f [expr {$coefficient * 1e9}]] [format %.2f [expr {$coefficient * 1e9 / sqrt(2.0 * ($count - 1))}]]]
+    }
+    say "Vgs mismatch of $count diode-connected [dict get $mismatch diode_size]/[dict get $mismatch diode_size] um devices of each kind at [micro [dict get $mismatch diode_current] 0] uA, [dict get $mismatch mismatch_section], seed $seed"
+    table {device "mean |Vgs| (V)" "sigma (mV)" "A (mV um)" "standard error of A"} $rows
+
+    # BUFFER PAIR
+    set coefficient [lindex [dict get $coefficients pfet] 1]
+    set need [expr {[sizing::area_for_offset $coefficient $offset_budget] * 1e12}]
+    set buffer [sizing::finger_size $need [dict get $buffer_case l] [dict get $buffer_case fingers] $buffer_widest $buffer_grid]
+    set offset [sizing::pair_offset $coefficient [expr {[dict get $buffer area] * 1e-12}]]
+    set status [verdict [sizing::at_most $offset $offset_budget] "buffer pair offset"]
+    set case_area [expr {[dict get $buffer_case w] * [dict get $buffer_case l] * [dict get $buffer_case fingers]}]
+    set case_offset [sizing::pair_offset $coefficient [expr {$case_area * 1e-12}]]
+    set case_status [expr {[sizing::at_most $case_offset $offset_budget] ? "meets" : "does not meet"}]
+    say "Buffer pair: [format %.1f $need] um2 of gate per device for [format %g [expr {$offset_budget * 1e3}]] mV."
+    say "Sized as [dict get $buffer fingers] fingers of [format %g [dict get $buffer w]]/[format %g [dict get $buffer l]] um per device, [format %g [dict get $buffer area]] um2, [format %.3f [expr {$offset * 1e3}]] mV: $status."
+    say "The diffpair_buffer case ([dict get $buffer_case w]/[dict get $buffer_case l] um, [dict get $buffer_case fingers] fingers, [format %g $case_area] um2) gives [format %.3f [expr {$case_offset * 1e3}]] mV and $case_status the budget."
+    say
+
+    # SIZES
+    set sizes [dict create \
+        load [dict create device [dict get $load device] w [dict get $load w] l [dict get $load l] \
+            ratio [list 1 [dict get $load fingers]] reference $reference_current current $nominal_current] \
+        sample [dict create device [dict get $sample device] w [dict get $sample w] l [dict get $sample l]] \
+        hold [dict create device cap_mim_m3_1 w $hold_unit l $hold_unit units $hold_units capacitance [format %.4e $hold_cap]] \
+        buffer [dict create device pfet_g5v0d10v5 w [format %g [dict get $buffer w]] l [format %g [dict get $buffer l]] \
+            fingers [dict get $buffer fingers] rows [dict get $buffer_case rows]] \
+        select [dict create device [dict get $select device] w [format %g $chosen] l [dict get $select l]] \
+        line_cap $line_cap]
+    if {$failures eq ""} {
+        set handle [open [file join $output sizes.tcl] w]
+        puts $handle "dict create \\"
+        dict for {key value} $sizes {
+            puts $handle "    [list $key $value] \\"
+        }
+        puts $handle ""
+        close $handle
+    }
+} message options]
+
+if {$status} {
+    if {[dict get $options -errorcode] ne "SIZING"} {
+        set message [dict get $options -errorinfo]
+    }
+    lappend failures "sizing stopped: $message"
+}
+say [expr {$failures eq "" ? "Every sizing check passed." : "Failed: [join $failures {; }]"}]
+set handle [open [file join $output report.txt] w]
+puts $handle [join $report \n]
+close $handle
+puts [join $report \n]
+exit [expr {$failures ne ""}]

@@ -1,0 +1,489 @@
+package require Tcl 8.6
+
+namespace eval sizing {
+    variable boltzmann 1.380649e-23
+    variable electron 1.602176634e-19
+    variable celsius 273.15
+}
+
+# CHECKED INPUT
+proc sizing::fail {message} {
+    return -code error -errorcode SIZING $message
+}
+
+proc sizing::number {text what} {
+    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $pattern $text] || !([string is double -strict $text] && abs($text) < Inf)} {
+        fail "$what is not a finite number: \"$text\""
+    }
+    return [expr {double($text)}]
+}
+
+proc sizing::positive {text what} {
+    set value [number $text $what]
+    if {$value <= 0} {
+        fail "$what must be positive, not $text"
+    }
+    return $value
+}
+
+# WORST OF A SET
+# Ties keep the first key in order.
+proc sizing::pick {sense values} {
+    if {$sense ni {least greatest}} {
+        fail "pick takes least or greatest, not $sense"
+    }
+    if {[dict size $values] == 0} {
+        fail "nothing to pick the $sense value from"
+    }
+    set best ""
+    dict for {key value} $values {
+        set value [number $value "value of $key"]
+        if {$best eq "" || ($sense eq "least" && $value < $found) || ($sense eq "greatest" && $value > $found)} {
+            set best $key
+            set found $value
+        }
+    }
+    return [list $best $found]
+}
+
+# LIMITS
+# Figures carry rounding residue, so a figure equal to its limit to within
+# one part in 1e9 meets it.
+proc sizing::at_least {value limit} {
+    set value [number $value figure]
+    set limit [number $limit limit]
+    expr {$value >= $limit - 1e-9 * abs($limit)}
+}
+
+proc sizing::at_most {value limit} {
+    set value [number $value figure]
+    set limit [number $limit limit]
+    expr {$value <= $limit + 1e-9 * abs($limit)}
+}
+
+proc sizing::within {value low high} {
+    expr {[at_least $value $low] && [at_most $value $high]}
+}
+
+# Narrowest width whose worst figure is at most the limit, or "" if none is.
+proc sizing::narrowest {figures limit} {
+    set best ""
+    dict for {width figure} $figures {
+        set value [positive $width width]
+        if {[at_most $figure $limit] && ($best eq "" || $value < $least)} {
+            set best $width
+            set least $value
+        }
+    }
+    return $best
+}
+
+# KT/C
+proc sizing::ktc {capacitance kelvin} {
+    variable boltzmann
+    set capacitance [positive $capacitance capacitance]
+    set kelvin [positive $kelvin temperature]
+    return [expr {sqrt($boltzmann * $kelvin / $capacitance)}]
+}
+
+# SETTLING
+# The line slews the whole step before the follower takes over, and the
+# small-signal part is then counted from the whole step as well. Both are
+# upper bounds, so the sum is too.
+proc sizing::settling {step capacitance current resistance error window} {
+    set step [positive $step step]
+    set capacitance [positive $capacitance capacitance]
+    set current [positive $current "bias current"]
+    set resistance [positive $resistance "output resistance"]
+    set error [positive $error "settling error"]
+    set window [positive $window "sampling window"]
+    if {$error >= $step} {
+        fail "settling error $error V is not below the step $step V"
+    }
+    set slew [expr {$capacitance * $step / $current}]
+    set tau [expr {$capacitance * $resistance}]
+    set count [expr {log($step / $error)}]
+    set total [expr {$slew + $count * $tau}]
+    return [dict create slew $slew tau $tau count $count small [expr {$count * $tau}] \
+        total $total window $window pass [at_most $total $window]]
+}
+
+# OFFSET
+proc sizing::sample_sigma {values} {
+    if {[llength $values] < 3} {
+        fail "a sigma needs at least three samples, not [llength $values]"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + [number $value sample]}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ([llength $values] - 1))}]
+}
+
+proc sizing::pair_offset {coefficient area} {
+    set coefficient [positive $coefficient "mismatch coefficient"]
+    set area [positive $area "gate area"]
+    return [expr {sqrt(2.0) * $coefficient / sqrt($area)}]
+}
+
+proc sizing::area_for_offset {coefficient budget} {
+    set coefficient [positive $coefficient "mismatch coefficient"]
+    set budget [positive $budget "offset budget"]
+    return [expr {2.0 * ($coefficient / $budget) ** 2}]
+}
+
+# Fingers come in pairs for the common-centroid pair, and the finger width is
+# rounded up to the grid. Integer steps of the grid avoid a ceiling that lands
+# one step high on a rounding residue.
+proc sizing::finger_size {area length fingers widest grid} {
+    set area [positive $area "gate area"]
+    set length [positive $length length]
+    set widest [positive $widest "widest finger"]
+    set grid [positive $grid grid]
+    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
+        fail "fingers must be an even count of at least 2, not $fingers"
+    }
+    while 1 {
+        set steps [expr {$area / ($length * $fingers * $grid)}]
+        set whole [expr {round($steps)}]
+        if {abs($steps - $whole) > 1e-9} {
+            set whole [expr {int(ceil($steps))}]
+        }
+        set width [expr {$whole * $grid}]
+        if {$width <= $widest + 1e-9} break
+        incr fingers 2
+    }
+    return [dict create w $width l $length fingers $fingers area [expr {$width * $length * $fingers}]]
+}
+
+# SWEEP CROSSINGS
+# A table is a list of {x y} rows with x rising and y passing through the
+# target once, falling or rising. The crossing is interpolated in log(y),
+# which is straight in weak inversion.
+proc sizing::crossing {rows target what {sense falling}} {
+    set target [positive $target "$what target"]
+    if {$sense ni {falling rising}} {
+        fail "$what: a crossing is falling or rising, not $sense"
+    }
+    if {[llength $rows] < 2} {
+        fail "$what: the sweep has fewer than two points"
+    }
+    set sign [expr {$sense eq "falling" ? 1 : -1}]
+    set previous ""
+    set found ""
+    foreach row $rows {
+        lassign $row x y
+        if {$previous ne "" && $x <= [lindex $previous 0]} {
+            fail "$what: the sweep does not rise at x = $x"
+        }
+        if {$found eq ""} {
+            if {$previous ne ""} {
+                lassign $previous x0 y0
+                if {$sign * ($y0 - $target) >= 0 && $sign * ($y - $target) < 0} {
+                    if {$y <= 0 || $y0 <= 0} {
+                        fail "$what: a point next to the crossing near x = $x is not positive"
+                    }
+                    set found [expr {$x0 + ($x - $x0) * log($y0 / $target) / log($y0 / $y)}]
+                }
+            }
+        } elseif {$sign * ($y - $target) >= 0} {
+            fail "$what: y comes back through the target at x = $x"
+        }
+        set previous $row
+    }
+    if {$found eq ""} {
+        lassign [lindex $rows 0] first
+        lassign [lindex $rows end] last
+        fail "$what: y is not $sense through $target between x = $first and $last"
+    }
+    return $found
+}
+
+# NGSPICE OUTPUT
+# Lines of the form "name = value" that the deck echoes. Every name must be
+# there exactly once and hold a finite number.
+proc sizing::read_values {text names what} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (.*)$} [string trim $line] -> name value] && $name in $names} {
+            if {[dict exists $found $name]} {
+                fail "$what prints $name twice"
+            }
+            dict set found $name [number [string trim $value] "$what: $name"]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "$what prints no $name"
+        }
+    }
+    return $found
+}
+
+# A wrdata table written with wr_singlescale and wr_vecnames. Returns the
+# rows as lists of numbers after checking the header names.
+proc sizing::read_table {file names} {
+    if {![file readable $file]} {
+        fail "$file is missing"
+    }
+    set handle [open $file]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        fail "$file holds no row under its header"
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lrange $header 1 end] ne $names} {
+        fail "$file names the columns [lrange $header 1 end], not $names"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            fail "$file line $number has [llength $fields] fields against [llength $header] names"
+        }
+        lappend rows [lmap field $fields {number $field "$file line $number"}]
+    }
+    return $rows
+}
+
+proc sizing::log_errors {text} {
+    set pattern {(?i)^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|no such vector|could not find|unable to open|undefined parameter|failed!?\s*$|is not a valid}
+    set errors {}
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    return $errors
+}
+
+# The kit's start-up settings (hsa compatibility, no model check) and one
+# thread go in a .spiceinit of the work folder, as sign-off does.
+proc sizing::simulate {deck} {
+    set folder [file dirname $deck]
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $handle
+
+    set log [file rootname $deck].log
+    file delete -force $log
+    set saved [array get ::env SPICE_USERINIT_DIR]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    unset ::env(SPICE_USERINIT_DIR)
+    array set ::env $saved
+
+    if {![file readable $log]} {
+        fail "ngspice left no log for [file tail $deck]: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set errors [log_errors $text]
+    if {$errors ne ""} {
+        fail "ngspice failed on [file tail $deck] ([lindex $errors 0]); see $log"
+    }
+    if {$status} {
+        fail "ngspice failed on [file tail $deck]: [lindex [split $message \n] 0]; see $log"
+    }
+    if {![string match "*ngspice-* done*" $text]} {
+        fail "ngspice did not finish [file tail $deck]; see $log"
+    }
+    return $text
+}
+
+# KIT FILES
+proc sizing::library {pdk} {
+    set file [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $file]} {
+        fail "the model library $file is missing"
+    }
+    return $file
+}
+
+# The MIM density and the edge growth come from the kit's capacitor
+# parameters, and the unit formula is checked against the kit's subcircuit.
+# Every section of the kit's library sets corner_factor to 1.
+proc sizing::mim_parameters {library {corner nom}} {
+    set folder [file join [file dirname $library] continuous]
+    set path [file join $folder parameters_cap_$corner.spice]
+    if {![file readable $path]} {
+        fail "the capacitor parameters $path are missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set values {}
+    foreach name {ca dw} {
+        set pattern "(?n)^\\.param\\s+sw_cap_mim_$name\\s*=\\s*\\{(\[^+*\}\]+)\\+corner_factor\\*(\[^\}\]+)\\}"
+        if {![regexp $pattern $text -> base shift]} {
+            fail "$path has no readable sw_cap_mim_$name"
+        }
+        dict set values $name [expr {[number $base sw_cap_mim_$name] + [number $shift "sw_cap_mim_$name corner shift"]}]
+    }
+
+    set path [file join $folder models_capacitors.spice]
+    if {![file readable $path]} {
+        fail "the capacitor models $path are missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    # Tcl takes the greediness of a whole pattern from its first quantifier,
+    # so the subcircuit's end is found by index and not by a lazy pattern.
+    if {![regexp -indices {\.subckt\s+sky130_fd_pr__cap_mim_m3_1\s} $text found]} {
+        fail "$path has no sky130_fd_pr__cap_mim_m3_1"
+    }
+    set start [lindex $found 0]
+    set end [string first .ends $text $start]
+    if {$end < 0} {
+        fail "sky130_fd_pr__cap_mim_m3_1 in $path has no .ends"
+    }
+    set flat [regsub -all {\s+} [string range $text $start $end] ""]
+    set pieces [list "wc=\{w+sw_cap_mim_dw*1e6\}" "lc=\{l+sw_cap_mim_dw*1e6\}" \
+        "carea=\{sw_cap_mim_ca*wc*lc*(1+" "c=\{carea\}"]
+    foreach piece $pieces {
+        if {[string first $piece $flat] < 0} {
+            fail "sky130_fd_pr__cap_mim_m3_1 in $path no longer reads $piece"
+        }
+    }
+    return $values
+}
+
+proc sizing::mim_capacitance {w l units parameters} {
+    set growth [expr {[dict get $parameters dw] * 1e6}]
+    return [expr {$units * [dict get $parameters ca] * ($w + $growth) * ($l + $growth)}]
+}
+
+# BARRIER
+# Rows within three kT/q of the drain are left out, because there the drain
+# itself pinches the current off and the crossing would sit under FD whatever
+# the gate does. An empty result means the barrier is above that limit.
+proc sizing::barrier_level {rows drain floor current what} {
+    set kept {}
+    foreach row $rows {
+        lassign $row source value
+        if {$source <= $drain - $floor} {
+            lappend kept [list $source $value]
+        }
+    }
+    if {[llength $kept] < 2} {
+        fail "$what: fewer than two points lie below FD"
+    }
+    if {[lindex $kept end 1] >= $current} {
+        return ""
+    }
+    return [crossing $kept $current $what]
+}
+
+# CORNER RESULTS
+proc sizing::corner_names {followers widths} {
+    set names {reset_level lowest_fd hold_ron}
+    foreach {tag level current} $followers {
+        lappend names col_$tag gm_$tag gmbs_$tag rout_$tag
+    }
+    foreach level {low high} {
+        lappend names line_$level mirror_$level load_gm_$level follower_gm_$level
+    }
+    foreach width $widths {
+        lappend names select_ron_[string map {. p} $width]
+    }
+    return $names
+}
+
+proc sizing::corner_result {folder text followers settings} {
+    dict with settings {}
+    set values [read_values $text [corner_names $followers $select_widths] "the corner deck"]
+    set result [dict create followers $followers hold_ron [positive [dict get $values hold_ron] hold_ron]]
+    foreach {tag level current} $followers {
+        foreach name {col gm gmbs rout} {
+            dict set result $name $tag [dict get $values ${name}_$tag]
+        }
+        positive [dict get $values rout_$tag] rout_$tag
+    }
+    foreach level {low high} {
+        foreach name {line mirror load_gm follower_gm} {
+            dict set result $name $level [positive [dict get $values ${name}_$level] ${name}_$level]
+        }
+    }
+    foreach width $select_widths {
+        dict set result select_ron $width [positive [dict get $values select_ron_[string map {. p} $width]] "select_ron at $width um"]
+    }
+
+    # reset level, against the deck's own
+    set rows [read_table [file join $folder reset.txt] reset_current]
+    set reset [crossing $rows $reset_end "reset level"]
+    if {abs($reset - [dict get $values reset_level]) > 2e-3} {
+        fail "the deck found the reset level at [dict get $values reset_level] V and the table at $reset V"
+    }
+    set expected [expr {$reference eq "" ? $lowest_fd_tt : $lowest_fd_tt + $reset - $reference}]
+    set lowest [dict get $values lowest_fd]
+    if {abs($lowest - $expected) > 2e-3} {
+        fail "the deck set FD to $lowest V, not $expected V"
+    }
+    dict set result reset_level $reset
+    dict set result lowest_fd $lowest
+
+    # barrier at VTXH
+    set floor [expr {3.0 * $thermal}]
+    set rows [read_table [file join $folder barrier.txt] {v(fd) barrier_current}]
+    foreach row $rows {
+        if {abs([lindex $row 1] - $lowest) > 1e-4} {
+            fail "barrier.txt holds FD at [lindex $row 1] V, not $lowest V"
+        }
+    }
+    set barrier [barrier_level [lmap row $rows {list [lindex $row 0] [lindex $row 2]}] \
+        $lowest $floor $barrier_current "barrier at VTXH"]
+    dict set result barrier $barrier
+    dict set result margin [expr {$barrier eq "" ? "" : $lowest - $barrier}]
+    dict set result margin_floor $floor
+
+    # highest VTXH, where the barrier sits the margin under FD
+    set rows [read_table [file join $folder gate.txt] {v(pdsweep) gate_current}]
+    set source [expr {$lowest - $margin}]
+    foreach row $rows {
+        if {abs([lindex $row 1] - $source) > 1e-4} {
+            fail "gate.txt holds the source at [lindex $row 1] V, not $source V"
+        }
+    }
+    dict set result highest_vtxh [crossing [lmap row $rows {list [lindex $row 0] [lindex $row 2]}] \
+        $barrier_current "highest VTXH" rising]
+    return $result
+}
+
+# MISMATCH RESULTS
+# Returns sigma, coefficient and mean |Vgs| for each device kind, in V and V m.
+proc sizing::mismatch_result {file count supply size} {
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names v(n$index) v(p$index)
+    }
+    set rows [read_table $file $names]
+    if {[llength $rows] != 1} {
+        fail "$file holds [llength $rows] operating points, not one"
+    }
+    set values [lrange [lindex $rows 0] 1 end]
+    set nfet {}
+    set pfet {}
+    foreach {n p} $values {
+        lappend nfet $n
+        lappend pfet [expr {$supply - $p}]
+    }
+    set result {}
+    foreach device {nfet pfet} {
+        set samples [set $device]
+        set sigma [sample_sigma $samples]
+        set mean [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
+        dict set result $device [list $sigma [expr {$sigma * $size * 1e-6}] $mean]
+    }
+    return $result
+}

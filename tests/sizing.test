@@ -1,0 +1,506 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root sizing sizing.tcl]
+source [file join $root sizing decks.tcl]
+set cases [file join $root tests cases sizing]
+set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sizing_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# HELPERS
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# A refusal is a SIZING error whose message matches the pattern.
+proc refused {script pattern} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "accepted"
+    }
+    if {[dict get $options -errorcode] ne "SIZING"} {
+        return "crashed: $message"
+    }
+    regexp -- $pattern $message
+}
+
+# Writes a table as ngspice's wrdata does with wr_singlescale and wr_vecnames.
+proc table_file {file names rows} {
+    set handle [open $file w]
+    puts $handle " [join [lmap name [linsert $names 0 v-sweep] {format %-15s $name}] { }]"
+    foreach row $rows {
+        puts $handle " [join [lmap value $row {format %.8e $value}] {  }] "
+    }
+    close $handle
+    return $file
+}
+
+# Weak-inversion current of 1 pA at x0, falling one decade each 0.1 V.
+proc decade_rows {first last x0 args} {
+    set rows {}
+    for {set index 0} {$first + $index * 0.005 <= $last + 1e-9} {incr index} {
+        set x [expr {$first + $index * 0.005}]
+        lappend rows [list $x {*}$args [expr {1e-12 * 10 ** (-($x - $x0) / 0.1)}]]
+    }
+    return $rows
+}
+
+proc corner_copy {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file copy [file join $::cases tt] $folder
+    return $folder
+}
+
+proc read_text {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set tt_followers {low_0 low 0.8e-6 low_1 low 5e-6 low_2 low 8e-6 high_3 high 0.8e-6 high_4 high 5e-6 high_5 high 8e-6}
+set tt_settings {reset_end 6.3628e-10 barrier_current 1e-12 thermal 0.025865 margin 0.2
+    select_widths {2 4 6 8 10 12 16 20 24 32 40} reference "" lowest_fd_tt 2.4}
+
+proc tt_result {folder {text ""}} {
+    if {$text eq ""} {
+        set text [read_text [file join $folder corner.txt]]
+    }
+    sizing::corner_result $folder $text $::tt_followers $::tt_settings
+}
+
+# KT/C
+test ktc-300 {kT/C of 1 pF at 300 K is 64 uV, 91 uV differential} -body {
+    set single [sizing::ktc 1e-12 300]
+    list [near $single 64e-6 0.01] [near [expr {sqrt(2) * $single}] 91e-6 0.01]
+} -result {1 1}
+
+test ktc-358 {kT/C of 1 pF at 358 K is 70 uV, 99 uV differential} -body {
+    set single [sizing::ktc 1e-12 358]
+    list [near $single 70e-6 0.01] [near [expr {sqrt(2) * $single}] 99e-6 0.01]
+} -result {1 1}
+
+test ktc-capacitance-zero {a zero capacitance fails} -body {
+    refused {sizing::ktc 0 300} {capacitance must be positive}
+} -result 1
+
+test ktc-not-number {a capacitance that is not a number fails} -body {
+    refused {sizing::ktc 1p 300} {not a finite number}
+} -result 1
+
+# SETTLING
+set slew [expr {3e-12 * 1.1 / 8e-6}]
+set edge [expr {(2e-6 - $slew) / log(1.1 / 1e-3) / 3e-12}]
+
+test settle-plan {8 uA slews 1.1 V on 3 pF in about 0.4 us, with ln(1100) time constants} -body {
+    set figures [sizing::settling 1.1 3e-12 8e-6 20e3 1e-3 2e-6]
+    list [near [dict get $figures slew] 0.4125e-6 1e-9] [near [dict get $figures count] 7.003 1e-4] \
+        [near [dict get $figures tau] 60e-9 1e-9]
+} -result {1 1 1}
+
+test settle-just-over {a total just over 2 us fails} -body {
+    set figures [sizing::settling 1.1 3e-12 8e-6 [expr {$edge * 1.0001}] 1e-3 2e-6]
+    list [expr {[dict get $figures total] > 2e-6}] [dict get $figures pass]
+} -result {1 0}
+
+test settle-just-under {a total just under 2 us passes} -body {
+    set figures [sizing::settling 1.1 3e-12 8e-6 [expr {$edge * 0.9999}] 1e-3 2e-6]
+    list [expr {[dict get $figures total] < 2e-6}] [dict get $figures pass]
+} -result {1 1}
+
+test settle-tenth {a load cut to 0.8 uA needs about 4 us to slew and fails} -body {
+    set figures [sizing::settling 1.1 3e-12 0.8e-6 1e3 1e-3 2e-6]
+    list [near [dict get $figures slew] 4.125e-6 1e-9] [dict get $figures pass]
+} -result {1 0}
+
+test settle-error-above-step {an error as large as the step fails} -body {
+    refused {sizing::settling 1.1 3e-12 8e-6 20e3 1.1 2e-6} {not below the step}
+} -result 1
+
+test settle-not-number {a bias current that is not a number fails} -body {
+    refused {sizing::settling 1.1 3e-12 8uA 20e3 1e-3 2e-6} {bias current is not a finite number}
+} -result 1
+
+# LIMITS
+test margin-just-under {a barrier margin of 0.199 V fails} -body {
+    sizing::at_least 0.199 0.2
+} -result 0
+
+test margin-at-limit {a barrier margin of 0.2 V passes} -body {
+    sizing::at_least 0.2 0.2
+} -result 1
+
+test margin-residue {2.4 - 2.2 meets 0.2 despite its rounding residue} -body {
+    sizing::at_least [expr {2.4 - 2.2}] 0.2
+} -result 1
+
+test window-edges {the bias window holds its edges and refuses just past them} -body {
+    list [sizing::within 5e-6 5e-6 10e-6] [sizing::within 10e-6 5e-6 10e-6] \
+        [sizing::within 4.999e-6 5e-6 10e-6] [sizing::within 10.001e-6 5e-6 10e-6]
+} -result {1 1 0 0}
+
+test limit-not-number {a figure that is not a number fails} -body {
+    refused {sizing::at_least nan 0.2} {not a finite number}
+} -result 1
+
+# OFFSET
+test offset-plan {12 mV um on 800 um2 gives 0.6 mV for the pair} -body {
+    list [near [sizing::pair_offset 12e-9 800e-12] 0.6e-3 1e-9] \
+        [near [sizing::area_for_offset 12e-9 0.6e-3] 800e-12 1e-9]
+} -result {1 1}
+
+test offset-just-above {an area just short of the need puts the offset above budget, which fails} -body {
+    set offset [sizing::pair_offset 12e-9 799.5e-12]
+    list [expr {$offset > 0.6e-3}] [sizing::at_most $offset 0.6e-3]
+} -result {1 0}
+
+test offset-at-budget {the offset at the budget passes} -body {
+    sizing::at_most [sizing::pair_offset 12e-9 800e-12] 0.6e-3
+} -result 1
+
+test fingers-exact {an area on the grid is not rounded up} -body {
+    sizing::finger_size 800 5 2 100 0.5
+} -result {w 80.0 l 5.0 fingers 2 area 800.0}
+
+test fingers-rounded {an area just over a step rounds up one step} -body {
+    dict get [sizing::finger_size 800.1 5 2 100 0.5] w
+} -result 80.5
+
+test fingers-widest {a finger wider than the widest doubles the finger count} -body {
+    dict get [sizing::finger_size 1001 5 2 100 0.5] fingers
+} -result 4
+
+test fingers-odd {an odd finger count fails} -body {
+    refused {sizing::finger_size 800 5 3 100 0.5} {even count}
+} -result 1
+
+test sigma-hand {sample sigma of 1, 2, 3, 4} -body {
+    near [sizing::sample_sigma {1 2 3 4}] 1.2909944 1e-6
+} -result 1
+
+test sigma-few {two samples are too few} -body {
+    refused {sizing::sample_sigma {1 2}} {at least three}
+} -result 1
+
+test mismatch-table {coefficients from a stored table of three devices each} -body {
+    set result [sizing::mismatch_result [file join $cases mismatch_three.txt] 3 5.0 10]
+    lassign [dict get $result nfet] nsigma ncoefficient nmean
+    lassign [dict get $result pfet] psigma pcoefficient pmean
+    list [near $nsigma 1e-3 1e-6] [near $ncoefficient 10e-9 1e-6] [near $nmean 1.0 1e-9] \
+        [near $psigma 2e-3 1e-6] [near $pmean 1.4 1e-9]
+} -result {1 1 1 1 1}
+
+test mismatch-count {a table with fewer devices than the deck fails} -body {
+    refused {sizing::mismatch_result [file join $cases mismatch_three.txt] 4 5.0 10} {names the columns}
+} -result 1
+
+# WORST OF A SET
+test pick-least-first {the least value is found when it comes first} -body {
+    sizing::pick least {tt 0.25 ss_hot 0.19 ff_cold 0.32}
+} -result {ss_hot 0.19}
+
+test pick-least-last {the least value is found in the other order} -body {
+    sizing::pick least {ff_cold 0.32 tt 0.25 ss_hot 0.19}
+} -result {ss_hot 0.19}
+
+test pick-greatest-first {the greatest value is found when it comes first} -body {
+    sizing::pick greatest {ss_hot 1.14 tt 1.02 ff_cold 0.89}
+} -result {ss_hot 1.14}
+
+test pick-greatest-last {the greatest value is found in the other order} -body {
+    sizing::pick greatest {ff_cold 0.89 tt 1.02 ss_hot 1.14}
+} -result {ss_hot 1.14}
+
+test pick-tie {a tie keeps the first key} -body {
+    sizing::pick least {a 1 b 1}
+} -result {a 1.0}
+
+test pick-garbled {a value that is not a number fails} -body {
+    refused {sizing::pick greatest {tt 1.0 ss_hot 1.1.0}} {value of ss_hot}
+} -result 1
+
+test pick-empty {an empty set fails} -body {
+    refused {sizing::pick least {}} {nothing to pick}
+} -result 1
+
+test narrowest-ascending {the narrowest width under the limit, widths rising} -body {
+    sizing::narrowest {24 1073 32 804 40 643} 1000
+} -result 32
+
+test narrowest-descending {the narrowest width under the limit, widths falling} -body {
+    sizing::narrowest {40 643 32 804 24 1073} 1000
+} -result 32
+
+test narrowest-edge {a width at the limit is taken and one just over it is not} -body {
+    list [sizing::narrowest {4 1000.0 2 1000.1} 1000] [sizing::narrowest {2 1000.1 4 1000.0} 1000]
+} -result {4 4}
+
+test narrowest-none {no width under the limit gives none} -body {
+    sizing::narrowest {2 13431 4 6672} 1000
+} -result {}
+
+# CROSSINGS
+test crossing-falling {a falling crossing on a decade slope lands on the hand value} -body {
+    set rows [lmap row [decade_rows 2.0 2.4 2.2137] {lrange $row 0 1}]
+    near [sizing::crossing $rows 1e-12 test] 2.2137 1e-9
+} -result 1
+
+test crossing-rising {a rising crossing lands on the hand value} -body {
+    set rows [lmap row [decade_rows 2.0 2.4 2.2137] {list [expr {-[lindex $row 0]}] [lindex $row 1]}]
+    near [sizing::crossing [lreverse $rows] 1e-12 test rising] -2.2137 1e-9
+} -result 1
+
+test crossing-none {a sweep that stays above the target fails} -body {
+    set rows [lmap row [decade_rows 2.0 2.1 2.5] {lrange $row 0 1}]
+    refused {sizing::crossing $rows 1e-12 test} {not falling through}
+} -result 1
+
+test crossing-back {a sweep that comes back through the target fails} -body {
+    refused {sizing::crossing {{1 3e-12} {2 0.5e-12} {3 2e-12}} 1e-12 test} {comes back}
+} -result 1
+
+test crossing-order {a sweep whose x does not rise fails} -body {
+    refused {sizing::crossing {{1 3e-12} {1 0.5e-12}} 1e-12 test} {does not rise}
+} -result 1
+
+test crossing-zero {a zero next to the crossing fails} -body {
+    refused {sizing::crossing {{1 3e-12} {2 0}} 1e-12 test} {not positive}
+} -result 1
+
+# NGSPICE OUTPUT
+test corner-stored {the stored tt run gives its reset, margin and highest VTXH} -body {
+    set result [tt_result [file join $cases tt]]
+    list [near [dict get $result reset_level] 3.9527 1e-4] [format %.3f [dict get $result margin]] \
+        [format %.3f [dict get $result highest_vtxh]] [dict get $result rout high_5]
+} -result {1 0.252 2.765 28933.1}
+
+test corner-margin-199 {a barrier 0.199 V under FD gives a margin that fails} -body {
+    set folder [corner_copy margin_199]
+    table_file [file join $folder barrier.txt] {v(fd) barrier_current} [decade_rows 2.0 2.4 2.201 2.4]
+    set margin [dict get [tt_result $folder] margin]
+    list [near $margin 0.199 1e-6] [sizing::at_least $margin 0.2]
+} -result {1 0}
+
+test corner-margin-200 {a barrier 0.2 V under FD gives a margin that passes} -body {
+    set folder [corner_copy margin_200]
+    table_file [file join $folder barrier.txt] {v(fd) barrier_current} [decade_rows 2.0 2.4 2.2 2.4]
+    set margin [dict get [tt_result $folder] margin]
+    list [near $margin 0.2 1e-6] [sizing::at_least $margin 0.2]
+} -result {1 1}
+
+test corner-barrier-above {a barrier within 3 kT/q of FD reads as above, with no margin} -body {
+    set folder [corner_copy above]
+    table_file [file join $folder barrier.txt] {v(fd) barrier_current} [decade_rows 2.0 2.4 2.35 2.4]
+    set result [tt_result $folder]
+    list [dict get $result barrier] [dict get $result margin]
+} -result {{} {}}
+
+test corner-missing-value {a log without one of its values fails} -body {
+    set text [regsub -line {^hold_ron = .*$} [read_text [file join $cases tt corner.txt]] ""]
+    refused {tt_result [file join $cases tt] $text} {prints no hold_ron}
+} -result 1
+
+test corner-nan {a NaN in the log fails} -body {
+    set text [regsub -line {^rout_high_5 = .*$} [read_text [file join $cases tt corner.txt]] "rout_high_5 = nan"]
+    refused {tt_result [file join $cases tt] $text} {rout_high_5 is not a finite number}
+} -result 1
+
+test corner-twice {a value printed twice fails} -body {
+    set text "[read_text [file join $cases tt corner.txt]]\nhold_ron = 1.0\n"
+    refused {tt_result [file join $cases tt] $text} {prints hold_ron twice}
+} -result 1
+
+test corner-negative-resistance {a negative resistance fails} -body {
+    set text [regsub -line {^rout_low_2 = .*$} [read_text [file join $cases tt corner.txt]] "rout_low_2 = -27577.7"]
+    refused {tt_result [file join $cases tt] $text} {rout_low_2 must be positive}
+} -result 1
+
+test corner-wrong-fd {a barrier table whose FD level is not the deck's fails} -body {
+    set folder [corner_copy wrong_fd]
+    table_file [file join $folder barrier.txt] {v(fd) barrier_current} [decade_rows 2.0 2.4 2.2 2.5]
+    refused {tt_result $folder} {holds FD at 2.5}
+} -result 1
+
+test corner-reset-disagrees {a reset table that disagrees with the deck fails} -body {
+    set folder [corner_copy reset_moved]
+    table_file [file join $folder reset.txt] reset_current \
+        [lmap row [decade_rows 3.8 4.1 3.99] {list [lindex $row 0] [expr {[lindex $row 1] * 636.28}]}]
+    refused {tt_result $folder} {the deck found the reset level}
+} -result 1
+
+test corner-gate-no-crossing {a gate sweep that never reaches the barrier current fails} -body {
+    set folder [corner_copy gate_low]
+    table_file [file join $folder gate.txt] {v(pdsweep) gate_current} \
+        [lmap row [decade_rows 2.6 2.9 2.0 2.2] {list [lindex $row 0] [lindex $row 1] 1e-14}]
+    refused {tt_result $folder} {highest VTXH: y is not rising}
+} -result 1
+
+test table-missing {a missing table fails} -body {
+    refused {sizing::read_table [file join $cases absent.txt] reset_current} {is missing}
+} -result 1
+
+test table-truncated {a table with a line cut short fails} -body {
+    refused {sizing::read_table [file join $cases reset_truncated.txt] reset_current} {line 4 has 1 fields against 2}
+} -result 1
+
+test table-text {a table with a word in a number field fails} -body {
+    refused {sizing::read_table [file join $cases barrier_text.txt] {v(fd) barrier_current}} {line 3 .*not a finite number}
+} -result 1
+
+test table-header {a table naming other columns fails} -body {
+    refused {sizing::read_table [file join $cases tt barrier.txt] {v(col) barrier_current}} {names the columns}
+} -result 1
+
+test table-header-only {a table with no row fails} -body {
+    refused {sizing::read_table [file join $cases header_only.txt] reset_current} {no row}
+} -result 1
+
+test log-errors {an ngspice error line is found} -body {
+    sizing::log_errors [read_text [file join $cases corner_error.txt]]
+} -result {{Error: no such vector lowest_fd}}
+
+test log-clean {the stored tt log holds no error line} -body {
+    sizing::log_errors [read_text [file join $cases tt corner.txt]]
+} -result {}
+
+test number-garbled {garbled numbers fail} -body {
+    lmap text {1.2.3 nan inf 1e400 "" 3,5} {refused {sizing::number $text x} {not a finite number}}
+} -result {1 1 1 1 1 1}
+
+test number-forms {plain, exponent and ngspice forms are read} -body {
+    lmap text {2.4 -1.21985755e-14 3.05813E-05 .5} {sizing::number $text x}
+} -result {2.4 -1.21985755e-14 3.05813e-5 0.5}
+
+# KIT FILES
+test kit-missing {a kit that is not installed fails} -body {
+    refused {sizing::library [file join $scratch nokit]} {model library .* is missing}
+} -result 1
+
+test kit-mim {the kit's MIM density and edge growth give 16 units at 1.00 pF within 0.01 %} -body {
+    set parameters [sizing::mim_parameters $library]
+    list [dict get $parameters ca] [dict get $parameters dw] \
+        [near [sizing::mim_capacitance 5.44 5.44 16 $parameters] 1e-12 1e-4]
+} -result {2e-15 1.5e-7 1}
+
+# The garbled kits are copies of the kit's own files in the scratch folder.
+proc garbled_kit {name file from to} {
+    set folder [file join $::scratch $name continuous]
+    file mkdir $folder
+    set source [file join [file dirname $::library] continuous]
+    foreach part {parameters_cap_nom.spice models_capacitors.spice} {
+        file copy -force [file join $source $part] $folder
+    }
+    set text [read_text [file join $folder $file]]
+    set count [regsub -line $from $text $to text]
+    set handle [open [file join $folder $file] w]
+    puts -nonewline $handle $text
+    close $handle
+    if {$count != 1} {
+        error "garbled_kit: $from matched $count times"
+    }
+    return [file join $::scratch $name sky130.lib.spice]
+}
+
+test kit-mim-missing {a missing capacitor parameter file fails} -body {
+    set fake [garbled_kit mim_missing parameters_cap_nom.spice {^\.param sw_cap_mim_ca.*$} {}]
+    file delete [file join $scratch mim_missing continuous parameters_cap_nom.spice]
+    refused {sizing::mim_parameters $fake} {capacitor parameters .* are missing}
+} -result 1
+
+test kit-mim-not-number {a capacitor density that is not a number fails} -body {
+    set fake [garbled_kit mim_text parameters_cap_nom.spice {^(\.param sw_cap_mim_ca = \{)2e-15} {\1two}]
+    refused {sizing::mim_parameters $fake} {sw_cap_mim_ca is not a finite number}
+} -result 1
+
+test kit-mim-absent {a parameter file without the MIM density fails} -body {
+    set fake [garbled_kit mim_absent parameters_cap_nom.spice {^\.param sw_cap_mim_ca.*$} {}]
+    refused {sizing::mim_parameters $fake} {no readable sw_cap_mim_ca}
+} -result 1
+
+test kit-mim-formula {a MIM model with another area formula fails} -body {
+    set fake [garbled_kit mim_formula models_capacitors.spice {^\.param  wc = \{w\+sw_cap_mim_dw\*1e6\}$} {.param  wc = {w}}]
+    refused {sizing::mim_parameters $fake} {no longer reads wc=}
+} -result 1
+
+test schematic-sizes {the pixel schematic gives the four device sizes} -body {
+    sizing::schematic_devices [file join $root xschem pixel.sch] {MTX MRST MSF MSEL}
+} -result {MTX {model nfet_g5v0d10v5 w 0.42 l 0.5} MRST {model nfet_g5v0d10v5 w 0.6 l 0.5} MSF {model nfet_g5v0d10v5 w 2.5 l 4.0} MSEL {model nfet_g5v0d10v5 w 1.0 l 0.5}}
+
+test schematic-missing-device {a schematic without MSF fails} -body {
+    refused {sizing::schematic_devices [file join $cases pixel_no_msf.sch] {MTX MSF}} {no device MSF}
+} -result 1
+
+test schematic-bad-width {a width that is not a number fails} -body {
+    refused {sizing::schematic_devices [file join $cases pixel_bad_w.sch] {MTX}} {W of MTX is not a finite number}
+} -result 1
+
+# DECKS
+set deck_settings [dict create library $library options gmin=1e-15 vtxh 2.7 \
+    pixel [sizing::schematic_devices [file join $root xschem pixel.sch] {MTX MRST MSF MSEL}] \
+    currents {0.8e-6 5e-6 8e-6} reference_current 1e-6 load {w 0.42 l 8 fingers 8} \
+    sample {w 2.0 l 0.5 level 2.2} select {l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}} \
+    lowest_fd 2.4 margin 0.2 gate_sweep {1.8 4.0 0.005} reset_end 6.3628e-10 reference ""]
+
+test deck-echoes {the deck echoes exactly the values that the results read} -body {
+    lassign [sizing::corner_deck $scratch {name tt process tt temp 27 vdd 5.0} $deck_settings] deck followers
+    set echoed [lmap {match name} [regexp -all -inline -line {^echo "(\w+) = } $deck] {set name}]
+    set read [sizing::corner_names $followers [dict get $deck_settings select widths]]
+    list [expr {$followers eq $tt_followers}] [expr {[lsort $echoed] eq [lsort $read]}] [llength $echoed]
+} -result {1 1 46}
+
+test deck-pixel-sizes {the deck draws MTX and MSF at the schematic's sizes} -body {
+    lassign [sizing::corner_deck $scratch {name tt process tt temp 27 vdd 5.0} $deck_settings] deck
+    list [regexp -line {^xtx fd txh pd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5$} $deck] \
+        [regexp -line {^xsf_low_2 vdd fdlow source_low_2 0 sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4.0$} $deck]
+} -result {1 1}
+
+test deck-reference {a corner after tt places FD by its reset level against tt's} -body {
+    lassign [sizing::corner_deck $scratch {name ss_hot process ss temp 85 vdd 5.0} \
+        [dict replace $deck_settings reference 3.95272]] deck
+    regexp -line {^let lowest_fd = 2.4 \+ reset_level - 3.95272$} $deck
+} -result 1
+
+test simulate-nokit {ngspice on a deck that names a missing kit fails} -body {
+    set deck [file join $scratch nokit.sp]
+    set handle [open $deck w]
+    puts $handle "* nokit\n.lib \"[file join $scratch nokit sky130.lib.spice]\" tt\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end"
+    close $handle
+    refused {sizing::simulate $deck} {ngspice failed on nokit.sp}
+} -result 1
+
+# WHOLE RUN
+test run-nokit {a run with the PDK root on a missing kit fails and writes no sizes} -body {
+    set output [file join $scratch run_nokit]
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch nokit]
+    set code [catch {exec [info nameofexecutable] [file join $root sizing size.tcl] $output 2>@1} text]
+    set env(PDK_ROOT) $saved
+    list $code [regexp {model library .* is missing} $text] [file exists [file join $output sizes.tcl]] \
+        [file exists [file join $output report.txt]]
+} -result {1 1 0 1}
+
+test run-garbled-vtxh {a VTXH that is not a number stops the run before any simulation} -body {
+    set tree [file join $scratch tree]
+    file mkdir $tree
+    file copy [file join $root sizing] [file join $root xschem] $tree
+    set timing [file join $tree sizing timing.tcl]
+    set text [regsub -line {^(\s*vtxh )2\.7 } [read_text $timing] {\12.7V }]
+    set handle [open $timing w]
+    puts -nonewline $handle $text
+    close $handle
+    set output [file join $scratch run_vtxh]
+    set code [catch {exec [info nameofexecutable] [file join $tree sizing size.tcl] $output 2>@1} text]
+    list $code [regexp {VTXH of the row timing is not a finite number: "2.7V"} $text] \
+        [file exists [file join $output sizes.tcl]] [file exists [file join $output work tt corner.log]]
+} -result {1 1 0 0}
+
+test run-usage {a run without an output folder fails} -body {
+    catch {exec [info nameofexecutable] [file join $root sizing size.tcl] 2>@1} text
+} -result 1
+
+file delete -force $scratch
+cleanupTests
