@@ -16,7 +16,7 @@ The architecture plan had one review before any design work. The reviewers had n
    * - R1
      - With TX and RST both at 5 V the TX channel (about 3.4 to 3.9 V) sits above FD and PD, so transfer is charge sharing between about 11 fF of PD and 3.4 fF of FD. At tt 75 to 94 % of the charge stays on PD, nonlinearity is 5.4 to 7.6 %, swing is under 0.2 V and about 0.5 mV of FD reset noise survives CDS.
      - high
-     - TX high level is a separate rail (VTXH, set in the bench timing), so the TX channel is a barrier below the lowest FD level. VTXH is 2.7 V rather than the 3.0 V first planned, because at 3.0 V the margin fell to 0.07 V at ff, 85 C and a 4.5 V supply (corner crossings note). The flush goes through the same barrier.
+     - TX high level is a separate rail (VTXH, set in the bench timing), so the TX channel is a barrier below the lowest FD level. VTXH is 2.65 V rather than the 3.0 V first planned. At 3.0 V the margin fell to 0.07 V at ff, 85 C and a 4.5 V supply (corner crossings note), and at 2.7 V the sizing code's barrier check left 0.192 V at ss 85 C (sizing note). The flush goes through the same barrier.
      - Pixel testbench on the extracted pixel at tt, ss_hot and ff_cold with at least 8 photocurrents. The figures pixel.barrier_margin_v (at least 0.2 V) and pixel.fd_step_mv (under 0.5 mV for a 10 mV step on FD between reset and SHR) are held by goals in the sign-off configuration, through the stretch rows pixel_barrier_margin and pixel_fd_step.
      - Built in this change. For the figures see the sign-off run.
    * - R2

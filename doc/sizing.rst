@@ -94,7 +94,7 @@ The hold capacitor (16 units of 5.44 x 5.44 um) comes to 999.94 fF with the kit'
 
 The time constant is 3 pF times the resistance into the line, taken from a 1 Hz AC run of the follower (MSF with its body effect, MSEL in series) on an ideal load. Of the two FD levels (lowest and reset) the larger one is used. At 5 uA the slowest total is 1.555 us (ss_hot). A load cut to a tenth (0.8 uA) takes 4.125 us to slew and fails at every corner. The count of time constants is ln(1.1 V / 1 mV), counted from the whole step after the whole slew, so the total is an upper bound.
 
-.. list-table:: TX barrier under VTXH = 2.7 V at 1 pA
+.. list-table:: TX barrier under VTXH = 2.65 V at 1 pA
    :header-rows: 1
 
    * - Corner
@@ -104,26 +104,26 @@ The time constant is 3 pF times the resistance into the line, taken from a 1 Hz 
      - Highest VTXH for 0.2 V
    * - tt
      - 2.400 V
-     - 2.148 V
-     - 0.252 V
+     - 2.108 V
+     - 0.292 V
      - 2.765 V
    * - ss_hot
      - 2.411 V
-     - 2.220 V
-     - 0.192 V (fails)
+     - 2.180 V
+     - 0.231 V
      - 2.689 V
    * - ff_cold
      - 2.371 V
-     - 2.049 V
-     - 0.322 V
+     - 2.008 V
+     - 0.363 V
      - 2.850 V
    * - ff, 85 C, 4.5 V
      - 2.115 V
      - above 2.022 V
-     - under 0.093 V (fails)
+     - under 0.093 V (fails, not gated)
      - 2.169 V
 
-VTXH = 2.7 V misses the 0.2 V margin at ss_hot by 8 mV, so the run fails. The highest VTXH that holds the margin at the locked corners is 2.689 V. With the low-supply crossing as well it is 2.169 V.
+The first run of this code had VTXH at 2.7 V, which missed the 0.2 V margin at ss_hot by 8 mV (0.192 V), so the run failed and VTXH was lowered to 2.65 V in the row timing. The table is from the run of ``make sizing`` on main on 2026-12-22 with 2.65 V. The highest VTXH that holds the margin at the locked corners is 2.689 V. With the low-supply crossing as well it is 2.169 V. The crossing is not gated here, because the specification is written at 5 V and the pixel testbench carries the crossing as a stretch row.
 
 .. list-table:: Vgs mismatch, 10/10 um diode-connected at 2 uA, tt_mm
    :header-rows: 1

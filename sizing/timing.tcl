@@ -4,7 +4,7 @@
 dict create \
     row_us 10.0 \
     edge_us 0.01 \
-    vtxh 2.7 \
+    vtxh 2.65 \
     sel {start 0.0 width 10.0} \
     rst {start 0.2 width 0.5} \
     shr {start 0.8 width 2.0} \

@@ -488,13 +488,15 @@ test run-garbled-vtxh {a VTXH that is not a number stops the run before any simu
     file mkdir $tree
     file copy [file join $root sizing] [file join $root xschem] $tree
     set timing [file join $tree sizing timing.tcl]
-    set text [regsub -line {^(\s*vtxh )2\.7 } [read_text $timing] {\12.7V }]
+    set text [read_text $timing]
+    regexp -line {^\s*vtxh ([0-9.]+) } $text -> vtxh
+    set text [regsub -line {^(\s*vtxh )([0-9.]+) } $text {\1\2V }]
     set handle [open $timing w]
     puts -nonewline $handle $text
     close $handle
     set output [file join $scratch run_vtxh]
     set code [catch {exec [info nameofexecutable] [file join $tree sizing size.tcl] $output 2>@1} text]
-    list $code [regexp {VTXH of the row timing is not a finite number: "2.7V"} $text] \
+    list $code [string match "*VTXH of the row timing is not a finite number: \"${vtxh}V\"*" $text] \
         [file exists [file join $output sizes.tcl]] [file exists [file join $output work tt corner.log]]
 } -result {1 1 0 0}
 

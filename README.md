@@ -2,7 +2,7 @@
 
 meadow-column is a library of parameterised Magic Tcl layout primitives for the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5 and cap_mim_m3_1). The library is proved by a 4T active pixel on a 10 um pitch, a 4x4 array tiled by the library, and a column correlated double sampling readout, all signed off after extraction at tt 27 C, ss 85 C and ff -40 C and under mismatch.
 
-The pixel follows the photogate APS sequence of "CMOS active pixel image sensor" (section II) with an n+ to p-well photodiode in place of the photogate. The transfer gate is driven to VTXH (2.7 V), well below the 5 V rail, so that it acts as a barrier below the floating diffusion and moves the whole signal charge. Each column samples its reset and signal levels onto two 1 pF hold capacitors and reads the difference through a PMOS follower pair onto a differential bus.
+The pixel follows the photogate APS sequence of "CMOS active pixel image sensor" (section II) with an n+ to p-well photodiode in place of the photogate. The transfer gate is driven to VTXH (2.65 V), well below the 5 V rail, so that it acts as a barrier below the floating diffusion and moves the whole signal charge. Each column samples its reset and signal levels onto two 1 pF hold capacitors and reads the difference through a PMOS follower pair onto a differential bus.
 
 ## Commands
 
