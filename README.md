@@ -30,7 +30,7 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 | sizing/ | timing and sizing shared by benches and layout |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
-| doc/ | design review, library reference, corner crossings |
+| doc/ | design review, library reference, sizing, read noise budget, corner crossings |
 
 ## CI time
 
