@@ -22,8 +22,8 @@ Procs
      - device (nfet_g5v0d10v5), w (2), l (1), fingers per device (2, even), rows (1 for ABBA, 2 for ABBA over BAAB), dummies at each row end (1), source (shared or split), well (shared, or source for a pfet with each device in its own n-well tied to its source)
      - DA GA DB GB S B, or DA GA DB GB SA SB B with split sources, or DA GA DB GB SA SB with source-tied wells
    * - ``meadow::mirror``
-     - device (nfet_g5v0d10v5), w (2), l (2), ratio ({1 2}, the first entry is the diode-connected reference), dummies (1)
-     - REF OUT1 ... OUTn S B
+     - device (nfet_g5v0d10v5), w (2), l (2), ratio ({1 2}, the first entry is the diode-connected reference), dummies at each row end (1), rows (1), reference (internal, or external to leave the reference out)
+     - REF OUT1 ... OUTn S B, where REF is only the gate with an external reference
    * - ``meadow::caparray``
      - w and l of a cap_mim_m3_1 unit (5.44), rows and cols (2), pattern (one string of group letters per row, top row first), nets (group letter to top-plate net), bottom (BOT), spacing (0.84), dummy (unit, strip or ends), dummy_net (BOT), strip width (1.0), balance (0)
      - the group nets in the order of nets, then bottom, then dummy_net where it differs from bottom
@@ -39,7 +39,7 @@ Procs
 
 The transistor primitives share one finger-row core (``meadow/device.tcl``). Every finger is one device in the netlist with ``nf=1``, and the dummies have gate, source and drain on their tap net, so sign-off drops them on both sides. Each device primitive carries its own taps, because Magic's full rules check tap distance on a lone cell.
 
-The mirror places its fingers as a palindrome as far as the counts allow. A branch with an even count, or a single branch with an odd count, has its centroid exactly at the row centre. With k branches of odd count, the reference sits nearest the centre and each odd branch lies within k/2 finger places of it.
+The mirror places its fingers as a palindrome as far as the counts allow. With rows above 1 the palindrome is cut into equal rows in order, so each branch keeps its centroid in x, and the drawn finger count must divide by the rows. An external reference is left out of the row, so the cell holds the output fingers alone and REF is their gate. A mirror with one output finger and an external reference is a single transistor, and the column block draws its switches and small devices that way. Past two rows the buses of one net are joined by metal 3 combs, because buses of different nets interleave there. A branch with an even count, or a single branch with an odd count, has its centroid exactly at the row centre. With k branches of odd count, the reference sits nearest the centre and each odd branch lies within k/2 finger places of it.
 
 ``meadow::guardring_inner`` and ``meadow::guardring_outer`` return the ring's inner and outer edges, and ``meadow::shield_openings`` returns the openings as drawn. Later cells and the own layout check use them instead of deriving the geometry again.
 
@@ -66,7 +66,7 @@ The cases live in ``tests/cases`` as one file per primitive, and ``make primitiv
    * - diffpair
      - diffpair_nfet_abba, diffpair_nfet_quad_split, diffpair_pfet_abba_split, diffpair_pfet_minimum, diffpair_pfet_wells, diffpair_buffer (the column buffer pair, pfet 80/5 um per finger, 800 um2 per device, source-tied wells, 19.47 um wide)
    * - mirror
-     - mirror_line_load (the column line load, nfet 0.42/8 um, 1:8), mirror_bus_load, mirror_nfet_odd, mirror_pfet_minimum, mirror_nfet_three
+     - mirror_line_load (the line load with its reference, nfet 0.42/8 um, 1:8), mirror_bus_load, mirror_nfet_odd, mirror_pfet_minimum, mirror_nfet_three, mirror_column_load (the eight output fingers of the line load in four rows, 19.98 um wide), mirror_pfet_single, mirror_nfet_folded
    * - caparray
      - caparray_column (CR and CS, 16 units of 5.44 um each, 16.48 um wide), caparray_single, caparray_interleave, caparray_centroid, caparray_small, caparray_three
    * - guardring
@@ -78,5 +78,4 @@ Known limits
 ------------
 
 - Sign-off's analog LVS refuses a schematic without a device, so the guard ring and shield cases fail LVS there. They stand in the pending list with a 'tool:' reason. The ring and shield tests extract each kind in Magic and require one port and no device instead, which shows the port but is not a net-by-net comparison.
-- mirror_line_load is one row of eleven fingers, 96 um long, so the column block will need it folded into more rows to fit its 20 um pitch.
 - Magic 8.3.629 crashed at random in ``drc(full)`` on long straight sides of a MIM plate. The plate's long sides now step out 0.4 um on every other row, and no crash was seen in 176 standalone runs after that. The KLayout deck checks the same spacing on its own.

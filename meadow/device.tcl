@@ -26,7 +26,7 @@ namespace eval ::meadow {
     # is never painted over.
     variable paintorder {
         nwell mvndiff mvpdiff mvpsd mvnsd poly locali
-        mvndc mvpdc mvpsc mvnsc pc metal1 mcon metal2 via1
+        mvndc mvpdc mvpsc mvnsc pc metal1 mcon metal2 via1 metal3 via2
     }
 }
 
@@ -381,27 +381,40 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     # track, any other on a track at each side, so that vertical wires of
     # the two rows never overlap. A net with more than one track is joined
     # by a metal 2 comb at the left, the shorter spans inside, so that no
-    # bus crosses another net's comb.
-    set zones [dict create sd0 {} gate {} sd1 {}]
+    # bus crosses another net's comb. More than two rows are stacked as
+    # such pairs, with a lone row on top when the count is odd.
+    set zones [dict create]
     set rownumber 0
     foreach row $rows {
+        set pair [expr {$rownumber / 2}]
+        dict lappend zones sd$rownumber
+        dict lappend zones pair$pair
         foreach finger $row {
             lassign $finger gate source drain group dummy
             if {$dummy} continue
             dict lappend zones sd$rownumber $source $drain
-            dict lappend zones gate $gate
+            dict lappend zones pair$pair $gate
         }
         incr rownumber
     }
     dict for {zone nets} $zones {
         dict set zones $zone [FingerPortOrder [lsort -unique $nets] $ports]
     }
-    set gatenets [dict get $zones gate]
-    set middle ""
+    set pairs [expr {([llength $rows] + 1) / 2}]
+    set middles {}
     set sidenets {}
-    if {[llength $rows] == 2} {
-        set middle [lindex $gatenets 0]
-        set sidenets [lrange $gatenets 1 end]
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        set gatenets [dict get $zones pair$pair]
+        if {2 * $pair + 1 < [llength $rows]} {
+            lappend middles [lindex $gatenets 0]
+            foreach net [lrange $gatenets 1 end] {
+                if {$net ni $sidenets} {
+                    lappend sidenets $net
+                }
+            }
+        } else {
+            lappend middles ""
+        }
     }
     set bused [concat {*}[dict values $zones]]
 
@@ -416,38 +429,64 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     set bottom [expr {-($tapgap + $ring + $margin)}]
     set top [expr {$w + $ringtop + $ring + $margin}]
     set tracks {}
-    set y [expr {$bottom - $clearance}]
-    foreach net [FingerZoneOrder [dict get $zones sd0] $joined] {
-        lappend tracks [list $net sd0 $y]
-        set y [expr {$y - $pitch}]
-    }
-    set y [expr {$top + $clearance}]
-    if {[llength $rows] == 1} {
-        foreach net [FingerZoneOrder $gatenets $joined] {
-            lappend tracks [list $net gate0 $y]
-            set y [expr {$y + $pitch}]
+    set frames {}
+    set shift 0
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        set lower [expr {2 * $pair}]
+        set upper [expr {$lower + 1}]
+        set below [FingerZoneOrder [dict get $zones sd$lower] $joined]
+
+        # next pair clear of the last one's buses and well
+        if {$pair > 0} {
+            set shift [expr {$ceiling + $clearance - $bottom}]
+            if {[llength $below] > 0} {
+                set shift [expr {$shift + 0.35 + ([llength $below] - 1) * $pitch}]
+            }
+            if {$wells eq "group"} {
+                set shift [expr {max($shift, $welltop + $wellgap - $bottom)}]
+            }
         }
-        set frames {{0 0}}
-    } else {
-        set outward [FingerZoneOrder $sidenets $joined]
+
+        set y [expr {$shift + $bottom - $clearance}]
+        foreach net $below {
+            lappend tracks [list $net sd$lower $y]
+            set y [expr {$y - $pitch}]
+        }
+        set gatenets [dict get $zones pair$pair]
+        set y [expr {$shift + $top + $clearance}]
+        if {$upper >= [llength $rows]} {
+            foreach net [FingerZoneOrder $gatenets $joined] {
+                lappend tracks [list $net gate$lower $y]
+                set y [expr {$y + $pitch}]
+            }
+            lappend frames [list $shift 0]
+            set ceiling [expr {max($y - $pitch + 0.15, $shift + $top)}]
+            set welltop [expr {$shift + $top}]
+            continue
+        }
+        set middle [lindex $middles $pair]
+        set outward [FingerZoneOrder [lrange $gatenets 1 end] $joined]
         foreach net [lreverse $outward] {
-            lappend tracks [list $net gate0 $y]
+            lappend tracks [list $net gate$lower $y]
             set y [expr {$y + $pitch}]
         }
-        lappend tracks [list $middle gate $y]
+        lappend tracks [list $middle mid$pair $y]
         foreach net $outward {
             set y [expr {$y + $pitch}]
-            lappend tracks [list $net gate1 $y]
+            lappend tracks [list $net gate$upper $y]
         }
-        set gap [expr {$y + $clearance - $top}]
+        set gap [expr {$y + $clearance - $shift - $top}]
         if {$wells eq "group" && $gap < $wellgap} {
             set gap $wellgap
         }
         set base [expr {2 * $top + $gap}]
-        set frames [list {0 0} [list $base 1]]
-        set y [expr {$base - $bottom + $clearance}]
-        foreach net [FingerZoneOrder [dict get $zones sd1] $joined] {
-            lappend tracks [list $net sd1 $y]
+        lappend frames [list $shift 0] [list [expr {$shift + $base}] 1]
+        set welltop [expr {$shift + $base - $bottom}]
+        set ceiling $welltop
+        set y [expr {$welltop + $clearance}]
+        foreach net [FingerZoneOrder [dict get $zones sd$upper] $joined] {
+            lappend tracks [list $net sd$upper $y]
+            set ceiling [expr {$y + 0.15}]
             set y [expr {$y + $pitch}]
         }
     }
@@ -463,7 +502,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
         }
 
         # gates
-        set zone [expr {[llength $rows] == 1 ? "gate0" : "gate$rownumber"}]
+        set pair [expr {$rownumber / 2}]
         for {set i 0} {$i < $count} {incr i} {
             lassign [lindex $row $i] net source drain group dummy
             set x1 [lindex $gates $i]
@@ -482,7 +521,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             lappend local [list metal1 [expr {$x1 + 0.02}] [expr {$w + $pcbottom - 0.03}] \
                 [expr {$x2 - 0.02}] [expr {$w + $pctop + 0.03}]]
             lappend local [list wire [expr {$x1 + $centre}] [expr {$w + $pcbottom - 0.03}] \
-                [FingerTrack $tracks $net $zone $middle]]
+                [FingerTrack $tracks $net gate$rownumber [lindex $middles $pair] mid$pair]]
         }
 
         # sources and drains
@@ -498,7 +537,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             if {!$active} continue
             lappend local [list mcon $x1 $inset $x2 [expr {$w - $inset}]]
             lappend local [list metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $w]
-            lappend local [list wire $x $w [FingerTrack $tracks $net sd$rownumber ""]]
+            lappend local [list wire $x $w [FingerTrack $tracks $net sd$rownumber "" ""]]
         }
 
         foreach item $rowrings {
@@ -541,12 +580,20 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     }
 
     # WIRES AND BUSES
+    # Past two rows the buses of different nets interleave, so the combs
+    # move up to metal 3, where the buses pass under them, at the metal 3
+    # pitch.
     set extent [FingerShapeExtent $shapes]
     lassign $extent xmin ymin xmax ymax
+    set raised [expr {[llength $rows] > 2}]
     set combs [dict create]
     set index 0
     foreach net $joined {
-        dict set combs $net [expr {$xmin - $clearance - 0.15 - $index * $pitch}]
+        if {$raised} {
+            dict set combs $net [expr {$xmin - 0.3 - $index * 0.65}]
+        } else {
+            dict set combs $net [expr {$xmin - $clearance - 0.15 - $index * $pitch}]
+        }
         incr index
     }
     set drawn {}
@@ -561,10 +608,16 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
         lappend drawn [list via1 [expr {$x - 0.13}] [expr {$track - 0.13}] \
             [expr {$x + 0.13}] [expr {$track + 0.13}]]
     }
+    set reach [expr {$raised ? 0.185 : 0.15}]
     foreach track $tracks {
         lassign $track net zone y
-        set left [expr {[dict exists $combs $net] ? [dict get $combs $net] - 0.15 : $xmin}]
+        set left [expr {[dict exists $combs $net] ? [dict get $combs $net] - $reach : $xmin}]
         lappend drawn [list metal2 $left [expr {$y - 0.15}] $xmax [expr {$y + 0.15}]]
+        if {$raised && [dict exists $combs $net]} {
+            set x [dict get $combs $net]
+            lappend drawn [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] \
+                [expr {$x + 0.14}] [expr {$y + 0.14}]]
+        }
     }
     dict for {net x} $combs {
         set ys {}
@@ -572,6 +625,12 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             if {[lindex $track 0] eq $net} {
                 lappend ys [lindex $track 2]
             }
+        }
+        if {$raised} {
+            set low [expr {[tcl::mathfunc::min {*}$ys] - 0.165}]
+            set high [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+            lappend drawn [list metal3 [expr {$x - 0.165}] $low [expr {$x + 0.165}] $high]
+            continue
         }
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
@@ -626,9 +685,9 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     return [list [expr {$xmax - $xmin}] [expr {$ymax - $ymin}]]
 }
 
-proc ::meadow::FingerTrack {tracks net zone middle} {
+proc ::meadow::FingerTrack {tracks net zone middle midzone} {
     if {$net eq $middle} {
-        set zone gate
+        set zone $midzone
     }
     foreach track $tracks {
         if {[lindex $track 0] eq $net && [lindex $track 1] eq $zone} {

@@ -3,7 +3,7 @@ proc ::meadow::mirror {args} {
 }
 
 proc ::meadow::mirror_defaults {} {
-    return {device nfet_g5v0d10v5 w 2 l 2 ratio {1 2} dummies 1}
+    return {device nfet_g5v0d10v5 w 2 l 2 ratio {1 2} dummies 1 rows 1 reference internal}
 }
 
 proc ::meadow::mirror_convert {parameters} {
@@ -28,6 +28,21 @@ proc ::meadow::mirror_check {parameters} {
     }
     dict set parameters ratio $counts
     dict set parameters dummies [FingerDummies mirror [dict get $parameters dummies]]
+
+    # ROWS
+    set reference [Choice mirror reference [dict get $parameters reference] {internal external}]
+    set rows [Whole mirror rows [dict get $parameters rows] 1]
+    set fingers [tcl::mathop::+ {*}$counts]
+    if {$reference eq "external"} {
+        set fingers [expr {$fingers - [lindex $counts 0]}]
+    }
+    if {$rows > $fingers} {
+        Fail mirror "rows $rows is more than the $fingers drawn fingers"
+    }
+    if {$fingers % $rows} {
+        Fail mirror "$fingers drawn fingers do not split into $rows equal rows"
+    }
+    dict set parameters rows $rows
     return $parameters
 }
 
@@ -87,26 +102,40 @@ proc ::meadow::MirrorNames {ratio} {
     return $names
 }
 
-proc ::meadow::MirrorRow {parameters} {
-    set row {}
-    foreach name [MirrorOrder [dict get $parameters ratio]] {
-        lappend row [list REF S $name all 0]
+# The palindrome is cut into equal rows in order, so the row k from the
+# bottom is the reverse of the row k from the top and every branch keeps
+# its centroid. An external reference is left out of the order, and REF
+# is then only the gate.
+proc ::meadow::MirrorRows {parameters} {
+    set order [MirrorOrder [dict get $parameters ratio]]
+    if {[dict get $parameters reference] eq "external"} {
+        set order [lsearch -all -inline -exact -not $order REF]
     }
-    for {set i 0} {$i < [dict get $parameters dummies]} {incr i} {
-        set row [linsert $row 0 {B B B all 1}]
-        lappend row {B B B all 1}
+    set length [expr {[llength $order] / [dict get $parameters rows]}]
+    set result {}
+    for {set start 0} {$start < [llength $order]} {incr start $length} {
+        set row {}
+        foreach name [lrange $order $start [expr {$start + $length - 1}]] {
+            lappend row [list REF S $name all 0]
+        }
+        for {set i 0} {$i < [dict get $parameters dummies]} {incr i} {
+            set row [linsert $row 0 {B B B all 1}]
+            lappend row {B B B all 1}
+        }
+        lappend result $row
     }
-    return $row
+    return $result
 }
 
 proc ::meadow::mirror_draw {parameters} {
     return [FingerRows [dict get $parameters device] [dict get $parameters w] [dict get $parameters l] \
-        [list [MirrorRow $parameters]] {all B} shared [MirrorPorts $parameters]]
+        [MirrorRows $parameters] {all B} shared [MirrorPorts $parameters]]
 }
 
 # NETLIST
 # Ports, in this order:
-#   REF            reference drain and the common gate
+#   REF            reference drain and the common gate, or the gate alone
+#                  with an external reference
 #   OUT1 .. OUTn   output drains, one for each ratio entry after the first
 #   S              common source
 #   B              substrate tap (nfet) or n-well tap (pfet)
@@ -120,7 +149,7 @@ proc ::meadow::mirror_netlist {name parameters} {
     set size "L=[dict get $parameters l] W=[dict get $parameters w] nf=1 m=1"
     set lines [list ".subckt $name [MirrorPorts $parameters]"]
     set serial [dict create]
-    foreach finger [MirrorRow $parameters] {
+    foreach finger [concat {*}[MirrorRows $parameters]] {
         lassign $finger gate source drain group dummy
         set prefix [expr {$dummy ? "XD" : "X$drain"}]
         dict incr serial $prefix

@@ -174,6 +174,10 @@ meadow::mirror device pfet_g5v0d10v5 w 0.42 l 0.5 ratio {2 4} dummies 0 name mr_
 meadow::mirror device pfet_g5v0d10v5 w 0.42 l 0.5 ratio {4 2} dummies 3 name mr_swapped
 meadow::mirror device nfet_g5v0d10v5 w 3 l 1 ratio {1 2 3} dummies 1 name mr_three
 meadow::mirror device nfet_g5v0d10v5 w 0.6 l 0.8 ratio {2 4 6} dummies 1 name mr_mixed
+meadow::mirror device nfet_g5v0d10v5 w 0.42 l 8 ratio {1 8} dummies 0 rows 4 reference external name mr_column
+meadow::mirror device nfet_g5v0d10v5 w 1 l 1 ratio {1 8} dummies 1 rows 3 name mr_folded
+meadow::mirror device nfet_g5v0d10v5 w 1 l 1 ratio {2 1 4} dummies 1 rows 7 name mr_tall
+meadow::mirror device pfet_g5v0d10v5 w 4 l 0.5 ratio {1 1} dummies 0 reference external name mr_single
 
 test mirror-kinds-load {the line load has nine long nfets and two dummies} -body {
     kinds [devices mr_load]
@@ -197,6 +201,77 @@ foreach {cell expected} {
         lsort -stride 2 [counts [devices $cell]]
     } -result [lsort -stride 2 $expected]
 }
+
+# ROWS AND EXTERNAL REFERENCE
+
+test mirror-kinds-column {the column load has eight long nfets and nothing else} -body {
+    kinds [devices mr_column]
+} -result {{sky130_fd_pr__nfet_g5v0d10v5 0.42 8.0} 8}
+
+test mirror-column-external {with an external reference every finger is an output gated by REF} -body {
+    set found {}
+    foreach device [devices mr_column] {
+        dict with device {}
+        lappend found [list $gate [drain $device] [expr {"S" in [list $one $two]}] $bulk]
+    }
+    lsort -unique $found
+} -result {{REF OUT1 1 B}}
+
+test mirror-column-width {the column load fits the 20 um column pitch} -body {
+    load mr_column -silent
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    expr {($x2 - $x1) * 0.005 <= 20.0}
+} -result 1
+
+test mirror-column-rows {the column load has four rows of fingers} -body {
+    lsort -unique -integer [lmap device [devices mr_column] {
+        llength [lsearch -all [lmap other [devices mr_column] {dict get $other x}] [dict get $device x]]
+    }]
+} -result 4
+
+test mirror-folded-counts {1:8 in three rows keeps its finger counts} -body {
+    lsort -stride 2 [counts [devices mr_folded]]
+} -result {OUT1 8 REF 1}
+
+foreach cell {mr_folded mr_column} {
+    test mirror-centroid-$cell "every branch of $cell is centred across its rows" -body {
+        lsort -unique [dict values [offsets [devices $cell]]]
+    } -result 0
+}
+
+test mirror-tall-counts {2:1:4 in seven rows of one finger keeps its counts and dummies} -body {
+    set devices [devices mr_tall]
+    list [lsort -stride 2 [counts $devices]] [llength $devices]
+} -result {{OUT1 1 OUT2 4 REF 2} 21}
+
+test mirror-single {one output with an external reference is a single device} -body {
+    set devices [devices mr_single]
+    list [kinds $devices] [dict get [lindex $devices 0] gate] [drain [lindex $devices 0]]
+} -result {{{sky130_fd_pr__pfet_g5v0d10v5 4.0 0.5} 1} REF OUT1}
+
+foreach {cell expected} {
+    mr_column {REF OUT1 S B}
+    mr_single {REF OUT1 S B}
+} {
+    test mirror-ports-$cell "ports of $cell in netlist order" -body {
+        devices $cell
+        set netlist [meadow::Netlist mirror $cell [property parameters]]
+        list [ports $cell] [lrange [lindex [split $netlist \n] 0] 2 end]
+    } -result [list $expected $expected]
+}
+
+test mirror-netlist-column {the column load netlist has the eight drawn fingers and no reference} -body {
+    set netlist [meadow::Netlist mirror mr_column {w 0.42 l 8 ratio {1 8} dummies 0 rows 4 reference external}]
+    set lines [lsearch -all -inline [split $netlist \n] X*]
+    list [llength [devices mr_column]] [llength $lines] [llength [lsearch -all $lines XREF*]]
+} -result {8 8 0}
+
+test mirror-rows-order {rows cut the palindrome in order, the top row the reverse of the bottom} -body {
+    lmap row [meadow::MirrorRows [meadow::Settle mirror {ratio {1 8} rows 3 dummies 0}]] {
+        lmap finger $row {lindex $finger 2}
+    }
+} -result {{OUT1 OUT1 OUT1} {OUT1 REF OUT1} {OUT1 OUT1 OUT1}}
 
 test mirror-order-load {the reference of 1:8 sits between four outputs on each side} -body {
     order [devices mr_load]
@@ -304,7 +379,45 @@ test mirror-dummies-negative {negative dummies fail} -body {
     meadow::mirror dummies -2 name mr_negative
 } -returnCodes error -result {meadow::mirror: dummies -2 is negative}
 
+test mirror-rows-all {one row per drawn finger passes the check} -body {
+    dict get [meadow::Settle mirror {ratio {1 8} rows 8 reference external}] rows
+} -result 8
+
+test mirror-rows-past {one row more than the drawn fingers fails} -body {
+    meadow::mirror ratio {1 8} rows 9 reference external name mr_past
+} -returnCodes error -result {meadow::mirror: rows 9 is more than the 8 drawn fingers}
+
+test mirror-rows-internal-past {with the reference drawn, rows past all nine fingers fail} -body {
+    list [dict get [meadow::Settle mirror {ratio {1 8} rows 9}] rows] \
+        [catch {meadow::Settle mirror {ratio {1 8} rows 10}} message] $message
+} -result {9 1 {meadow::mirror: rows 10 is more than the 9 drawn fingers}}
+
+test mirror-rows-zero {zero rows fail} -body {
+    meadow::mirror rows 0 name mr_flat
+} -returnCodes error -result {meadow::mirror: rows 0 is below the minimum of 1}
+
+test mirror-rows-uneven {eight fingers do not split into three rows} -body {
+    meadow::mirror ratio {1 8} rows 3 reference external name mr_uneven
+} -returnCodes error -result {meadow::mirror: 8 drawn fingers do not split into 3 equal rows}
+
+test mirror-rows-external-count {the external reference is not counted, in either ratio order} -body {
+    list [catch {meadow::Settle mirror {ratio {8 1} rows 2 reference external}} message] $message \
+        [dict get [meadow::Settle mirror {ratio {1 8} rows 2 reference external}] rows]
+} -result {1 {meadow::mirror: rows 2 is more than the 1 drawn fingers} 2}
+
 # BAD INPUTS
+
+test mirror-rows-garbled {rows that are no whole number fail} -body {
+    meadow::mirror rows two name mr_rows_text
+} -returnCodes error -result {meadow::mirror: rows "two" is not a whole number}
+
+test mirror-reference-unknown {a reference that is neither internal nor external fails} -body {
+    meadow::mirror reference outside name mr_outside
+} -returnCodes error -result {meadow::mirror: reference "outside" is not one of internal, external}
+
+test mirror-reference-missing {an empty reference fails} -body {
+    meadow::mirror reference {} name mr_no_reference
+} -returnCodes error -result {meadow::mirror: reference "" is not one of internal, external}
 
 test mirror-ratio-empty {an empty ratio fails} -body {
     meadow::mirror ratio {} name mr_empty
@@ -387,6 +500,14 @@ test mirror-drc-odd {the 2:1:4 nfet mirror is clean in full DRC} -body {
 
 test mirror-drc-bus {the pfet bus load is clean in full DRC} -body {
     drc_count mr_bus
+} -result 0
+
+test mirror-drc-column {the folded column load with metal 3 combs is clean in full DRC} -body {
+    drc_count mr_column
+} -result 0
+
+test mirror-drc-tall {seven rows of the 2:1:4 mirror are clean in full DRC} -body {
+    drc_count mr_tall
 } -result 0
 
 cd /tmp
