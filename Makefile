@@ -3,8 +3,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON ?= python3
 
-CELLS := pixel pixel_array
-SCHEMATICS := $(CELLS) column
+CELLS := pixel pixel_array column
+SCHEMATICS := $(CELLS)
 SPICE := $(SCHEMATICS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -32,6 +32,13 @@ build/gds/pixel_array.gds: cells/pixel_array.tcl build/gds/pixel.gds $(wildcard 
 	@mkdir -p build/gds build/mag
 	$(MAGIC) cells/pixel_array.tcl < /dev/null
 	@test -s $@
+
+build/gds/column.gds: cells/column.tcl $(wildcard meadow/*.tcl)
+	@mkdir -p build/gds build/mag
+	$(MAGIC) cells/column.tcl < /dev/null
+	@test -s $@
+
+build/mag/column.mag: build/gds/column.gds
 
 primitives: build/primitives.stamp
 

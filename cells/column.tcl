@@ -1,0 +1,349 @@
+drc off
+units internal
+set root [pwd]
+lappend auto_path $root
+package require meadow
+
+set width 20.0
+set centre [expr {$width / 2}]
+
+# HELPERS
+# Every coordinate is in um and goes to Magic in internal units.
+proc rect {layer x1 y1 x2 y2} {
+    meadow::rect $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {snap $value}]
+}
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Metal 3 riser between two metal 2 tracks at one x
+proc riser {x y1 y2} {
+    rect metal3 [expr {$x - 0.165}] [expr {min($y1, $y2) - 0.165}] \
+        [expr {$x + 0.165}] [expr {max($y1, $y2) + 0.165}]
+    via2 $x $y1
+    via2 $x $y2
+}
+
+# Metal 1 strap of 0.32 um, wide enough to enclose a via 1
+proc strap {x y1 y2} {
+    rect metal1 [expr {$x - 0.16}] [expr {min($y1, $y2)}] [expr {$x + 0.16}] [expr {max($y1, $y2)}]
+}
+
+proc port_label {name layer box index} {
+    rect $layer {*}$box
+    meadow::pin $name $layer {*}[lmap value $box {snap $value}] $index
+}
+
+# Cell size and port boxes of a built primitive, in its own um
+proc survey {cell ports} {
+    load $cell -silent
+    select top cell
+    set result [dict create box [lmap value [box values] {expr {$value * 0.005}}]]
+    foreach port $ports {
+        findlabel $port
+        dict set result $port [lmap value [box values] {expr {$value * 0.005}}]
+    }
+    select clear
+    return $result
+}
+
+# Places a cell with its lower left corner at x y, mirrored left to right
+# when flip is set, and returns its ports in column coordinates.
+proc place {cell x y {flip 0}} {
+    global placed
+    load column -silent
+    set info [survey_of $cell]
+    lassign [dict get $info box] x1 y1 x2 y2
+    load column -silent
+    if {$flip} {
+        set originx [expr {$x + $x2}]
+        getcell $cell h child 0 0 parent [meadow::Internal [snap $originx]] [meadow::Internal [snap [expr {$y - $y1}]]]
+    } else {
+        set originx [expr {$x - $x1}]
+        getcell $cell child 0 0 parent [meadow::Internal [snap $originx]] [meadow::Internal [snap [expr {$y - $y1}]]]
+    }
+    set ports [dict create]
+    dict for {name box} $info {
+        lassign $box a b c d
+        set b [expr {$b - $y1 + $y}]
+        set d [expr {$d - $y1 + $y}]
+        if {$flip} {
+            dict set ports $name [list [expr {$originx - $c}] $b [expr {$originx - $a}] $d]
+        } else {
+            dict set ports $name [list [expr {$a + $originx}] $b [expr {$c + $originx}] $d]
+        }
+    }
+    return $ports
+}
+
+proc survey_of {cell} {
+    global surveys
+    return [dict get $surveys $cell]
+}
+
+# Centre of a port box, x or y
+proc mid {box axis} {
+    lassign $box x1 y1 x2 y2
+    if {$axis eq "x"} {
+        return [expr {($x1 + $x2) / 2.0}]
+    }
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# PRIMITIVES
+file mkdir build/mag build/gds
+cd build/mag
+set surveys [dict create]
+proc build {name type args} {
+    global surveys
+    meadow::$type {*}$args name $name
+    load $name -silent
+    save $name
+    set netlist [meadow::Netlist $type $name $args]
+    set header [lsearch -inline [split $netlist \n] .subckt*]
+    dict set surveys $name [survey $name [lrange $header 2 end]]
+}
+
+build column_load mirror device nfet_g5v0d10v5 w 0.42 l 8 ratio {1 8} dummies 0 rows 4 reference external
+build column_sample mirror device nfet_g5v0d10v5 w 2 l 0.5 ratio {1 1} dummies 0 reference external
+build column_hold caparray w 5.44 l 5.44 rows 16 cols 2 spacing 0.84 \
+    pattern {RS RS RS RS RS RS RS RS RS RS RS RS RS RS RS RS} \
+    nets {R HR S HS} bottom VSS dummy ends dummy_net VSS
+build column_buffer diffpair device pfet_g5v0d10v5 w 80 l 5 fingers 2 rows 2 dummies 0 source split well source
+build column_standing mirror device pfet_g5v0d10v5 w 0.42 l 8 ratio {1 1 1} dummies 0 reference external
+build column_select mirror device pfet_g5v0d10v5 w 4 l 0.5 ratio {1 1} dummies 0 reference external
+build column_inverter_p mirror device pfet_g5v0d10v5 w 0.84 l 0.5 ratio {1 1} dummies 0 reference external
+build column_inverter_n mirror device nfet_g5v0d10v5 w 0.42 l 0.5 ratio {1 1} dummies 0 reference external
+
+cellname create column
+load column -silent
+units internal
+box values 0 0 0 0
+
+# LOAD
+# The eight output fingers of the 1:8 line load. Its reference device
+# sits at the top level, so NBIAS is the gate alone.
+set load [place column_load 0 0]
+set loadtop [lindex [dict get $load box] 3]
+
+# P-TAP RING BOUNDS
+# The ring's left side runs under the buffer's metal 2 combs, and its right
+# side keeps 0.3 um from the buffer wells, so the column stays at 20 um.
+set ringwidth 0.23
+set ringbottom [expr {$loadtop + 0.5}]
+set innerbottom [expr {$ringbottom + $ringwidth}]
+
+# SAMPLING SWITCHES
+# MSHR and MSHS are mirror images about the centre line.
+set sampleinfo [survey_of column_sample]
+set samplewidth [lindex [dict get $sampleinfo box] 2]
+set sampley [expr {$innerbottom + 0.75}]
+set sampler [place column_sample 2.3 $sampley]
+set samples [place column_sample [expr {$width - 2.3 - $samplewidth}] $sampley 1]
+
+# HOLD CAPACITORS
+# CR is the left unit column and CS the right one.
+set holdinfo [survey_of column_hold]
+lassign [dict get $holdinfo box] hx1 hy1 hx2 hy2
+set holdx [expr {$centre - ($hx2 - $hx1) / 2.0}]
+set holdy [expr {[lindex [dict get $sampler box] 3] + 1.0}]
+set hold [place column_hold $holdx $holdy]
+
+# BUFFER PAIR
+set buffery [expr {[lindex [dict get $hold box] 3] + 0.6}]
+set buffer [place column_buffer 0 $buffery]
+lassign [dict get $buffer box] bx1 by1 bx2 by2
+
+# P-TAP RING
+set innertop [expr {$by2 + 0.3}]
+set ring [meadow::guardring kind ptap voltage 5.0 width $ringwidth net VSS name column_ring \
+    inner [list $ringwidth [snap $innerbottom] [snap [expr {$width - $ringwidth}]] [snap $innertop]]]
+load $ring -silent
+save $ring
+load column -silent
+box values 0 0 0 0
+getcell $ring child 0 0 parent 0 0
+set ringtop [expr {$innertop + $ringwidth}]
+
+# INVERTER, STANDING CURRENT AND SELECT
+# The inverter sits by the ring, so MINVN reaches VSS on metal 1, and
+# MINVP lines its n-tap strap up with the left strap of the standing
+# current pair above it.
+set rowy [expr {$ringtop + 0.6}]
+set standinginfo [survey_of column_standing]
+set standingwidth [lindex [dict get $standinginfo box] 2]
+set standingx [expr {$centre - $standingwidth / 2.0}]
+set inverterp [place column_inverter_p $standingx $rowy]
+set invertern [place column_inverter_n [expr {[lindex [dict get $inverterp box] 2] + 0.665}] $rowy]
+set rowtop [expr {max([lindex [dict get $inverterp box] 3], [lindex [dict get $invertern box] 3])}]
+
+set standing [place column_standing $standingx [expr {$rowtop + 2.6}]]
+
+set selectinfo [survey_of column_select]
+set selectwidth [lindex [dict get $selectinfo box] 2]
+set selecty [expr {[lindex [dict get $standing box] 3] + 2.6}]
+set selectr [place column_select 4.5 $selecty]
+set selects [place column_select [expr {$width - 4.5 - $selectwidth}] $selecty 1]
+set selecttop [lindex [dict get $selectr box] 3]
+
+set barbottom [expr {$selecttop + 0.6}]
+set top [expr {$barbottom + 0.5}]
+
+# COL
+# The column line enters on metal 3 at the bottom edge.
+set colline [mid [dict get $sampler OUT1] y]
+rect metal2 [lindex [dict get $sampler OUT1] 2] [expr {$colline - 0.15}] \
+    [lindex [dict get $samples OUT1] 0] [expr {$colline + 0.15}]
+set loadout [mid [dict get $load OUT1] y]
+riser $centre $loadout $colline
+rect metal3 [expr {$centre - 0.165}] 0 [expr {$centre + 0.165}] $loadout
+
+# VSS
+# Load source and tap, the switch taps and the capacitor plate all land on
+# the ring. The plate is reached through its bottom tab.
+lassign [dict get $load B] lx1 ly1 lx2 ly2
+set loadstrap [expr {($lx1 + $lx2) / 2.0}]
+set loadsource [mid [dict get $load S] y]
+strap $loadstrap [expr {$loadsource - 0.165}] [expr {$ringbottom + $ringwidth}]
+via1 $loadstrap $loadsource
+
+foreach switch [list $sampler $samples] {
+    lassign [dict get $switch B] sx1 sy1 sx2 sy2
+    strap [expr {($sx1 + $sx2) / 2.0}] $ringbottom $sy2
+}
+
+lassign [dict get $hold VSS] tx1 ty1 tx2 ty2
+set tab [expr {($ty1 + $ty2) / 2.0}]
+strap $centre $ringbottom [expr {$tab + 0.2}]
+rect metal1 [expr {$centre - 0.4}] [expr {$tab - 0.2}] [expr {$centre + 0.4}] [expr {$tab + 0.2}]
+rect metal2 [expr {$centre - 0.4}] [expr {$tab - 0.2}] [expr {$centre + 0.4}] [expr {$tab + 0.2}]
+via1 [expr {$centre - 0.19}] $tab
+via2 [expr {$centre + 0.21}] $tab
+
+set drains {}
+foreach port {DA DB} {
+    lappend drains [mid [dict get $buffer $port] y]
+}
+rect metal1 [expr {$bx2 - 0.55}] [expr {[tcl::mathfunc::min {*}$drains] - 0.2}] \
+    $width [expr {[tcl::mathfunc::max {*}$drains] + 0.2}]
+foreach y $drains {
+    via1 [expr {$bx2 - 0.34}] $y
+}
+
+# HOLD NODES
+# HR and HS run down to their switches on metal 2 under the capacitor
+# array, and up to the buffer gates on metal 3 over the buffer.
+foreach switch [list $sampler $samples] net {HR HS} side {left right} {
+    set source [mid [dict get $switch S] y]
+    lassign [dict get $hold $net] px1 py1 px2 py2
+    set bus [expr {($py1 + $py2) / 2.0}]
+    lassign [dict get $switch S] sx1 sy1 sx2 sy2
+    if {$side eq "left"} {
+        set x 0.75
+        rect metal2 [expr {$x - 0.15}] [expr {$source - 0.15}] $sx1 [expr {$source + 0.15}]
+        rect metal3 [expr {$x - 0.165}] $py1 $px1 $py2
+    } else {
+        set x [expr {$width - 0.75}]
+        rect metal2 $sx2 [expr {$source - 0.15}] [expr {$x + 0.15}] [expr {$source + 0.15}]
+        rect metal3 $px2 $py1 [expr {$x + 0.165}] $py2
+    }
+    rect metal2 [expr {$x - 0.15}] [expr {$source - 0.15}] [expr {$x + 0.15}] [expr {$bus + 0.25}]
+    via2 $x $bus
+}
+# The GA bus starts at the well edge, so HR steps right before it rises.
+foreach net {HR HS} port {GA GB} x [list 3.2 [expr {$width - 3.2}]] {
+    lassign [dict get $hold $net] px1 py1 px2 py2
+    set gate [mid [dict get $buffer $port] y]
+    rect metal3 [expr {min($x - 0.165, $px1)}] $py1 [expr {max($x + 0.165, $px2)}] $py2
+    rect metal3 [expr {$x - 0.165}] $py1 [expr {$x + 0.165}] [expr {$gate + 0.165}]
+    via2 $x $gate
+}
+
+# FOLLOWER OUTPUTS
+# FR and FS rise over the buffer from its lower source buses to the
+# standing current drains and the select sources.
+riser 6.0 [mid [dict get $buffer SA] y] [mid [dict get $selectr S] y]
+via2 6.0 [mid [dict get $standing OUT1] y]
+riser 14.0 [mid [dict get $buffer SB] y] [mid [dict get $selects S] y]
+via2 14.0 [mid [dict get $standing OUT2] y]
+
+# VDD
+# One metal 1 bar along the top edge, with straps down to every n-tap ring.
+rect metal1 0 $barbottom $width $top
+lassign [dict get $standing B] vx1 vy1 vx2 vy2
+set left [expr {($vx1 + $vx2) / 2.0}]
+set right [expr {$width - $left}]
+strap $left [expr {[lindex [dict get $inverterp S] 1] - 0.05}] $top
+strap $right $vy1 $top
+via1 $left [mid [dict get $standing S] y]
+via1 $left [mid [dict get $inverterp S] y]
+foreach switch [list $selectr $selects] {
+    lassign [dict get $switch B] sx1 sy1 sx2 sy2
+    strap [expr {($sx1 + $sx2) / 2.0}] $sy1 $top
+}
+
+# INVERTER
+lassign [dict get $invertern B] nx1 ny1 nx2 ny2
+set strapn [expr {($nx1 + $nx2) / 2.0}]
+strap $strapn [expr {$ringtop - 0.1}] $ny2
+via1 $strapn [mid [dict get $invertern S] y]
+
+set gap [expr {([lindex [dict get $inverterp box] 2] + [lindex [dict get $invertern box] 0]) / 2.0}]
+set output [mid [dict get $inverterp OUT1] y]
+rect metal2 [lindex [dict get $inverterp box] 2] [expr {$output - 0.15}] \
+    [lindex [dict get $invertern box] 0] [expr {$output + 0.15}]
+
+set gatep [mid [dict get $inverterp REF] y]
+set gaten [mid [dict get $invertern REF] y]
+rect metal2 [lindex [dict get $inverterp box] 2] [expr {$gatep - 0.15}] [expr {$gap + 0.15}] [expr {$gatep + 0.15}]
+rect metal2 [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [expr {$gap + 0.15}] [expr {$gatep + 0.15}]
+rect metal2 [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [lindex [dict get $invertern box] 0] [expr {$gaten + 0.15}]
+
+# CSELB
+# The select gates are joined across the column and fed from the
+# inverter output on metal 3.
+set selectgate [mid [dict get $selectr REF] y]
+set feed [expr {[lindex [dict get $selectr box] 0] - 0.75}]
+rect metal2 [expr {$feed - 0.2}] [expr {$selectgate - 0.15}] [lindex [dict get $selects box] 0] \
+    [expr {$selectgate + 0.15}]
+rect metal2 [expr {$feed - 0.2}] [expr {$output - 0.15}] [expr {$feed + 0.2}] [expr {$output + 0.15}]
+riser $feed $output $selectgate
+
+# OUTPUTS
+foreach switch [list $selectr $selects] x {5.0 15.0} {
+    set drain [mid [dict get $switch OUT1] y]
+    rect metal3 [expr {$x - 0.165}] [expr {$drain - 0.165}] [expr {$x + 0.165}] $top
+    via2 $x $drain
+}
+
+# PORTS
+set index 0
+port_label COL metal3 [list [expr {$centre - 0.165}] 0 [expr {$centre + 0.165}] 0.4] [incr index]
+port_label NBIAS metal2 [dict get $load REF] [incr index]
+port_label PBIAS metal2 [dict get $standing REF] [incr index]
+port_label SHR metal2 [dict get $sampler REF] [incr index]
+port_label SHS metal2 [dict get $samples REF] [incr index]
+port_label CSEL metal2 [list [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [expr {$gap + 0.15}] \
+    [expr {$gatep + 0.15}]] [incr index]
+port_label VDD metal1 [list 0 $barbottom 0.5 $top] [incr index]
+port_label VSS metal1 [list 0 $ringbottom $ringwidth [expr {$ringbottom + 0.5}]] [incr index]
+port_label OUTR metal3 [list 4.835 [expr {$top - 0.4}] 5.165 $top] [incr index]
+port_label OUTS metal3 [list 14.835 [expr {$top - 0.4}] 15.165 $top] [incr index]
+
+# OUTPUT
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "column size %.3f x %.3f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+save column
+cd $root
+gds write build/gds/column.gds
+quit -noprompt

@@ -1,0 +1,147 @@
+# magic
+# Magic leaves its own options in argv, which tcltest would read as its own.
+set argv {}
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+units microns
+addpath [file join $root build mag]
+set scratch /tmp/meadow-column-[pid]
+file mkdir $scratch
+
+# HELPERS
+# Top cell labels as written in a .mag file, with their port index
+proc mag_labels {file} {
+    if {![file readable $file]} {
+        error "no layout file $file, run make first"
+    }
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    set labels {}
+    foreach line $lines {
+        if {[regexp {^rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)$} $line -> layer name]} {
+            lappend labels [list $name $layer 0]
+        } elseif {[regexp {^port (\d+) } $line -> index]} {
+            if {$labels eq ""} {
+                error "$file: port line before any label"
+            }
+            lset labels end 2 $index
+        }
+    }
+    return $labels
+}
+
+proc ports_in_order {file} {
+    set ports {}
+    foreach label [lsort -integer -index 2 [mag_labels $file]] {
+        lassign $label name layer index
+        if {$index > 0} {
+            lappend ports $index $name $layer
+        }
+    }
+    return $ports
+}
+
+# Flat netlist lines of a cell from Magic's extraction
+proc extracted {cell} {
+    set folder [file join $::scratch extract_$cell]
+    file delete -force $folder
+    file mkdir $folder
+    load $cell -silent
+    set here [pwd]
+    cd $folder
+    extract do local
+    extract all
+    ext2spice hierarchy off
+    ext2spice -o $cell.spice
+    cd $here
+    set file [file join $folder $cell.spice]
+    if {![file readable $file]} {
+        error "extraction of $cell wrote no $cell.spice"
+    }
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    return $lines
+}
+
+# Transistors by model, and MIM units by top plate net with the VSS
+# dummies left out
+proc device_counts {lines} {
+    set counts [dict create]
+    foreach line $lines {
+        if {[string index $line 0] ne "X"} continue
+        if {![regexp {^X\S*\s(.*)\s(sky130_fd_pr__\S+)} $line -> nets model]} {
+            error "unparsed device line: $line"
+        }
+        if {[string match *cap_mim* $model]} {
+            set top [lindex $nets 0]
+            if {$top eq "VSS"} continue
+            dict incr counts [lindex [split $top ./] end]
+        } else {
+            dict incr counts $model
+        }
+    }
+    return [lsort -stride 2 -index 0 $counts]
+}
+
+# OUTLINE
+
+test column-width {the column fits its 20 um pitch} -body {
+    load column -silent
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    list $x1 [expr {$x2 - $x1 <= 20.0}]
+} -result {0 1}
+
+test column-ports {every port is labelled on metal in the schematic order} -body {
+    ports_in_order build/mag/column.mag
+} -result {1 COL metal3 2 NBIAS metal2 3 PBIAS metal2 4 SHR metal2 5 SHS metal2 6 CSEL metal2\
+    7 VDD metal1 8 VSS metal1 9 OUTR metal3 10 OUTS metal3}
+
+# DEVICES
+# Extraction only, and no DRC in this file, because Magic loses the 5 V
+# nFETs from every extraction after drc(full) has been loaded.
+
+set lines [extracted column]
+
+test column-devices {eleven nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
+    device_counts $lines
+} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 11 sky130_fd_pr__pfet_g5v0d10v5 9}
+
+test column-load {eight load fingers from COL to VSS gated by NBIAS} -body {
+    set found 0
+    foreach line $lines {
+        if {[regexp {^X\S* (\S+) NBIAS (\S+) VSS sky130_fd_pr__nfet_g5v0d10v5} $line -> one two]
+                && [lsort [list $one $two]] eq {COL VSS}} {
+            incr found
+        }
+    }
+    set found
+} -result 8
+
+# INPUTS
+
+test missing-layout {a missing layout file is an error, not an empty list} -body {
+    mag_labels build/mag/nokit_column.mag
+} -returnCodes error -match glob -result {no layout file *}
+
+test garbled-port {a port line before any label is an error} -setup {
+    set file [makeFile "magic\nport 1 nsew\nrlabel metal1 0 0 10 10 0 A\n" garbled.mag]
+} -body {
+    mag_labels $file
+} -cleanup {
+    removeFile garbled.mag
+} -returnCodes error -match glob -result {*port line before any label}
+
+test garbled-netlist {a device line without nets is an error} -body {
+    device_counts [list "X1 sky130_fd_pr__nfet_g5v0d10v5"]
+} -returnCodes error -match glob -result {unparsed device line*}
+
+file delete -force $scratch
+cleanupTests
+quit -noprompt
