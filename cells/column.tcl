@@ -136,8 +136,9 @@ set load [place column_load 0 0]
 set loadtop [lindex [dict get $load box] 3]
 
 # P-TAP RING BOUNDS
-# The ring's left side runs under the buffer's metal 2 combs, and its right
-# side keeps 0.3 um from the buffer wells, so the column stays at 20 um.
+# The ring's left side runs under the buffer's metal 2 combs. Its right
+# side keeps the 0.76 um from the buffer's n-taps (diff/tap.20), which is
+# 0.43 um from the buffer's wells.
 set ringwidth 0.23
 set ringbottom [expr {$loadtop + 0.5}]
 set innerbottom [expr {$ringbottom + $ringwidth}]
@@ -165,8 +166,12 @@ lassign [dict get $buffer box] bx1 by1 bx2 by2
 
 # P-TAP RING
 set innertop [expr {$by2 + 0.3}]
+set innerright [expr {$bx2 + 0.43}]
+if {$innerright + $ringwidth > $width} {
+    error "column: the buffer and its p-tap ring need [snap [expr {$innerright + $ringwidth}]] um"
+}
 set ring [meadow::guardring kind ptap voltage 5.0 width $ringwidth net VSS name column_ring \
-    inner [list $ringwidth [snap $innerbottom] [snap [expr {$width - $ringwidth}]] [snap $innertop]]]
+    inner [list $ringwidth [snap $innerbottom] [snap $innerright] [snap $innertop]]]
 load $ring -silent
 save $ring
 load column -silent
@@ -234,7 +239,7 @@ foreach port {DA DB} {
     lappend drains [mid [dict get $buffer $port] y]
 }
 rect metal1 [expr {$bx2 - 0.55}] [expr {[tcl::mathfunc::min {*}$drains] - 0.2}] \
-    $width [expr {[tcl::mathfunc::max {*}$drains] + 0.2}]
+    [expr {$innerright + $ringwidth}] [expr {[tcl::mathfunc::max {*}$drains] + 0.2}]
 foreach y $drains {
     via1 [expr {$bx2 - 0.34}] $y
 }
@@ -294,8 +299,10 @@ foreach switch [list $selectr $selects] {
 # INVERTER
 lassign [dict get $invertern B] nx1 ny1 nx2 ny2
 set strapn [expr {($nx1 + $nx2) / 2.0}]
+set sourcen [mid [dict get $invertern S] y]
 strap $strapn [expr {$ringtop - 0.1}] $ny2
-via1 $strapn [mid [dict get $invertern S] y]
+via1 $strapn $sourcen
+rect metal2 [expr {$strapn - 0.215}] [expr {$sourcen - 0.15}] [expr {$strapn + 0.215}] [expr {$sourcen + 0.15}]
 
 set gap [expr {([lindex [dict get $inverterp box] 2] + [lindex [dict get $invertern box] 0]) / 2.0}]
 set output [mid [dict get $inverterp OUT1] y]

@@ -580,7 +580,9 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     }
 
     # WIRES AND BUSES
-    # Past two rows the buses of different nets interleave, so the combs
+    # The first comb keeps 0.3 um from the buses that start at the row's
+    # edge, which is what lets the column buffer pair and its p-tap ring
+    # fit 20 um. Past two rows the buses of different nets interleave, so the combs
     # move up to metal 3, where the buses pass under them, at the metal 3
     # pitch.
     set extent [FingerShapeExtent $shapes]
@@ -592,7 +594,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
         if {$raised} {
             dict set combs $net [expr {$xmin - 0.3 - $index * 0.65}]
         } else {
-            dict set combs $net [expr {$xmin - $clearance - 0.15 - $index * $pitch}]
+            dict set combs $net [expr {$xmin - 0.45 - $index * $pitch}]
         }
         incr index
     }
