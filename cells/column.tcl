@@ -136,10 +136,16 @@ set load [place column_load 0 0]
 set loadtop [lindex [dict get $load box] 3]
 
 # P-TAP RING BOUNDS
-# The ring's left side runs under the buffer's metal 2 combs. Its right
-# side keeps the 0.76 um from the buffer's n-taps (diff/tap.20), which is
-# 0.43 um from the buffer's wells.
+# The ring's right side must keep 0.76 um from the buffer's n-taps
+# (diff/tap.20), which is 0.43 um from the buffer's wells, and so lies on
+# the cell edge. The left side runs under the buffer's metal 2 combs,
+# 0.5 um in from the edge. Its contacts then keep their spacing to the
+# neighbouring column's ring, and the notch that Magic leaves in the
+# merged thick-oxide area at the ring's lower left corner is 0.73 um wide
+# (hvi.2a needs 0.7).
 set ringwidth 0.23
+set ringleft 0.5
+set innerleft [expr {$ringleft + $ringwidth}]
 set ringbottom [expr {$loadtop + 0.5}]
 set innerbottom [expr {$ringbottom + $ringwidth}]
 
@@ -166,12 +172,12 @@ lassign [dict get $buffer box] bx1 by1 bx2 by2
 
 # P-TAP RING
 set innertop [expr {$by2 + 0.3}]
-set innerright [expr {$bx2 + 0.43}]
-if {$innerright + $ringwidth > $width} {
-    error "column: the buffer and its p-tap ring need [snap [expr {$innerright + $ringwidth}]] um"
+set innerright [expr {$width - $ringwidth}]
+if {$innerright < $bx2 + 0.43} {
+    error "column: the buffer and its p-tap ring need [snap [expr {$bx2 + 0.43 + $ringwidth}]] um"
 }
 set ring [meadow::guardring kind ptap voltage 5.0 width $ringwidth net VSS name column_ring \
-    inner [list $ringwidth [snap $innerbottom] [snap $innerright] [snap $innertop]]]
+    inner [list $innerleft [snap $innerbottom] [snap $innerright] [snap $innertop]]]
 load $ring -silent
 save $ring
 load column -silent
@@ -192,6 +198,20 @@ set invertern [place column_inverter_n [expr {[lindex [dict get $inverterp box] 
 set rowtop [expr {max([lindex [dict get $inverterp box] 3], [lindex [dict get $invertern box] 3])}]
 
 set standing [place column_standing $standingx [expr {$rowtop + 2.6}]]
+
+# The standing current well is carried out to both cell edges, where it
+# merges with the neighbouring column's, because two 5 V wells closer
+# than 2 um are refused.
+load column_standing -silent
+select top cell
+select area nwell
+lassign [select bbox] wx1 wy1 wx2 wy2
+select clear
+load column -silent
+set wy1 [expr {$wy1 * 0.005 + [lindex [dict get $standing box] 1]}]
+set wy2 [expr {$wy2 * 0.005 + [lindex [dict get $standing box] 1]}]
+rect nwell 0 $wy1 [expr {$standingx + 0.5}] $wy2
+rect nwell [expr {$width - $standingx - 0.5}] $wy1 $width $wy2
 
 set selectinfo [survey_of column_select]
 set selectwidth [lindex [dict get $selectinfo box] 2]
@@ -342,7 +362,8 @@ port_label SHS metal2 [dict get $samples REF] [incr index]
 port_label CSEL metal2 [list [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [expr {$gap + 0.15}] \
     [expr {$gatep + 0.15}]] [incr index]
 port_label VDD metal1 [list 0 $barbottom 0.5 $top] [incr index]
-port_label VSS metal1 [list 0 $ringbottom $ringwidth [expr {$ringbottom + 0.5}]] [incr index]
+port_label VSS metal1 [list $ringleft $ringbottom [expr {$ringleft + $ringwidth}] \
+    [expr {$ringbottom + 0.5}]] [incr index]
 port_label OUTR metal3 [list 4.835 [expr {$top - 0.4}] 5.165 $top] [incr index]
 port_label OUTS metal3 [list 14.835 [expr {$top - 0.4}] 15.165 $top] [incr index]
 

@@ -104,8 +104,8 @@ test column-ports {every port is labelled on metal in the schematic order} -body
     7 VDD metal1 8 VSS metal1 9 OUTR metal3 10 OUTS metal3}
 
 # DEVICES
-# Extraction only, and no DRC in this file, because Magic loses the 5 V
-# nFETs from every extraction after drc(full) has been loaded.
+# Extraction runs before the DRC case, because Magic loses the 5 V nFETs
+# from every extraction after drc(full) has been loaded.
 
 set lines [extracted column]
 
@@ -123,6 +123,28 @@ test column-load {eight load fingers from COL to VSS gated by NBIAS} -body {
     }
     set found
 } -result 8
+
+# PITCH
+# Last of the Magic cases: drc(full) stays loaded from here on.
+
+test column-pair-drc {two columns side by side at the 20 um pitch are clean in full DRC} -body {
+    load column -silent
+    cellname create column_pair
+    load column_pair -silent
+    foreach x {0 20} {
+        box values ${x}um 0 ${x}um 0
+        getcell column child 0 0 parent ${x}um 0
+    }
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    drc euclidean on
+    drc style drc(full)
+    box values [expr {$x1 - 2}]um [expr {$y1 - 2}]um [expr {$x2 + 2}]um [expr {$y2 + 2}]um
+    drc check
+    drc catchup
+    list [expr {$x2 - $x1}] [drc listall count total]
+} -result {40 0}
 
 # INPUTS
 
