@@ -39,7 +39,7 @@ Procs
 
 The transistor primitives share one finger-row core (``meadow/device.tcl``). Every finger is one device in the netlist with ``nf=1``, and the dummies have gate, source and drain on their tap net, so sign-off drops them on both sides. Each device primitive carries its own taps, because Magic's full rules check tap distance on a lone cell.
 
-The mirror places its fingers as a palindrome as far as the counts allow. With rows above 1 the palindrome is cut into equal rows in order, so each branch keeps its centroid in x, and the drawn finger count must divide by the rows. An external reference is left out of the row, so the cell holds the output fingers alone and REF is their gate. A mirror with one output finger and an external reference is a single transistor, and the column block draws its switches and small devices that way. Past two rows the buses of one net are joined by metal 3 combs, because buses of different nets interleave there. A branch with an even count, or a single branch with an odd count, has its centroid exactly at the row centre. With k branches of odd count, the reference sits nearest the centre and each odd branch lies within k/2 finger places of it.
+The mirror places its fingers as a palindrome as far as the counts allow. With rows above 1 the palindrome is cut into equal rows in order, so each branch keeps its centroid in x, and the drawn finger count must divide by the rows. An external reference is left out of the row, so the cell holds the output fingers alone and REF is their gate. A mirror with one output finger and an external reference is a single transistor, and the column block draws its switches and small devices that way. Past two rows the buses of one net are joined by metal 3 combs, because buses of different nets interleave there. Up to two rows they are joined by metal 2 combs, the first 0.3 um from the row's edge. A branch with an even count, or a single branch with an odd count, has its centroid exactly at the row centre. With k branches of odd count, the reference sits nearest the centre and each odd branch lies within k/2 finger places of it.
 
 ``meadow::guardring_inner`` and ``meadow::guardring_outer`` return the ring's inner and outer edges, and ``meadow::shield_openings`` returns the openings as drawn. Later cells and the own layout check use them instead of deriving the geometry again.
 
@@ -64,9 +64,9 @@ The cases live in ``tests/cases`` as one file per primitive, and ``make primitiv
    * - Primitive
      - Cases
    * - diffpair
-     - diffpair_nfet_abba, diffpair_nfet_quad_split, diffpair_pfet_abba_split, diffpair_pfet_minimum, diffpair_pfet_wells, diffpair_buffer (the column buffer pair, pfet 80/5 um per finger, 800 um2 per device, source-tied wells, 19.47 um wide)
+     - diffpair_nfet_abba, diffpair_nfet_quad_split, diffpair_pfet_abba_split, diffpair_pfet_minimum, diffpair_pfet_wells, diffpair_buffer (the column buffer pair, pfet 80/5 um per finger, 800 um2 per device, source-tied wells, 19.32 um wide)
    * - mirror
-     - mirror_line_load (the line load with its reference, nfet 0.42/8 um, 1:8), mirror_bus_load, mirror_nfet_odd, mirror_pfet_minimum, mirror_nfet_three, mirror_column_load (the eight output fingers of the line load in four rows, 19.98 um wide), mirror_pfet_single, mirror_nfet_folded
+     - mirror_line_load (the line load with its reference, nfet 0.42/8 um, 1:8), mirror_bus_load, mirror_nfet_odd, mirror_pfet_minimum, mirror_nfet_three, mirror_column_load (the eight output fingers of the line load in four rows, 19.80 um wide), mirror_pfet_single, mirror_nfet_folded
    * - caparray
      - caparray_column (CR and CS, 16 units of 5.44 um each, 16.48 um wide), caparray_single, caparray_interleave, caparray_centroid, caparray_small, caparray_three
    * - guardring

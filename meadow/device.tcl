@@ -592,7 +592,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     set index 0
     foreach net $joined {
         if {$raised} {
-            dict set combs $net [expr {$xmin - 0.2 - $index * 0.63}]
+            dict set combs $net [expr {$xmin - 0.165 - $index * 0.63}]
         } else {
             dict set combs $net [expr {$xmin - 0.45 - $index * $pitch}]
         }

@@ -24,13 +24,13 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 | folder | contents |
 |---|---|
 | meadow/ | the `meadow` Tcl package of primitives (`package require meadow` in Magic), described in the library reference |
-| cells/ | Magic Tcl scripts of the pixel, the array and the primitive cases |
+| cells/ | Magic Tcl scripts of the pixel, the array, the column block and the primitive cases |
 | xschem/ | schematics and symbols |
 | benches/ | testbench scripts and their numpy post-processing |
 | sizing/ | timing and sizing shared by benches and layout |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
-| doc/ | design review, library reference, corner crossings |
+| doc/ | design review, library reference, column block, corner crossings |
 
 ## CI time
 
