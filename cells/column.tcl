@@ -59,8 +59,6 @@ proc survey {cell ports} {
 # Places a cell with its lower left corner at x y, mirrored left to right
 # when flip is set, and returns its ports in column coordinates.
 proc place {cell x y {flip 0}} {
-    global placed
-    load column -silent
     set info [survey_of $cell]
     lassign [dict get $info box] x1 y1 x2 y2
     load column -silent
