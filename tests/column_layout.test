@@ -45,6 +45,41 @@ proc ports_in_order {file} {
     return $ports
 }
 
+# Subcell placements of a .mag file as {cell xx xy x yx yy y}, with the
+# offsets in um
+proc mag_uses {file} {
+    if {![file readable $file]} {
+        error "no layout file $file, run make first"
+    }
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    if {"magscale 1 2" ni $lines} {
+        error "$file: no magscale 1 2 line"
+    }
+    set uses {}
+    set cell ""
+    foreach line $lines {
+        if {[regexp {^use (\S+) } $line -> name]} {
+            if {$cell ne ""} {
+                error "$file: use of $cell without a transform"
+            }
+            set cell $name
+        } elseif {[regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line \
+                -> xx xy x yx yy y]} {
+            if {$cell eq ""} {
+                error "$file: transform before any use"
+            }
+            lappend uses [list $cell $xx $xy [expr {$x * 0.005}] $yx $yy [expr {$y * 0.005}]]
+            set cell ""
+        }
+    }
+    if {$cell ne ""} {
+        error "$file: use of $cell without a transform"
+    }
+    return $uses
+}
+
 # Flat netlist lines of a cell from Magic's extraction
 proc extracted {cell} {
     set folder [file join $::scratch extract_$cell]
@@ -103,6 +138,20 @@ test column-ports {every port is labelled on metal in the schematic order} -body
 } -result {1 COL metal3 2 NBIAS metal2 3 PBIAS metal2 4 SHR metal2 5 SHS metal2 6 CSEL metal2\
     7 VDD metal1 8 VSS metal1 9 OUTR metal3 10 OUTS metal3}
 
+# A flipped cell's offset is its right edge, so the offsets of a mirror
+# image pair add up to the 20 um width, in nm.
+test column-mirror-pairs {the two switches of each kind are mirror images about the centre line} -body {
+    set result {}
+    foreach cell {column_sample column_select} {
+        set found [lsearch -all -inline -index 0 [mag_uses build/mag/column.mag] $cell]
+        lassign [lsort -index 1 $found] flipped plain
+        lappend result $cell [lindex $flipped 1] [lindex $plain 1] \
+            [expr {round(([lindex $flipped 3] + [lindex $plain 3]) * 1000)}] \
+            [expr {[lindex $flipped 6] == [lindex $plain 6]}]
+    }
+    set result
+} -result {column_sample -1 1 20000 1 column_select -1 1 20000 1}
+
 # DEVICES
 # Extraction runs before the DRC case, because Magic loses the 5 V nFETs
 # from every extraction after drc(full) has been loaded.
@@ -159,6 +208,22 @@ test garbled-port {a port line before any label is an error} -setup {
 } -cleanup {
     removeFile garbled.mag
 } -returnCodes error -match glob -result {*port line before any label}
+
+test garbled-use {a subcell use without a transform is an error} -setup {
+    set file [makeFile "magic\nmagscale 1 2\nuse column_sample column_sample_0\nbox 0 0 1 1\n" use.mag]
+} -body {
+    mag_uses $file
+} -cleanup {
+    removeFile use.mag
+} -returnCodes error -match glob -result {*use of column_sample without a transform}
+
+test garbled-scale {a layout file in other units is an error} -setup {
+    set file [makeFile "magic\nmagscale 1 1\nuse a a_0\ntransform 1 0 0 0 1 0\n" scale.mag]
+} -body {
+    mag_uses $file
+} -cleanup {
+    removeFile scale.mag
+} -returnCodes error -match glob -result {*no magscale 1 2 line}
 
 test garbled-netlist {a device line without nets is an error} -body {
     device_counts [list "X1 sky130_fd_pr__nfet_g5v0d10v5"]
