@@ -6,7 +6,7 @@ The column block (cell ``column``, built by ``cells/column.tcl``) holds one colu
 Floorplan
 ---------
 
-The parts are stacked along the column, from the array side (COL at the bottom edge) to the output side.
+The parts are stacked along the column, from the array side (COL at the bottom edge) to the output side. The blocks below the array are therefore placed mirrored top to bottom.
 
 .. list-table::
    :header-rows: 1

@@ -47,6 +47,7 @@ Rules the procs enforce
 -----------------------
 
 - Transistors: W at least 0.42 um and L at least 0.5 um (the 5 V device minimums), both at most 100 um, an even finger count for ABBA, and source-tied wells only on a pfet with split sources.
+- Mirror rows: at least 1 and at most the drawn finger count, which must divide by the rows (the reference is not counted when it is external).
 - MIM units: l and strip width at least 1.0 um (capm.1), spacing at least 0.84 um (capm.2a), and w at least 1.11 um because the top-plate track and the dummy stub must fit in the unit.
 - Guard rings: a 5 V p-tap at least 0.23 um wide (so the thick-oxide area reaches hvi.1), other taps at least 0.17 um, an inner box of at least 0.63 um for a p-tap (psdm.1), 2.0 um for a 5 V n-well (nwell.8) and 1.27 um for a 1.8 V n-well (nwell.2a). An inner side of exactly 1.065 um on a 5 V p-tap is refused, because Magic leaves a 0.695 um hole in the thick-oxide area there (hvi.2a).
 - Shields: on metal 5, openings and the metal between them and to the edge at least 1.6 um. On metal 4, openings at least 0.4 um and 0.2 um2, with at least 3.005 um of metal beside them, because Magic's full rules flag met4.5a on narrower bars beside wide metal 4.
