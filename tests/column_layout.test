@@ -1,0 +1,234 @@
+# magic
+# Magic leaves its own options in argv, which tcltest would read as its own.
+set argv {}
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+units microns
+addpath [file join $root build mag]
+set scratch /tmp/meadow-column-[pid]
+file mkdir $scratch
+
+# HELPERS
+# Top cell labels as written in a .mag file, with their port index
+proc mag_labels {file} {
+    if {![file readable $file]} {
+        error "no layout file $file, run make first"
+    }
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    set labels {}
+    foreach line $lines {
+        if {[regexp {^rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)$} $line -> layer name]} {
+            lappend labels [list $name $layer 0]
+        } elseif {[regexp {^port (\d+) } $line -> index]} {
+            if {$labels eq ""} {
+                error "$file: port line before any label"
+            }
+            lset labels end 2 $index
+        }
+    }
+    return $labels
+}
+
+proc ports_in_order {file} {
+    set ports {}
+    foreach label [lsort -integer -index 2 [mag_labels $file]] {
+        lassign $label name layer index
+        if {$index > 0} {
+            lappend ports $index $name $layer
+        }
+    }
+    return $ports
+}
+
+# Subcell placements of a .mag file as {cell xx xy x yx yy y}, with the
+# offsets in um
+proc mag_uses {file} {
+    if {![file readable $file]} {
+        error "no layout file $file, run make first"
+    }
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    if {"magscale 1 2" ni $lines} {
+        error "$file: no magscale 1 2 line"
+    }
+    set uses {}
+    set cell ""
+    foreach line $lines {
+        if {[regexp {^use (\S+) } $line -> name]} {
+            if {$cell ne ""} {
+                error "$file: use of $cell without a transform"
+            }
+            set cell $name
+        } elseif {[regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line \
+                -> xx xy x yx yy y]} {
+            if {$cell eq ""} {
+                error "$file: transform before any use"
+            }
+            lappend uses [list $cell $xx $xy [expr {$x * 0.005}] $yx $yy [expr {$y * 0.005}]]
+            set cell ""
+        }
+    }
+    if {$cell ne ""} {
+        error "$file: use of $cell without a transform"
+    }
+    return $uses
+}
+
+# Flat netlist lines of a cell from Magic's extraction
+proc extracted {cell} {
+    set folder [file join $::scratch extract_$cell]
+    file delete -force $folder
+    file mkdir $folder
+    load $cell -silent
+    set here [pwd]
+    cd $folder
+    extract do local
+    extract all
+    ext2spice hierarchy off
+    ext2spice -o $cell.spice
+    cd $here
+    set file [file join $folder $cell.spice]
+    if {![file readable $file]} {
+        error "extraction of $cell wrote no $cell.spice"
+    }
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    return $lines
+}
+
+# Transistors by model, and MIM units by top plate net with the VSS
+# dummies left out
+proc device_counts {lines} {
+    set counts [dict create]
+    foreach line $lines {
+        if {[string index $line 0] ne "X"} continue
+        if {![regexp {^X\S*\s(.*)\s(sky130_fd_pr__\S+)} $line -> nets model]} {
+            error "unparsed device line: $line"
+        }
+        if {[string match *cap_mim* $model]} {
+            set top [lindex $nets 0]
+            if {$top eq "VSS"} continue
+            dict incr counts [lindex [split $top ./] end]
+        } else {
+            dict incr counts $model
+        }
+    }
+    return [lsort -stride 2 -index 0 $counts]
+}
+
+# OUTLINE
+
+test column-width {the column fits its 20 um pitch} -body {
+    load column -silent
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    list $x1 [expr {$x2 - $x1 <= 20.0}]
+} -result {0 1}
+
+test column-ports {every port is labelled on metal in the schematic order} -body {
+    ports_in_order build/mag/column.mag
+} -result {1 COL metal3 2 NBIAS metal2 3 PBIAS metal2 4 SHR metal2 5 SHS metal2 6 CSEL metal2\
+    7 VDD metal1 8 VSS metal1 9 OUTR metal3 10 OUTS metal3}
+
+# A flipped cell's offset is its right edge, so the offsets of a mirror
+# image pair add up to the 20 um width, in nm.
+test column-mirror-pairs {the two switches of each kind are mirror images about the centre line} -body {
+    set result {}
+    foreach cell {column_sample column_select} {
+        set found [lsearch -all -inline -index 0 [mag_uses build/mag/column.mag] $cell]
+        lassign [lsort -index 1 $found] flipped plain
+        lappend result $cell [lindex $flipped 1] [lindex $plain 1] \
+            [expr {round(([lindex $flipped 3] + [lindex $plain 3]) * 1000)}] \
+            [expr {[lindex $flipped 6] == [lindex $plain 6]}]
+    }
+    set result
+} -result {column_sample -1 1 20000 1 column_select -1 1 20000 1}
+
+# DEVICES
+# Extraction runs before the DRC case, because Magic loses the 5 V nFETs
+# from every extraction after drc(full) has been loaded.
+
+set lines [extracted column]
+
+test column-devices {eleven nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
+    device_counts $lines
+} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 11 sky130_fd_pr__pfet_g5v0d10v5 9}
+
+test column-load {eight load fingers from COL to VSS gated by NBIAS} -body {
+    set found 0
+    foreach line $lines {
+        if {[regexp {^X\S* (\S+) NBIAS (\S+) VSS sky130_fd_pr__nfet_g5v0d10v5} $line -> one two]
+                && [lsort [list $one $two]] eq {COL VSS}} {
+            incr found
+        }
+    }
+    set found
+} -result 8
+
+# PITCH
+# Last of the Magic cases: drc(full) stays loaded from here on.
+
+test column-pair-drc {two columns side by side at the 20 um pitch are clean in full DRC} -body {
+    load column -silent
+    cellname create column_pair
+    load column_pair -silent
+    foreach x {0 20} {
+        box values ${x}um 0 ${x}um 0
+        getcell column child 0 0 parent ${x}um 0
+    }
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    drc euclidean on
+    drc style drc(full)
+    box values [expr {$x1 - 2}]um [expr {$y1 - 2}]um [expr {$x2 + 2}]um [expr {$y2 + 2}]um
+    drc check
+    drc catchup
+    list [expr {$x2 - $x1}] [drc listall count total]
+} -result {40 0}
+
+# INPUTS
+
+test missing-layout {a missing layout file is an error, not an empty list} -body {
+    mag_labels build/mag/nokit_column.mag
+} -returnCodes error -match glob -result {no layout file *}
+
+test garbled-port {a port line before any label is an error} -setup {
+    set file [makeFile "magic\nport 1 nsew\nrlabel metal1 0 0 10 10 0 A\n" garbled.mag]
+} -body {
+    mag_labels $file
+} -cleanup {
+    removeFile garbled.mag
+} -returnCodes error -match glob -result {*port line before any label}
+
+test garbled-use {a subcell use without a transform is an error} -setup {
+    set file [makeFile "magic\nmagscale 1 2\nuse column_sample column_sample_0\nbox 0 0 1 1\n" use.mag]
+} -body {
+    mag_uses $file
+} -cleanup {
+    removeFile use.mag
+} -returnCodes error -match glob -result {*use of column_sample without a transform}
+
+test garbled-scale {a layout file in other units is an error} -setup {
+    set file [makeFile "magic\nmagscale 1 1\nuse a a_0\ntransform 1 0 0 0 1 0\n" scale.mag]
+} -body {
+    mag_uses $file
+} -cleanup {
+    removeFile scale.mag
+} -returnCodes error -match glob -result {*no magscale 1 2 line}
+
+test garbled-netlist {a device line without nets is an error} -body {
+    device_counts [list "X1 sky130_fd_pr__nfet_g5v0d10v5"]
+} -returnCodes error -match glob -result {unparsed device line*}
+
+file delete -force $scratch
+cleanupTests
+quit -noprompt
