@@ -320,13 +320,16 @@ dict for {phase controls} $phase_controls {
     write_deck noise_$phase.sp "column chain, $phase phase noise, $corner" [list pixel_$phase.spice column_$phase.spice] $circuit $control
     dict set noise_data $phase [simulate noise_$phase.sp]
 
-    # The resistors must leave every node where the switches had it.
+    # The resistors must leave every node of the phase's signal path where
+    # the switches had it. A held node hangs on the bench's own holder
+    # resistor, and an unselected bus on its ideal load, where femtoamps of
+    # leakage move them by millivolts, so those are left out.
     set levels [file join $work levels_$phase.txt]
     if {![file exists $levels]} {
         fail "ngspice wrote no levels_$phase.txt; see [file join $work noise_$phase.log]"
     }
     set row [read_row $levels]
-    foreach node {col hr hs outr} {
+    foreach node [dict get {track {col hr} read {col outr}} $phase] {
         set shift [expr {abs([dict get $row v($node)] - [dict get $operating $phase v($node)]) * 1e3}]
         if {$shift > $max_shift_mv} {
             fail "[string toupper $node] moves by [format %.3g $shift] mV in the $phase phase when the switches become resistors"

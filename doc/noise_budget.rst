@@ -1,7 +1,7 @@
 Read noise budget
 =================
 
-The read noise of the column readout is the CDS-weighted integral of the held-node spectrum in the track phase, plus the buffer and bus noise in the read phase, with both channels added as power. The column testbench computes it from ``.noise`` runs of the static column with every switch that is on replaced by its on-resistance. The figures below are from ``signoff run signoff/meadow.toml`` on main on 2026-12-22, with the extracted pixel and the column schematic (the column layout is not in main yet). The bias references and bus loads are bench stimuli: NBIAS comes from a diode-connected nfet 0.42/8 um at 1 uA, PBIAS from a diode-connected pfet 0.42/8 um at 0.5 uA, and each bus has an ideal 5 uA load and 2 pF.
+The read noise of the column readout is the CDS-weighted integral of the held-node spectrum in the track phase, plus the buffer and bus noise in the read phase, with both channels added as power. The column testbench computes it from ``.noise`` runs of the static column with every switch that is on replaced by its on-resistance. The figures below are from ``signoff run signoff/meadow.toml`` on main on 2026-12-22, with the extracted pixel and the extracted column. The bias references and bus loads are bench stimuli: NBIAS comes from a diode-connected nfet 0.42/8 um at 1 uA, PBIAS from a diode-connected pfet 0.42/8 um at 0.5 uA, and each bus has an ideal 5 uA load and 2 pF.
 
 .. list-table:: Differential read noise by contributor (uV rms)
    :header-rows: 1
@@ -13,45 +13,45 @@ The read noise of the column readout is the CDS-weighted integral of the held-no
      - ff_cold
    * - hold capacitor and switch kT/C
      - 99
-     - 71.8
-     - 78.6
-     - 63.1
+     - 60.1
+     - 65.7
+     - 53.0
    * - pixel follower
      - 70
-     - 67.6
-     - 72.3
-     - 61.1
+     - 65.9
+     - 70.4
+     - 59.6
    * - column load
      - 40 (with the reference)
-     - 52.8
-     - 56.1
-     - 47.6
+     - 51.0
+     - 54.1
+     - 46.0
    * - load bias reference (NBIAS)
      - (with the load)
-     - 133.7
-     - 141.9
-     - 120.5
+     - 126.2
+     - 133.9
+     - 113.8
    * - buffer pair and select switches, read phase
      - 60
-     - 67.0
-     - 73.5
-     - 58.2
+     - 65.9
+     - 72.3
+     - 57.4
    * - total
      - 140
-     - 188.8
-     - 202.6
-     - 168.6
+     - 176.8
+     - 189.5
+     - 158.2
 
-The kT/C part is lower than the plan's 99 uV because the switch noise divides between the 1 pF hold capacitor and the 2 pF column line, which leaves about two thirds of the power on the hold capacitor. The bench compares the switch part with that hand value at tt (0.97 of it), which is the goal column_ktc_ratio.
+The kT/C part is lower than the plan's 99 uV because the switch noise divides between the 1 pF hold capacitor and the column line (2 pF in the bench plus the extracted wiring), which leaves less than two thirds of the power on the hold capacitor. The bench compares the switch part with the hand value for a 2 pF line at tt, which is the goal column_ktc_ratio (0.81 on the extracted column, 0.97 on the schematic, where the line carries no wiring capacitance).
 
-The total misses the 150 uV of the specification by 39 uV at tt, 53 uV at ss_hot and 19 uV at ff_cold. The reference device dominates, because the bench feeds NBIAS straight from the diode-connected reference and the load copies its noise eight times. The plan filters the NBIAS line of each side below 10 kHz, and that filter is not drawn yet. Without the reference term the totals would be about 133, 145 and 118 uV, which leaves only 3 % of margin at ss_hot.
+The total misses the 150 uV of the specification by 27 uV at tt, 40 uV at ss_hot and 8 uV at ff_cold. The reference device dominates, because the bench feeds NBIAS straight from the diode-connected reference and the load copies its noise eight times. The plan filters the NBIAS line of each side below 10 kHz, and that filter is not drawn yet. Without the reference term the totals would be about 126, 135 and 111 uV, which leaves 10 % of margin at ss_hot.
 
 Levers
 ------
 
-- Filter NBIAS below 10 kHz at the top level, or count its residue. This is the largest lever, about 140 uV at ss_hot.
-- Lengthen the load fingers. The sizing code gives a load gm of 0.68 to 0.76 of the follower's, not well under it as the plan asks, and the load contributes 48 to 56 uV.
-- Raise the pixel follower's gate area beyond 10 um2. Its 1/f noise gives 61 to 72 uV.
+- Filter NBIAS below 10 kHz at the top level, or count its residue. This is the largest lever, about 134 uV at ss_hot.
+- Lengthen the load fingers. The sizing code gives a load gm of 0.68 to 0.76 of the follower's, not well under it as the plan asks, and the load contributes 46 to 54 uV.
+- Raise the pixel follower's gate area beyond 10 um2. Its 1/f noise gives 60 to 70 uV.
 - The bus loads are ideal sources in the bench, so the bus-load noise is not counted yet. The top level must add it.
 
 Photodiode reset noise
