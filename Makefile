@@ -20,8 +20,13 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/spice $(HOME)/.xschem
 	$(XSCHEM) -o build/spice $<
 	@test -s $@
+	@! grep -n tcleval $@
 
 build/spice/pixel_array.spice: xschem/pixel.sch xschem/pixel.sym
+
+# The column schematic reads its sizes with tcleval(), so a netlist with a
+# tcleval left in it means the sizes were not there.
+build/spice/column.spice: build/sizing/sizes.tcl
 
 build/gds/pixel.gds: cells/pixel.tcl
 	@mkdir -p build/gds build/mag
@@ -33,7 +38,7 @@ build/gds/pixel_array.gds: cells/pixel_array.tcl build/gds/pixel.gds $(wildcard 
 	$(MAGIC) cells/pixel_array.tcl < /dev/null
 	@test -s $@
 
-build/gds/column.gds: cells/column.tcl $(wildcard meadow/*.tcl)
+build/gds/column.gds: cells/column.tcl build/sizing/sizes.tcl $(wildcard meadow/*.tcl)
 	@mkdir -p build/gds build/mag
 	$(MAGIC) cells/column.tcl < /dev/null
 	@test -s $@

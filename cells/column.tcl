@@ -7,6 +7,20 @@ package require meadow
 set width 20.0
 set centre [expr {$width / 2}]
 
+# SIZES
+# Device sizes come from the sizing code's output, so none is typed here.
+set sizes [source build/sizing/sizes.tcl]
+proc size {part key} {
+    global sizes
+    return [dict get $sizes $part $key]
+}
+if {[size buffer fingers] != 2 || [size buffer rows] != 2} {
+    error "column: the buffer is drawn as two fingers in two rows, the sizing asks [size buffer fingers] in [size buffer rows]"
+}
+if {[size load ratio] ne {1 8}} {
+    error "column: the load is drawn as eight output fingers, the sizing asks the ratio [size load ratio]"
+}
+
 # HELPERS
 # Every coordinate is in um and goes to Magic in internal units.
 proc rect {layer x1 y1 x2 y2} {
@@ -111,14 +125,14 @@ proc build {name type args} {
     dict set surveys $name [survey $name [lrange $header 2 end]]
 }
 
-build column_load mirror device nfet_g5v0d10v5 w 0.42 l 8 ratio {1 8} dummies 0 rows 4 reference external
-build column_sample mirror device nfet_g5v0d10v5 w 2 l 0.5 ratio {1 1} dummies 0 reference external
-build column_hold caparray w 5.44 l 5.44 rows 16 cols 2 spacing 0.84 \
-    pattern {RS RS RS RS RS RS RS RS RS RS RS RS RS RS RS RS} \
+build column_load mirror device [size load device] w [size load w] l [size load l] ratio {1 8} dummies 0 rows 4 reference external
+build column_sample mirror device [size sample device] w [size sample w] l [size sample l] ratio {1 1} dummies 0 reference external
+build column_hold caparray w [size hold w] l [size hold l] rows [size hold units] cols 2 spacing 0.84 \
+    pattern [lrepeat [size hold units] RS] \
     nets {R HR S HS} bottom VSS dummy ends dummy_net VSS
-build column_buffer diffpair device pfet_g5v0d10v5 w 80 l 5 fingers 2 rows 2 dummies 0 source split well source
+build column_buffer diffpair device [size buffer device] w [size buffer w] l [size buffer l] fingers 2 rows 2 dummies 0 source split well source
 build column_standing mirror device pfet_g5v0d10v5 w 0.42 l 8 ratio {1 1 1} dummies 0 reference external
-build column_select mirror device pfet_g5v0d10v5 w 4 l 0.5 ratio {1 1} dummies 0 reference external
+build column_select mirror device [size select device] w [size select w] l [size select l] ratio {1 1} dummies 0 reference external
 build column_inverter_p mirror device pfet_g5v0d10v5 w 0.84 l 0.5 ratio {1 1} dummies 0 reference external
 build column_inverter_n mirror device nfet_g5v0d10v5 w 0.42 l 0.5 ratio {1 1} dummies 0 reference external
 

@@ -1,7 +1,7 @@
 Column block
 ============
 
-The column block (cell ``column``, built by ``cells/column.tcl``) holds one column of the CDS readout at a 20 um pitch. It is drawn only from library primitives, placed as subcells, and plain wiring in the top cell. The schematic is ``xschem/column.sch``, and no device size was changed for the layout.
+The column block (cell ``column``, built by ``cells/column.tcl``) holds one column of the CDS readout at a 20 um pitch. It is drawn only from library primitives, placed as subcells, and plain wiring in the top cell. The schematic is ``xschem/column.sch``. The load, sampling switch, hold capacitor, buffer and select sizes of both the schematic and the layout come from the sizing code's output (``build/sizing/sizes.tcl``), so they are not typed in either file.
 
 Floorplan
 ---------
@@ -16,22 +16,22 @@ The parts are stacked along the column, from the array side (COL at the bottom e
      - Primitive
    * - line load
      - MLOAD1 to MLOAD8
-     - ``meadow::mirror`` nfet 0.42/8 um, ratio {1 8}, reference external, rows 4, no dummies
+     - ``meadow::mirror``, load size (nfet 0.42/8 um), ratio {1 8}, reference external, rows 4, no dummies
    * - sampling switches
      - MSHR, MSHS
-     - ``meadow::mirror`` nfet 2/0.5 um, ratio {1 1}, reference external (one device each)
+     - ``meadow::mirror``, sample size (nfet 2/0.5 um), ratio {1 1}, reference external (one device each)
    * - hold capacitors
      - CR, CS
-     - ``meadow::caparray`` as the caparray_column case, nets {R HR S HS}, bottom and dummies on VSS
+     - ``meadow::caparray``, hold size (16 units of 5.44 um), as the caparray_column case, nets {R HR S HS}, bottom and dummies on VSS
    * - buffer pair
      - MBR1, MBR2, MBS1, MBS2
-     - ``meadow::diffpair`` as the diffpair_buffer case (device A is the reset follower)
+     - ``meadow::diffpair``, buffer size (pfet 100/5 um, two fingers per device in two rows), source-tied wells (device A is the reset follower)
    * - standing current
      - MIR, MIS
      - ``meadow::mirror`` pfet 0.42/8 um, ratio {1 1 1}, reference external (two matched outputs)
    * - column select
      - MCR, MCS
-     - ``meadow::mirror`` pfet 4/0.5 um, ratio {1 1}, reference external
+     - ``meadow::mirror``, select size (pfet 32/0.5 um), ratio {1 1}, reference external
    * - inverter
      - MINVP, MINVN
      - ``meadow::mirror`` pfet 0.84/0.5 um and nfet 0.42/0.5 um, ratio {1 1}, reference external
@@ -91,7 +91,7 @@ The ports are labelled in the top cell in the schematic's order.
 Size
 ----
 
-The drawn layers span 20.000 x 332.960 um (6659 um2). Magic grows thick-oxide (HVI) and p implant around the ring's right side on GDS write, which reach 0.305 um past the right edge, so sign-off's bounding box is 20.305 um wide and its ``column.area_um2`` is 6761 um2. That is above the 5000 um2 of the stretch row column_area. The buffer pair (170.5 um) and the capacitor array (114.7 um) take most of the height.
+With the sized devices sign-off gives ``column.area_um2`` = 8141 um2 (run of 2026-12-22). Magic grows thick-oxide (HVI) and p implant around the ring's right side on GDS write, which reach 0.305 um past the right edge, so sign-off's bounding box is 20.305 um wide. That is above the 5000 um2 of the stretch row column_area. The buffer pair and the capacitor array take most of the height. With the first buffer of 80/5 um fingers the drawn layers spanned 20.000 x 332.960 um.
 
 Two columns side by side at the 20 um pitch are clean in Magic's full rules (tests/column_layout.test). The same pair was run once through the KLayout deck by hand with no violation, which CI does not repeat. Neighbouring rings keep 0.5 um between their contacts, the standing current wells merge across the cell edge, and the HVI notch at the ring's lower left corner is 0.73 um wide.
 

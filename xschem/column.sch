@@ -6,9 +6,10 @@ S {}
 E {}
 T {Column readout, one column at a 20 um pitch} -640 -380 0 0 0.4 0.4 {}
 T {Each follower keeps a standing current from PBIAS while unselected, so its source and well track its gate} -640 -340 0 0 0.25 0.25 {}
+T {Load, switch, hold capacitor, buffer and select sizes come from the sizing code (build/sizing/sizes.tcl)} -640 -310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -600 300 0 0 {name=MLOAD1
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -18,8 +19,8 @@ C {lab_pin.sym} -580 330 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -620 300 0 0 {name=l3 lab=NBIAS}
 C {lab_pin.sym} -580 300 0 0 {name=l4 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -540 300 0 0 {name=MLOAD2
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -29,8 +30,8 @@ C {lab_pin.sym} -520 330 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} -560 300 0 0 {name=l7 lab=NBIAS}
 C {lab_pin.sym} -520 300 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -480 300 0 0 {name=MLOAD3
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -40,8 +41,8 @@ C {lab_pin.sym} -460 330 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -500 300 0 0 {name=l11 lab=NBIAS}
 C {lab_pin.sym} -460 300 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 300 0 0 {name=MLOAD4
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -51,8 +52,8 @@ C {lab_pin.sym} -400 330 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} -440 300 0 0 {name=l15 lab=NBIAS}
 C {lab_pin.sym} -400 300 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -360 300 0 0 {name=MLOAD5
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -62,8 +63,8 @@ C {lab_pin.sym} -340 330 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} -380 300 0 0 {name=l19 lab=NBIAS}
 C {lab_pin.sym} -340 300 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 300 0 0 {name=MLOAD6
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -73,8 +74,8 @@ C {lab_pin.sym} -280 330 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} -320 300 0 0 {name=l23 lab=NBIAS}
 C {lab_pin.sym} -280 300 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -240 300 0 0 {name=MLOAD7
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -84,8 +85,8 @@ C {lab_pin.sym} -220 330 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} -260 300 0 0 {name=l27 lab=NBIAS}
 C {lab_pin.sym} -220 300 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -180 300 0 0 {name=MLOAD8
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -95,8 +96,8 @@ C {lab_pin.sym} -160 330 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} -200 300 0 0 {name=l31 lab=NBIAS}
 C {lab_pin.sym} -160 300 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 0 0 0 {name=MSHR
-W=2
-L=0.5
+W="tcleval([dict get $::meadow_sizes sample w])"
+L="tcleval([dict get $::meadow_sizes sample l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -106,8 +107,8 @@ C {lab_pin.sym} -280 30 0 0 {name=l34 lab=HR}
 C {lab_pin.sym} -320 0 0 0 {name=l35 lab=SHR}
 C {lab_pin.sym} -280 0 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 150 0 0 {name=MSHS
-W=2
-L=0.5
+W="tcleval([dict get $::meadow_sizes sample w])"
+L="tcleval([dict get $::meadow_sizes sample l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -118,23 +119,23 @@ C {lab_pin.sym} -320 150 0 0 {name=l39 lab=SHS}
 C {lab_pin.sym} -280 150 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 0 0 0 {name=CR
 model=cap_mim_m3_1
-W=5.44
-L=5.44
-MF=16
+W="tcleval([dict get $::meadow_sizes hold w])"
+L="tcleval([dict get $::meadow_sizes hold l])"
+MF="tcleval([dict get $::meadow_sizes hold units])"
 spiceprefix=X}
 C {lab_pin.sym} -150 -30 0 0 {name=l41 lab=HR}
 C {lab_pin.sym} -150 30 0 0 {name=l42 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 150 0 0 {name=CS
 model=cap_mim_m3_1
-W=5.44
-L=5.44
-MF=16
+W="tcleval([dict get $::meadow_sizes hold w])"
+L="tcleval([dict get $::meadow_sizes hold l])"
+MF="tcleval([dict get $::meadow_sizes hold units])"
 spiceprefix=X}
 C {lab_pin.sym} -150 120 0 0 {name=l43 lab=HS}
 C {lab_pin.sym} -150 180 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MBR1
-W=80
-L=5
+W="tcleval([dict get $::meadow_sizes buffer w])"
+L="tcleval([dict get $::meadow_sizes buffer l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -144,8 +145,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l47 lab=HR}
 C {lab_pin.sym} 20 0 0 0 {name=l48 lab=FR}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 0 0 0 {name=MBR2
-W=80
-L=5
+W="tcleval([dict get $::meadow_sizes buffer w])"
+L="tcleval([dict get $::meadow_sizes buffer l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -155,8 +156,8 @@ C {lab_pin.sym} 100 30 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 60 0 0 0 {name=l51 lab=HR}
 C {lab_pin.sym} 100 0 0 0 {name=l52 lab=FR}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 150 0 0 {name=MBS1
-W=80
-L=5
+W="tcleval([dict get $::meadow_sizes buffer w])"
+L="tcleval([dict get $::meadow_sizes buffer l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -166,8 +167,8 @@ C {lab_pin.sym} 20 180 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} -20 150 0 0 {name=l55 lab=HS}
 C {lab_pin.sym} 20 150 0 0 {name=l56 lab=FS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 150 0 0 {name=MBS2
-W=80
-L=5
+W="tcleval([dict get $::meadow_sizes buffer w])"
+L="tcleval([dict get $::meadow_sizes buffer l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -199,8 +200,8 @@ C {lab_pin.sym} 300 -120 0 0 {name=l66 lab=FS}
 C {lab_pin.sym} 260 -150 0 0 {name=l67 lab=PBIAS}
 C {lab_pin.sym} 300 -150 0 0 {name=l68 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MCR
-W=4
-L=0.5
+W="tcleval([dict get $::meadow_sizes select w])"
+L="tcleval([dict get $::meadow_sizes select l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -210,8 +211,8 @@ C {lab_pin.sym} 420 30 0 0 {name=l70 lab=OUTR}
 C {lab_pin.sym} 380 0 0 0 {name=l71 lab=CSELB}
 C {lab_pin.sym} 420 0 0 0 {name=l72 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 150 0 0 {name=MCS
-W=4
-L=0.5
+W="tcleval([dict get $::meadow_sizes select w])"
+L="tcleval([dict get $::meadow_sizes select l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
