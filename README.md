@@ -34,4 +34,4 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 
 ## CI time
 
-The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` on 2026-12-22: 69 s, with the pixel, the array, the column block and the 34 primitive cases signed off and the pixel testbench at three corners. The budget is 60 minutes on two cores.
+The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` on 2026-12-22: 1 min 44 s, with the sizing run, the pixel, the array, the column and the 34 primitive cases signed off, and the pixel and column testbenches at three corners. The budget is 60 minutes on two cores.
