@@ -83,7 +83,7 @@ The architecture plan had one review before any design work. The reviewers had n
 Cases from the second review
 ----------------------------
 
-These three cases were raised by reading the architecture plan and the specification, and nothing was simulated for them. Each was checked against the plan as written.
+These three cases were raised by reading the architecture plan and the specification, and nothing was simulated for them. Each was then checked here with the shortest run that could show it.
 
 .. list-table:: Cases from the second review
    :header-rows: 1
@@ -100,16 +100,42 @@ These three cases were raised by reading the architecture plan and the specifica
      - high
      - A small standing current in each unselected follower, so its source tracks its gate.
      - The readout bench reads a dark row after a full-scale row and must give the same result as after a dark row.
-     - Not built yet (column block and readout bench). The rule is recorded in the pending list.
+     - Still open. The column now holds a 0.5 uA standing current in each follower. The study ``benches/studies/dark_after_bright.tcl`` (schematics, tt, run of 2026-12-22) reads a dark row 1 after a full-scale or a dark row 0, with the standing current on and off. The standing current changes the dark row by less than 0.1 mV, so the kick that the case predicts was not seen. The dark row still reads 4.5 mV after a full-scale row and 78.5 mV after a dark row, because of case D1 below. The readout bench is not built yet, and the case stays in the pending list.
    * - C2
      - The offset rows subtract columns on the same bus, so they cannot see an offset between the bottom bus (columns 0 and 2) and the top bus (columns 1 and 3). With 10/10 um PMOS loads each bus shifts by about 0.9 mV sigma and the buses differ by about 1.2 mV sigma, which has no entry in the 0.85 mV budget. This holds for the plan.
      - high
      - Bus-load mismatch is added to the offset budget and the loads are sized for it.
      - Project goals in the offset bench with the same 1 mV limit for column 0 against column 1 and for column 2 against column 3.
-     - Not built yet (offset bench). The rule is recorded in the pending list.
+     - Not built yet (offset bench). The rule is recorded in the pending list. The column buffer was sized up to 2 x 100/5 um from a remeasured coefficient, which does not cover the bus loads.
    * - C3
      - Read noise and dynamic range leave out the photodiode's own reset noise. The photodiode is not pinned, so the flush and the transfer each leave it at the barrier with a fresh noise sample of about kT/2C, and CDS removes only the FD reset noise. With about 11 to 16 fF this is roughly 40 to 50 electrons rms, or about 1 mV at the column output at 23 uV/e-, which puts dynamic range near 60 dB against the specification's 72 dB. The reference cited in the architecture plan ("CMOS active pixel image sensor", section II) uses a photogate whose differential output removes the pixel's kTC noise, and this pixel has no such output.
      - high
      - The photodiode reset noise is counted in read noise and dynamic range. Any binding row that then misses stays listed as unmet.
      - Pixel testbench figures pixel.pd_cap_ff, pixel.pd_noise_e and pixel.pd_noise_col_uv at each corner, then the readout bench.
-     - Holds. The pixel testbench prints its three figures as of this change. The readout bench is not built yet and must add this noise to read noise and dynamic range.
+     - Holds. The pixel testbench gives 570 to 790 uV rms at the column line over the three corners (CI run of 2026-12-22), which alone is several times the 150 uV of the read noise row. The readout bench is not built yet and must add this noise to read noise and dynamic range. Both rows stay in the pending list, expected to miss.
+
+Cases found while checking them
+-------------------------------
+
+.. list-table:: Cases found here
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The FD reset level depends on the column line's history. When SEL rises, the selected follower pulls the column line up and its gate-source capacitance carries FD up with it. The reset is soft (RST at 5 V, VDDPIX at 5 V), so it can only pull FD up, never down. In the study of case C1, FD of row 1 at its reset sample was 6.6 V after a full-scale row 0 and 5.3 V after a dark row 0, against about 3.9 V in the pixel testbench, where the pixel is selected through the flush. The dark output of row 1 moved by 74 mV between the two histories.
+     - high
+     - A hard reset (VDDPIX under the RST high level by more than a threshold, so FD resets to VDDPIX), or a column line held near its dark level before SEL rises. Either changes the pixel's headroom and needs its own review.
+     - The study ``benches/studies/dark_after_bright.tcl``, then the readout bench's dark-after-bright case.
+     - Open, listed with the column in the pending list.
+   * - D2
+     - The kT/C comparison of the column testbench takes exactly 1 pF on the hold node and 2 pF on the line. With the sized buffer (1000 um2 of gate per side) and the extracted wiring the switch share is 0.775 of that hand value at tt, under the goal's 0.8.
+     - low
+     - The hand value takes the node capacitances from the run.
+     - Goal column_ktc_ratio in the sign-off configuration.
+     - Open, listed in the pending list with its figure.
