@@ -139,3 +139,57 @@ Cases found while checking them
      - The hand value takes the node capacitances from the run.
      - Goal column_ktc_ratio in the sign-off configuration.
      - Open, listed in the pending list with its figure.
+
+Review of the amended column and pixel
+--------------------------------------
+
+The amendments made while building the column (VTXH at 2.65 V, a standing current in each buffer follower, a PMOS select switch driven by an inverter in the column, the buffer sized to 2 x 100/5 um per side, no n-well rings around the buffer wells) were reviewed after they were built, by a reviewer who had no part in them and got only the requirements, the plan and the list of amendments. The reviewer worked cases with small ngspice decks on the kit models at schematic level. The review came after the work rather than before it, and its findings are not fixed yet.
+
+.. list-table:: Findings on the amendments
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - The buffer's gate charge is coupled to FR through its source-tied well, and its gate area is larger than the hold capacitor (coupling k of about 1.25 to 1.29). When CSEL closes the follower current goes from 0.5 to 5.5 uA, and the held gate steps by 139 to 201 mV. The output then depends on the standing current, and a 10 mV shift of the standing source's gate moves it by about 1.1 mV. With a 0.42/8 um standing source (6.5 mV sigma) a 30-seed Monte Carlo at tt_mm gave 1.12 mV sigma for OUTR minus OUTS, over the 1 mV offset rows before the pixel and switch terms.
+     - high
+     - A standing source of at least 80 um2 at the same W/L, or the same buffer current in sampling and reading. The standing sources enter the offset budget and the offset bench.
+     - The offset bench at 40 seeds.
+     - Open. Listed with the offset rows in the pending list.
+   * - E2
+     - With the hold node floating, the buffer's noise at the output is about 1 + k times its value with the node driven, and the noise of FR against the gate when the sample opens is frozen onto the gate charge and appears as k times 54 uV. The reviewer's estimate is 87 uV per side, 123 uV differential, and about 183 uV in all against the 150 uV limit. The column testbench holds the node through a 1 TOhm resistor, so it sees the first part, but it does not count the frozen part.
+     - high
+     - The column testbench adds the frozen term. A smaller k (buffer well on VDD, or less gate area with the offset budget moved elsewhere) needs its own study.
+     - The column testbench, then the readout bench.
+     - Open. Listed with the column noise goal in the pending list.
+   * - E3
+     - The load's gm is 0.72 of the follower's, not well under it, and the load gives 52 to 55 uV against 40 uV budgeted for load and reference together. An unfiltered reference adds 133 to 139 uV. A pole under 10 kHz needs a large series resistor.
+     - medium
+     - A longer or degenerated load and a sized NBIAS filter.
+     - The column testbench (contributors load and reference).
+     - Open. The column testbench shows the same split (read noise budget note).
+   * - E4
+     - The fault mirror_w_tenth cuts the load's W to a tenth, but a tenth of a 0.42 um finger (or of the whole 3.36 um) is under the drawable minimum and has no model.
+     - medium
+     - Ten unit output fingers, so that the patch removes nine.
+     - The faults mirror_w_tenth_settle and mirror_w_tenth_current, with the settle bench.
+     - Open. Recorded in their pending rows.
+   * - E5
+     - The standing sources add 1 uA per column from VDD that the column current row does not count, and the plan names no pin or value for the PBIAS reference.
+     - low
+     - A PBIAS reference at the top level and the standing current counted with the column current.
+     - The settle bench's current figure.
+     - Open. Recorded in the bias current's pending row.
+   * - E6
+     - q over 8.2 fF is 19.5 uV/e-, while the testbench's swept conversion gain at FD is 18.1 uV/e-.
+     - low
+     - None needed in the design. The two come from different measurements (charge injection in the held state and the transfer sweep), and the goal pixel_cg_ratio holds their ratio (0.93) between 0.8 and 1.25.
+     - Goal pixel_cg_ratio.
+     - Closed.
+
+The reviewer found no fault in VTXH = 2.65 V (at least 0.6 V of margin at 5 V by its own barrier runs), in the PMOS select switch (at most 20 mV of drop and a gain of at least 0.996 down to a 0.6 V hold level), in the standing current's own purpose (the hold node settles within 1 uV by 2 us in both directions) or in the headroom. It did not check the layout, the extracted parasitics, the 4.5 V crossing, PSRR, image lag, overexposure or the bus-load noise.
