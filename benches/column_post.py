@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from tables import Table, Unreadable, finite, positive
+from tables import Table, Unreadable, finite, positive, report
 
 BOLTZMANN = 1.380649e-23
 SUM_TOLERANCE = 1e-6        # device spectra against onoise_spectrum, relative
@@ -244,18 +244,7 @@ def main():
             parser.error("the track phase needs a switch group, for the kT/C comparison")
         arguments.groups = groups
 
-    try:
-        figures = sweep(arguments) if arguments.mode == "sweep" else noise(arguments)
-    except Unreadable as error:
-        print(f"column_post.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"column_post.py: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("column_post.py", sweep if arguments.mode == "sweep" else noise, arguments)
 
 
 if __name__ == "__main__":

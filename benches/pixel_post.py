@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from tables import Table, Unreadable, finite, positive
+from tables import Table, Unreadable, finite, positive, report
 
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
@@ -110,18 +110,7 @@ def main():
         if arguments.temp <= -273.15:
             parser.error("temp is below absolute zero")
 
-    try:
-        figures = capacitances(arguments) if arguments.mode == "caps" else sweep(arguments)
-    except Unreadable as error:
-        print(f"pixel_post.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"pixel_post.py: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("pixel_post.py", capacitances if arguments.mode == "caps" else sweep, arguments)
 
 
 if __name__ == "__main__":

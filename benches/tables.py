@@ -1,5 +1,6 @@
 import argparse
 import math
+import sys
 
 import numpy as np
 
@@ -79,3 +80,20 @@ def finite(text):
     if not math.isfinite(value):
         raise argparse.ArgumentTypeError(f"{text} is not a finite number")
     return value
+
+
+def report(program, compute, arguments):
+    """Print each figure as name = value, or fail without printing any."""
+    try:
+        figures = compute(arguments)
+    except Unreadable as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+

@@ -93,7 +93,7 @@ Size
 
 With the sized devices sign-off gives ``column.area_um2`` = 8141 um2 (run of 2026-12-22). Magic grows thick-oxide (HVI) and p implant around the ring's right side on GDS write, which reach 0.305 um past the right edge, so sign-off's bounding box is 20.305 um wide. That is above the 5000 um2 of the stretch row column_area. The buffer pair and the capacitor array take most of the height. With the first buffer of 80/5 um fingers the drawn layers spanned 20.000 x 332.960 um.
 
-Two columns side by side at the 20 um pitch are clean in Magic's full rules (tests/column_layout.test). The same pair was run once through the KLayout deck by hand with no violation, which CI does not repeat. Neighbouring rings keep 0.5 um between their contacts, the standing current wells merge across the cell edge, and the HVI notch at the ring's lower left corner is 0.73 um wide.
+Two columns side by side at the 20 um pitch are clean in Magic's full rules (tests/column_layout.test). The same pair was run once through the KLayout deck outside CI with no violation, and CI does not repeat that run. Neighbouring rings keep 0.5 um between their contacts, the standing current wells merge across the cell edge, and the HVI notch at the ring's lower left corner is 0.73 um wide.
 
 Known limits
 ------------

@@ -143,7 +143,7 @@ Cases found while checking them
 Review of the amended column and pixel
 --------------------------------------
 
-The amendments made while building the column (VTXH at 2.65 V, a standing current in each buffer follower, a PMOS select switch driven by an inverter in the column, the buffer sized to 2 x 100/5 um per side, no n-well rings around the buffer wells) were reviewed after they were built, by a reviewer who had no part in them and got only the requirements, the plan and the list of amendments. The reviewer worked cases with small ngspice decks on the kit models at schematic level. The review came after the work rather than before it, and its findings are not fixed yet.
+The amendments made while building the column (VTXH at 2.65 V, a standing current in each buffer follower, a PMOS select switch driven by an inverter in the column, the buffer sized to 2 x 100/5 um per side, no n-well rings around the buffer wells) went to a reviewer after they were built. The reviewer had no part in them and was given only the requirements, the plan and the list of amendments. The reviewer worked cases with small ngspice decks on the kit models at schematic level. The review came after the work rather than before it, and its findings are not fixed yet.
 
 .. list-table:: Findings on the amendments
    :header-rows: 1

@@ -165,7 +165,7 @@ proc summary {found} {
     return $result
 }
 
-# The same figures worked out by hand from the parameters.
+# The same figures worked out from the parameters in the test itself.
 proc expected {parameters} {
     set p [dict merge [meadow::caparray_defaults] $parameters]
     dict with p {}
