@@ -1,11 +1,9 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-PYTHON ?= python3
 
 CELLS := pixel pixel_array column
-SCHEMATICS := $(CELLS)
-SPICE := $(SCHEMATICS:%=build/spice/%.spice)
+SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all layout netlists primitives sizing test signoff clean
@@ -67,7 +65,6 @@ signoff: all
 	signoff run signoff/meadow.toml || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
 	exit $$status
-
 
 clean:
 	rm -rf build spec
