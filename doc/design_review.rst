@@ -112,7 +112,7 @@ These three cases were raised by reading the architecture plan and the specifica
      - high
      - The photodiode reset noise is counted in read noise and dynamic range. Any binding row that then misses stays listed as unmet.
      - Pixel testbench figures pixel.pd_cap_ff, pixel.pd_noise_e and pixel.pd_noise_col_uv at each corner, then the readout bench.
-     - Holds. The pixel testbench gives 570 to 790 uV rms at the column line over the three corners (CI run of 2026-12-22), which alone is several times the 150 uV of the read noise row. The readout bench is not built yet and must add this noise to read noise and dynamic range. Both rows stay in the pending list, expected to miss.
+     - Holds. The pixel testbench gives 570 to 800 uV rms at the column line over the three corners (CI run of 2026-12-22), which alone is several times the 150 uV of the read noise row. The readout bench is not built yet and must add this noise to read noise and dynamic range. Both rows stay in the pending list, expected to miss.
 
 Cases found while checking them
 -------------------------------

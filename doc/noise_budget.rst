@@ -57,4 +57,4 @@ Levers
 Photodiode reset noise
 ----------------------
 
-The photodiode is not pinned, so the flush and the transfer each leave it at the barrier with a fresh noise sample, and CDS removes only the FD reset noise (second design review, case C3). The pixel testbench gives 570 to 790 uV rms of it at the column line over the three corners, several times the whole readout budget. No sizing of the readout can bring a total that includes it under 150 uV. The read noise and dynamic range rows stay in the pending list until the readout bench measures them with this noise counted.
+The photodiode is not pinned, so the flush and the transfer each leave it at the barrier with a fresh noise sample, and CDS removes only the FD reset noise (second design review, case C3). The pixel testbench gives 570 to 800 uV rms of it at the column line over the three corners, several times the whole readout budget. No sizing of the readout can bring a total that includes it under 150 uV. The read noise and dynamic range rows stay in the pending list until the readout bench measures them with this noise counted.
