@@ -257,7 +257,7 @@ foreach {name parameters} $rings {
     } -result [list 1 [dict get $parameters net] metal1 1 1]
 }
 
-# Cut counts by hand for ptap_wide: a 4 um side leaves 4 - 2 * 0.19 - 0.17 =
+# Cut counts for ptap_wide, worked out from the rules: a 4 um side leaves 4 - 2 * 0.19 - 0.17 =
 # 3.45 um of room, so 9 pitches of 0.36 um and 10 cuts, and a 2 um side 5.
 test guardring-cut-count {cuts along each side of a 4 x 2 um p-tap ring} -body {
     set layout [dict get $layouts ptap_wide]
