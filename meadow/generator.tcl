@@ -66,21 +66,21 @@ proc ::meadow::Internal {microns} {
 # PAINTING
 # Coordinates in microns, written to Magic in internal units so that no
 # value goes through Magic's single-precision micron reader.
-proc ::meadow::rect {layer x1 y1 x2 y2} {
+proc ::meadow::Box {x1 y1 x2 y2} {
     set box {}
     foreach value [list $x1 $y1 $x2 $y2] {
         lappend box [Internal $value]i
     }
     magic::box values {*}$box
+}
+
+proc ::meadow::rect {layer x1 y1 x2 y2} {
+    Box $x1 $y1 $x2 $y2
     magic::paint $layer
 }
 
 proc ::meadow::unrect {layer x1 y1 x2 y2} {
-    set box {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend box [Internal $value]i
-    }
-    magic::box values {*}$box
+    Box $x1 $y1 $x2 $y2
     magic::erase $layer
 }
 
@@ -91,11 +91,7 @@ proc ::meadow::cut {layer x y side} {
 }
 
 proc ::meadow::pin {name layer x1 y1 x2 y2 index} {
-    set box {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend box [Internal $value]i
-    }
-    magic::box values {*}$box
+    Box $x1 $y1 $x2 $y2
     magic::label $name c $layer
     magic::port make $index
 }
