@@ -3,7 +3,6 @@ package require Tcl 8.6
 set root [pwd]
 set bench_name column
 source [file join $root benches common.tcl]
-set timing [source [file join $root sizing timing.tcl]]
 
 # BENCH CONSTANTS
 set line_reference_current 1e-6         ;# into the NBIAS reference, about 8 uA in the load
@@ -28,10 +27,7 @@ require_environment {HEADER NETLIST DIR TEMP CORNER}
 set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 
-# TIME BASE
-set preamble_us 0.5
-set edge [dict get $timing edge_us]
-set offset [expr {$preamble_us - [dict get $timing flush start]}]
+# ROW WINDOWS
 lassign [window flush] flush_start flush_end
 lassign [window rst] rst_start rst_end
 lassign [window shr] shr_start shr_end

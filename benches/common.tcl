@@ -29,7 +29,16 @@ proc write_text {path text} {
 }
 
 # TIME BASE
-# Row times are in us. Each bench sets timing, offset and edge.
+# Row times are in us from the row's SEL edge, shifted by offset in the
+# decks. Through the preamble and the flush the pixel is selected and held
+# in reset with the load on, so the column line is biased before the row
+# starts. A follower that charges the line from 0 V bootstraps FD above its
+# soft-reset level, where RST can't pull it back.
+set timing [source [file join $root sizing timing.tcl]]
+set preamble_us 0.5
+set edge [dict get $timing edge_us]
+set offset [expr {$preamble_us - [dict get $timing flush start]}]
+
 proc at {row_us} {
     global offset
     return [expr {($row_us + $offset) * 1e-6}]

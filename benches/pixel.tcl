@@ -3,7 +3,6 @@ package require Tcl 8.6
 set root [pwd]
 set bench_name pixel
 source [file join $root benches common.tcl]
-set timing [source [file join $root sizing timing.tcl]]
 
 # BENCH CONSTANTS
 # Full scale was found once on the tt schematic, where it brings FD down to
@@ -22,21 +21,13 @@ set test_charge 1e-15
 set test_window {1.0 1.2}               ;# row us, held state after reset
 set test_samples {0.95 2.0}
 set fd_step_volts 0.010
-set preamble_us 0.5
 set max_step_ns 2
 set spice_options "gmin=1e-15 reltol=1e-5"   ;# figures are read to 0.1 mV
 
 require_environment {HEADER NETLIST DIR TEMP CORNER}
 set work $env(SIGNOFF_DIR)
 
-# TIME BASE
-# Through the preamble and the flush the pixel is selected and held in reset
-# with the load on, so the column line is biased before the row starts. A
-# follower that charges the line from 0 V bootstraps FD above its soft-reset
-# level, where RST can't pull it back.
-set edge [dict get $timing edge_us]
-set offset [expr {$preamble_us - [dict get $timing flush start]}]
-
+# ROW WINDOWS
 lassign [window flush] flush_start flush_end
 lassign [window rst] rst_start rst_end
 lassign [window sel] sel_start sel_end
