@@ -39,6 +39,10 @@ Procs
 
 The transistor primitives share one finger-row core (``meadow/device.tcl``). Every finger is one device in the netlist with ``nf=1``, and the dummies have gate, source and drain on their tap net, so sign-off drops them on both sides. Each device primitive carries its own taps, because Magic's full rules check tap distance on a lone cell.
 
+Every diffusion must lie within 15 um of a tap contact of its well (LU.2 and LU.3 in Magic's full rules, which grow each contact by 14.915 um). The ring around a row reaches the whole diffusion from its top and bottom sides up to W 27.86 um on an nfet and 27.96 um on a pfet, with 0.415 um kept in hand. Past that width the row also gets tap stripes of the ring's own kind, joined to the ring at both ends. Walking the row from the left, a gap gets a stripe when the next finger would end more than 14.5 um from the last tap, and the stripes are then mirrored about the row centre so that matched fingers keep their centroid. A stripe ends the shared diffusion on both sides, like a break. It is 0.35 um wide on an nfet, because HVNTM stops 0.185 um short of a tap and its gap over the stripe must reach 0.7 um (hvntm.2), and 0.29 um on a pfet. Rows with one finger per ring, such as the column buffer and select switch, need no stripe at any width. The netlist does not change, since a stripe is part of the tap net.
+
+Magic writes NPC as the gate contact's cuts grown by 0.1 um and closes gaps up to 0.26 um. Two fingers that share a diffusion leave l + 0.26 - 0.34 n um between their NPC shapes (n cuts), which is 0.265 um, under the 0.27 um of npc.2, whenever l is 0.34 n + 0.005 um (0.685, 1.025, 1.365 um and so on). At those lengths the gate contact is drawn 0.01 um narrower on each side, which drops one cut and opens the gap to 0.605 um.
+
 The mirror places its fingers as a palindrome as far as the counts allow. With rows above 1 the palindrome is cut into equal rows in order, so each branch keeps its centroid in x, and the drawn finger count must divide by the rows. An external reference is left out of the row, so the cell holds the output fingers alone and REF is their gate. A mirror with one output finger and an external reference is a single transistor, and the column block draws its switches and small devices that way. Past two rows the buses of one net are joined by metal 3 combs, because buses of different nets interleave there. Up to two rows they are joined by metal 2 combs, the first 0.3 um from the row's edge. A branch with an even count, or a single branch with an odd count, has its centroid exactly at the row centre. With k branches of odd count, the reference sits nearest the centre and each odd branch lies within k/2 finger places of it.
 
 ``meadow::guardring_inner`` and ``meadow::guardring_outer`` return the ring's inner and outer edges, and ``meadow::shield_openings`` returns the openings as drawn. Later cells and the own layout check use them instead of deriving the geometry again.
@@ -65,15 +69,19 @@ The cases live in ``tests/cases`` as one file per primitive, and ``make primitiv
    * - Primitive
      - Cases
    * - diffpair
-     - diffpair_nfet_abba, diffpair_nfet_quad_split, diffpair_pfet_abba_split, diffpair_pfet_minimum, diffpair_pfet_wells, diffpair_buffer (the column buffer pair, pfet 80/5 um per finger, 800 um2 per device, source-tied wells, 19.32 um wide)
+     - diffpair_nfet_abba, diffpair_nfet_quad_split, diffpair_pfet_abba_split, diffpair_pfet_minimum, diffpair_pfet_wells, diffpair_buffer (the column buffer pair, pfet 80/5 um per finger, 800 um2 per device, source-tied wells, 19.32 um wide), diffpair_nfet_reach (W 28.75 um with tap stripes, just past the width at which a ring alone fails LU.2)
    * - mirror
-     - mirror_line_load (the line load with its reference, nfet 0.42/8 um, 1:8), mirror_bus_load, mirror_nfet_odd, mirror_pfet_minimum, mirror_nfet_three, mirror_column_load (the eight output fingers of the line load in four rows, 19.80 um wide), mirror_pfet_single, mirror_nfet_folded
+     - mirror_line_load (the line load with its reference, nfet 0.42/8 um, 1:8), mirror_bus_load, mirror_nfet_odd, mirror_pfet_minimum, mirror_nfet_three, mirror_column_load (the eight output fingers of the line load in four rows, 19.80 um wide), mirror_pfet_single, mirror_nfet_folded, mirror_pfet_contact (L 1.025 um, a narrowed gate contact)
+   * - random draw
+     - draw_diffpair_1 to draw_diffpair_5 and draw_mirror_1 to draw_mirror_4, the nine parameter sets of a random draw that failed the PDK's DRC before the tap stripes and the narrowed gate contact (eight on LU.2 or LU.3, draw_diffpair_5 on npc.2)
    * - caparray
      - caparray_column (CR and CS, 16 units of 5.44 um each, 16.48 um wide), caparray_single, caparray_interleave, caparray_centroid, caparray_small, caparray_three
    * - guardring
      - guardring_ptap_min, guardring_ptap_pair, guardring_ptap_wide, guardring_ptap_thin, guardring_nwell_min, guardring_nwell_buffer, guardring_nwell_thin
    * - shield
      - shield_m5_plain, shield_m5_min, shield_m5_windows, shield_m5_periphery, shield_m4_plain, shield_m4_min, shield_m4_windows
+
+A second draw after the repair, with seed 20261223 and the same weighting, built 30 device cells (14 of them wider than the stripe limit, up to W 85 um and L 80 um). All 30 passed drc and lvs in a sign-off run of 2026-12-23 outside CI. A draw is a score and gates nothing, and its cells are not kept as cases because none of them failed.
 
 Known limits
 ------------

@@ -1,15 +1,18 @@
 namespace eval ::meadow {
     variable fingerlayers {
         nfet_g5v0d10v5 {diff mvndiff contact mvndc tap mvpsd tapcontact mvpsc well {}
-            tapgap 0.37 model sky130_fd_pr__nfet_g5v0d10v5}
+            tapgap 0.37 stripe 0.35 model sky130_fd_pr__nfet_g5v0d10v5}
         pfet_g5v0d10v5 {diff mvpdiff contact mvpdc tap mvnsd tapcontact mvnsc well nwell
-            tapgap 0.27 model sky130_fd_pr__pfet_g5v0d10v5}
+            tapgap 0.27 stripe 0.29 model sky130_fd_pr__pfet_g5v0d10v5}
     }
 
     # FINGER ROW RULES
     # Lengths in um. Where the nfet and pfet rules differ the larger value
     # is used, so one drawing serves both. Only the gap from diffusion to
-    # the tap ring is kept per device (tapgap above).
+    # the tap ring is kept per device (tapgap above), and so is the width
+    # of a tap stripe inside a row, because HVNTM stops 0.185 um short of
+    # a tap on both sides and its gap over an nfet's stripe must reach
+    # 0.7 um (hvntm.2).
     variable fingerrules {
         wmin 0.42            lmin 0.5
         wmax 100             lmax 100
@@ -20,6 +23,7 @@ namespace eval ::meadow {
         polyend 0.13         pcbottom 0.235
         pctop 0.405          polytop 0.485
         pitch 0.50           clearance 0.45
+        reach 14.5
     }
 
     # Paint order. Metal goes down before its contact so that the contact
@@ -282,6 +286,86 @@ proc ::meadow::FingerRing {layer x1 y1 x2 y2 width metal} {
     return $shapes
 }
 
+# Tap stripe across one row, joined to the ring at both ends
+proc ::meadow::FingerStripe {layer x y1 y2 ring} {
+    set width [dict get $layer stripe]
+    set inset [expr {($width - 0.17) / 2.0}]
+    set lower [expr {$y1 - ($ring + 0.17) / 2.0}]
+    set upper [expr {$y2 + ($ring + 0.17) / 2.0}]
+    return [list [list [dict get $layer tap] $x $y1 [expr {$x + $width}] $y2] \
+        [list [dict get $layer tapcontact] [expr {$x + $inset}] [expr {$y1 + 0.12}] \
+            [expr {$x + $width - $inset}] [expr {$y2 - 0.12}]] \
+        [list locali [expr {$x + $inset}] $lower [expr {$x + $inset + 0.17}] $upper]]
+}
+
+# GATE CONTACT
+# Magic writes NPC as the gate contact's cuts (0.17 um at a 0.34 um pitch,
+# centred) grown by 0.1 um, and closes gaps up to 0.26 um. Neighbours that
+# share a diffusion then leave l + 0.26 - 0.34 n between their NPC, which
+# is 0.265 um, under npc.2's 0.27 um, whenever l = 0.34 n + 0.005 um. The
+# contact is narrowed there by 0.01 um a side, which drops one cut and
+# opens the gap to 0.605 um.
+proc ::meadow::FingerContactInset {l} {
+    set cuts [expr {int(floor(($l - 0.16 + 0.17) / 0.34 + 1e-9))}]
+    set gap [expr {$l + 0.26 - 0.34 * $cuts}]
+    if {$gap > 0.26 + 1e-9 && $gap < 0.27 - 1e-9} {
+        return 0.09
+    }
+    return 0.08
+}
+
+# LATCH-UP TAPS
+# Magic's full rules (LU.2, LU.3) want every diffusion within 14.915 um of
+# a tap contact, and reach takes 0.415 um off that. While the ring's top
+# and bottom sides reach the middle of the diffusion nothing is added.
+# Past that width, walking the row from the left, a gap gets a tap stripe
+# when the next finger would end out of reach of the last tap, and the
+# list is made symmetric so that matched fingers keep their centroid.
+# Returns the gap indices, counted as in breaks.
+proc ::meadow::FingerTaps {device w l breaks} {
+    variable fingerlayers
+    variable fingerrules
+    dict with fingerrules {}
+    set tapgap [dict get $fingerlayers $device tapgap]
+    set stripe [dict get $fingerlayers $device stripe]
+    set half [expr {($ring - 0.17) / 2.0}]
+    if {$w + $tapgap + $ringtop + 2 * $half <= 2 * $reach} {
+        return {}
+    }
+
+    set taps {}
+    set last [expr {-$tapgap - $half}]
+    set gate $end
+    set index 0
+    foreach kind $breaks {
+        set right [expr {$gate + $l + $end}]
+        switch $kind {
+            0 {set next [expr {$right + $l}]}
+            1 {set next [expr {$right + $breakgap + $end + $l}]}
+            default {
+                set gate [expr {$right + 2 * ($tapgap + $ring + $wellmargin) + $wellgap + $end}]
+                set last [expr {$gate - $end - $tapgap - $half}]
+                incr index
+                continue
+            }
+        }
+        if {$next + $end - $last > $reach} {
+            lappend taps $index
+            set last [expr {$right + $tapgap + ($stripe + 0.17) / 2.0}]
+            set gate [expr {$right + 2 * $tapgap + $stripe + $end}]
+        } else {
+            set gate [expr {$next - $l}]
+        }
+        incr index
+    }
+
+    set count [llength $breaks]
+    foreach index $taps {
+        lappend taps [expr {$count - 1 - $index}]
+    }
+    return [lsort -integer -unique $taps]
+}
+
 # FINGER ROWS
 # Draws one or two rows of fingers of one device into the current cell.
 # Every row has the same number of fingers, and the second is mirrored
@@ -305,10 +389,14 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     }
 
     # PLACEMENT
+    # A gap listed in taps gets a tap stripe of the ring's own kind, which
+    # ends the diffusion on both sides like a break.
     set breaks [RowBreaks $rows]
+    set taps [FingerTaps $device $w $l $breaks]
     set wellbreak [expr {2 * ($tapgap + $ring + $wellmargin) + $wellgap}]
     set gates {}
     set islands {}
+    set stripes {}
     set x 0
     set start 0
     for {set i 0} {$i < $count} {incr i} {
@@ -319,10 +407,20 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             lappend gates [expr {[lindex $gates end] + $l + $end}]
         }
         set kind [expr {$i < $count - 1 ? [lindex $breaks $i] : 3}]
+        if {$kind < 2 && $i in $taps} {
+            set kind 4
+        }
         if {$kind > 0} {
             set right [expr {[lindex $gates end] + $l + $end}]
             lappend islands [list $start $i $left $right]
-            set x [expr {$right + ($kind == 2 ? $wellbreak : $breakgap)}]
+            switch $kind {
+                2 {set x [expr {$right + $wellbreak}]}
+                4 {
+                    lappend stripes [expr {$right + $tapgap}]
+                    set x [expr {$right + 2 * $tapgap + [dict get $layer stripe]}]
+                }
+                default {set x [expr {$right + $breakgap}]}
+            }
             set start [expr {$i + 1}]
         }
     }
@@ -492,6 +590,7 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
     }
 
     # ROWS
+    set pcinset [FingerContactInset $l]
     set shapes {}
     set rownumber 0
     foreach row $rows frame $frames rowdiffusions $diffusions rowrings $rings {
@@ -508,8 +607,8 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             set x1 [lindex $gates $i]
             set x2 [expr {$x1 + $l}]
             lappend local [list poly $x1 -$polyend $x2 [expr {$w + $polytop}]]
-            lappend local [list pc [expr {$x1 + 0.08}] [expr {$w + $pcbottom}] \
-                [expr {$x2 - 0.08}] [expr {$w + $pctop}]]
+            lappend local [list pc [expr {$x1 + $pcinset}] [expr {$w + $pcbottom}] \
+                [expr {$x2 - $pcinset}] [expr {$w + $pctop}]]
             lappend local [list locali $x1 [expr {$w + $pcbottom}] $x2 [expr {$w + $pctop}]]
             if {$dummy} {
                 lappend local [list locali $x1 [expr {$w + $pcbottom}] $x2 \
@@ -540,6 +639,9 @@ proc ::meadow::FingerRows {device w l rows groups wells ports} {
             lappend local [list wire $x $w [FingerTrack $tracks $net sd$rownumber "" ""]]
         }
 
+        foreach x $stripes {
+            lappend local {*}[FingerStripe $layer $x -$tapgap [expr {$w + $ringtop}] $ring]
+        }
         foreach item $rowrings {
             lassign $item group net inner outer
             lappend local {*}[FingerRing $layer $inner -$tapgap $outer [expr {$w + $ringtop}] \

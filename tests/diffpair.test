@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require meadow
+source [file join $root tests finger_helpers.tcl]
 
 drc off
 set scratch /tmp/meadow-diffpair-[pid]
@@ -115,28 +116,6 @@ proc kinds {devices} {
         dict incr counts [list [dict get $device model] [dict get $device w] [dict get $device l]]
     }
     return $counts
-}
-
-proc drc_count {cell} {
-    load $cell -silent
-    select top cell
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    drc style drc(full)
-    drc euclidean on
-    box values [expr {$x1 - 200}]i [expr {$y1 - 200}]i [expr {$x2 + 200}]i [expr {$y2 + 200}]i
-    drc check
-    drc catchup
-    return [drc listall count total]
-}
-
-proc width_um {cell} {
-    load $cell -silent
-    select top cell
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    set unit [expr {[cif scale out]}]
-    return [list [expr {($x2 - $x1) * $unit}] [expr {($y2 - $y1) * $unit}]]
 }
 
 units internal
@@ -399,6 +378,50 @@ test diffpair-extent-order {the extent of boxes is the same in either order} -bo
     list [meadow::FingerExtent {{0 0 1 1} {-1 2 3 0.5}}] [meadow::FingerExtent {{-1 2 3 0.5} {0 0 1 1}}]
 } -result {{-1 0 3 2} {-1 0 3 2}}
 
+# LATCH-UP TAPS AND GATE CONTACTS
+# The tap stripe limit is w 27.86 um for an nfet and 27.96 um for a pfet,
+# and the kit's own LU.2 first fails near 28.7 um.
+
+meadow::diffpair device nfet_g5v0d10v5 w 27.86 l 40 fingers 2 dummies 1 name dp_reach_under
+meadow::diffpair device nfet_g5v0d10v5 w 27.865 l 40 fingers 2 dummies 1 name dp_reach_over
+meadow::diffpair device nfet_g5v0d10v5 w 28.75 l 20 fingers 4 rows 2 dummies 2 source split name dp_reach_wide
+meadow::diffpair device nfet_g5v0d10v5 w 0.445 l 0.685 fingers 4 dummies 1 name dp_contact_nfet
+meadow::diffpair device pfet_g5v0d10v5 w 0.42 l 1.025 fingers 4 dummies 1 name dp_contact_pfet
+meadow::diffpair device nfet_g5v0d10v5 w 0.42 l 0.69 fingers 4 dummies 1 name dp_contact_next
+
+test diffpair-reach-devices {a pair with tap stripes keeps its drawn devices} -body {
+    lmap cell {dp_reach_under dp_reach_over dp_reach_wide} {sizes [devices $cell]}
+} -result {{6 27.860/40.000} {6 27.865/40.000} {16 28.750/20.000}}
+
+test diffpair-reach-wider {tap stripes make the row wider only past the limit} -body {
+    lassign [width_um dp_reach_under] under
+    lassign [width_um dp_reach_over] over
+    expr {$over > $under + 5 * 0.35}
+} -result 1
+
+test diffpair-reach-centroid {A and B keep one centroid with tap stripes in the row} -body {
+    set all [devices dp_reach_wide]
+    set a [active $all GA]
+    set b [active $all GB]
+    list [expr {[total $a x] == [total $b x]}] [expr {[total $a y] == [total $b y]}]
+} -result {1 1}
+
+test diffpair-contact-nfet {nfet gate contacts at l 0.685 um leave 0.605 um of NPC gap} -body {
+    npc_gap dp_contact_nfet
+} -result 0.605
+
+test diffpair-contact-pfet {pfet gate contacts at l 1.025 um leave 0.605 um of NPC gap} -body {
+    npc_gap dp_contact_pfet
+} -result 0.605
+
+test diffpair-contact-next {at l 0.69 um the NPC gap is the 0.27 um of the rule} -body {
+    npc_gap dp_contact_next
+} -result 0.270
+
+test diffpair-contact-devices {narrowed gate contacts keep the drawn devices} -body {
+    lmap cell {dp_contact_nfet dp_contact_pfet} {sizes [devices $cell]}
+} -result {{10 0.445/0.685} {10 0.420/1.025}}
+
 # DRC
 # Last in the file: drc(full) stays loaded from here on.
 
@@ -413,6 +436,12 @@ test diffpair-drc-odd-half-length {the pair with L 0.505 um is clean in full DRC
 test diffpair-drc-buffer {the buffer pair with source-tied wells is clean in full DRC} -body {
     drc_count dp_buffer
 } -result 0
+
+foreach cell {dp_reach_under dp_reach_over dp_reach_wide dp_contact_nfet dp_contact_pfet} {
+    test diffpair-drc-$cell "$cell is clean in full DRC, latch-up distance included" -body {
+        drc_count $cell
+    } -result 0
+}
 
 cd /tmp
 file delete -force $scratch

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require meadow
+source [file join $root tests finger_helpers.tcl]
 
 drc off
 set scratch /tmp/meadow-mirror-[pid]
@@ -145,19 +146,6 @@ proc kinds {devices} {
         dict incr result [list [dict get $device model] [dict get $device w] [dict get $device l]]
     }
     return $result
-}
-
-proc drc_count {cell} {
-    load $cell -silent
-    select top cell
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    drc style drc(full)
-    drc euclidean on
-    box values [expr {$x1 - 200}]i [expr {$y1 - 200}]i [expr {$x2 + 200}]i [expr {$y2 + 200}]i
-    drc check
-    drc catchup
-    return [drc listall count total]
 }
 
 units internal
@@ -491,6 +479,36 @@ test mirror-order-odd-reference {with several odd branches the reference is near
     list [meadow::MirrorOrder {1 1 1}] [meadow::MirrorOrder {1 1 1 1}]
 } -result {{OUT1 REF OUT2} {OUT1 REF OUT2 OUT3}}
 
+# LATCH-UP TAPS AND GATE CONTACTS
+
+meadow::mirror device pfet_g5v0d10v5 w 27.96 l 40 ratio {1 1} dummies 1 name mr_reach_under
+meadow::mirror device pfet_g5v0d10v5 w 27.965 l 40 ratio {1 1} dummies 1 name mr_reach_over
+meadow::mirror device nfet_g5v0d10v5 w 50 l 2 ratio {2 8 8} dummies 1 rows 2 name mr_reach_rows
+meadow::mirror device nfet_g5v0d10v5 w 0.42 l 0.685 ratio {2 2} dummies 1 name mr_contact_nfet
+meadow::mirror device pfet_g5v0d10v5 w 0.42 l 1.025 ratio {2 2} dummies 1 name mr_contact_pfet
+
+test mirror-reach-devices {a mirror with tap stripes keeps its drawn devices} -body {
+    lmap cell {mr_reach_under mr_reach_over mr_reach_rows} {sizes [devices $cell]}
+} -result {{4 27.960/40.000} {4 27.965/40.000} {22 50.000/2.000}}
+
+test mirror-reach-wider {tap stripes make the row wider only past the limit} -body {
+    lassign [width_um mr_reach_under] under
+    lassign [width_um mr_reach_over] over
+    expr {$over > $under + 3 * 0.29}
+} -result 1
+
+test mirror-reach-centroid {each branch stays centred with tap stripes in the rows} -body {
+    lsort -stride 2 -index 0 [offsets [devices mr_reach_rows]]
+} -result {OUT1 0 OUT2 0 REF 0}
+
+test mirror-contact-nfet {nfet gate contacts at l 0.685 um leave 0.605 um of NPC gap} -body {
+    npc_gap mr_contact_nfet
+} -result 0.605
+
+test mirror-contact-pfet {pfet gate contacts at l 1.025 um leave 0.605 um of NPC gap} -body {
+    npc_gap mr_contact_pfet
+} -result 0.605
+
 # DRC
 # Last in the file: drc(full) stays loaded from here on.
 
@@ -509,6 +527,12 @@ test mirror-drc-column {the folded column load with metal 3 combs is clean in fu
 test mirror-drc-tall {seven rows of the 2:1:4 mirror are clean in full DRC} -body {
     drc_count mr_tall
 } -result 0
+
+foreach cell {mr_reach_under mr_reach_over mr_reach_rows mr_contact_nfet mr_contact_pfet} {
+    test mirror-drc-$cell "$cell is clean in full DRC, latch-up distance included" -body {
+        drc_count $cell
+    } -result 0
+}
 
 cd /tmp
 file delete -force $scratch
