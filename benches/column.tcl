@@ -41,7 +41,7 @@ set cds_period [expr {($shs_end - $shr_end) * 1e-6}]
 set netlist [read_text $env(SIGNOFF_NETLIST)]
 set cells {
     pixel {copy pixel_probed nets {fd} ports {vddpix vss col sel rst tx}}
-    column {copy column_probed nets {hr hs} ports {col nbias pbias shr shs csel vdd vss outr outs}}
+    column {copy column_probed nets {hr hs} ports {col nbias pbias shr shs csel hold vdd vss outr outs}}
 }
 dict for {cell settings} $cells {
     if {[catch {probed_copy $netlist $cell [dict get $settings nets] [dict get $settings copy]} result]} {
@@ -155,9 +155,11 @@ proc chain {copies controls fd extra} {
         "vshr shr 0 $shr" \
         "vshs shs 0 $shs" \
         "vcsel csel 0 $csel" \
-        [instance xpix pixel [dict get $copies pixel] {vddpix vdd vss 0 col col sel sel rst rst tx tx fd fd}] \
+        "vhold hold 0 0" \
+        "vpix vddpix 0 {vdd}" \
+        [instance xpix pixel [dict get $copies pixel] {vddpix vddpix vss 0 col col sel sel rst rst tx tx fd fd}] \
         [instance xcol column [dict get $copies column] {
-            col col nbias nbias pbias pbias shr shr shs shs csel csel vdd vdd vss 0 outr outr outs outs hr hr hs hs}] \
+            col col nbias nbias pbias pbias shr shr shs shs csel csel hold hold vdd vdd vss 0 outr outr outs outs hr hr hs hs}] \
         "iline_reference vdd nbias $line_reference_current" \
         "xline_reference nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8" \
         "ibuffer_reference pbias 0 $buffer_reference_current" \
@@ -218,8 +220,9 @@ set includes {pixel_probed.spice column_probed.spice}
 
 # RESET LEVEL
 # FD is reset as in the row, after the flush, with the pixel selected and the
-# line biased throughout. It is read at the end of the reset sample. A reset
-# from the operating point alone leaves FD some 0.3 V higher.
+# line biased throughout, the VDDPIX pulse at the start of RST and the line
+# held until its release. It is read at the end of the reset sample. A
+# reset from the operating point alone leaves FD some 0.3 V higher.
 set rst_wave [concat [held $flush_end {{vdd}}] [raised $rst_start $rst_end {{vdd}}]]
 set tx_wave [raised $flush_start $flush_end $vtxh]
 set reset_read [at $shr_end]
@@ -227,13 +230,27 @@ set circuit [lmap line [chain $probed {sel 1 rst 0 shr 1 shs 1 csel 1} "" {}] {
     switch -glob -- $line {
         "vrst *" {string cat "vrst rst 0 " [pwl $rst_wave]}
         "vtx *" {string cat "vtx tx 0 " [pwl $tx_wave]}
+        "vhold *" {string cat "vhold hold 0 " [pwl [hold_wave]]}
+        "vpix *" {string cat "vpix vddpix 0 " [pwl [vddpix_wave]]}
         default {set line}
     }
 }]
+set devices {}
+foreach {cell instance} $instances {
+    set words [regexp -all -inline {\S+} [lsearch -inline $circuit "$instance *"]]
+    lappend devices {*}[device_terminals $instance [dict get $cells $cell text] [dict get $probed $cell] \
+        [lrange $words 1 end-1]]
+}
+set voltages [device_map [file join $work reset.devices] $devices]
 write_deck reset.sp "column chain, FD reset level, $corner" $includes $circuit [list \
     [format "tran 1n %.7e 0 2n" [at [expr {$shr_end + 0.1}]]] \
-    "wrdata [file join $work reset.txt] v(fd) v(col)"]
+    "wrdata [file join $work reset.txt] v(fd) v(col)" \
+    "wrdata [file join $work reset_voltages.txt] [join $voltages]"]
 set reset_data [simulate reset.sp]
+set figures [post voltages.py [list --data [file join $work reset_voltages.txt] \
+    --devices [file join $work reset.devices] --report [file join $work reset_voltage.txt] \
+    --start [at [expr {$flush_end + $edge}]]]]
+puts [string trim [read_text [file join $work reset_voltage.txt]]]
 
 # DC SWEEP
 lassign $fd_sweep sweep_start sweep_stop sweep_step
@@ -241,7 +258,7 @@ write_deck dc.sp "column chain, FD swept, $corner" $includes [chain $probed {sel
     "dc vfd $sweep_start $sweep_stop $sweep_step" \
     "wrdata [file join $work dc.txt] v(col) v(hr) v(hs) v(outr) v(outs)"]
 set dc_data [simulate dc.sp]
-set figures [post column_post.py [list sweep --data $dc_data --reset $reset_data --reset-time $reset_read --floor $fd_floor]]
+set figures [dict merge $figures [post column_post.py [list sweep --data $dc_data --reset $reset_data --reset-time $reset_read --floor $fd_floor]]]
 set fd_reset [dict get $figures fd_reset_v]
 
 # OPERATING POINTS

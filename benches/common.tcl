@@ -60,6 +60,51 @@ proc raised {start stop level} {
     return [list [at $start] 0 [at [expr {$start + $edge}]] $level [at $stop] $level [at [expr {$stop + $edge}]] 0]
 }
 
+# VDDPIX sits at the supply but for two low pulses in each listed row, at
+# the start of RST and at the park.
+proc vddpix_wave {{rows 0}} {
+    global timing edge
+    set low [dict get $timing vddpix_low]
+    set points [list 0 {{vdd}}]
+    foreach row $rows {
+        set shift [expr {$row * [dict get $timing row_us]}]
+        foreach name {pulse park_pulse} {
+            lassign [window $name] start stop
+            set start [expr {$start + $shift}]
+            set stop [expr {$stop + $shift}]
+            lappend points [at $start] {{vdd}} [at [expr {$start + $edge}]] $low \
+                [at $stop] $low [at [expr {$stop + $edge}]] {{vdd}}
+        }
+    }
+    return $points
+}
+
+# HOLD is high from the start of the deck until its release in the first
+# row, and again from the end of each listed row's signal sample. With open
+# set it stays high after the last row. Its high level is hold_drop under
+# the supply.
+proc hold_release {} {
+    global timing
+    lassign [window hold] start stop
+    return [expr {$stop - [dict get $timing row_us]}]
+}
+
+proc hold_wave {{rows 0} {open 0}} {
+    global timing edge
+    set level "{vdd-[dict get $timing hold_drop]}"
+    lassign [window hold] start stop
+    set points [held [hold_release] $level]
+    foreach row $rows {
+        set shift [expr {$row * [dict get $timing row_us]}]
+        if {$open && $row == [lindex $rows end]} {
+            lappend points [at [expr {$start + $shift}]] 0 [at [expr {$start + $shift + $edge}]] $level
+        } else {
+            lappend points {*}[raised [expr {$start + $shift}] [expr {$stop + $shift}] $level]
+        }
+    }
+    return $points
+}
+
 proc pwl {pairs} {
     set words {}
     foreach {time value} $pairs {
@@ -171,4 +216,70 @@ proc post {script arguments} {
         dict set found $name $value
     }
     return $found
+}
+
+# DEVICE VOLTAGES
+# The 5 V transistors and photodiodes of one instance of a netlist copy, as
+# {name kind node ...} with drain, gate, source and bulk, or anode and
+# cathode. A port takes the deck's node, in the order of the instance line,
+# and an inner net the instance's own (xpix.fd). Ground is 0. A kit device
+# of any other kind but the MIM capacitor fails, so that none is passed over.
+proc device_terminals {instance text cell nodes} {
+    lassign [subcircuit $text $cell] ports body
+    if {[llength $nodes] != [llength $ports]} {
+        error "the $cell instance $instance has [llength $nodes] nodes for [llength $ports] ports"
+    }
+    set kinds {
+        sky130_fd_pr__nfet_g5v0d10v5 {nfet 4}
+        sky130_fd_pr__pfet_g5v0d10v5 {pfet 4}
+        sky130_fd_pr__diode_pw2nd_05v5 {diode 2}
+    }
+    set devices {}
+    foreach line $body {
+        set words [device_words $line]
+        if {[string index [lindex $words 0] 0] ne "x"} continue
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[string match sky130_fd_pr__* $word]} {
+                set model $word
+                break
+            }
+        }
+        if {$model eq "sky130_fd_pr__cap_mim_m3_1"} continue
+        if {![dict exists $kinds $model]} {
+            error "the $cell holds [lindex $words 0] of [expr {$model eq "" ? "no kit model" : $model}], whose voltages the bench does not judge"
+        }
+        lassign [dict get $kinds $model] kind count
+        set terminals {}
+        foreach net [lrange $words 1 $count] {
+            set index [lsearch -exact $ports $net]
+            if {$index >= 0} {
+                lappend terminals [lindex $nodes $index]
+            } else {
+                lappend terminals $instance.$net
+            }
+        }
+        lappend devices [list $instance.[lindex $words 0] $kind {*}$terminals]
+    }
+    if {$devices eq ""} {
+        error "the $cell holds no 5 V transistor or photodiode"
+    }
+    return $devices
+}
+
+# Writes the device list for voltages.py and returns the vectors that the
+# deck must write for it.
+proc device_map {file devices} {
+    set nodes {}
+    set lines {}
+    foreach device $devices {
+        lappend lines [join $device]
+        foreach node [lrange $device 2 end] {
+            if {$node ne "0" && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    write_text $file [join $lines \n]
+    return [lmap node $nodes {string cat v( $node )}]
 }

@@ -36,7 +36,13 @@ lassign [window shr] shr_start shr_end
 lassign [window shs] shs_start shs_end
 set vtxh [dict get $timing vtxh]
 
-set rst_wave [concat [held $flush_end {{vdd}}] [raised $rst_start $rst_end {{vdd}}]]
+# The line hold of the column is drawn here as one kit device from the
+# supply at the column's size, so the line stays up while VDDPIX is low.
+set clamp [dict get [source [file join $root build sizing sizes.tcl]] clamp]
+
+lassign [window park] park_start park_end
+set rst_wave [concat [held $flush_end {{vdd}}] [raised $rst_start $rst_end {{vdd}}] \
+    [raised $park_start $park_end {{vdd}}]]
 set tx_wave [concat [raised $flush_start $flush_end $vtxh] [raised $tx_start $tx_end $vtxh]]
 set sel_wave [concat [held $flush_end {{vdd}}] [raised $sel_start $sel_end {{vdd}}]]
 set load_wave [concat [held $flush_end $load_current] [raised $sel_start $sel_end $load_current]]
@@ -71,31 +77,39 @@ proc charge_pulse {node name charge window} {
 }
 
 proc write_deck {file title stop_us outputs members} {
-    global env work rst_wave tx_wave sel_wave load_wave load_cap max_step_ns spice_options
+    global env work rst_wave tx_wave sel_wave load_wave load_cap max_step_ns spice_options clamp probed ports
     set lines [list "* $title" \
         ".include \"$env(SIGNOFF_HEADER)\"" \
         ".include \"[file join $work pixel_probed.spice]\"" \
         ".option $spice_options" \
-        "vdd vddpix 0 {vdd}" \
+        "vdd vdd 0 {vdd}" \
+        "vpix vddpix 0 [pwl [vddpix_wave]]" \
+        "vhold hold 0 [pwl [hold_wave]]" \
         "vrst rst 0 [pwl $rst_wave]" \
         "vtx tx 0 [pwl $tx_wave]" \
         "vsel sel 0 [pwl $sel_wave]"]
     set vectors {}
+    set devices {}
     foreach {name extra} $members {
         lappend lines [instance $name] \
+            "xclamp_$name vdd hold col_$name 0 sky130_fd_pr__[dict get $clamp device] w=[dict get $clamp w] l=[dict get $clamp l]" \
             "iload_$name col_$name 0 [pwl $load_wave]" \
             "cload_$name col_$name 0 $load_cap" \
             {*}$extra
         foreach node $outputs {
             lappend vectors v(${node}_$name)
         }
+        set words [regexp -all -inline {\S+} [instance $name]]
+        lappend devices {*}[device_terminals x$name $probed pixel_probed [lrange $words 1 end-1]]
     }
+    set voltages [device_map [file join $work [file rootname $file].devices] $devices]
     lappend lines .control \
         "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran 1n [format %.7e [at $stop_us]] 0 ${max_step_ns}n" \
         "wrdata [file join $work [file rootname $file].txt] [join $vectors]" \
+        "wrdata [file join $work [file rootname $file]_voltages.txt] [join $voltages]" \
         quit \
         .endc \
         .end
@@ -143,6 +157,22 @@ set figures [dict merge $figures [post pixel_post.py [list sweep --data $data \
     --low-fit {*}$low_points \
     --pd-cap-ff [dict get $figures pd_cap_ff] \
     --temp $env(SIGNOFF_TEMP)]]]
+
+# DEVICE VOLTAGES
+# Over both transients from the end of the flush, every device of every
+# instance. Before the flush FD holds whatever the DC solution left on it,
+# up to 6.4 V at ss -40 C, which no reset has yet pulled down.
+set highest {}
+foreach deck {caps sweep} {
+    dict set highest $deck [post voltages.py [list --data [file join $work ${deck}_voltages.txt] \
+        --devices [file join $work $deck.devices] --report [file join $work ${deck}_voltage.txt] \
+        --start [at [expr {$flush_end + $edge}]]]]
+}
+set worst [expr {max([dict get $highest caps device_voltage_v], [dict get $highest sweep device_voltage_v])}]
+dict set figures device_voltage_v $worst
+foreach deck {caps sweep} {
+    puts "$deck: [read_text [file join $work ${deck}_voltage.txt]]"
+}
 
 dict for {name value} $figures {
     puts "$name = $value"

@@ -47,6 +47,15 @@ proc riser {x y1 y2} {
     via2 $x $y2
 }
 
+# Via 2 and via 3 stacked at one point. The metal 3 pad is drawn to the
+# 0.24 um2 minimum area of an isolated metal 3 shape.
+proc stack {x y} {
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+    via2 $x $y
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # Metal 1 strap of 0.32 um, wide enough to enclose a via 1
 proc strap {x y1 y2} {
     rect metal1 [expr {$x - 0.16}] [expr {min($y1, $y2)}] [expr {$x + 0.16}] [expr {max($y1, $y2)}]
@@ -127,6 +136,7 @@ proc build {name type args} {
 
 build column_load mirror device [size load device] w [size load w] l [size load l] ratio {1 8} dummies 0 rows 4 reference external
 build column_sample mirror device [size sample device] w [size sample w] l [size sample l] ratio {1 1} dummies 0 reference external
+build column_clamp mirror device [size clamp device] w [size clamp w] l [size clamp l] ratio {1 1} dummies 0 reference external
 build column_hold caparray w [size hold w] l [size hold l] rows [size hold units] cols 2 spacing 0.84 \
     pattern [lrepeat [size hold units] RS] \
     nets {R HR S HS} bottom VSS dummy ends dummy_net VSS
@@ -168,6 +178,11 @@ set samplewidth [lindex [dict get $sampleinfo box] 2]
 set sampley [expr {$innerbottom + 0.75}]
 set sampler [place column_sample 2.3 $sampley]
 set samples [place column_sample [expr {$width - 2.3 - $samplewidth}] $sampley 1]
+
+# LINE HOLD
+# MHOLD sits in the switch row left of the centre line, with its OUT1 bus
+# on the COL track. OUT1 is therefore the COL side and S the VDD side.
+set clamp [place column_clamp 6.0 $sampley]
 
 # HOLD CAPACITORS
 # CR is the left unit column and CS the right one.
@@ -253,7 +268,7 @@ set loadsource [mid [dict get $load S] y]
 strap $loadstrap [expr {$loadsource - 0.165}] [expr {$ringbottom + $ringwidth}]
 via1 $loadstrap $loadsource
 
-foreach switch [list $sampler $samples] {
+foreach switch [list $sampler $samples $clamp] {
     lassign [dict get $switch B] sx1 sy1 sx2 sy2
     strap [expr {($sx1 + $sx2) / 2.0}] $ringbottom $sy2
 }
@@ -328,6 +343,24 @@ foreach switch [list $selectr $selects] {
     strap [expr {($sx1 + $sx2) / 2.0}] $sy1 $top
 }
 
+# VDD STRAPS
+# MHOLD takes VDD from a metal 4 strap along the left edge, clear of the
+# capacitor array's metal 4. A mirror image strap runs down the right edge
+# so that VDD couples equally into HR and HS.
+set strapx 1.55
+set strapwidth 0.9
+set clampsource [mid [dict get $clamp S] y]
+set clampvia [expr {[lindex [dict get $clamp box] 0] + 0.4}]
+set barmiddle [expr {($barbottom + $top) / 2.0}]
+stack $clampvia $clampsource
+rect metal4 [expr {$strapx - $strapwidth / 2.0}] [expr {$clampsource - 0.25}] \
+    [expr {$clampvia + 0.25}] [expr {$clampsource + 0.25}]
+foreach x [list $strapx [expr {$width - $strapx}]] {
+    rect metal4 [expr {$x - $strapwidth / 2.0}] [expr {$clampsource - 0.25}] [expr {$x + $strapwidth / 2.0}] $top
+    via1 $x $barmiddle
+    stack $x $barmiddle
+}
+
 # INVERTER
 lassign [dict get $invertern B] nx1 ny1 nx2 ny2
 set strapn [expr {($nx1 + $nx2) / 2.0}]
@@ -373,6 +406,7 @@ port_label SHR metal2 [dict get $sampler REF] [incr index]
 port_label SHS metal2 [dict get $samples REF] [incr index]
 port_label CSEL metal2 [list [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [expr {$gap + 0.15}] \
     [expr {$gatep + 0.15}]] [incr index]
+port_label HOLD metal2 [dict get $clamp REF] [incr index]
 port_label VDD metal1 [list 0 $barbottom 0.5 $top] [incr index]
 port_label VSS metal1 [list $ringleft $ringbottom [expr {$ringleft + $ringwidth}] \
     [expr {$ringbottom + 0.5}]] [incr index]

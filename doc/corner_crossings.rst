@@ -36,7 +36,7 @@ FD resets to about one threshold below VDDPIX, so a 0.5 V lower supply moves the
 
 The pixel testbench measures the margin against the photodiode level at the end of the transfer, where the TX current is still near 1 nA. The sizing code measures it against the 1 pA barrier and is the stricter of the two. By that measure the 4.5 V crossing would need VTXH at or below 2.17 V, which is recorded here and not gated.
 
-All figures below are with VTXH = 2.65 V, from ``signoff sim signoff/crossings.toml pixel`` on 2026-12-22.
+All figures below are with VTXH = 2.65 V and the row sequence with the held line, the flushed reset, the park and the precharge, from ``signoff sim signoff/crossings.toml BENCH --corner NAME`` on the extracted cells on 2026-12-23. The tt rows repeat the sign-off corner for reference.
 
 .. list-table:: Pixel testbench at the crossings
    :header-rows: 1
@@ -47,49 +47,212 @@ All figures below are with VTXH = 2.65 V, from ``signoff sim signoff/crossings.t
      - fd_cap_ff
      - cg_fd_uv_per_e
      - pd_noise_col_uv
+     - device_voltage_v
    * - tt (27 C, 5.0 V)
-     - 0.736
-     - 0.199
-     - 8.19
-     - 18.14
-     - 698
+     - 0.636
+     - 0.200
+     - 8.23
+     - 18.03
+     - 692
+     - 5.00
    * - ss_cold (ss, -40 C, 5.0 V)
-     - 0.772
-     - 0.183
-     - 8.33
-     - 17.89
-     - 650
+     - 0.663
+     - 0.182
+     - 8.38
+     - 17.74
+     - 643
+     - 5.00
    * - ff_hot (ff, 85 C, 5.0 V)
-     - 0.693
-     - 0.206
-     - 8.10
-     - 18.46
-     - 708
+     - 0.595
+     - 0.208
+     - 8.13
+     - 18.36
+     - 702
+     - 5.00
    * - ff_hot_low (ff, 85 C, 4.5 V)
-     - 0.334
-     - 0.231
-     - 8.41
-     - 17.61
-     - 665
+     - 0.247
+     - 0.233
+     - 8.44
+     - 17.50
+     - 660
+     - 4.59
    * - tt_low (tt, 27 C, 4.5 V)
-     - 0.375
+     - 0.289
      - 0.224
-     - 8.54
-     - 17.25
-     - 653
+     - 8.57
+     - 17.15
+     - 648
+     - 4.50
    * - sf (27 C, 5.0 V)
-     - 0.675
-     - 0.154
-     - 8.02
-     - 18.79
-     - 635
+     - 0.575
+     - 0.155
+     - 8.05
+     - 18.67
+     - 630
+     - 5.00
    * - fs (27 C, 5.0 V)
-     - 0.790
+     - 0.692
      - 0.241
-     - 8.37
-     - 17.46
-     - 741
+     - 8.41
+     - 17.36
+     - 735
+     - 5.00
 
-The flush spread stayed under 1e-5 mV at every crossing. The pixel has no resistor or capacitor device, so the crossings of passives against transistors (ss with low R and C at 85 C, ff with high R and C at -40 C) gave the same figures as ss_hot and ff_cold of the sign-off run. They become meaningful for the column block, whose hold capacitors are MIM devices.
+The flush spread stayed under 0.0001 mV at every crossing. The flushed reset took about 0.05 V of barrier margin at every corner against the soft reset of the earlier runs, and the 4.5 V crossings keep 0.25 to 0.29 V. The pixel has no resistor or capacitor device, so the crossings of passives against transistors (ss with low R and C at 85 C, ff with high R and C at -40 C) gave the same figures as ss_hot and ff_cold of the sign-off run.
 
-The column block and the top level are not built yet, so their crossings stand in the pending list.
+Column and two rows
+-------------------
+
+The column testbench and the rows bench were run on the extracted pixel and column at the same crossings. Here the MIM hold capacitors make the passive crossings meaningful.
+
+.. list-table:: Column testbench at the crossings
+   :header-rows: 1
+
+   * - Corner
+     - fd_reset_v
+     - dout_dfd
+     - line_min_v
+     - out_span_v
+     - read_noise_uv
+     - device_voltage_v
+   * - tt
+     - 3.729
+     - 0.743
+     - 0.730
+     - 1.133
+     - 174.6
+     - 5.00
+   * - ss_cold
+     - 3.564
+     - 0.750
+     - 0.716
+     - 1.004
+     - 149.6
+     - 5.00
+   * - ff_hot
+     - 3.876
+     - 0.737
+     - 0.747
+     - 1.247
+     - 195.7
+     - 5.00
+   * - ff_hot_low
+     - 3.453
+     - 0.743
+     - 0.745
+     - 0.904
+     - 195.0
+     - 4.50
+   * - tt_low
+     - 3.304
+     - 0.750
+     - 0.728
+     - 0.788
+     - 174.0
+     - 4.50
+   * - sf
+     - 3.860
+     - 0.754
+     - 0.772
+     - 1.245
+     - 174.6
+     - 5.00
+   * - fs
+     - 3.596
+     - 0.728
+     - 0.687
+     - 1.020
+     - 174.5
+     - 5.00
+   * - ss_hot_rc_low
+     - 3.727
+     - 0.702
+     - 0.699
+     - 1.116
+     - 191.5
+     - 5.00
+   * - ff_cold_rc_high
+     - 3.709
+     - 0.764
+     - 0.761
+     - 1.129
+     - 152.8
+     - 5.00
+
+.. list-table:: Rows bench at the crossings
+   :header-rows: 1
+
+   * - Corner
+     - dark_after_bright_mv
+     - first row, mV
+     - second row, mV
+     - fd_reset_spread_mv
+     - unselected_pd_shift_mv
+     - device_voltage_v
+   * - tt
+     - 0.00001
+     - 985.6
+     - 985.6
+     - 0.63
+     - 0.33
+     - 5.04
+   * - ss_cold
+     - under 0.00001
+     - 964.6
+     - 964.6
+     - 0.56
+     - 0.24
+     - 5.05
+   * - ff_hot
+     - under 0.00001
+     - 1010.1
+     - 1013.3
+     - 0.75
+     - 0.44
+     - 5.04
+   * - ff_hot_low
+     - under 0.00001
+     - 933.2
+     - 935.3
+     - 0.72
+     - 0.42
+     - 4.54
+   * - tt_low
+     - 0.00001
+     - 899.9
+     - 899.9
+     - 0.61
+     - 0.32
+     - 4.54
+   * - sf
+     - 0.00001
+     - 1035.8
+     - 1035.8
+     - 0.83
+     - 0.44
+     - 5.04
+   * - fs
+     - under 0.00001
+     - 936.4
+     - 936.5
+     - 0.51
+     - 0.26
+     - 5.05
+   * - ss_hot_rc_low
+     - under 0.00001
+     - 956.6
+     - 959.5
+     - 0.55
+     - 0.31
+     - 5.05
+   * - ff_cold_rc_high
+     - under 0.00001
+     - 1012.7
+     - 1012.7
+     - 0.76
+     - 0.34
+     - 5.04
+
+The first and second rows are full scale above each row's own dark level. The forced line moved the dark row by at most 0.002 mV at every crossing. The row sequence holds everywhere: no device passes 5.05 V, a dark row after a full-scale row reads as after a dark row, and the first row after the flush reads within 0.32 % of the second (ff_hot). Two column figures get worse at the crossings. Read noise reaches 195.7 uV at ff_hot, above the 187 uV of the sign-off corners, and the line at FD = 2.3 V falls to 0.687 V at fs. Both goals are already listed as missed. The unselected photodiode figure (0.24 to 0.44 mV) misses its 0.1 mV goal at every crossing, as at the sign-off corners (design review D4).
+
+The settle, readout and offset benches and the top level are not built yet, so their crossings stand in the pending list.

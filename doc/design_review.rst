@@ -100,7 +100,7 @@ These three cases were raised by reading the architecture plan and the specifica
      - high
      - A small standing current in each unselected follower, so its source tracks its gate.
      - The readout bench reads a dark row after a full-scale row and must give the same result as after a dark row.
-     - Still open. The column now holds a 0.5 uA standing current in each follower. The study ``benches/studies/dark_after_bright.tcl`` (schematics, tt, run of 2026-12-22) reads a dark row 1 after a full-scale or a dark row 0, with the standing current on and off. The standing current changes the dark row by less than 0.1 mV, so the kick that the case predicts was not seen. The dark row still reads 4.5 mV after a full-scale row and 78.5 mV after a dark row, because of case D1 below. The readout bench is not built yet, and the case stays in the pending list.
+     - Closed. The column holds a 0.5 uA standing current in each follower, and an early study on the schematics (tt) saw the dark row change by less than 0.1 mV with it, so the kick that the case predicts was not seen there. The rows bench now reads a dark row after a full-scale row and after a dark row on the extracted pixel and column at every corner, and the two agree within 0.00001 mV (row dark_after_bright, at most 1 mV, sign-off run of 2026-12-23). The study was removed once the rows bench replaced it.
    * - C2
      - The offset rows subtract columns on the same bus, so they cannot see an offset between the bottom bus (columns 0 and 2) and the top bus (columns 1 and 3). With 10/10 um PMOS loads each bus shifts by about 0.9 mV sigma and the buses differ by about 1.2 mV sigma, which has no entry in the 0.85 mV budget. This holds for the plan.
      - high
@@ -128,11 +128,11 @@ Cases found while checking them
      - Test or run
      - Status
    * - D1
-     - The FD reset level depends on the column line's history. When SEL rises, the selected follower pulls the column line up and its gate-source capacitance carries FD up with it. The reset is soft (RST at 5 V, VDDPIX at 5 V), so it can only pull FD up, never down. In the study of case C1, FD of row 1 at its reset sample was 6.6 V after a full-scale row 0 and 5.3 V after a dark row 0, against about 3.9 V in the pixel testbench, where the pixel is selected through the flush. The dark output of row 1 moved by 74 mV between the two histories.
+     - The FD reset level depends on the column line's history. When SEL rises, the selected follower pulls the column line up and its gate-source capacitance carries FD up with it. The reset is soft (RST at 5 V, VDDPIX at 5 V), so it can only pull FD up, never down. In an early study of case C1 on the schematics, FD of row 1 at its reset sample was 6.6 V after a full-scale row 0 and 5.3 V after a dark row 0, against about 3.9 V in the pixel testbench, where the pixel is selected through the flush. The dark output of row 1 moved by 74 mV between the two histories.
      - high
-     - A hard reset (VDDPIX under the RST high level by more than a threshold, so FD resets to VDDPIX), or a column line held near its dark level before SEL rises. Either changes the pixel's headroom and needs its own review.
-     - The study ``benches/studies/dark_after_bright.tcl``, then the readout bench's dark-after-bright case.
-     - Open, listed with the column in the pending list.
+     - A column line held at a clamp level from the end of each signal sample until 0.5 us into the next row's RST, and a VDDPIX pulse to 1 V at the start of RST that sets FD to the same low start every row (the plan's second round, F1 to F4 below). This needed its own review (G1 to G4 below).
+     - The rows bench: two rows on the extracted pixel and column at three corners, with a dark row after a full-scale row and after a dark row, the first row after the frame flush, and the line forced to 0 V and 0.8 V before SEL.
+     - Closed. FD at the reset sample spreads by at most 0.76 mV over every case and row, and the dark row after a full-scale row agrees with the one after a dark row within 0.00001 mV (sign-off run of 2026-12-23).
    * - D2
      - The kT/C comparison of the column testbench takes exactly 1 pF on the hold node and 2 pF on the line. With the sized buffer (1000 um2 of gate per side) and the extracted wiring the switch share is 0.775 of that hand value at tt, under the goal's 0.8.
      - low
@@ -193,3 +193,141 @@ The amendments made while building the column (VTXH at 2.65 V, a standing curren
      - Closed.
 
 The reviewer found no fault in VTXH = 2.65 V (at least 0.6 V of margin at 5 V by its own barrier runs), in the PMOS select switch (at most 20 mV of drop and a gain of at least 0.996 down to a 0.6 V hold level), in the standing current's own purpose (the hold node settles within 1 uV by 2 us in both directions) or in the headroom. It did not check the layout, the extracted parasitics, the 4.5 V crossing, PSRR, image lag, overexposure or the bus-load noise.
+
+Cases of the plan's second round
+--------------------------------
+
+The plan's second round of review (F1 to F4) came after the pixel, the array and the column were built. These are its cases with the runs that now cover them on the extracted cells.
+
+.. list-table:: Cases of the second round of the plan
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - The VDDPIX pulse alone lets the line rise under a conducting follower when VDDPIX returns, so FD reaches 6.9 to 7.3 V and a dark row after a full-scale row reads 43 to 112 mV off.
+     - high
+     - HOLD keeps the line at a clamp level until 0.5 us into RST, and RST ends after the line has come down.
+     - Rows bench cases bright_dark and dark_dark, and the forced-line cases, with the device voltage figure over the whole sequence.
+     - Closed. dark_after_bright 0.00001 mV at worst, forced line within 0.003 mV, highest device voltage 5.049 V (sign-off run of 2026-12-23).
+   * - F2
+     - With SEL low through the frame flush the line sits at 0 V before row 0, FD peaks at 6.7 to 7.3 V and full scale reads 57 to 146 mV.
+     - high
+     - HOLD is high through the frame flush.
+     - Rows bench, first row against the second (both taken above their own dark level).
+     - Closed. The first row reads within 0.3 % of the second at ss_hot and equal at tt and ff_cold (goal first_row_ratio, 0.99 to 1.01).
+   * - F3
+     - Each unselected follower drains its source during the pulse and pulls its FD down by about 1.6 V. The check moves to the unselected photodiodes (within 0.1 mV) and the device voltages.
+     - medium
+     - The check was changed as described.
+     - Rows bench figure unselected_pd_shift_mv, goal at most 0.1 mV.
+     - Open, listed. The extracted photodiode is dragged 43 mV during each pulse and is still 0.31 to 0.34 mV low 0.05 us after VDDPIX returns, because it follows its own FD through the extracted coupling. It is back within 0.04 mV by the next signal sample and no signal is lost, but the goal as written misses (case D4).
+   * - F4
+     - The dynamic range bound must take the smaller charge of photodiode and FD.
+     - low
+     - The bound and the photodiode noise study.
+     - The readout bench and the photodiode noise study.
+     - Not built yet, listed under the read noise and dynamic range rows.
+
+Review of the held line and the flushed reset
+---------------------------------------------
+
+Before the hold device was drawn, the held line and the flushed reset went to a reviewer who had no part in them and was given only the requirements and the plan. The reviewer modelled one column of four pixels with the plan's sizes on the kit models (schematic level, FD trimmed to 8.2 fF) and ran every corner and the crossings ff 85 C at 4.5 V and ss -40 C.
+
+.. list-table:: Findings on the held line and the flushed reset
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - After SEL falls, the node between MSF and MSEL floats near the line level, MSF charges it, and FD follows through the 10 um2 gate. Over three frames of four dark rows FD peaked at 5.42 V at tt, 5.62 V at ss 85 C and 5.80 V at ff 85 C, and at 5.52 V on the SEL edge of a pixel read again.
+     - high
+     - FD is parked after each read. RST pulses again from 6.6 to 6.7 us while VDDPIX is low from 6.6 to 6.8 us, so FD is left near 1 V and the follower is off when SEL falls. The row table checks that the park pulse starts after HOLD is up, that RST falls before VDDPIX returns and that the park ends before the next row.
+     - Rows bench device voltage figure over two rows and a second frame flush (row device_voltage_rows, at most 5.5 V). Sizing row table checks.
+     - Closed. The highest device voltage on the extracted cells is 5.049 V (gate to bulk of the column select at the CSEL edge), sign-off run of 2026-12-23.
+   * - G2
+     - The kit's photodiode model stops ngspice with "timestep too small" at 0.1 V of forward bias (its sidewall term), so a pixel that keeps its light after the transfer, or an overexposed one, cannot be simulated.
+     - medium
+     - In the bench's copy only, split the photodiode into the kit diode with zero perimeter and a linear sidewall capacitor, checked once against the extracted diode.
+     - The readout bench's overexposure cases.
+     - Open. The rows bench turns the light off at each row's transfer. The overexposure cases come with the readout bench and are listed there.
+   * - G3
+     - A check that the line has settled within 1 mV before RST ends fails at every corner whatever the clamp does, because the soft reset is still raising FD by 0.13 to 0.31 mV/ns when RST ends and RST's fall drags FD down by about 40 mV.
+     - low
+     - The sizing code checks the settling of the fall that the HOLD release causes, as slew plus time constants against the time left in RST, and the samples themselves are left to the settle bench.
+     - Sizing line hold table (every corner passes with 0.08 us or more to spare). The settle bench.
+     - Closed for the sizing check. The settle bench is not built yet and is listed.
+   * - G4
+     - HOLD rising as SHS falls moved the held signal by 6.5 mV with 50 ns edges (0.75 mV with 10 ns edges).
+     - low
+     - HOLD rises at least 0.1 us after SHS is off (6.55 us against 6.41 us).
+     - Sizing row table check "hold 0.1 us after shs".
+     - Closed.
+
+The reviewer found no fault in the clamp against the line's reset level (0.23 to 0.61 V above it in its decks, 0.19 V in the sizing code's), in the dark row after a full-scale row (0.002 to 0.22 mV), in the unselected photodiodes against a deck with no pulse (at most 0.04 mV), in the selected row's device voltages (at most 5.0 V), in the first row after the flush, or in the timing table's sample and read windows. It did not check mismatch, noise, the column buffer and CSEL, supplies above 5 V, forward-biased photodiodes, or the VDDPIX driver.
+
+Cases found while building it
+-----------------------------
+
+.. list-table:: Cases found on the extracted cells
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D3
+     - The extracted column couples HR and HS by about 1.1 % of the hold capacitance (4.0 fF directly and about 7.6 fF from each buffer follower's source to the other hold node). When SHS opens, HS jumps from the previous row's signal level to the line, which moves the held HR. A dark row after a full-scale row read 10.2 to 10.5 mV off at the three corners, and the first row read 1.4 % over a later one, because HS starts that row from 0 V. The schematics showed 0.23 mV.
+     - high
+     - A precharge. SHR and SHS both pulse from 9.0 us, after the last read, until 10.4 us, just before HOLD is released, and during the frame flush, so each sample starts from the clamp level. The coupling is then a fixed offset and a gain loss of about 1 %.
+     - Rows bench. Sizing row table checks that the precharge follows the reads and HOLD and ends before the HOLD release.
+     - Closed. dark_after_bright 0.00001 mV at worst, first row within 0.3 % (sign-off run of 2026-12-23). The precharge went to its own review (H1 below).
+   * - D4
+     - The unselected photodiode moves 0.31 to 0.34 mV across a VDDPIX pulse on the extracted pixel (0.002 mV on the schematic), measured 0.05 us after VDDPIX returns with the leakage drift of a quiet window taken off. It is dragged 43 mV while VDDPIX is low through the extracted VDDPIX to PD (0.12 fF) and FD to PD couplings, and then follows its own FD's recovery.
+     - low
+     - None in the design. The charge on the photodiode is not lost, as the dark and full-scale reads of the row that went through the pulses show.
+     - Rows bench figure unselected_pd_shift_mv.
+     - Open, listed as a goal miss with its figures.
+   * - D5
+     - Before the first frame flush the benches' DC solution leaves FD floating wherever the leakage puts it, 6.36 V at ss -40 C in the pixel bench, which a soft reset cannot pull down. The flush brings it to 4.0 V.
+     - low
+     - The device voltage figure is taken from the end of the first frame flush. The second flush of the rows bench stays inside the judged time.
+     - Device voltage tests (a peak before the start is not judged).
+     - Closed.
+
+Review of the park and the precharge
+------------------------------------
+
+The park (G1) and the precharge (D3) went to a second reviewer who had no part in them and was given only the requirements, the plan and the two amendments. It modelled a four-pixel column with the 1.1 % coupling as explicit capacitors and ran the same corners and crossings.
+
+.. list-table:: Findings on the park and the precharge
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - With a 0.5 us precharge and 0.2 pF of n-well under each buffer follower (its estimate), the S follower's source was still 80 mV short when SHS opened, and its gate charge then lifted the floating CS. A dark row after a full-scale row read 0.91 to 1.06 mV off (0.2 pF) and up to 1.8 mV (0.3 pF), and 3.5 mV after a row at three times full scale.
+     - medium
+     - The precharge runs until 10.4 us, just before HOLD is released. The reviewer's decks then gave 0.011 mV after full scale and 0.27 mV after three times full scale.
+     - Rows bench on the extracted column, whose follower sources carry 0.23 to 0.24 pF to VSS.
+     - Closed. On the extracted column the follower source was already within 0.4 mV at 9.49 us with the 0.5 us precharge, because the buffer's gate carries it up with HS, and the two reads agreed within 0.002 mV. The longer window was taken anyway, for the overexposed rows that cannot be simulated yet (G2).
+
+The reviewer found no device above the supply with the park at any corner or crossing (FD at most 4.07 V, against 5.68 V without the park), parked FDs staying between 0.90 and 1.18 V until the next flush, the park moving unread photodiodes by at most 3 uV against a deck without it, and no change above 0.01 mV in a read that runs during the park. It also reports a frame-to-frame lag outside these amendments: a pixel read at full scale reads 13 to 22 mV high when dark in the next frame, with or without the park, because the 1 us flush does not empty the photodiode to the level a dark row leaves. That belongs to the image lag figure of the readout bench and is listed there. It did not check the extracted layout, mismatch, noise, the second column on a bus, finite driver impedance or real current sources.

@@ -3,7 +3,7 @@ Sizing
 
 The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 30 s on one core (under ``taskset -c 0``).
 
-The pixel device sizes are read from the pixel schematic and VTXH and the sampling windows from the row timing, so neither is typed twice. Every figure below comes from the run of ``make sizing`` on this branch on 2026-12-22, unless another run is named.
+The pixel device sizes are read from the pixel schematic, and VTXH, the HOLD level and the row windows from the row timing (``sizing/timing.tcl``), so none is typed twice. Every figure below comes from the run of ``make sizing`` on this branch on 2026-12-23, unless another run is named.
 
 Assumptions
 -----------
@@ -108,22 +108,22 @@ The time constant is 3 pF times the resistance into the line, taken from a 1 Hz 
      - 0.292 V
      - 2.765 V
    * - ss_hot
-     - 2.411 V
+     - 2.413 V
      - 2.180 V
-     - 0.231 V
-     - 2.689 V
+     - 0.233 V
+     - 2.691 V
    * - ff_cold
-     - 2.371 V
-     - 2.008 V
-     - 0.363 V
-     - 2.850 V
+     - 2.369 V
+     - 2.007 V
+     - 0.361 V
+     - 2.848 V
    * - ff, 85 C, 4.5 V
-     - 2.115 V
-     - above 2.022 V
+     - 2.116 V
+     - above 2.023 V
      - under 0.093 V (fails, not gated)
-     - 2.169 V
+     - 2.171 V
 
-The first run of this code had VTXH at 2.7 V, which missed the 0.2 V margin at ss_hot by 8 mV (0.192 V), so the run failed and VTXH was lowered to 2.65 V in the row timing. The table is from the run of ``make sizing`` on main on 2026-12-22 with 2.65 V. The highest VTXH that holds the margin at the locked corners is 2.689 V. With the low-supply crossing as well it is 2.169 V. The crossing is not gated here, because the specification is written at 5 V and the pixel testbench carries the crossing as a stretch row.
+The first run of this code had VTXH at 2.7 V, which missed the 0.2 V margin at ss_hot by 8 mV (0.192 V), so the run failed and VTXH was lowered to 2.65 V in the row timing. The table is from the run of 2026-12-23 with 2.65 V and the flushed reset, whose soft part lasts 0.64 us. The highest VTXH that holds the margin at the locked corners is 2.691 V. With the low-supply crossing as well it is 2.171 V. The crossing is not gated here, because the specification is written at 5 V and the pixel testbench carries the crossing as a stretch row.
 
 .. list-table:: Vgs mismatch, 10/10 um diode-connected at 2 uA, tt_mm
    :header-rows: 1
@@ -155,6 +155,9 @@ With A = 13.39 mV um the buffer pair needs 996 um2 per device for 0.6 mV, which 
    * - sampling switches SHR, SHS
      - nfet_g5v0d10v5
      - 2.0/0.5 um
+   * - line hold
+     - nfet_g5v0d10v5
+     - 2.0/0.5 um, gate 1.5 V under VDD
    * - hold capacitors CR, CS
      - cap_mim_m3_1
      - 16 units of 5.44 x 5.44 um each
@@ -167,12 +170,55 @@ With A = 13.39 mV um the buffer pair needs 996 um2 per device for 0.6 mV, which 
 
 The line load carries 7.86 to 8.03 uA at the locked corners with the line at its lowest and highest levels. Its gm is 0.68 to 0.76 of the follower's, which is not well under it. The sampling switch is at most 1.93 kohm at a 2.2 V line, 1.9 ns into 1 pF, under a tenth of the fastest line time constant. The column select at 32 um is 804 ohm at ss_hot with its n-well at VDD.
 
+Row table and line hold
+-----------------------
+
+The row table checks need no simulation. Each sample keeps its 2.0 us, the second column select window ends at 8.81 us, 1.19 us before the next SEL, and every window starts after the edge of the one before it has ended. HOLD rises 0.14 us after SHS is off (0.1 us is required, design review G4). The park pulse (RST from 6.6 us, VDDPIX low from 6.6 to 6.8 us) starts after HOLD is up and RST falls before VDDPIX returns. The precharge (SHR and SHS from 9.0 to 10.4 us) starts after the last read and ends before HOLD is released in the next row (design review D3 and H1). HOLD is released at 0.5 us, after the VDDPIX pulse and before RST ends. The run fails when any of these misses.
+
+The line hold is a 2.0/0.5 um nfet from VDD with its gate 1.5 V under VDD (3.5 V at 5 V). The clamp level is its source against the eight-finger line load, and the line's reset level is the follower on the same load with FD at the reset level.
+
+.. list-table:: Line hold, released at 0.51 us, RST ending at 1.00 us
+   :header-rows: 1
+
+   * - Corner
+     - Line reset level
+     - Clamp
+     - Clamp above reset
+     - Lowest HOLD level
+     - Settling after release
+   * - tt
+     - 2.063 V
+     - 2.251 V
+     - 188 mV
+     - 3.286 V
+     - 0.350 us
+   * - ss_hot
+     - 2.030 V
+     - 2.221 V
+     - 191 mV
+     - 3.280 V
+     - 0.411 us
+   * - ff_cold
+     - 2.080 V
+     - 2.274 V
+     - 194 mV
+     - 3.281 V
+     - 0.289 us
+   * - ff, 85 C, 4.5 V
+     - 1.838 V
+     - 1.912 V
+     - 73 mV
+     - 2.916 V
+     - 0.306 us
+
+The settling time is the slew of the clamp-to-reset step at the corner's load current into the 2 pF line, then ln(step / 1 mV) time constants of the follower's output resistance, as for the samples, and it must end before RST does (0.49 us after the release). It covers the fall that the release causes and nothing more. The line does not stand still at the end of RST, because the soft reset is still raising FD by 0.13 to 0.31 mV/ns then and RST's fall drags FD down by about 40 mV (design review G3), so the samples themselves are judged by the settle bench. With a fixed 3.5 V HOLD level the clamp stood 510 mV above the reset level at 4.5 V and its fall took 0.544 us, which is why the level follows the supply.
+
 How the barrier is found
 ------------------------
 
 The barrier is the source level at which MTX, with its gate at VTXH and its drain at the lowest FD level, carries 1 pA. At 1 pA an FD that sat on the barrier would lose 0.12 mV over the 1 us TX pulse, a tenth of the settling error. The result depends on this choice: at 10 pA the same run's tables give 0.345, 0.300 and 0.397 V at tt, ss_hot and ff_cold.
 
-- The reset level is the source level at which MRST (gate and drain at VDD) carries the current that ends a 0.5 us soft reset, C_FD·n·kT/q over the pulse width with n = 1.5.
+- The reset level is the source level at which MRST (gate and drain at VDD) carries the current that ends the soft part of the reset, C_FD·n·kT/q over its length with n = 1.5. The soft part runs from the end of the VDDPIX pulse to the end of RST (0.64 us).
 - The lowest FD level of a corner is the pixel testbench's 2.4 V at tt moved by that corner's reset level against the tt one. This keeps the swing and the RST feedthrough that the testbench saw at tt. The conversion gain spread at the crossings (17.3 to 18.8 uV/e-) moves the swing by about 0.04 V, which this method does not follow.
 - The drain of MTX sits at the lowest FD level, because DIBL moves the barrier by about 45 mV per volt of drain. Points within 3 kT/q of the drain are dropped, since there the drain pinches the current off. A barrier above that limit is reported as "above", and its margin as under 3 kT/q.
 - The highest VTXH is the gate voltage at which MTX carries 1 pA with its source 0.2 V under the lowest FD level.
@@ -214,6 +260,8 @@ Cross-check
    * - settling to 1 mV, ss_hot
      - 1.139 us
      - 0.899 us
+
+The clamp and the line's reset level were compared once with the rows bench on the extracted pixel and column (sign-off run of 2026-12-23). The held line 0.05 us before the release reads 2.258, 2.232 and 2.276 V at tt, ss_hot and ff_cold, within 11 mV of the sizing code's clamp (2.251, 2.221 and 2.274 V). The line at the end of RST reads 2.027, 1.976 and 2.059 V, 21 to 54 mV under the sizing code's reset level, because the soft reset is still rising there (design review G3). The clamp therefore stands 217 to 256 mV above the line at the end of RST in the bench, against 188 to 194 mV in the sizing code, with the same sign and order.
 
 The kT/C check is an ngspice .noise run of a 10 kohm resistor into the 16 kit MIM units, integrated from 1 Hz to 10 THz. The settling check is a transient of MSF and MSEL driving 3 pF against an ideal 8 uA load, with FD falling 1.36 V from its reset level (a 1.10 V step on the line at tt, 1.09 V at ss_hot). Its slew rate is taken between 0.9 V and 0.3 V from the final value and its tail time constant between 10 mV and 1 mV. The sizing code's range for the time constant spans its two FD levels. Both parts agree within 3 %, and the sizing total lies 26 to 27 % above the transient, as an upper bound should.
 

@@ -101,6 +101,14 @@ proc sizing::corner_deck {folder corner settings} {
         }
     }
 
+    # line hold, a follower from VDD into the line load
+    lappend lines "vclampgate clampgate 0 [expr {$vdd - $hold_drop}]" \
+        [instance clamp {vdd clampgate clamp 0} $nfet [dict get $clamp w] [dict get $clamp l]] \
+        "vclamp clamp clampdrain 0"
+    for {set finger 1} {$finger <= [dict get $load fingers]} {incr finger} {
+        lappend lines [instance load_clamp_$finger {clampdrain ref 0 0} $nfet [dict get $load w] [dict get $load l]]
+    }
+
     # sampling switch at the top of the line range, 1 mV across
     set level [dict get $sample level]
     lappend lines "vhold hold 0 $level" "vholdline holdline 0 [expr {$level + 0.001}]" \
@@ -144,7 +152,7 @@ proc sizing::corner_deck {folder corner settings} {
             {*}[echo load_gm_$level [join $terms " + "]] \
             {*}[echo follower_gm_$level [probe sf_m$level $nfet gm]]
     }
-    lappend lines {*}[echo hold_ron "0.001 / abs(i(vhold))"]
+    lappend lines {*}[echo hold_ron "0.001 / abs(i(vhold))"] {*}[echo clamp_level v(clamp)]
     foreach width [dict get $select widths] {
         set tag [string map {. p} $width]
         lappend lines {*}[echo select_ron_$tag "0.001 / abs(i(vbus$tag))"]
@@ -160,6 +168,8 @@ proc sizing::corner_deck {folder corner settings} {
     lassign $gate_sweep first last step
     lappend lines "dc vgate $first $last $step" \
         "let gate_current = i(vpdsweep)" "wrdata [file join $folder gate.txt] v(pdsweep) gate_current"
+    lassign $clamp_sweep first last step
+    lappend lines "dc vclampgate $first $last $step" "wrdata [file join $folder clamp.txt] v(clamp)"
     lappend lines quit .endc .end
     return [list [join $lines \n] $followers]
 }

@@ -17,6 +17,7 @@ set hold_unit 5.44                      ;# um, square cap_mim_m3_1 unit
 set hold_units 16
 set step 1.1                            ;# V on the line after a full-scale transfer
 set settle_error 1e-3
+set settle_window 2e-6                  ;# each sample keeps this much
 set nominal_current 8e-6
 set bias_window {5e-6 10e-6}
 set fault_current 0.8e-6                ;# load mirror output W cut to a tenth
@@ -45,6 +46,8 @@ set corners {
 
 set load {device nfet_g5v0d10v5 w 0.42 l 8 fingers 8}           ;# mirror_line_load case
 set sample {device nfet_g5v0d10v5 w 2.0 l 0.5 level 2.2}        ;# top of the line range
+set clamp {device nfet_g5v0d10v5 w 2.0 l 0.5}                   ;# line hold from VDD
+set clamp_sweep {2.5 5.0 0.005}                                 ;# HOLD level, for the lowest that clamps
 set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}}
 set buffer_case {w 80 l 5 fingers 2 rows 2}                     ;# diffpair_buffer case
 set buffer_widest 100
@@ -107,9 +110,26 @@ set status [catch {
     set library [sizing::library $env(PDK_ROOT)]
     set timing [source [file join $root sizing timing.tcl]]
     set vtxh [sizing::positive [dict get $timing vtxh] "VTXH of the row timing"]
+    set hold_drop [sizing::positive [dict get $timing hold_drop] "HOLD drop under VDD of the row timing"]
     lassign [sizing::pick least [dict create shr [dict get $timing shr width] shs [dict get $timing shs width]]] name window
     set window [expr {$window * 1e-6}]
-    set reset_width [expr {[dict get $timing rst width] * 1e-6}]
+
+    # ROW TABLE
+    set rows {}
+    foreach check [sizing::row_checks $timing [expr {$settle_window * 1e6}]] {
+        lassign $check what value limit pass
+        lappend rows [list $what [format %.2f $value] [format %.2f $limit] [verdict $pass "row table: $what"]]
+    }
+    say "Row table checks, times in us from the SEL edge (a HOLD release is read in the next row)"
+    table {check time limit verdict} $rows
+
+    # FD resets softly from the end of the VDDPIX pulse to the end of RST.
+    lassign [sizing::window_times $timing rst] rst_start rst_end
+    lassign [sizing::window_times $timing pulse] pulse_start pulse_end
+    set edge [dict get $timing edge_us]
+    set reset_width [expr {($rst_end - $pulse_end - $edge) * 1e-6}]
+    lassign [sizing::window_times $timing hold] hold_start hold_end
+    set release [expr {$hold_end + $edge - [dict get $timing row_us]}]
     set pixel [sizing::schematic_devices [file join $root xschem pixel.sch] {MTX MRST MSF MSEL}]
     dict for {name device} $pixel {
         if {[dict get $device model] ne "nfet_g5v0d10v5"} {
@@ -148,7 +168,8 @@ set status [catch {
     set currents [list $fault_current [lindex $bias_window 0] $nominal_current]
     set settings [dict create library $library options $options vtxh $vtxh pixel $pixel \
         currents $currents reference_current $reference_current load $load sample $sample \
-        select $select lowest_fd $lowest_fd_tt margin $barrier_margin gate_sweep {1.8 4.0 0.005}]
+        select $select lowest_fd $lowest_fd_tt margin $barrier_margin gate_sweep {1.8 4.0 0.005} \
+        clamp $clamp hold_drop $hold_drop clamp_sweep $clamp_sweep]
     set results {}
     set reference ""
     dict for {name corner} $corners {
@@ -280,6 +301,44 @@ set status [catch {
     say "Greatest load to follower gm ratio: [format %.2f $ratio] ($name)."
     say
 
+    # LINE HOLD
+    # The clamp must sit at or above the line's reset level, so that the line
+    # never rises under a selected follower, and after its release the line
+    # must come down to the follower's level and settle to 1 mV before RST
+    # ends, so that the reset restores what the fall took from FD.
+    set rows {}
+    set lowest {}
+    dict for {name corner} $corners {
+        set result [dict get $results $name]
+        set line [dict get $result line high]
+        set level [dict get $result clamp_level]
+        set step [expr {$level - $line}]
+        foreach {tag fd bias} [dict get $result followers] {
+            if {$fd eq "high" && $bias == $nominal_current} {
+                set resistance [dict get $result rout $tag]
+            }
+        }
+        set available [expr {($rst_end - $release) * 1e-6}]
+        if {$step > $settle_error} {
+            set figures [sizing::settling $step $line_cap [dict get $result mirror high] $resistance $settle_error $available]
+            set total [dict get $figures total]
+        } else {
+            set total 0.0
+        }
+        set pass [expr {[sizing::at_least $level $line] && [sizing::at_most $total $available]}]
+        if {[dict get $corner locked]} {
+            dict set lowest $name [dict get $result lowest_hold]
+        }
+        lappend rows [list $name [format %.3f $line] [format %.3f $level] [format %.1f [expr {$step * 1e3}]] \
+            [format %.3f [dict get $result lowest_hold]] [micro $total] [micro $available] \
+            [verdict $pass "line hold at $name" [dict get $corner locked]]]
+    }
+    say "Line hold, [dict get $clamp w]/[dict get $clamp l] um from VDD with its gate $hold_drop V under VDD, released at [format %.2f $release] us, RST ending at [format %.2f $rst_end] us"
+    table {corner "line reset (V)" "clamp (V)" "above (mV)" "lowest HOLD (V)" "settle (us)" "to RST end (us)" verdict} $rows
+    lassign [sizing::pick greatest $lowest] name value
+    say "Lowest HOLD level that keeps the clamp at the reset level at the locked corners: [format %.3f $value] V, set by $name."
+    say
+
     # SAMPLING SWITCH
     set resistances {}
     set taus {}
@@ -359,6 +418,7 @@ set status [catch {
         load [dict create device [dict get $load device] w [dict get $load w] l [dict get $load l] \
             ratio [list 1 [dict get $load fingers]] reference $reference_current current $nominal_current] \
         sample [dict create device [dict get $sample device] w [dict get $sample w] l [dict get $sample l]] \
+        clamp [dict create device [dict get $clamp device] w [dict get $clamp w] l [dict get $clamp l]] \
         hold [dict create device cap_mim_m3_1 w $hold_unit l $hold_unit units $hold_units capacitance [format %.4e $hold_cap]] \
         buffer [dict create device pfet_g5v0d10v5 w [format %g [dict get $buffer w]] l [format %g [dict get $buffer l]] \
             fingers [dict get $buffer fingers] rows [dict get $buffer_case rows]] \

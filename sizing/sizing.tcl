@@ -109,6 +109,83 @@ proc sizing::settling {step capacitance current resistance error window} {
         total $total window $window pass [at_most $total $window]]
 }
 
+# ROW TABLE
+# Checks of the row sequence on its own, each {name value limit pass} with
+# times in us. An edge takes edge_us, so a window that starts when another
+# ends must wait for that edge.
+proc sizing::window_times {timing name} {
+    if {![dict exists $timing $name start] || ![dict exists $timing $name width]} {
+        fail "the row timing has no $name window with a start and a width"
+    }
+    set start [number [dict get $timing $name start] "$name start"]
+    set width [positive [dict get $timing $name width] "$name width"]
+    return [list $start [expr {$start + $width}] $width]
+}
+
+proc sizing::row_checks {timing sample} {
+    foreach key {row_us edge_us} {
+        if {![dict exists $timing $key]} {
+            fail "the row timing has no $key"
+        }
+    }
+    set row [positive [dict get $timing row_us] row_us]
+    set edge [positive [dict get $timing edge_us] edge_us]
+    foreach name {sel pulse rst shr tx shs hold park park_pulse precharge} {
+        set $name [window_times $timing $name]
+    }
+    set checks {}
+    foreach name {shr shs} {
+        lappend checks [list "$name width" [lindex [set $name] 2] $sample             [at_least [lindex [set $name] 2] $sample]]
+    }
+    set next [expr {$row + [lindex $sel 0] - 1.0}]
+    set index 0
+    set reads {}
+    foreach window [dict get $timing csel] {
+        set end [expr {[number [dict get $window start] "csel start"] + [positive [dict get $window width] "csel width"] + $edge}]
+        lappend checks [list "csel $index end" $end $next [at_most $end $next]]
+        lappend reads $end
+        incr index
+    }
+    # window, its start (0) or end (1), the earlier window, its point, and
+    # whether the earlier edge must be over first
+    set order {
+        "pulse with rst" pulse 0 rst 0 0
+        "rst after pulse" rst 1 pulse 1 1
+        "shr after rst" shr 0 rst 1 1
+        "tx after shr" tx 0 shr 1 1
+        "shs after tx" shs 0 tx 1 1
+        "park after hold" park 0 hold 0 1
+        "park pulse with park" park_pulse 0 park 0 0
+        "park pulse after park" park_pulse 1 park 1 1
+    }
+    foreach {what later point earlier before wait} $order {
+        set late [lindex [set $later] $point]
+        set early [expr {[lindex [set $earlier] $before] + $wait * $edge}]
+        lappend checks [list $what $late $early [at_least $late $early]]
+    }
+
+    # HOLD moves the line, so it waits 0.1 us after SHS is off, and the
+    # park is over before the next row.
+    set early [expr {[lindex $shs 1] + $edge + 0.1}]
+    lappend checks [list "hold 0.1 us after shs" [lindex $hold 0] $early [at_least [lindex $hold 0] $early]]
+    set end [expr {[lindex $park_pulse 1] + $edge}]
+    lappend checks [list "park before next sel" $end $row [at_most $end $row]]
+
+    # The precharge returns both hold capacitors to the held line, so it
+    # waits for the last read and ends before HOLD is released.
+    set last [tcl::mathfunc::max {*}$reads]
+    lappend checks [list "precharge after reads" [lindex $precharge 0] $last [at_least [lindex $precharge 0] $last]]
+    lappend checks [list "precharge after hold" [lindex $precharge 0] [expr {[lindex $hold 0] + $edge}] \
+        [at_least [lindex $precharge 0] [expr {[lindex $hold 0] + $edge}]]]
+    set end [expr {[lindex $precharge 1] + $edge}]
+    lappend checks [list "precharge before hold release" $end [lindex $hold 1] [at_most $end [lindex $hold 1]]]
+    set release [expr {[lindex $hold 1] - $row}]
+    lappend checks [list "hold release after pulse" $release [expr {[lindex $pulse 1] + $edge}] \
+        [at_least $release [expr {[lindex $pulse 1] + $edge}]]]
+    lappend checks [list "hold release before rst end" $release [lindex $rst 1] [at_most $release [lindex $rst 1]]]
+    return $checks
+}
+
 # OFFSET
 proc sizing::sample_sigma {values} {
     if {[llength $values] < 3} {
@@ -387,7 +464,7 @@ proc sizing::barrier_level {rows drain floor current what} {
 
 # CORNER RESULTS
 proc sizing::corner_names {followers widths} {
-    set names {reset_level lowest_fd hold_ron}
+    set names {reset_level lowest_fd hold_ron clamp_level}
     foreach {tag level current} $followers {
         lappend names col_$tag gm_$tag gmbs_$tag rout_$tag
     }
@@ -403,7 +480,8 @@ proc sizing::corner_names {followers widths} {
 proc sizing::corner_result {folder text followers settings} {
     dict with settings {}
     set values [read_values $text [corner_names $followers $select_widths] "the corner deck"]
-    set result [dict create followers $followers hold_ron [positive [dict get $values hold_ron] hold_ron]]
+    set result [dict create followers $followers hold_ron [positive [dict get $values hold_ron] hold_ron] \
+        clamp_level [positive [dict get $values clamp_level] clamp_level]]
     foreach {tag level current} $followers {
         foreach name {col gm gmbs rout} {
             dict set result $name $tag [dict get $values ${name}_$tag]
@@ -457,6 +535,10 @@ proc sizing::corner_result {folder text followers settings} {
     }
     dict set result highest_vtxh [crossing [lmap row $rows {list [lindex $row 0] [lindex $row 2]}] \
         $barrier_current "highest VTXH" rising]
+
+    # lowest HOLD level whose clamp meets the line's reset level
+    set rows [read_table [file join $folder clamp.txt] v(clamp)]
+    dict set result lowest_hold [crossing $rows [dict get $result line high] "lowest HOLD level" rising]
     return $result
 }
 

@@ -1,14 +1,33 @@
 # ROW SEQUENCE
 # Times in microseconds from the rising edge of SEL. Each entry gives the
 # start of the rising edge and the time to the start of the falling edge.
+# HOLD rises after the row's signal sample and falls in the next row, so its
+# window runs past row_us. VDDPIX drops to vddpix_low for the pulse window,
+# which flushes FD at the start of RST, and again for park_pulse, while RST
+# pulses once more (park) and falls before VDDPIX comes back. That parks FD
+# low after the read, because a deselected follower left at its reset level
+# charges its floating source and carries FD past 5.5 V within a row.
+# Both samples pulse again in the precharge window, after the reads and
+# with the line held, so that each sample starts from the clamp level. It
+# runs into the next row and ends just before HOLD is released, so the
+# buffer's source and well have settled with it.
+# HOLD's high level is hold_drop under VDD, so the clamp follows the line's
+# reset level when the supply moves.
 dict create \
     row_us 10.0 \
     edge_us 0.01 \
     vtxh 2.65 \
+    hold_drop 1.5 \
+    vddpix_low 1.0 \
     sel {start 0.0 width 10.0} \
-    rst {start 0.2 width 0.5} \
-    shr {start 0.8 width 2.0} \
-    tx {start 3.0 width 1.0} \
-    shs {start 4.2 width 2.0} \
+    pulse {start 0.2 width 0.15} \
+    rst {start 0.2 width 0.8} \
+    shr {start 1.1 width 2.0} \
+    tx {start 3.2 width 1.0} \
+    shs {start 4.4 width 2.0} \
     csel {{start 6.6 width 1.0} {start 7.8 width 1.0}} \
+    hold {start 6.55 width 3.95} \
+    park {start 6.6 width 0.1} \
+    park_pulse {start 6.6 width 0.2} \
+    precharge {start 9.0 width 1.4} \
     flush {start -2.0 width 1.0}

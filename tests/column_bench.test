@@ -329,6 +329,10 @@ test bench-extra-port {a column port that the bench does not drive fails} -body 
     refused [bench column_extra_port.spice] {the column has a port TEST}
 } -result 1
 
+test bench-no-hold-port {a column without the HOLD port fails} -body {
+    refused [bench column_no_hold.spice] {the column has no port HOLD}
+} -result 1
+
 test bench-no-switch {a column with no device gated by SHR fails} -body {
     refused [bench column_no_shr_switch.spice] {no nfet with its gate on SHR, which the track phase needs as a switch}
 } -result 1
@@ -337,7 +341,7 @@ test bench-probed-copies {an extracted-style netlist gets HR, HS and FD as ports
     file delete -force [file join $scratch column_probed.spice] [file join $scratch pixel_probed.spice]
     bench chain_extracted.spice
     list [first_line column_probed.spice] [first_line pixel_probed.spice]
-} -result {{.subckt column_probed col nbias pbias shr shs csel vdd vss outr outs hr hs} {.subckt pixel_probed vddpix vss col sel rst tx fd}}
+} -result {{.subckt column_probed col nbias pbias shr shs csel hold vdd vss outr outs hr hs} {.subckt pixel_probed vddpix vss col sel rst tx fd}}
 
 test bench-nokit {models of a kit that is not here stop the bench} -body {
     refused [bench chain_schematic.spice] {ngspice stopped on reset.sp \(Error: Could not find library file nokit}

@@ -136,7 +136,7 @@ test column-width {the column fits its 20 um pitch} -body {
 test column-ports {every port is labelled on metal in the schematic order} -body {
     ports_in_order build/mag/column.mag
 } -result {1 COL metal3 2 NBIAS metal2 3 PBIAS metal2 4 SHR metal2 5 SHS metal2 6 CSEL metal2\
-    7 VDD metal1 8 VSS metal1 9 OUTR metal3 10 OUTS metal3}
+    7 HOLD metal2 8 VDD metal1 9 VSS metal1 10 OUTR metal3 11 OUTS metal3}
 
 # A flipped cell's offset is its right edge, so the offsets of a mirror
 # image pair add up to the 20 um width, in nm.
@@ -158,9 +158,9 @@ test column-mirror-pairs {the two switches of each kind are mirror images about 
 
 set lines [extracted column]
 
-test column-devices {eleven nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
+test column-devices {twelve nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
     device_counts $lines
-} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 11 sky130_fd_pr__pfet_g5v0d10v5 9}
+} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 12 sky130_fd_pr__pfet_g5v0d10v5 9}
 
 test column-load {eight load fingers from COL to VSS gated by NBIAS} -body {
     set found 0
@@ -172,6 +172,18 @@ test column-load {eight load fingers from COL to VSS gated by NBIAS} -body {
     }
     set found
 } -result 8
+
+# The hold device is symmetric, so its drain and source may come either way.
+test column-line-hold {one hold device from VDD to COL gated by HOLD} -body {
+    set found 0
+    foreach line $lines {
+        if {[regexp {^X\S* (\S+) HOLD (\S+) VSS sky130_fd_pr__nfet_g5v0d10v5} $line -> one two]
+                && [lsort [list $one $two]] eq {COL VDD}} {
+            incr found
+        }
+    }
+    set found
+} -result 1
 
 # PITCH
 # Last of the Magic cases: drc(full) stays loaded from here on.

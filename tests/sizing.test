@@ -339,6 +339,30 @@ test corner-gate-no-crossing {a gate sweep that never reaches the barrier curren
     refused {tt_result $folder} {highest VTXH: y is not rising}
 } -result 1
 
+test corner-clamp {the stored tt run gives its clamp level and the lowest HOLD level} -body {
+    set result [tt_result [file join $cases tt]]
+    # straight line between the rows at 3.25 V (2.03177) and 3.3 V (2.07557)
+    set hand [expr {3.25 + 0.05 * (2.05489 - 2.03177) / (2.07557 - 2.03177)}]
+    list [dict get $result clamp_level] [expr {abs([dict get $result lowest_hold] - $hand) < 1e-3}]
+} -result {2.25115 1}
+
+test corner-clamp-missing {a log without the clamp level fails} -body {
+    set text [regsub -line {^clamp_level = .*$} [read_text [file join $cases tt corner.txt]] ""]
+    refused {tt_result [file join $cases tt] $text} {prints no clamp_level}
+} -result 1
+
+test corner-clamp-table-missing {a run without its clamp table fails} -body {
+    set folder [corner_copy clamp_missing]
+    file delete [file join $folder clamp.txt]
+    refused {tt_result $folder} {clamp.txt is missing}
+} -result 1
+
+test corner-clamp-low {a clamp that never reaches the line's reset level fails} -body {
+    set folder [corner_copy clamp_low]
+    table_file [file join $folder clamp.txt] v(clamp) {{2.5 1.0} {3.0 1.5} {5.0 2.0}}
+    refused {tt_result $folder} {lowest HOLD level: y is not rising through 2.05489}
+} -result 1
+
 test table-missing {a missing table fails} -body {
     refused {sizing::read_table [file join $cases absent.txt] reset_current} {is missing}
 } -result 1
@@ -374,6 +398,83 @@ test number-garbled {garbled numbers fail} -body {
 test number-forms {plain, exponent and ngspice forms are read} -body {
     lmap text {2.4 -1.21985755e-14 3.05813E-05 .5} {sizing::number $text x}
 } -result {2.4 -1.21985755e-14 3.05813e-5 0.5}
+
+# ROW TABLE
+set row_timing [source [file join $root sizing timing.tcl]]
+
+proc row_verdicts {timing} {
+    set failed {}
+    foreach check [sizing::row_checks $timing 2.0] {
+        lassign $check what value limit pass
+        if {!$pass} {
+            lappend failed $what
+        }
+    }
+    return $failed
+}
+
+proc retimed {name key value} {
+    dict set ::row_timing_copy $name $key $value
+}
+
+test row-table {the project's row table passes every check} -body {
+    list [llength [sizing::row_checks $row_timing 2.0]] [row_verdicts $row_timing]
+} -result {19 {}}
+
+foreach {what name key value failed} {
+    "a signal sample one grid step short of 2 us" shs width 1.995 {{shs width}}
+    "a reset sample one grid step short of 2 us" shr width 1.995 {{shr width}}
+    "HOLD rising 0.095 us after SHS is off" hold start 6.505 {{hold 0.1 us after shs}}
+    "RST ending while the pulse still rises back" rst width 0.155 {{rst after pulse} {hold release before rst end}}
+    "HOLD released while VDDPIX is still low" hold width 3.805 {{precharge before hold release} {hold release after pulse}}
+    "HOLD released after RST ends" hold width 4.455 {{hold release before rst end}}
+    "the park outlasting its VDDPIX pulse" park width 0.195 {{park pulse after park}}
+    "the park pulse running into the next row" park_pulse width 3.395 {{park before next sel}}
+    "the park before HOLD is up" park start 6.555 {{park after hold}}
+    "the precharge during the second read" precharge start 8.805 {{precharge after reads}}
+    "the precharge lasting past the HOLD release" precharge width 1.495 {{precharge before hold release}}
+    "TX rising before SHR has fallen" tx start 3.105 {{tx after shr}}
+} {
+    test row-table-[string map {" " -} $what] "$what fails" -body {
+        set timing $row_timing
+        dict set timing $name $key $value
+        row_verdicts $timing
+    } -result $failed
+}
+
+test row-table-csel-late {a column select ending 0.995 us before the next SEL fails} -body {
+    set timing $row_timing
+    dict set timing csel {{start 6.6 width 1.0} {start 7.8 width 1.195}}
+    row_verdicts $timing
+} -result {{csel 1 end} {precharge after reads}}
+
+test row-table-csel-order {either select window is judged, in both orders} -body {
+    set timing $row_timing
+    dict set timing csel {{start 7.8 width 1.195} {start 6.6 width 1.0}}
+    row_verdicts $timing
+} -result {{csel 0 end} {precharge after reads}}
+
+test row-table-last-read {the precharge waits for the later read, in either order} -body {
+    set verdicts {}
+    foreach order {{{start 6.6 width 1.0} {start 7.9 width 1.0}} {{start 7.9 width 1.0} {start 6.6 width 1.0}}} {
+        set timing $row_timing
+        dict set timing precharge start 8.9
+        dict set timing csel $order
+        lappend verdicts [row_verdicts $timing]
+    }
+    set verdicts
+} -result {{{precharge after reads}} {{precharge after reads}}}
+
+test row-table-missing {a row table without a HOLD window fails} -body {
+    set timing [dict remove $row_timing hold]
+    refused {sizing::row_checks $timing 2.0} {no hold window}
+} -result 1
+
+test row-table-garbled {a garbled width fails} -body {
+    set timing $row_timing
+    dict set timing shr width 2,0
+    refused {sizing::row_checks $timing 2.0} {shr width is not a finite number}
+} -result 1
 
 # KIT FILES
 test kit-missing {a kit that is not installed fails} -body {
@@ -443,14 +544,21 @@ set deck_settings [dict create library $library options gmin=1e-15 vtxh 2.7 \
     pixel [sizing::schematic_devices [file join $root xschem pixel.sch] {MTX MRST MSF MSEL}] \
     currents {0.8e-6 5e-6 8e-6} reference_current 1e-6 load {w 0.42 l 8 fingers 8} \
     sample {w 2.0 l 0.5 level 2.2} select {l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}} \
-    lowest_fd 2.4 margin 0.2 gate_sweep {1.8 4.0 0.005} reset_end 6.3628e-10 reference ""]
+    lowest_fd 2.4 margin 0.2 gate_sweep {1.8 4.0 0.005} reset_end 6.3628e-10 reference "" \
+    clamp {w 2.0 l 0.5} hold_drop 1.5 clamp_sweep {2.5 5.0 0.005}]
 
 test deck-echoes {the deck echoes exactly the values that the results read} -body {
     lassign [sizing::corner_deck $scratch {name tt process tt temp 27 vdd 5.0} $deck_settings] deck followers
     set echoed [lmap {match name} [regexp -all -inline -line {^echo "(\w+) = } $deck] {set name}]
     set read [sizing::corner_names $followers [dict get $deck_settings select widths]]
     list [expr {$followers eq $tt_followers}] [expr {[lsort $echoed] eq [lsort $read]}] [llength $echoed]
-} -result {1 1 46}
+} -result {1 1 47}
+
+test deck-clamp {the line hold's gate sits 1.5 V under the corner's VDD} -body {
+    lassign [sizing::corner_deck $scratch {name ff_hot_low process ff temp 85 vdd 4.5} $deck_settings] deck
+    list [regexp -line {^vclampgate clampgate 0 3.0$} $deck] \
+        [regexp -line {^xclamp vdd clampgate clamp 0 sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5$} $deck]
+} -result {1 1}
 
 test deck-pixel-sizes {the deck draws MTX and MSF at the schematic's sizes} -body {
     lassign [sizing::corner_deck $scratch {name tt process tt temp 27 vdd 5.0} $deck_settings] deck

@@ -95,6 +95,17 @@ C {lab_pin.sym} -160 270 0 0 {name=l29 lab=COL}
 C {lab_pin.sym} -160 330 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} -200 300 0 0 {name=l31 lab=NBIAS}
 C {lab_pin.sym} -160 300 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -150 0 0 {name=MHOLD
+W="tcleval([dict get $::meadow_sizes clamp w])"
+L="tcleval([dict get $::meadow_sizes clamp l])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} -280 -180 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} -280 -120 0 0 {name=l86 lab=COL}
+C {lab_pin.sym} -320 -150 0 0 {name=l87 lab=HOLD}
+C {lab_pin.sym} -280 -150 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 0 0 0 {name=MSHR
 W="tcleval([dict get $::meadow_sizes sample w])"
 L="tcleval([dict get $::meadow_sizes sample l])"
@@ -251,5 +262,6 @@ C {ipin.sym} 800 -180 0 0 {name=p5 lab=PBIAS}
 C {ipin.sym} 800 -150 0 0 {name=p6 lab=SHR}
 C {ipin.sym} 800 -120 0 0 {name=p7 lab=SHS}
 C {ipin.sym} 800 -90 0 0 {name=p8 lab=CSEL}
-C {iopin.sym} 800 -60 0 0 {name=p9 lab=OUTR}
-C {iopin.sym} 800 -30 0 0 {name=p10 lab=OUTS}
+C {ipin.sym} 800 -60 0 0 {name=p11 lab=HOLD}
+C {iopin.sym} 800 -40 0 0 {name=p9 lab=OUTR}
+C {iopin.sym} 800 -20 0 0 {name=p10 lab=OUTS}

@@ -10,7 +10,8 @@ xmsel sfout sel col vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.0 nf=1 m=1
 
 * column
 .subckt column col nbias pbias shr
-+ shs csel vdd vss outr outs
++ shs csel hold vdd vss outr outs
+xmhold vdd hold col vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
 xmload1 col nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 xmload2 col nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 xmload3 col nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1

@@ -9,7 +9,8 @@ XMSEL SFOUT SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.0 nf=1 m=1
 .ends pixel
 
 * column
-.subckt column COL NBIAS PBIAS SHR SHS CSEL VDD VSS OUTR OUTS
+.subckt column COL NBIAS PBIAS SHR SHS CSEL HOLD VDD VSS OUTR OUTS
+XMHOLD VDD HOLD COL VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
 XMLOAD1 COL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 XMLOAD2 COL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 XMLOAD3 COL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
