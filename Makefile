@@ -2,13 +2,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-CELLS := pixel pixel_array column
+CELLS := pixel pixel_array column meadow_top
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout netlists primitives sizing test signoff clean
+.PHONY: all layout netlists primitives sizing lef test signoff clean
 
-all: netlists layout primitives sizing
+all: netlists layout primitives sizing lef
 
 netlists: $(SPICE)
 
@@ -42,6 +42,21 @@ build/gds/column.gds: cells/column.tcl build/sizing/sizes.tcl $(wildcard meadow/
 	@test -s $@
 
 build/mag/column.mag: build/gds/column.gds
+
+build/spice/meadow_top.spice: xschem/pixel.sch xschem/pixel.sym xschem/pixel_array.sch xschem/pixel_array.sym \
+	xschem/column.sch xschem/column.sym build/sizing/sizes.tcl
+
+build/gds/meadow_top.gds: cells/meadow_top.tcl build/gds/pixel_array.gds build/gds/column.gds \
+	build/sizing/sizes.tcl $(wildcard meadow/*.tcl)
+	@mkdir -p build/gds build/mag
+	$(MAGIC) cells/meadow_top.tcl < /dev/null
+	@test -s $@
+
+lef: build/lef/meadow_top.lef
+
+build/lef/meadow_top.lef: cells/lef.tcl build/gds/meadow_top.gds
+	$(MAGIC) cells/lef.tcl < /dev/null
+	@test -s $@
 
 primitives: build/primitives.stamp
 

@@ -6,8 +6,6 @@ source [file join $root benches common.tcl]
 
 # BENCH CONSTANTS
 set line_reference_current 1e-6         ;# into the NBIAS reference, about 8 uA in the load
-set buffer_reference_current 0.5e-6     ;# out of the PBIAS reference, standing current of each follower
-set bus_current 5e-6                    ;# ideal bus load on OUTR and OUTS, so it adds no noise
 set line_cap 2e-12
 set bus_cap 2e-12
 set hold_cap 1e-12                      ;# nominal CR and CS, for the hand kT/C
@@ -22,6 +20,17 @@ set spice_options "gmin=1e-15 reltol=1e-5"
 # this resistor, which ngspice treats as noiseless. Its pole with the hold
 # capacitor lies near 0.1 Hz, below the noise band.
 set hold_resistance 1e12
+
+# The bias of the top level, at the sizes that the sizing code gives it:
+# the line load's reference finger and the NBIAS filter, and the IBUS
+# reference with its bus loads, ten fingers on each bus line. These are the
+# schematic's devices, not extracted ones.
+set sizes [source [file join $root build sizing sizes.tcl]]
+set load_size [dict get $sizes load]
+set load_reference [dict create w [dict get $load_size reference_w] l [dict get $load_size l]]
+set filter [dict get $sizes filter]
+set bus_load [dict get $sizes bus_load]
+set buffer_reference_current [dict get $sizes bus_reference_current]
 
 require_environment {HEADER NETLIST DIR TEMP CORNER}
 set work $env(SIGNOFF_DIR)
@@ -43,24 +52,7 @@ set cells {
     pixel {copy pixel_probed nets {fd} ports {vddpix vss col sel rst tx}}
     column {copy column_probed nets {hr hs} ports {col nbias pbias shr shs csel hold vdd vss outr outs}}
 }
-dict for {cell settings} $cells {
-    if {[catch {probed_copy $netlist $cell [dict get $settings nets] [dict get $settings copy]} result]} {
-        fail $result
-    }
-    lassign $result ports text
-    foreach port $ports {
-        if {$port ni [dict get $settings ports]} {
-            fail "the $cell has a port [string toupper $port] that the bench does not drive"
-        }
-    }
-    foreach port [dict get $settings ports] {
-        if {$port ni $ports} {
-            fail "the $cell has no port [string toupper $port]"
-        }
-    }
-    dict set cells $cell order [concat $ports [dict get $settings nets]]
-    dict set cells $cell text $text
-}
+set cells [cell_copies $netlist $cells]
 
 # SWITCHES
 # The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so every
@@ -142,9 +134,42 @@ proc instance {name cell copy nodes} {
     return "$name [join $words] $copy"
 }
 
+# The filter chain from NREF to NBIAS with its gate capacitors, the IBUS
+# reference and the bus loads, as kit devices named for the noise groups.
+proc bias_devices {} {
+    global filter bus_load
+    set resistor [dict get $filter resistor]
+    set capacitor [dict get $filter capacitor]
+    set lines {}
+    set count [dict get $resistor count]
+    for {set index 1} {$index <= $count} {incr index} {
+        set from [expr {$index == 1 ? "nref" : "nf[expr {$index - 1}]"}]
+        set to [expr {$index == $count ? "nbias" : "nf$index"}]
+        lappend lines "xfilter_r$index $from vdd $to 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $resistor w] l=[dict get $resistor l]"
+    }
+    for {set index 1} {$index <= [dict get $capacitor count]} {incr index} {
+        lappend lines "xfilter_c$index vdd nbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $capacitor w] l=[dict get $capacitor l]"
+    }
+    lappend lines "xbuffer_reference pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load reference_w] l=[dict get $bus_load l]"
+    foreach bus {outr outs} {
+        for {set index 1} {$index <= [dict get $bus_load fingers]} {incr index} {
+            lappend lines "xbus_${bus}_$index $bus pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load w] l=[dict get $bus_load l]"
+        }
+    }
+    return $lines
+}
+
+proc bias_names {prefix count type} {
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names "m.${prefix}$index.msky130_fd_pr__${type}_g5v0d10v5"
+    }
+    return $names
+}
+
 # Levels of the controls, 0 or the supply, and what drives FD.
 proc chain {copies controls fd extra} {
-    global line_reference_current buffer_reference_current bus_current line_cap bus_cap
+    global line_reference_current buffer_reference_current line_cap bus_cap load_reference
     set level [lmap name {sel rst shr shs csel} {expr {[dict get $controls $name] ? "{vdd}" : 0}}]
     lassign $level sel rst shr shs csel
     set lines [list \
@@ -160,16 +185,13 @@ proc chain {copies controls fd extra} {
         [instance xpix pixel [dict get $copies pixel] {vddpix vddpix vss 0 col col sel sel rst rst tx tx fd fd}] \
         [instance xcol column [dict get $copies column] {
             col col nbias nbias pbias pbias shr shr shs shs csel csel hold hold vdd vdd vss 0 outr outr outs outs hr hr hs hs}] \
-        "iline_reference vdd nbias $line_reference_current" \
-        "xline_reference nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8" \
+        "iline_reference vdd nref $line_reference_current" \
+        "xline_reference nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $load_reference w] l=[dict get $load_reference l]" \
+        {*}[bias_devices] \
         "ibuffer_reference pbias 0 $buffer_reference_current" \
-        "xbuffer_reference pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8" \
         "cline col 0 $line_cap" \
         "cbus_r outr 0 $bus_cap" \
         "cbus_s outs 0 $bus_cap"]
-    if {[dict get $controls csel]} {
-        lappend lines "ibus_r vdd outr $bus_current" "ibus_s vdd outs $bus_current"
-    }
     if {$fd ne ""} {
         lappend lines "vfd fd 0 $fd"
     }
@@ -358,10 +380,14 @@ lappend arguments {*}[group_argument track follower [gated pixel xpix nfet {fd}]
 lappend arguments {*}[group_argument track select [resistors track select]]
 lappend arguments {*}[group_argument track load [gated column xcol nfet {nbias}]]
 lappend arguments {*}[group_argument track reference [list m.xline_reference.msky130_fd_pr__nfet_g5v0d10v5]]
+lappend arguments {*}[group_argument track filter [concat \
+    [bias_names xfilter_r [dict get $filter resistor count] nfet] [bias_names xfilter_c [dict get $filter capacitor count] pfet]]]
 lappend arguments {*}[group_argument track switch [resistors track switch]]
 lappend arguments {*}[group_argument track buffer_track [gated column xcol pfet {hr hs pbias}]]
 lappend arguments {*}[group_argument read buffer [concat [gated column xcol pfet {hr hs pbias}] [resistors read column_select]]]
 lappend arguments {*}[group_argument read buffer_reference [list m.xbuffer_reference.msky130_fd_pr__pfet_g5v0d10v5]]
+lappend arguments {*}[group_argument read bus_load [concat [bias_names xbus_outr_ [dict get $bus_load fingers] pfet] \
+    [bias_names xbus_outs_ [dict get $bus_load fingers] pfet]]]
 set figures [dict merge $figures [post column_post.py $arguments]]
 
 dict for {name value} $figures {

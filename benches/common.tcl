@@ -179,6 +179,31 @@ proc probed_copy {text cell nets copy} {
     return [list $ports [join [list ".subckt $copy [join [concat $ports $nets]]" {*}$body .ends] \n]]
 }
 
+# Each cell of the dict gets its probed copy as text, and as order its
+# ports followed by the probed nets. The copy's ports must be exactly the
+# ones the bench drives.
+proc cell_copies {netlist cells} {
+    dict for {cell settings} $cells {
+        if {[catch {probed_copy $netlist $cell [dict get $settings nets] [dict get $settings copy]} result]} {
+            fail $result
+        }
+        lassign $result ports text
+        foreach port $ports {
+            if {$port ni [dict get $settings ports]} {
+                fail "the $cell has a port [string toupper $port] that the bench does not drive"
+            }
+        }
+        foreach port [dict get $settings ports] {
+            if {$port ni $ports} {
+                fail "the $cell has no port [string toupper $port]"
+            }
+        }
+        dict set cells $cell order [concat $ports [dict get $settings nets]]
+        dict set cells $cell text $text
+    }
+    return $cells
+}
+
 # RUNS
 proc simulate {file} {
     global work

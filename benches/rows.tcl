@@ -20,6 +20,11 @@ set unselected_window_us 0.05           ;# PD of the other row is read this long
 set max_step_ns 2
 set spice_options "gmin=1e-15 reltol=1e-4"
 
+# The line load's reference finger sits at the top level, at the size
+# that the sizing code gives it.
+set load_size [dict get [source [file join $root build sizing sizes.tcl]] load]
+set load_reference [dict create w [dict get $load_size reference_w] l [dict get $load_size l]]
+
 require_environment {HEADER NETLIST DIR CORNER}
 set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
@@ -46,24 +51,9 @@ set cells {
     pixel {copy pixel_probed nets {pd fd} ports {vddpix vss col sel rst tx}}
     column {copy column_probed nets {} ports {col nbias pbias shr shs csel hold vdd vss outr outs}}
 }
+set cells [cell_copies $netlist $cells]
 dict for {cell settings} $cells {
-    if {[catch {probed_copy $netlist $cell [dict get $settings nets] [dict get $settings copy]} result]} {
-        fail $result
-    }
-    lassign $result ports text
-    foreach port $ports {
-        if {$port ni [dict get $settings ports]} {
-            fail "the $cell has a port [string toupper $port] that the bench does not drive"
-        }
-    }
-    foreach port [dict get $settings ports] {
-        if {$port ni $ports} {
-            fail "the $cell has no port [string toupper $port]"
-        }
-    }
-    dict set cells $cell order [concat $ports [dict get $settings nets]]
-    dict set cells $cell text $text
-    write_text [file join $work [dict get $settings copy].spice] $text
+    write_text [file join $work [dict get $settings copy].spice] [dict get $settings text]
 }
 
 # WAVES
@@ -175,7 +165,7 @@ dict for {case setting} $cases {
         outr outr_$case outs outs_$case]] line nodes
     lappend lines $line \
         "iline_reference_$case vdd nbias_$case $line_reference_current" \
-        "xline_reference_$case nbias_$case nbias_$case 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8" \
+        "xline_reference_$case nbias_$case nbias_$case 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $load_reference w] l=[dict get $load_reference l]" \
         "ibuffer_reference_$case pbias_$case 0 $buffer_reference_current" \
         "xbuffer_reference_$case pbias_$case pbias_$case vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8" \
         "cline_$case col_$case 0 $line_cap" \

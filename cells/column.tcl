@@ -3,6 +3,7 @@ units internal
 set root [pwd]
 lappend auto_path $root
 package require meadow
+source [file join $root cells helpers.tcl]
 
 set width 20.0
 set centre [expr {$width / 2}]
@@ -17,18 +18,8 @@ proc size {part key} {
 if {[size buffer fingers] != 2 || [size buffer rows] != 2} {
     error "column: the buffer is drawn as two fingers in two rows, the sizing asks [size buffer fingers] in [size buffer rows]"
 }
-if {[size load ratio] ne {1 8}} {
-    error "column: the load is drawn as eight output fingers, the sizing asks the ratio [size load ratio]"
-}
-
-# HELPERS
-# Every coordinate is in um and goes to Magic in internal units.
-proc rect {layer x1 y1 x2 y2} {
-    meadow::rect $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {snap $value}]
-}
-
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
+if {[size load ratio] ne {1 10}} {
+    error "column: the load is drawn as ten output fingers, the sizing asks the ratio [size load ratio]"
 }
 
 proc via1 {x y} {
@@ -61,69 +52,11 @@ proc strap {x y1 y2} {
     rect metal1 [expr {$x - 0.16}] [expr {min($y1, $y2)}] [expr {$x + 0.16}] [expr {max($y1, $y2)}]
 }
 
-proc port_label {name layer box index} {
-    rect $layer {*}$box
-    meadow::pin $name $layer {*}[lmap value $box {snap $value}] $index
-}
-
-# Cell size and port boxes of a built primitive, in its own um
-proc survey {cell ports} {
-    load $cell -silent
-    select top cell
-    set result [dict create box [lmap value [box values] {expr {$value * 0.005}}]]
-    foreach port $ports {
-        findlabel $port
-        dict set result $port [lmap value [box values] {expr {$value * 0.005}}]
-    }
-    select clear
-    return $result
-}
-
-# Places a cell with its lower left corner at x y, mirrored left to right
-# when flip is set, and returns its ports in column coordinates.
-proc place {cell x y {flip 0}} {
-    set info [survey_of $cell]
-    lassign [dict get $info box] x1 y1 x2 y2
-    load column -silent
-    if {$flip} {
-        set originx [expr {$x + $x2}]
-        getcell $cell h child 0 0 parent [meadow::Internal [snap $originx]] [meadow::Internal [snap [expr {$y - $y1}]]]
-    } else {
-        set originx [expr {$x - $x1}]
-        getcell $cell child 0 0 parent [meadow::Internal [snap $originx]] [meadow::Internal [snap [expr {$y - $y1}]]]
-    }
-    set ports [dict create]
-    dict for {name box} $info {
-        lassign $box a b c d
-        set b [expr {$b - $y1 + $y}]
-        set d [expr {$d - $y1 + $y}]
-        if {$flip} {
-            dict set ports $name [list [expr {$originx - $c}] $b [expr {$originx - $a}] $d]
-        } else {
-            dict set ports $name [list [expr {$a + $originx}] $b [expr {$c + $originx}] $d]
-        }
-    }
-    return $ports
-}
-
-proc survey_of {cell} {
-    global surveys
-    return [dict get $surveys $cell]
-}
-
-# Centre of a port box, x or y
-proc mid {box axis} {
-    lassign $box x1 y1 x2 y2
-    if {$axis eq "x"} {
-        return [expr {($x1 + $x2) / 2.0}]
-    }
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # PRIMITIVES
 file mkdir build/mag build/gds
 cd build/mag
 set surveys [dict create]
+set parent column
 proc build {name type args} {
     global surveys
     meadow::$type {*}$args name $name
@@ -134,7 +67,7 @@ proc build {name type args} {
     dict set surveys $name [survey $name [lrange $header 2 end]]
 }
 
-build column_load mirror device [size load device] w [size load w] l [size load l] ratio {1 8} dummies 0 rows 4 reference external
+build column_load mirror device [size load device] w [size load w] l [size load l] ratio {1 10} dummies 0 rows 5 reference external
 build column_sample mirror device [size sample device] w [size sample w] l [size sample l] ratio {1 1} dummies 0 reference external
 build column_clamp mirror device [size clamp device] w [size clamp w] l [size clamp l] ratio {1 1} dummies 0 reference external
 build column_hold caparray w [size hold w] l [size hold l] rows [size hold units] cols 2 spacing 0.84 \
@@ -152,7 +85,7 @@ units internal
 box values 0 0 0 0
 
 # LOAD
-# The eight output fingers of the 1:8 line load. Its reference device
+# The ten unit output fingers of the line load. Its reference device
 # sits at the top level, so NBIAS is the gate alone.
 set load [place column_load 0 0]
 set loadtop [lindex [dict get $load box] 3]
@@ -173,11 +106,11 @@ set innerbottom [expr {$ringbottom + $ringwidth}]
 
 # SAMPLING SWITCHES
 # MSHR and MSHS are mirror images about the centre line.
-set sampleinfo [survey_of column_sample]
+set sampleinfo [dict get $surveys column_sample]
 set samplewidth [lindex [dict get $sampleinfo box] 2]
 set sampley [expr {$innerbottom + 0.75}]
 set sampler [place column_sample 2.3 $sampley]
-set samples [place column_sample [expr {$width - 2.3 - $samplewidth}] $sampley 1]
+set samples [place column_sample [expr {$width - 2.3 - $samplewidth}] $sampley h]
 
 # LINE HOLD
 # MHOLD sits in the switch row left of the centre line, with its OUT1 bus
@@ -186,7 +119,7 @@ set clamp [place column_clamp 6.0 $sampley]
 
 # HOLD CAPACITORS
 # CR is the left unit column and CS the right one.
-set holdinfo [survey_of column_hold]
+set holdinfo [dict get $surveys column_hold]
 lassign [dict get $holdinfo box] hx1 hy1 hx2 hy2
 set holdx [expr {$centre - ($hx2 - $hx1) / 2.0}]
 set holdy [expr {[lindex [dict get $sampler box] 3] + 1.0}]
@@ -217,7 +150,7 @@ set ringtop [expr {$innertop + $ringwidth}]
 # MINVP lines its n-tap strap up with the left strap of the standing
 # current pair above it.
 set rowy [expr {$ringtop + 0.6}]
-set standinginfo [survey_of column_standing]
+set standinginfo [dict get $surveys column_standing]
 set standingwidth [lindex [dict get $standinginfo box] 2]
 set standingx [expr {$centre - $standingwidth / 2.0}]
 set inverterp [place column_inverter_p $standingx $rowy]
@@ -240,11 +173,11 @@ set wy2 [expr {$wy2 * 0.005 + [lindex [dict get $standing box] 1]}]
 rect nwell 0 $wy1 [expr {$standingx + 0.5}] $wy2
 rect nwell [expr {$width - $standingx - 0.5}] $wy1 $width $wy2
 
-set selectinfo [survey_of column_select]
+set selectinfo [dict get $surveys column_select]
 set selectwidth [lindex [dict get $selectinfo box] 2]
 set selecty [expr {[lindex [dict get $standing box] 3] + 2.6}]
 set selectr [place column_select 4.5 $selecty]
-set selects [place column_select [expr {$width - 4.5 - $selectwidth}] $selecty 1]
+set selects [place column_select [expr {$width - 4.5 - $selectwidth}] $selecty h]
 set selecttop [lindex [dict get $selectr box] 3]
 
 set barbottom [expr {$selecttop + 0.6}]

@@ -62,8 +62,8 @@ The parts are stacked along the column, from the array side (COL at the bottom e
      - Schematic devices
      - Primitive
    * - line load
-     - MLOAD1 to MLOAD8
-     - ``meadow::mirror``, load size (nfet 0.42/8 um), ratio {1 8}, reference external, rows 4, no dummies
+     - MLOAD1 to MLOAD10
+     - ``meadow::mirror``, load size (nfet 0.42/8 um), ratio {1 10} (ten unit fingers, so that one can be left as a tenth), reference external, rows 5, no dummies
    * - sampling switches
      - MSHR, MSHS
      - ``meadow::mirror``, sample size (nfet 2/0.5 um), ratio {1 1}, reference external (one device each)
@@ -144,7 +144,7 @@ The ports are labelled in the top cell in the schematic's order.
 Size
 ----
 
-With the sized devices sign-off gives ``column.area_um2`` = 8141 um2 (run of 2026-12-22). Magic grows thick-oxide (HVI) and p implant around the ring's right side on GDS write, which reach 0.305 um past the right edge, so sign-off's bounding box is 20.305 um wide. That is above the 5000 um2 of the stretch row column_area. The buffer pair and the capacitor array take most of the height. With the first buffer of 80/5 um fingers the drawn layers spanned 20.000 x 332.960 um.
+With the sized devices, the line hold and ten load fingers, sign-off gives ``column.area_um2`` = 8221 um2 and the drawn layers span 20.000 x 404.880 um (run of 2026-12-23). Magic grows thick-oxide (HVI) and p implant around the ring's right side on GDS write, which reach 0.305 um past the right edge, so sign-off's bounding box is 20.305 um wide. That is above the 5000 um2 of the stretch row column_area. The buffer pair and the capacitor array take most of the height. With the first buffer of 80/5 um fingers the drawn layers spanned 20.000 x 332.960 um.
 
 Two columns side by side at the 20 um pitch are clean in Magic's full rules (tests/column_layout.test). The same pair was run once through the KLayout deck outside CI with no violation, and CI does not repeat that run. Neighbouring rings keep 0.5 um between their contacts, the standing current wells merge across the cell edge, and the HVI notch at the ring's lower left corner is 0.73 um wide.
 

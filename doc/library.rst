@@ -71,7 +71,7 @@ The cases live in ``tests/cases`` as one file per primitive, and ``make primitiv
    * - diffpair
      - diffpair_nfet_abba, diffpair_nfet_quad_split, diffpair_pfet_abba_split, diffpair_pfet_minimum, diffpair_pfet_wells, diffpair_buffer (the column buffer pair, pfet 80/5 um per finger, 800 um2 per device, source-tied wells, 19.32 um wide), diffpair_nfet_reach (W 28.75 um with tap stripes, just past the width at which a ring alone fails LU.2)
    * - mirror
-     - mirror_line_load (the line load with its reference, nfet 0.42/8 um, 1:8), mirror_bus_load, mirror_nfet_odd, mirror_pfet_minimum, mirror_nfet_three, mirror_column_load (the eight output fingers of the line load in four rows, 19.80 um wide), mirror_pfet_single, mirror_nfet_folded, mirror_pfet_contact (L 1.025 um, a narrowed gate contact)
+     - mirror_line_load (the line load with its reference, nfet 0.42/8 um, 1:8), mirror_bus_load, mirror_nfet_odd, mirror_pfet_minimum, mirror_nfet_three, mirror_column_load (the ten output fingers of the line load in five rows, 19.80 um wide), mirror_pfet_single, mirror_nfet_folded, mirror_pfet_contact (L 1.025 um, a narrowed gate contact)
    * - random draw
      - draw_diffpair_1 to draw_diffpair_5 and draw_mirror_1 to draw_mirror_4, the nine parameter sets of a random draw that failed the PDK's DRC before the tap stripes and the narrowed gate contact (eight on LU.2 or LU.3, draw_diffpair_5 on npc.2)
    * - caparray
@@ -85,6 +85,8 @@ A second draw after the repair, with seed 20261223 and the same weighting, built
 
 Known limits
 ------------
+
+- The procs draw W and L up to 100 um, but the kit's models of both 5 V devices bin L only from 0.5 to 20.2 um. A cell with a longer gate is clean in DRC and matches in LVS, but no simulation can run on it ("could not find a valid modelname"). Eight of the nine draw cases have L from 27 to 93 um. The test device-model-long-l shows it and stands as a listed miss in tests/misses, until the procs either refuse L above 20.2 um or draw a long gate as a series of shorter ones.
 
 - Sign-off's analog LVS refuses a schematic without a device, so the guard ring and shield cases fail LVS there. They stand in the pending list with a 'tool:' reason. The ring and shield tests extract each kind in Magic and require one port and no device instead, which shows the port but is not a net-by-net comparison.
 - Magic 8.3.629 crashed at random in ``drc(full)`` on long straight sides of a MIM plate. The plate's long sides now step out 0.4 um on every other row, and no crash was seen in 176 standalone runs after that. The KLayout deck checks the same spacing on its own.

@@ -149,9 +149,15 @@ With A = 13.39 mV um the buffer pair needs 996 um2 per device for 0.6 mV, which 
    * - Part
      - Device
      - Size
-   * - line load (mirror_line_load)
+   * - line load
      - nfet_g5v0d10v5
-     - 0.42/8 um per finger, 1:8, 1 uA reference
+     - ten fingers of 0.42/8 um, against a 0.525/8 um reference at 1 uA
+   * - bus loads and IBUS reference
+     - pfet_g5v0d10v5
+     - ten fingers of 0.42/8 um per bus line, against one 0.42/8 um reference at 0.5 uA
+   * - NBIAS filter
+     - nfet_g5v0d10v5 and pfet_g5v0d10v5
+     - 24 nfets of 0.42/20 um in series, two pfet gate capacitors of 100/20 um
    * - sampling switches SHR, SHS
      - nfet_g5v0d10v5
      - 2.0/0.5 um
@@ -168,7 +174,7 @@ With A = 13.39 mV um the buffer pair needs 996 um2 per device for 0.6 mV, which 
      - pfet_g5v0d10v5
      - 32/0.5 um
 
-The line load carries 7.86 to 8.03 uA at the locked corners with the line at its lowest and highest levels. Its gm is 0.68 to 0.76 of the follower's, which is not well under it. The sampling switch is at most 1.93 kohm at a 2.2 V line, 1.9 ns into 1 pF, under a tenth of the fastest line time constant. The column select at 32 um is 804 ohm at ss_hot with its n-well at VDD.
+The line load carries 7.47 to 8.01 uA at the locked corners with the line at its lowest and highest levels. Its gm is 0.77 to 0.85 of the follower's, which is not well under it. The sampling switch is at most 1.93 kohm at a 2.2 V line, 1.9 ns into 1 pF, under a tenth of the fastest line time constant. The column select at 32 um is 804 ohm at ss_hot with its n-well at VDD.
 
 Row table and line hold
 -----------------------
@@ -212,6 +218,42 @@ The line hold is a 2.0/0.5 um nfet from VDD with its gate 1.5 V under VDD (3.5 V
      - 0.306 us
 
 The settling time is the slew of the clamp-to-reset step at the corner's load current into the 2 pF line, then ln(step / 1 mV) time constants of the follower's output resistance, as for the samples, and it must end before RST does (0.49 us after the release). It covers the fall that the release causes and nothing more. The line does not stand still at the end of RST, because the soft reset is still raising FD by 0.13 to 0.31 mV/ns then and RST's fall drags FD down by about 40 mV (design review G3), so the samples themselves are judged by the settle bench. With a fixed 3.5 V HOLD level the clamp stood 510 mV above the reset level at 4.5 V and its fall took 0.544 us, which is why the level follows the supply.
+
+NBIAS filter
+------------
+
+The line loads' gate line is filtered by a chain of 24 nfets of 0.42/20 um in series, each with its gate at VDD, into two pfet gate capacitors of 100/20 um with their channels at VDD. Each chain element sits at the NBIAS level (1.39 V at tt) with no current, so the chain is 24 times one element's on-resistance. L is the kit's longest model bin (20.2 um), which is why the chain is long.
+
+.. list-table:: NBIAS filter, pole against the 10 kHz limit
+   :header-rows: 1
+
+   * - Corner
+     - One element
+     - Chain
+     - Capacitance
+     - Pole
+   * - tt
+     - 223 kohm
+     - 5.36 Mohm
+     - 11.42 pF
+     - 2.60 kHz
+   * - ss_hot
+     - 339 kohm
+     - 8.14 Mohm
+     - 11.38 pF
+     - 1.72 kHz
+   * - ff_cold
+     - 134 kohm
+     - 3.22 Mohm
+     - 11.46 pF
+     - 4.31 kHz
+   * - ff, 85 C, 4.5 V
+     - 297 kohm
+     - 7.14 Mohm
+     - 11.35 pF
+     - 1.96 kHz
+
+The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/8 um on each bus line, mirrored from the IBUS reference (0.5 uA into a 0.42/8 um pfet), which also sets each follower's standing current.
 
 How the barrier is found
 ------------------------
@@ -260,6 +302,8 @@ Cross-check
    * - settling to 1 mV, ss_hot
      - 1.139 us
      - 0.899 us
+
+The NBIAS filter's pole was compared once with an AC run of the whole filter (``sizing/crosscheck.tcl``, 2026-12-23): the reference diode at 1 uA, the 24-element chain, both gate capacitors and the gates of the 40 load fingers. NBIAS falls 3 dB at 2.35, 1.57 and 3.82 kHz at tt, ss_hot and ff_cold, against 2.60, 1.72 and 4.31 kHz from the sizing code's R times C. The sizing code leaves out the load gates (about 1 pF), so its pole is 10 to 13 % high, on the side of the 10 kHz limit.
 
 The clamp and the line's reset level were compared once with the rows bench on the extracted pixel and column (sign-off run of 2026-12-23). The held line 0.05 us before the release reads 2.258, 2.232 and 2.276 V at tt, ss_hot and ff_cold, within 11 mV of the sizing code's clamp (2.251, 2.221 and 2.274 V). The line at the end of RST reads 2.027, 1.976 and 2.059 V, 21 to 54 mV under the sizing code's reset level, because the soft reset is still rising there (design review G3). The clamp therefore stands 217 to 256 mV above the line at the end of RST in the bench, against 188 to 194 mV in the sizing code, with the same sign and order.
 

@@ -48,8 +48,9 @@ proc ::meadow::FingerGrid {type key value} {
 }
 
 # SIZE CHECK
-# The model bins of both 5 V devices run from W 0.42 um and L 0.5 um up
-# to 100 um.
+# W and L run from the 5 V minimums (0.42 um and 0.5 um) up to 100 um. The
+# kit's model bins end at L 20.2 um, so a longer gate draws clean but
+# cannot be simulated (listed miss device-model-long-l).
 proc ::meadow::FingerSize {type parameters} {
     variable fingerrules
     dict set parameters device [Device $type [dict get $parameters device]]

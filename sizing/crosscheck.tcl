@@ -74,3 +74,36 @@ foreach {corner process celsius reset} {tt tt 27 3.953 ss_hot ss 85 3.964} {
     puts [format "%s_tail_tau_ns = %.1f" $corner [expr {[dict get $values tail] * 1e9}]]
     puts [format "%s_settle_us = %.3f" $corner [expr {[dict get $values settle] * 1e6}]]
 }
+
+# NBIAS FILTER BY AC
+# The whole filter as drawn at the top level: the reference diode at 1 uA,
+# the chain of long nfets and the gate capacitors, with the gates of the 40
+# load fingers on NBIAS. A small signal at the reference's current gives
+# the pole where NBIAS is 3 dB down on its low-frequency value.
+set sizes [source [file join $root build sizing sizes.tcl]]
+set load [dict get $sizes load]
+set resistor [dict get $sizes filter resistor]
+set capacitor [dict get $sizes filter capacitor]
+foreach {corner process celsius} {tt tt 27 ss_hot ss 85 ff_cold ff -40} {
+    set lines [sizing::header "NBIAS filter at $corner" $library $process $celsius gmin=1e-15]
+    lappend lines "vdd vdd 0 5.0" "iref vdd nref dc 1u ac 1n" \
+        [sizing::instance ref {nref nref 0 0} nfet_g5v0d10v5 [dict get $load reference_w] [dict get $load l]]
+    set count [dict get $resistor count]
+    for {set index 1} {$index <= $count} {incr index} {
+        set from [expr {$index == 1 ? "nref" : "n[expr {$index - 1}]"}]
+        set to [expr {$index == $count ? "nbias" : "n$index"}]
+        lappend lines [sizing::instance r$index [list $from vdd $to 0] nfet_g5v0d10v5 [dict get $resistor w] [dict get $resistor l]]
+    }
+    for {set index 1} {$index <= [dict get $capacitor count]} {incr index} {
+        lappend lines [sizing::instance c$index {vdd nbias vdd vdd} pfet_g5v0d10v5 [dict get $capacitor w] [dict get $capacitor l]]
+    }
+    for {set index 1} {$index <= 40} {incr index} {
+        lappend lines "vload$index drain$index 0 1.5" \
+            [sizing::instance load$index [list drain$index nbias 0 0] nfet_g5v0d10v5 [dict get $load w] [dict get $load l]]
+    }
+    lappend lines .control "set num_threads=1" "ac dec 200 10 1e6" \
+        "let gain = mag(v(nbias)) / mag(v(nbias)\[0\])" \
+        "meas ac pole when gain=0.7071 fall=1" {*}[sizing::echo pole pole] quit .endc .end
+    set values [sizing::read_values [run filter_$corner $lines] pole "NBIAS filter at $corner"]
+    puts [format "%s_filter_pole_khz = %.3f" $corner [expr {[dict get $values pole] / 1e3}]]
+}

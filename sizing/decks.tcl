@@ -90,7 +90,7 @@ proc sizing::corner_deck {folder corner settings} {
 
     # followers on the line load mirror
     lappend lines "iref vdd ref $reference_current" \
-        [instance ref {ref ref 0 0} $nfet [dict get $load w] [dict get $load l]]
+        [instance ref {ref ref 0 0} $nfet [dict get $load reference_w] [dict get $load l]]
     foreach level {low high} {
         lappend lines \
             [instance sf_m$level [list vdd fd$level source_m$level 0] $nfet [dict get $msf w] [dict get $msf l]] \
@@ -108,6 +108,16 @@ proc sizing::corner_deck {folder corner settings} {
     for {set finger 1} {$finger <= [dict get $load fingers]} {incr finger} {
         lappend lines [instance load_clamp_$finger {clampdrain ref 0 0} $nfet [dict get $load w] [dict get $load l]]
     }
+
+    # NBIAS filter elements at the NBIAS level, from a reference of their own
+    set resistor [dict get $filter resistor]
+    set capacitor [dict get $filter capacitor]
+    lappend lines "ifref vdd fref $reference_current" \
+        [instance fref {fref fref 0 0} $nfet [dict get $load reference_w] [dict get $load l]] \
+        "vfilter fend fref 0.001" \
+        [instance fr {fend vdd fref 0} $nfet [dict get $resistor w] [dict get $resistor l]] \
+        "vfgate fgate fref 0 ac 1" \
+        [instance fc {vdd fgate vdd vdd} $pfet [dict get $capacitor w] [dict get $capacitor l]]
 
     # sampling switch at the top of the line range, 1 mV across
     set level [dict get $sample level]
@@ -152,7 +162,8 @@ proc sizing::corner_deck {folder corner settings} {
             {*}[echo load_gm_$level [join $terms " + "]] \
             {*}[echo follower_gm_$level [probe sf_m$level $nfet gm]]
     }
-    lappend lines {*}[echo hold_ron "0.001 / abs(i(vhold))"] {*}[echo clamp_level v(clamp)]
+    lappend lines {*}[echo hold_ron "0.001 / abs(i(vhold))"] {*}[echo clamp_level v(clamp)] \
+        {*}[echo filter_r "0.001 / abs(i(vfilter))"]
     foreach width [dict get $select widths] {
         set tag [string map {. p} $width]
         lappend lines {*}[echo select_ron_$tag "0.001 / abs(i(vbus$tag))"]
@@ -162,6 +173,7 @@ proc sizing::corner_deck {folder corner settings} {
     foreach {tag level current} $followers {
         lappend lines {*}[echo rout_$tag mag(v(col_$tag))]
     }
+    lappend lines {*}[echo filter_c "abs(imag(i(vfgate))) / (2 * pi)"]
 
     lappend lines "dc vpd 0.5 3.5 0.005" "let barrier_current = i(vpd)" \
         "wrdata [file join $folder barrier.txt] v(fd) barrier_current"

@@ -44,9 +44,20 @@ set corners {
     ff_hot_low {process ff temp 85  vdd 4.5 locked 0}
 }
 
-set load {device nfet_g5v0d10v5 w 0.42 l 8 fingers 8}           ;# mirror_line_load case
+# Ten unit output fingers, so that a fault can leave one (a tenth), and a
+# wider reference finger at the top level sets the 1:8 ratio.
+set load {device nfet_g5v0d10v5 w 0.42 l 8 fingers 10 reference_w 0.525}
 set sample {device nfet_g5v0d10v5 w 2.0 l 0.5 level 2.2}        ;# top of the line range
 set clamp {device nfet_g5v0d10v5 w 2.0 l 0.5}                   ;# line hold from VDD
+set bus_load {device pfet_g5v0d10v5 w 0.42 l 8 fingers 10 reference_w 0.42}   ;# 5 uA from 0.5 uA
+set bus_reference_current 0.5e-6        ;# into IBUS, also each follower's standing current
+
+# NBIAS FILTER
+# A chain of long nfets with their gates at VDD in series, into pfet gate
+# capacitors with their channels at VDD. The limit is the plan's 10 kHz.
+set filter {resistor {device nfet_g5v0d10v5 w 0.42 l 20 count 24}
+    capacitor {device pfet_g5v0d10v5 w 100 l 20 count 2}}
+set filter_limit 10e3
 set clamp_sweep {2.5 5.0 0.005}                                 ;# HOLD level, for the lowest that clamps
 set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}}
 set buffer_case {w 80 l 5 fingers 2 rows 2}                     ;# diffpair_buffer case
@@ -169,7 +180,7 @@ set status [catch {
     set settings [dict create library $library options $options vtxh $vtxh pixel $pixel \
         currents $currents reference_current $reference_current load $load sample $sample \
         select $select lowest_fd $lowest_fd_tt margin $barrier_margin gate_sweep {1.8 4.0 0.005} \
-        clamp $clamp hold_drop $hold_drop clamp_sweep $clamp_sweep]
+        clamp $clamp hold_drop $hold_drop clamp_sweep $clamp_sweep filter $filter]
     set results {}
     set reference ""
     dict for {name corner} $corners {
@@ -290,7 +301,7 @@ set status [catch {
                 [micro [dict get $result load_gm $level] 2] [format %.2f $ratio]]
         }
     }
-    say "Line load of [dict get $load fingers] output fingers of [dict get $load w]/[dict get $load l] um at a [micro $reference_current 0] uA reference"
+    say "Line load of [dict get $load fingers] output fingers of [dict get $load w]/[dict get $load l] um against a [dict get $load reference_w]/[dict get $load l] um reference at [micro $reference_current 0] uA"
     table {corner "FD level" "line (V)" "I (uA)" "load gm (uS)" "load gm / follower gm"} $rows
     lassign [sizing::pick least $mirror] least_name least
     lassign [sizing::pick greatest $mirror] greatest_name greatest
@@ -337,6 +348,34 @@ set status [catch {
     table {corner "line reset (V)" "clamp (V)" "above (mV)" "lowest HOLD (V)" "settle (us)" "to RST end (us)" verdict} $rows
     lassign [sizing::pick greatest $lowest] name value
     say "Lowest HOLD level that keeps the clamp at the reset level at the locked corners: [format %.3f $value] V, set by $name."
+    say
+
+    # NBIAS FILTER
+    # Every element of the chain sits at the NBIAS level with no current, so
+    # the chain is count times one element's on-resistance, and the pole is
+    # that resistance into the gate capacitors. The gates of the 40 load
+    # fingers on NBIAS add about 1 pF and are left out, which puts the pole
+    # about 10 % high, on the side of the limit.
+    set rows {}
+    set poles {}
+    set resistor [dict get $filter resistor]
+    set capacitor [dict get $filter capacitor]
+    dict for {name corner} $corners {
+        set result [dict get $results $name]
+        set chain [expr {[dict get $resistor count] * [dict get $result filter_r]}]
+        set gates [expr {[dict get $capacitor count] * [dict get $result filter_c]}]
+        set pole [expr {1.0 / (2 * acos(-1) * $chain * $gates)}]
+        if {[dict get $corner locked]} {
+            dict set poles $name $pole
+        }
+        lappend rows [list $name [format %.1f [expr {[dict get $result filter_r] / 1e3}]] \
+            [format %.2f [expr {$chain / 1e6}]] [format %.2f [expr {$gates * 1e12}]] [format %.2f [expr {$pole / 1e3}]] \
+            [verdict [sizing::at_most $pole $filter_limit] "NBIAS filter at $name" [dict get $corner locked]]]
+    }
+    say "NBIAS filter, [dict get $resistor count] x [dict get $resistor w]/[dict get $resistor l] um nfet with the gate at VDD into [dict get $capacitor count] x [dict get $capacitor w]/[dict get $capacitor l] um pfet gate, against [format %g [expr {$filter_limit / 1e3}]] kHz"
+    table {corner "one R (kohm)" "R (Mohm)" "C (pF)" "pole (kHz)" verdict} $rows
+    lassign [sizing::pick greatest $poles] name value
+    say "Highest pole at the locked corners: [format %.2f [expr {$value / 1e3}]] kHz, at $name."
     say
 
     # SAMPLING SWITCH
@@ -416,9 +455,13 @@ set status [catch {
     # SIZES
     set sizes [dict create \
         load [dict create device [dict get $load device] w [dict get $load w] l [dict get $load l] \
-            ratio [list 1 [dict get $load fingers]] reference $reference_current current $nominal_current] \
+            ratio [list 1 [dict get $load fingers]] reference_w [dict get $load reference_w] \
+            reference $reference_current current $nominal_current] \
         sample [dict create device [dict get $sample device] w [dict get $sample w] l [dict get $sample l]] \
         clamp [dict create device [dict get $clamp device] w [dict get $clamp w] l [dict get $clamp l]] \
+        bus_load [dict create {*}$bus_load current [format %g [expr {[dict get $bus_load fingers] * $bus_reference_current}]]] \
+        bus_reference_current $bus_reference_current \
+        filter $filter \
         hold [dict create device cap_mim_m3_1 w $hold_unit l $hold_unit units $hold_units capacitance [format %.4e $hold_cap]] \
         buffer [dict create device pfet_g5v0d10v5 w [format %g [dict get $buffer w]] l [format %g [dict get $buffer l]] \
             fingers [dict get $buffer fingers] rows [dict get $buffer_case rows]] \

@@ -464,7 +464,7 @@ proc sizing::barrier_level {rows drain floor current what} {
 
 # CORNER RESULTS
 proc sizing::corner_names {followers widths} {
-    set names {reset_level lowest_fd hold_ron clamp_level}
+    set names {reset_level lowest_fd hold_ron clamp_level filter_r filter_c}
     foreach {tag level current} $followers {
         lappend names col_$tag gm_$tag gmbs_$tag rout_$tag
     }
@@ -481,7 +481,8 @@ proc sizing::corner_result {folder text followers settings} {
     dict with settings {}
     set values [read_values $text [corner_names $followers $select_widths] "the corner deck"]
     set result [dict create followers $followers hold_ron [positive [dict get $values hold_ron] hold_ron] \
-        clamp_level [positive [dict get $values clamp_level] clamp_level]]
+        clamp_level [positive [dict get $values clamp_level] clamp_level] \
+        filter_r [positive [dict get $values filter_r] filter_r] filter_c [positive [dict get $values filter_c] filter_c]]
     foreach {tag level current} $followers {
         foreach name {col gm gmbs rout} {
             dict set result $name $tag [dict get $values ${name}_$tag]

@@ -158,11 +158,11 @@ test column-mirror-pairs {the two switches of each kind are mirror images about 
 
 set lines [extracted column]
 
-test column-devices {twelve nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
+test column-devices {fourteen nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
     device_counts $lines
-} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 12 sky130_fd_pr__pfet_g5v0d10v5 9}
+} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 14 sky130_fd_pr__pfet_g5v0d10v5 9}
 
-test column-load {eight load fingers from COL to VSS gated by NBIAS} -body {
+test column-load {ten load fingers from COL to VSS gated by NBIAS} -body {
     set found 0
     foreach line $lines {
         if {[regexp {^X\S* (\S+) NBIAS (\S+) VSS sky130_fd_pr__nfet_g5v0d10v5} $line -> one two]
@@ -171,7 +171,7 @@ test column-load {eight load fingers from COL to VSS gated by NBIAS} -body {
         }
     }
     set found
-} -result 8
+} -result 10
 
 # The hold device is symmetric, so its drain and source may come either way.
 test column-line-hold {one hold device from VDD to COL gated by HOLD} -body {

@@ -73,5 +73,24 @@ test device-taps-nokit {an unknown device fails} -body {
     meadow::FingerTaps nokit 50 10 {0}
 } -returnCodes error -match glob -result {key "nokit" not known in dictionary}
 
+# MODEL BINS
+# The kit's models of both 5 V devices bin L from 0.5 to 20.2 um, while the
+# primitives draw L up to 100 um. This case runs an operating point on the
+# netlist of a drawn pair at L 57.31 um (the parameters of draw_diffpair_1).
+test device-model-long-l {a pair drawn at L 57.31 um has a model to simulate with} -body {
+    set scratch /tmp/meadow-device-[pid]
+    file mkdir $scratch
+    set parameters {device nfet_g5v0d10v5 w 53.535 l 57.31 fingers 2 rows 2 dummies 3 source shared well shared}
+    set handle [open $scratch/long.sp w]
+    puts $handle [join [list "* long gate" \
+        ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt" \
+        [meadow::Netlist diffpair long $parameters] \
+        "vdd d 0 1.0" "vg g 0 1.5" "xpair d g d g 0 0 long" ".control" "op" "quit" ".endc" ".end"] \n]
+    close $handle
+    set status [catch {exec ngspice -b $scratch/long.sp 2>@1} output]
+    file delete -force $scratch
+    expr {!$status && ![regexp {could not find a valid modelname|Error} $output]}
+} -result 1
+
 cleanupTests
 quit -noprompt

@@ -346,6 +346,16 @@ test corner-clamp {the stored tt run gives its clamp level and the lowest HOLD l
     list [dict get $result clamp_level] [expr {abs([dict get $result lowest_hold] - $hand) < 1e-3}]
 } -result {2.25115 1}
 
+test corner-filter {the stored tt run gives one filter resistor and one gate capacitor} -body {
+    set result [tt_result [file join $cases tt]]
+    list [expr {[dict get $result filter_r] > 1e5}] [expr {[dict get $result filter_c] > 1e-12}]
+} -result {1 1}
+
+test corner-filter-missing {a log without the filter capacitor fails} -body {
+    set text [regsub -line {^filter_c = .*$} [read_text [file join $cases tt corner.txt]] ""]
+    refused {tt_result [file join $cases tt] $text} {prints no filter_c}
+} -result 1
+
 test corner-clamp-missing {a log without the clamp level fails} -body {
     set text [regsub -line {^clamp_level = .*$} [read_text [file join $cases tt corner.txt]] ""]
     refused {tt_result [file join $cases tt] $text} {prints no clamp_level}
@@ -542,17 +552,18 @@ test schematic-bad-width {a width that is not a number fails} -body {
 # DECKS
 set deck_settings [dict create library $library options gmin=1e-15 vtxh 2.7 \
     pixel [sizing::schematic_devices [file join $root xschem pixel.sch] {MTX MRST MSF MSEL}] \
-    currents {0.8e-6 5e-6 8e-6} reference_current 1e-6 load {w 0.42 l 8 fingers 8} \
+    currents {0.8e-6 5e-6 8e-6} reference_current 1e-6 load {w 0.42 l 8 fingers 10 reference_w 0.525} \
     sample {w 2.0 l 0.5 level 2.2} select {l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}} \
     lowest_fd 2.4 margin 0.2 gate_sweep {1.8 4.0 0.005} reset_end 6.3628e-10 reference "" \
-    clamp {w 2.0 l 0.5} hold_drop 1.5 clamp_sweep {2.5 5.0 0.005}]
+    clamp {w 2.0 l 0.5} hold_drop 1.5 clamp_sweep {2.5 5.0 0.005} \
+    filter {resistor {w 0.42 l 20 count 24} capacitor {w 100 l 20 count 2}}]
 
 test deck-echoes {the deck echoes exactly the values that the results read} -body {
     lassign [sizing::corner_deck $scratch {name tt process tt temp 27 vdd 5.0} $deck_settings] deck followers
     set echoed [lmap {match name} [regexp -all -inline -line {^echo "(\w+) = } $deck] {set name}]
     set read [sizing::corner_names $followers [dict get $deck_settings select widths]]
     list [expr {$followers eq $tt_followers}] [expr {[lsort $echoed] eq [lsort $read]}] [llength $echoed]
-} -result {1 1 47}
+} -result {1 1 49}
 
 test deck-clamp {the line hold's gate sits 1.5 V under the corner's VDD} -body {
     lassign [sizing::corner_deck $scratch {name ff_hot_low process ff temp 85 vdd 4.5} $deck_settings] deck

@@ -95,6 +95,28 @@ C {lab_pin.sym} -160 270 0 0 {name=l29 lab=COL}
 C {lab_pin.sym} -160 330 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} -200 300 0 0 {name=l31 lab=NBIAS}
 C {lab_pin.sym} -160 300 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -120 300 0 0 {name=MLOAD9
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} -100 270 0 0 {name=l89 lab=COL}
+C {lab_pin.sym} -100 330 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} -140 300 0 0 {name=l91 lab=NBIAS}
+C {lab_pin.sym} -100 300 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -60 300 0 0 {name=MLOAD10
+W="tcleval([dict get $::meadow_sizes load w])"
+L="tcleval([dict get $::meadow_sizes load l])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} -40 270 0 0 {name=l93 lab=COL}
+C {lab_pin.sym} -40 330 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} -80 300 0 0 {name=l95 lab=NBIAS}
+C {lab_pin.sym} -40 300 0 0 {name=l96 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -150 0 0 {name=MHOLD
 W="tcleval([dict get $::meadow_sizes clamp w])"
 L="tcleval([dict get $::meadow_sizes clamp l])"
