@@ -228,7 +228,79 @@ proc simulate {file} {
     return $data
 }
 
+# OPERATING POINT
+# On the whole top cell ngspice finds no operating point at gmin 1e-15, not
+# even from .nodeset values, and a transient that starts from its failed
+# attempt holds NBIAS near 4 V for longer than the filter's 60 us time
+# constant. The circuit is solved first at gmin 1e-12, and every node
+# voltage of that solution is returned as .ic lines, from which the real
+# transient starts with uic and runs at 1e-15.
+proc operating_conditions {name circuit} {
+    global work
+    set raw [file join $work $name.raw]
+    file delete -force $raw
+    write_text [file join $work $name.sp] [join [concat $circuit [list .control "set num_threads=1" \
+        "option gmin=1e-12" op "set filetype=ascii" "write $raw" quit .endc .end]] \n]
+    set log [file join $work $name.log]
+    set status [catch {exec ngspice -b [file join $work $name.sp] >& $log} message]
+    if {$status || ![file exists $raw]} {
+        fail "ngspice found no operating point for $name at gmin 1e-12; see $log"
+    }
+    if {[regexp {(?i)stepping failed|timestep too small} [read_text $log]]} {
+        fail "ngspice did not converge on $name at gmin 1e-12; see $log"
+    }
+    return [conditions_from_raw [read_text $raw] $raw]
+}
+
+proc conditions_from_raw {text what} {
+    set lines [split $text \n]
+    set names {}
+    set values {}
+    set section ""
+    foreach line $lines {
+        if {[regexp {^(Variables|Values):} $line -> section]} continue
+        if {$section eq "Variables" && [regexp {^\s+(\d+)\s+(\S+)\s+(\S+)} $line -> index name type]} {
+            lappend names [list $name $type]
+        } elseif {$section eq "Values"} {
+            foreach word [regexp -all -inline {\S+} $line] {
+                if {[string is double -strict $word]} {
+                    lappend values $word
+                }
+            }
+        }
+    }
+    # the first value of the point is its index
+    set values [lrange $values 1 end]
+    if {$names eq "" || [llength $values] != [llength $names]} {
+        fail "$what holds [llength $names] names and [llength $values] values"
+    }
+    set settings {}
+    foreach item $names value $values {
+        lassign $item name type
+        if {$type ne "voltage" || [string first # $name] >= 0} continue
+        regexp {^v\((.*)\)$} $name -> name
+        if {![string is double -strict $value] || $value in {nan inf -inf}} {
+            fail "$what holds $value for $name"
+        }
+        lappend settings "v($name)=[format %.6g $value]"
+    }
+    if {$settings eq ""} {
+        fail "$what holds no node voltage"
+    }
+    set result {}
+    for {set index 0} {$index < [llength $settings]} {incr index 16} {
+        lappend result ".ic [join [lrange $settings $index [expr {$index + 15}]]]"
+    }
+    return $result
+}
+
 proc post {script arguments} {
+    return [dict create {*}[post_pairs $script $arguments]]
+}
+
+# The figures as a list of names and values, where one name may come more
+# than once.
+proc post_pairs {script arguments} {
     global root
     if {[catch {exec python3 [file join $root benches $script] {*}$arguments 2>@1} output]} {
         fail "post-processing failed: $output"
@@ -238,7 +310,7 @@ proc post {script arguments} {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
             fail "post-processing printed an unreadable line: $line"
         }
-        dict set found $name $value
+        lappend found $name $value
     }
     return $found
 }

@@ -83,17 +83,20 @@ def finite(text):
 
 
 def report(program, compute, arguments):
-    """Print each figure as name = value, or fail without printing any."""
+    """Print each figure as name = value, or fail without printing any. The
+    figures are a dict, or a list of (name, value) pairs where a name may
+    come once for each column."""
     try:
         figures = compute(arguments)
     except Unreadable as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    pairs = list(figures.items()) if isinstance(figures, dict) else list(figures)
+    for name, value in pairs:
         if not math.isfinite(value):
             print(f"{program}: {name} is not finite", file=sys.stderr)
             return 1
-    for name, value in figures.items():
+    for name, value in pairs:
         print(f"{name} = {value:.6g}")
     return 0
 

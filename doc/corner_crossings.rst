@@ -117,66 +117,66 @@ The column testbench and the rows bench were run on the extracted pixel and colu
      - device_voltage_v
    * - tt
      - 3.729
-     - 0.743
-     - 0.730
+     - 0.746
+     - 0.735
      - 1.133
-     - 174.6
+     - 125.6
      - 5.00
    * - ss_cold
-     - 3.564
-     - 0.750
-     - 0.716
-     - 1.004
-     - 149.6
+     - 3.562
+     - 0.754
+     - 0.731
+     - 1.002
+     - 110.0
      - 5.00
    * - ff_hot
-     - 3.876
-     - 0.737
-     - 0.747
-     - 1.247
-     - 195.7
+     - 3.878
+     - 0.732
+     - 0.742
+     - 1.244
+     - 137.9
      - 5.00
    * - ff_hot_low
-     - 3.453
+     - 3.455
      - 0.743
-     - 0.745
-     - 0.904
-     - 195.0
+     - 0.740
+     - 0.903
+     - 137.5
      - 4.50
    * - tt_low
      - 3.304
-     - 0.750
-     - 0.728
+     - 0.753
+     - 0.733
      - 0.788
-     - 174.0
+     - 125.1
      - 4.50
    * - sf
      - 3.860
-     - 0.754
-     - 0.772
+     - 0.755
+     - 0.773
      - 1.245
-     - 174.6
+     - 125.7
      - 5.00
    * - fs
-     - 3.596
-     - 0.728
-     - 0.687
+     - 3.595
+     - 0.735
+     - 0.697
      - 1.020
-     - 174.5
+     - 125.5
      - 5.00
    * - ss_hot_rc_low
-     - 3.727
-     - 0.702
-     - 0.699
-     - 1.116
-     - 191.5
+     - 3.725
+     - 0.719
+     - 0.711
+     - 1.118
+     - 140.6
      - 5.00
    * - ff_cold_rc_high
-     - 3.709
-     - 0.764
-     - 0.761
-     - 1.129
-     - 152.8
+     - 3.710
+     - 0.759
+     - 0.762
+     - 1.125
+     - 108.2
      - 5.00
 
 .. list-table:: Rows bench at the crossings
@@ -191,68 +191,68 @@ The column testbench and the rows bench were run on the extracted pixel and colu
      - device_voltage_v
    * - tt
      - 0.00001
-     - 985.6
-     - 985.6
+     - 986.8
+     - 986.8
      - 0.63
      - 0.33
      - 5.04
    * - ss_cold
      - under 0.00001
-     - 964.6
-     - 964.6
-     - 0.56
+     - 967.2
+     - 967.2
+     - 0.55
      - 0.24
      - 5.05
    * - ff_hot
      - under 0.00001
-     - 1010.1
-     - 1013.3
+     - 1010.2
+     - 1013.4
      - 0.75
      - 0.44
      - 5.04
    * - ff_hot_low
      - under 0.00001
-     - 933.2
-     - 935.3
+     - 935.0
+     - 937.2
      - 0.72
      - 0.42
      - 4.54
    * - tt_low
-     - 0.00001
-     - 899.9
-     - 899.9
+     - under 0.00001
+     - 905.0
+     - 905.0
      - 0.61
      - 0.32
      - 4.54
    * - sf
-     - 0.00001
-     - 1035.8
-     - 1035.8
+     - 0.00004
+     - 1036.2
+     - 1036.2
      - 0.83
      - 0.44
      - 5.04
    * - fs
      - under 0.00001
-     - 936.4
-     - 936.5
+     - 939.1
+     - 939.1
      - 0.51
      - 0.26
      - 5.05
    * - ss_hot_rc_low
      - under 0.00001
-     - 956.6
-     - 959.5
-     - 0.55
+     - 960.5
+     - 963.4
+     - 0.54
      - 0.31
      - 5.05
    * - ff_cold_rc_high
      - under 0.00001
-     - 1012.7
-     - 1012.7
+     - 1012.9
+     - 1012.9
      - 0.76
      - 0.34
      - 5.04
 
-The first and second rows are full scale above each row's own dark level. The forced line moved the dark row by at most 0.002 mV at every crossing. The row sequence holds everywhere: no device passes 5.05 V, a dark row after a full-scale row reads as after a dark row, and the first row after the flush reads within 0.32 % of the second (ff_hot). Two column figures get worse at the crossings. Read noise reaches 195.7 uV at ff_hot, above the 187 uV of the sign-off corners, and the line at FD = 2.3 V falls to 0.687 V at fs. Both goals are already listed as missed. The unselected photodiode figure (0.24 to 0.44 mV) misses its 0.1 mV goal at every crossing, as at the sign-off corners (design review D4).
+The first and second rows are full scale above each row's own dark level. The forced line moved the dark row by at most 0.002 mV at every crossing. The row sequence holds everywhere: no device passes 5.05 V, a dark row after a full-scale row reads as after a dark row, and the first row after the flush reads within 0.32 % of the second (ff_hot). The column bench carries the drawn NBIAS filter and the bus loads. Its read noise reaches 140.6 uV at ss_hot_rc_low and 137.9 uV at ff_hot, above the 136.0 uV of the sign-off corners and under the 150 uV goal, and the line at FD = 2.3 V falls to 0.697 V at fs, below its goal as at the sign-off corners. The unselected photodiode figure (0.24 to 0.44 mV) misses its 0.1 mV goal at every crossing, as at the sign-off corners (design review D4).
 
 The settle, readout and offset benches and the top level are not built yet, so their crossings stand in the pending list.

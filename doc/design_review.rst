@@ -24,7 +24,7 @@ The architecture plan had one review before any design work. The reviewers had n
      - high
      - MSF gate area is at least 10 um2. The column load is long, with gm well under the follower's, and the mirror gate lines are filtered below 10 kHz or their noise is counted. Read noise is one CDS-weighted integral of the held-node spectrum from 1 Hz to 10 GHz plus the read-phase buffer and bus term.
      - Static-column .noise at ss_hot with the 4 sin²(πfT) weight, printed per contributor, then readout.read_noise_uv at three corners.
-     - MSF is drawn at 2.5/4.0 um (10 um2). The column .noise bench comes with the column block and is not built yet. It stands in the pending list.
+     - MSF is drawn at 2.5/4.0 um (10 um2). The column bench gives 112 to 136 uV over the three corners with the drawn NBIAS filter and bus loads (read noise budget note, sign-off run of 2026-12-23), under the 150 uV goal, but without the frozen buffer noise of case E2. The read noise row waits for the readout bench and stands in the pending list.
    * - R3
      - FD from 2.8 to 3.8 V through a follower gain of 0.78 to 0.84 and a PMOS buffer with its well at VDD (gain 0.80) gives 0.65 V at the bus, 19 % short of 0.8 V.
      - high
@@ -42,13 +42,13 @@ The architecture plan had one review before any design work. The reviewers had n
      - high
      - Every simulation runs with gmin = 1e-15. The settling error is taken against a line fitted to the held value from 10 to 20 us and extrapolated back to 2 us, so leakage drift cancels.
      - Settle bench on the nominal design at ss_hot, under 0.2 mV. The same bench at default gmin is kept as a test case of the bench.
-     - gmin = 1e-15 is set in the [spice] options of the sign-off configuration. The settle bench and its default-gmin case are not built yet. Both stand in the pending list.
+     - Closed. The settle bench reads 0.05 to 0.10 mV at ss_hot on the extracted top, against the 0.2 mV of its goals, and its default-gmin case (bench settle_gmin) reads 0.059 to 0.074 mV there, because the fitted line takes the drift out (settling note, sign-off run of 2026-12-23).
    * - R6
      - When CS starts low (first row after power-up) the follower pulls the line up and the weak load never slews, so mirror_w_tenth_settle shows only 0.08 mV of error. After a dark row it shows 153 mV.
      - high
      - The settle bench reads a dark row and then a full-scale row, so the signal sample takes the largest downward step. The reset sample is taken after a full-scale row.
      - mirror_w_tenth_settle must fail spec:settle_signal with this row order.
-     - The settle bench is not built yet. It stands in the pending list, together with the fault mirror_w_tenth_settle.
+     - Closed. The settle bench reads a full-scale row, a dark row with a long reset sample and a full-scale row with a long signal sample. The fault mirror_w_tenth_settle fails spec:settle_signal (358 to 380 mV at tt in a run of the bench on the patched top).
    * - R7
      - DC photocurrent during the flush makes the flushed PD level depend on light. At tt and 0.7 nA the PD ends 187 mV lower, and low-light gain is 10 times too high.
      - high
@@ -172,19 +172,19 @@ The amendments made while building the column (VTXH at 2.65 V, a standing curren
      - medium
      - A longer or degenerated load and a sized NBIAS filter.
      - The column testbench (contributors load and reference).
-     - Open. The column testbench shows the same split (read noise budget note).
+     - Closed for the reference. The NBIAS filter is drawn at the top level (24 nfets of 0.42/20 um in series into 11.4 pF, pole 1.7 to 4.3 kHz) and the reference now gives 1.4 to 2.5 uV. The load still gives 48 to 56 uV with a gm of 0.77 to 0.85 of the follower's (read noise budget note).
    * - E4
      - The fault mirror_w_tenth cuts the load's W to a tenth, but a tenth of a 0.42 um finger (or of the whole 3.36 um) is under the drawable minimum and has no model.
      - medium
      - Ten unit output fingers, so that the patch removes nine.
      - The faults mirror_w_tenth_settle and mirror_w_tenth_current, with the settle bench.
-     - Open. Recorded in their pending rows.
+     - Closed. The line load is ten unit fingers against a 0.525/8 um reference at the top level, and the patch of both faults leaves one of them on the line. Both faults are caught.
    * - E5
      - The standing sources add 1 uA per column from VDD that the column current row does not count, and the plan names no pin or value for the PBIAS reference.
      - low
      - A PBIAS reference at the top level and the standing current counted with the column current.
      - The settle bench's current figure.
-     - Open. Recorded in the bias current's pending row.
+     - Closed. IBUS is the PBIAS reference at the top level and also feeds the bus loads. The settle bench counts each column's load and standing current from VDD, 8.47 to 9.01 uA over the three corners.
    * - E6
      - q over 8.2 fF is 19.5 uV/e-, while the testbench's swept conversion gain at FD is 18.1 uV/e-.
      - low

@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 30 s on one core (under ``taskset -c 0``).
+The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 58 s on one core (under ``taskset``) on 2026-12-23, 17 s of it in the transient of the trnoise check.
 
 The pixel device sizes are read from the pixel schematic, and VTXH, the HOLD level and the row windows from the row timing (``sizing/timing.tcl``), so none is typed twice. Every figure below comes from the run of ``make sizing`` on this branch on 2026-12-23, unless another run is named.
 
@@ -255,6 +255,11 @@ The line loads' gate line is filtered by a chain of 24 nfets of 0.42/20 um in se
 
 The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/8 um on each bus line, mirrored from the IBUS reference (0.5 uA into a 0.42/8 um pfet), which also sets each follower's standing current.
 
+Held node noise
+---------------
+
+At tt the sizing code runs ``.noise`` on a static slice of the column and turns the held node's rms into the amplitude of a trnoise source in series with the pixel follower, then runs a transient with that source and fails when the two disagree by more than 20 %. The run of 2026-12-23 gave 138.6 uV from ``.noise`` and 143.6 uV from the transient (1.036), with 1827 uV at a 1 ns step. The method is in the settling note.
+
 How the barrier is found
 ------------------------
 
@@ -312,6 +317,6 @@ The kT/C check is an ngspice .noise run of a 10 kohm resistor into the 16 kit MI
 Not covered
 -----------
 
-- The trnoise amplitudes on the held nodes against .noise, and the conversion gain, full well and photodiode reset noise from the extracted capacitances, are not coded yet.
+- The conversion gain, full well and photodiode reset noise from the extracted capacitances are not coded yet.
 - The sampling switch charge injection and the capacitor mismatch (the rest of the column offset budget) are not computed.
 - The column select limit is a stated assumption, not derived from the bus load, which is not sized yet.

@@ -206,3 +206,45 @@ proc sizing::mismatch_deck {folder settings} {
         "wrdata [file join $folder mismatch.txt] [join $vectors]" quit .endc .end
     return [join $lines \n]
 }
+
+# HELD NODE NOISE DECK
+# The column held static at one corner: the follower at FD's reset level
+# through its select device onto the line, the line load mirror, the line
+# capacitor, the sampling switch as its on-resistance and the hold
+# capacitor. The .noise run gives the held node's noise over the band, and
+# the transient gives its rms from a trnoise source in series with the
+# follower and noiseless devices. Only the resistor and the source are
+# noisy in a transient.
+proc sizing::held_noise_deck {folder settings} {
+    dict with settings {}
+    set nfet nfet_g5v0d10v5
+    set msf [dict get $pixel MSF]
+    set msel [dict get $pixel MSEL]
+    set lines [header "meadow sizing, held node noise at $name" $library $process $temp $options]
+    lappend lines "vdd vdd 0 $vdd" "vfd fd 0 dc $fd ac 1" \
+        [instance sf [list vdd fd source 0] $nfet [dict get $msf w] [dict get $msf l]] \
+        [instance sel [list source vdd drive 0] $nfet [dict get $msel w] [dict get $msel l]] \
+        "vtrn drive line $source" \
+        "iref vdd ref $reference_current" \
+        [instance ref {ref ref 0 0} $nfet [dict get $load reference_w] [dict get $load l]]
+    for {set finger 1} {$finger <= [dict get $load fingers]} {incr finger} {
+        lappend lines [instance load$finger {line ref 0 0} $nfet [dict get $load w] [dict get $load l]]
+    }
+    lappend lines "cline line 0 $line_cap" "rswitch line held $switch" "chold held 0 $hold_cap"
+    lappend lines .control "set num_threads=1"
+    if {$analysis eq "noise"} {
+        lassign $band low high
+        lappend lines "noise v(held) vfd dec 20 $low $high" "setplot noise2" {*}[echo held_noise onoise_total]
+    } else {
+        # Points are stored from the window's start only, at the trnoise
+        # step, so a plain mean over the vector is a mean over time. The
+        # deviation is taken from the vector, because meas rounds to six
+        # digits and the noise is 1e-4 of the level.
+        lassign $window from to
+        lappend lines "tran $step $to $from $step" \
+            "let deviation = v(held) - mean(v(held))" \
+            {*}[echo held_noise "sqrt(mean(deviation * deviation))"]
+    }
+    lappend lines quit .endc .end
+    return [join $lines \n]
+}

@@ -58,6 +58,8 @@ set bus_reference_current 0.5e-6        ;# into IBUS, also each follower's stand
 set filter {resistor {device nfet_g5v0d10v5 w 0.42 l 20 count 24}
     capacitor {device pfet_g5v0d10v5 w 100 l 20 count 2}}
 set filter_limit 10e3
+set trnoise_step 1e-9
+set trnoise_window {5e-6 55e-6}         ;# s, after the line has settled
 set clamp_sweep {2.5 5.0 0.005}                                 ;# HOLD level, for the lowest that clamps
 set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}}
 set buffer_case {w 80 l 5 fingers 2 rows 2}                     ;# diffpair_buffer case
@@ -378,6 +380,45 @@ set status [catch {
     say "Highest pole at the locked corners: [format %.2f [expr {$value / 1e3}]] kHz, at $name."
     say
 
+    # TRNOISE ON THE HELD NODE
+    # At the typical corner. The held node's noise from .noise is turned into
+    # the amplitude of a trnoise source in series with the follower, by the
+    # line's time constant, and a transient with that source must give the
+    # same rms within 20 %.
+    set result [dict get $results tt]
+    set resistance ""
+    foreach {tag fd bias} [dict get $result followers] {
+        if {$fd eq "high" && $bias == $nominal_current} {
+            set resistance [dict get $result rout $tag]
+        }
+    }
+    set folder [file join $work trnoise]
+    file mkdir $folder
+    set noise_settings [dict merge [dict get $corners tt] [dict create name tt library $library \
+        options $options pixel $pixel load $load reference_current $reference_current \
+        fd [format %.4f [dict get $result reset_level]] line_cap $line_cap hold_cap $hold_target \
+        switch [format %.1f [dict get $result hold_ron]] band {1 1e10} source 0 analysis noise]]
+    set file [file join $folder noise.sp]
+    set handle [open $file w]
+    puts $handle [sizing::held_noise_deck $folder $noise_settings]
+    close $handle
+    set held [dict get [sizing::read_values [sizing::simulate $file] held_noise "the held node .noise run"] held_noise]
+    set tau [expr {$resistance * ($line_cap + $hold_target)}]
+    set amplitude [sizing::trnoise_amplitude $held $tau $trnoise_step]
+    set file [file join $folder transient.sp]
+    set handle [open $file w]
+    puts $handle [sizing::held_noise_deck $folder [dict merge $noise_settings [dict create analysis transient \
+        source "dc 0 trnoise([format %.4e $amplitude] [format %.4e $trnoise_step] 0 0)" \
+        step [format %.4e $trnoise_step] window $trnoise_window]]]
+    close $handle
+    set transient [dict get [sizing::read_values [sizing::simulate $file] held_noise "the held node transient"] held_noise]
+    set ratio [expr {$transient / $held}]
+    set status [verdict [expr {abs($ratio - 1.0) <= 0.2}] "trnoise against .noise"]
+    say "Held node noise at tt, column static, FD at [format %.3f [dict get $result reset_level]] V, switch as [format %.0f [dict get $result hold_ron]] ohm"
+    say ".noise from 1 Hz to 10 GHz: [micro $held 2] uV rms. Line time constant [format %.1f [expr {$tau * 1e9}]] ns."
+    say "trnoise amplitude [micro $amplitude 1] uV at a [format %g [expr {$trnoise_step * 1e9}]] ns step gives [micro $transient 2] uV rms over [lindex $trnoise_window 0] to [lindex $trnoise_window 1] s, [format %.3f $ratio] of the .noise figure: $status."
+    say
+
     # SAMPLING SWITCH
     set resistances {}
     set taus {}
@@ -462,6 +503,8 @@ set status [catch {
         bus_load [dict create {*}$bus_load current [format %g [expr {[dict get $bus_load fingers] * $bus_reference_current}]]] \
         bus_reference_current $bus_reference_current \
         filter $filter \
+        trnoise [dict create amplitude [format %.4e $amplitude] step $trnoise_step node held \
+            at "in series with the pixel follower, at tt"] \
         hold [dict create device cap_mim_m3_1 w $hold_unit l $hold_unit units $hold_units capacitance [format %.4e $hold_cap]] \
         buffer [dict create device pfet_g5v0d10v5 w [format %g [dict get $buffer w]] l [format %g [dict get $buffer l]] \
             fingers [dict get $buffer fingers] rows [dict get $buffer_case rows]] \

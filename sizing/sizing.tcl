@@ -186,6 +186,21 @@ proc sizing::row_checks {timing sample} {
     return $checks
 }
 
+# TRNOISE
+# A trnoise source of rms amplitude a, resampled every step t, is white to
+# well under 1/t with a one-sided density of 2 a^2 t. Through one pole of
+# time constant tau (noise bandwidth 1/(4 tau)) it gives a^2 t / (2 tau),
+# so the amplitude for a held node rms v is v sqrt(2 tau / t).
+proc sizing::trnoise_amplitude {rms tau step} {
+    set rms [positive $rms "held node rms"]
+    set tau [positive $tau "time constant"]
+    set step [positive $step "trnoise step"]
+    if {$step > $tau / 10.0} {
+        fail "a trnoise step of $step s is not well under the time constant of $tau s"
+    }
+    return [expr {$rms * sqrt(2.0 * $tau / $step)}]
+}
+
 # OFFSET
 proc sizing::sample_sigma {values} {
     if {[llength $values] < 3} {

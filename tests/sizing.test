@@ -409,6 +409,34 @@ test number-forms {plain, exponent and ngspice forms are read} -body {
     lmap text {2.4 -1.21985755e-14 3.05813E-05 .5} {sizing::number $text x}
 } -result {2.4 -1.21985755e-14 3.05813e-5 0.5}
 
+# TRNOISE
+test trnoise-amplitude {100 uV behind 100 ns at a 1 ns step needs 100 uV times the root of 200} -body {
+    format %.4e [sizing::trnoise_amplitude 100e-6 100e-9 1e-9]
+} -result 1.4142e-03
+
+test trnoise-step-limit {a step of a tenth of the time constant passes, one grid step more fails} -body {
+    list [format %.4e [sizing::trnoise_amplitude 100e-6 100e-9 10e-9]] \
+        [refused {sizing::trnoise_amplitude 100e-6 100e-9 10.001e-9} {not well under the time constant}]
+} -result {4.4721e-04 1}
+
+test trnoise-garbled {a rms that is no positive number fails} -body {
+    list [refused {sizing::trnoise_amplitude -1e-6 100e-9 1e-9} {must be positive}] \
+        [refused {sizing::trnoise_amplitude 1O0e-6 100e-9 1e-9} {not a finite number}]
+} -result {1 1}
+
+test trnoise-decks {the noise deck runs .noise on the held node, the transient deck drives trnoise} -body {
+    set settings [dict create name tt process tt temp 27 vdd 5.0 library $library options gmin=1e-15 \
+        pixel [sizing::schematic_devices [file join $root xschem pixel.sch] {MTX MRST MSF MSEL}] \
+        load {w 0.42 l 8 fingers 10 reference_w 0.525} reference_current 1e-6 fd 3.96 line_cap 2e-12 \
+        hold_cap 1e-12 switch 1455 band {1 1e10} source 0 analysis noise]
+    set noise [sizing::held_noise_deck $scratch $settings]
+    set transient [sizing::held_noise_deck $scratch [dict merge $settings {analysis transient
+        source {dc 0 trnoise(1e-3 1e-9 0 0)} step 1e-9 window {5e-6 55e-6}}]]
+    list [regexp -line {^noise v\(held\) vfd dec 20 1 1e10$} $noise] [regexp -line {^vtrn drive line 0$} $noise] \
+        [regexp -line {^vtrn drive line dc 0 trnoise\(1e-3 1e-9 0 0\)$} $transient] \
+        [regexp -line {^tran 1e-9 55e-6 5e-6 1e-9$} $transient] [regexp -line {^rswitch line held 1455$} $transient]
+} -result {1 1 1 1 1}
+
 # ROW TABLE
 set row_timing [source [file join $root sizing timing.tcl]]
 

@@ -1,0 +1,275 @@
+package require Tcl 8.6
+
+set root [pwd]
+set bench_name settle
+source [file join $root benches common.tcl]
+
+# BENCH CONSTANTS
+# Full scale is the pixel bench's 2.95 nA over 4.0 us, about 73600 e-. A row
+# integrates from the end of the flush to its own TX edge, so its current is
+# that charge over its own integration time.
+set full_scale_charge [expr {2.95e-9 * 4.0e-6}]
+set columns 4
+set line_cap 2e-12
+set bus_cap 2e-12
+set stretch_us 18.0                     ;# a long sample lasts 2 + 18 us
+set held_us 2.0                         ;# the error is read this long into the sample
+set fit_us {10.0 20.0}                  ;# the straight line is fitted over this part
+set max_step_ns 5
+set spice_options "reltol=1e-4"
+
+# With an argument the run keeps ngspice's default gmin, as a case of the
+# bench: the fitted line must still take out the leakage drift.
+set default_gmin [expr {[lindex $argv 0] eq "default_gmin"}]
+
+set sizes [source [file join $root build sizing sizes.tcl]]
+set reference_current [dict get $sizes load reference]
+set bus_reference_current [dict get $sizes bus_reference_current]
+
+require_environment {HEADER NETLIST DIR CORNER}
+set work $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+set row_us [dict get $timing row_us]
+set vtxh [dict get $timing vtxh]
+lassign [window flush] flush_start flush_end
+
+# NETLIST COPY
+# The hold nodes, the column lines and the photodiodes come out as ports.
+# Each column's load fingers (gate on nbias, one side on its line) and its
+# standing current sources (gate on IBUS, one side on its follower output)
+# get their own supply node in the copy, so that an ammeter in the deck
+# reads the current that the column draws.
+set netlist [read_text $env(SIGNOFF_NETLIST)]
+set probes {}
+for {set column 0} {$column < $columns} {incr column} {
+    lappend probes col$column xcol${column}_hr xcol${column}_hs
+    for {set row 0} {$row < 4} {incr row} {
+        lappend probes xarray_xr${row}c${column}_pd
+    }
+}
+if {[catch {probed_copy $netlist meadow_top $probes meadow_top_probed} result]} {
+    fail $result
+}
+lassign $result ports text
+set expected {vdd vddpix vss ibias ibus sel[0] sel[1] sel[2] sel[3] rst[0] rst[1] rst[2] rst[3]
+    tx[0] tx[1] tx[2] tx[3] shr shs hold csel[0] csel[1] csel[2] csel[3] outr_b outs_b outr_t outs_t}
+if {[lrange $ports 0 end] ne [lrange $expected 0 end]} {
+    fail "the meadow_top ports are [string toupper $ports], not the [llength $expected] that the bench drives"
+}
+
+proc metered_copy {text columns} {
+    set lines {}
+    set found {}
+    set first 1
+    foreach line [split $text \n] {
+        set words [device_words $line]
+        if {$first} {
+            set first 0
+            set extra {}
+            for {set column 0} {$column < $columns} {incr column} {
+                lappend extra load$column stand$column
+            }
+            lappend lines "$line [join $extra]"
+            continue
+        }
+        if {[llength $words] >= 6 && [string match sky130_fd_pr__?fet_g5v0d10v5 [lindex $words 5]]} {
+            lassign $words name drain gate source
+            for {set column 0} {$column < $columns} {incr column} {
+                set outputs [list xcol${column}_fr xcol${column}_fs]
+                if {$gate eq "nbias" && "col$column" in [list $drain $source]} {
+                    set line [join [lreplace $words [expr {$drain eq "col$column" ? 1 : 3}] \
+                        [expr {$drain eq "col$column" ? 1 : 3}] load$column]]
+                    dict lappend found load$column $name
+                } elseif {$gate eq "ibus" && ($drain in $outputs || $source in $outputs)} {
+                    set line [join [lreplace $words [expr {$drain eq "vdd" ? 1 : 3}] \
+                        [expr {$drain eq "vdd" ? 1 : 3}] stand$column]]
+                    dict lappend found stand$column $name
+                }
+            }
+        }
+        lappend lines $line
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        if {![dict exists $found load$column]} {
+            error "column $column has no load finger with its gate on NBIAS and a side on its line"
+        }
+        if {[llength [dict get $found stand$column]] != 2} {
+            error "column $column has [llength [dict get $found stand$column]] standing sources on IBUS, not 2"
+        }
+    }
+    return [list [join $lines \n] $found]
+}
+
+if {[catch {metered_copy [string tolower $text] $columns} result]} {
+    fail $result
+}
+lassign $result metered found
+
+# ngspice reads nf[22] in a vector name as an index, so bracketed nets are
+# spelt nf_22 in the copy. The deck connects the ports by position.
+regsub -all {\[([0-9]+)\]} $metered {_\1} metered
+write_text [file join $work meadow_top_probed.spice] $metered
+set order [concat $ports $probes]
+for {set column 0} {$column < $columns} {incr column} {
+    lappend order load$column stand$column
+}
+
+# ROWS
+# Row 0 reads full scale. Row 1 is dark with a long reset sample, taken
+# after the full-scale row, and row 2 reads full scale with a long signal
+# sample, after the dark row, so the line takes its largest downward step.
+# A stretched sample pushes everything after it in its row along.
+set rows {
+    {row 0 bright 1 stretch ""}
+    {row 1 bright 0 stretch shr}
+    {row 2 bright 1 stretch shs}
+}
+set starts {}
+set start 0.0
+foreach item $rows {
+    lappend starts $start
+    set start [expr {$start + $row_us + ([dict get $item stretch] eq "" ? 0 : $stretch_us)}]
+}
+set stop_us [expr {$start + [hold_release]}]
+
+# Start and end of a window of one row, in us from the first SEL edge
+proc row_window {index name} {
+    global rows starts stretch_us
+    set item [lindex $rows $index]
+    set row_start [lindex $starts $index]
+    lassign [window $name] start stop
+    set stretch [dict get $item stretch]
+    if {$stretch ne ""} {
+        set point [lindex [window $stretch] 0]
+        if {$start > $point} {
+            set start [expr {$start + $stretch_us}]
+        }
+        if {$stop > $point} {
+            set stop [expr {$stop + $stretch_us}]
+        }
+    }
+    return [list [expr {$row_start + $start}] [expr {$row_start + $stop}]]
+}
+
+proc wave {level windows} {
+    set points {}
+    foreach {start stop} $windows {
+        lappend points {*}[raised $start $stop $level]
+    }
+    return $points
+}
+
+# WAVES
+# The flush raises TX and RST of every row with HOLD, SHR and SHS high and
+# no row selected. HOLD is released in each row and rises again after its
+# signal sample until the next row's release.
+set release [hold_release]
+set hold_level "{vdd-[dict get $timing hold_drop]}"
+set hold_points [held $release $hold_level]
+set samples {shr {} shs {}}
+set vddpix_points [list 0 {{vdd}}]
+set low [dict get $timing vddpix_low]
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    lassign [row_window $index hold] hold_start
+    set next [expr {$index + 1 < [llength $rows] ? [lindex $starts [expr {$index + 1}]] : $stop_us - $release}]
+    lappend hold_points {*}[raised $hold_start [expr {$next + $release}] $hold_level]
+    foreach name {shr shs} {
+        dict lappend samples $name {*}[row_window $index $name] {*}[row_window $index precharge]
+    }
+    foreach name {pulse park_pulse} {
+        lassign [row_window $index $name] start stop
+        lappend vddpix_points [at $start] {{vdd}} [at [expr {$start + $edge}]] $low \
+            [at $stop] $low [at [expr {$stop + $edge}]] {{vdd}}
+    }
+}
+
+set lines [list "* settling of the four columns, $corner" \
+    ".include \"$env(SIGNOFF_HEADER)\"" \
+    ".include \"[file join $work meadow_top_probed.spice]\"" \
+    ".option $spice_options"]
+if {$default_gmin} {
+    lappend lines ".option gmin=1e-12"
+}
+lappend lines "vdd vdd 0 {vdd}" \
+    "vpix vddpix 0 [pwl $vddpix_points]" \
+    "vhold hold 0 [pwl $hold_points]" \
+    "iibias vdd ibias $reference_current" \
+    "iibus ibus 0 $bus_reference_current"
+foreach name {shr shs} {
+    lappend lines "v$name $name 0 [pwl [wave {{vdd}} [concat $flush_start $flush_end [dict get $samples $name]]]]"
+}
+for {set row 0} {$row < 4} {incr row} {
+    set sel {}
+    set rst [list $flush_start $flush_end]
+    set tx [list $flush_start $flush_end]
+    if {$row < [llength $rows]} {
+        set sel [row_window $row sel]
+        lappend rst {*}[row_window $row rst] {*}[row_window $row park]
+        lappend tx {*}[row_window $row tx]
+    }
+    lappend lines "vsel$row sel$row 0 [pwl [concat 0 0 [wave {{vdd}} $sel]]]" \
+        "vrst$row rst$row 0 [pwl [wave {{vdd}} $rst]]" \
+        "vtx$row tx$row 0 [pwl [wave $vtxh $tx]]"
+}
+
+set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold]
+for {set index 0} {$index < 4} {incr index} {
+    dict set nodes sel\[$index\] sel$index
+    dict set nodes rst\[$index\] rst$index
+    dict set nodes tx\[$index\] tx$index
+    dict set nodes csel\[$index\] 0
+}
+foreach port {outr_b outs_b outr_t outs_t} {
+    dict set nodes $port $port
+    lappend lines "c$port $port 0 $bus_cap"
+}
+set vectors {}
+set currents {}
+for {set column 0} {$column < $columns} {incr column} {
+    foreach name [list col$column xcol${column}_hr xcol${column}_hs] {
+        dict set nodes $name $name
+    }
+    dict set nodes load$column load$column
+    dict set nodes stand$column stand$column
+    lappend lines "cline$column col$column 0 $line_cap" \
+        "vload$column col$column load$column 0" \
+        "vstand$column vdd stand$column 0"
+    lappend vectors v(xcol${column}_hr) v(xcol${column}_hs)
+    lappend currents "i(vload$column)" "i(vstand$column)"
+    for {set row 0} {$row < 4} {incr row} {
+        set pd xarray_xr${row}c${column}_pd
+        dict set nodes $pd $pd
+        if {$row < [llength $rows] && [dict get [lindex $rows $row] bright]} {
+            lassign [row_window $row tx] tx_start
+            set current [expr {$full_scale_charge / (($tx_start - $flush_end) * 1e-6)}]
+            lappend lines "iph_$pd $pd 0 [pwl [raised $flush_end $tx_start $current]]"
+        }
+    }
+}
+set words [lmap port $order {dict get $nodes $port}]
+lappend lines "xtop [join $words] meadow_top_probed"
+lappend lines {*}[operating_conditions settle_op $lines]
+set devices [device_terminals xtop $metered meadow_top_probed $words]
+set voltages [device_map [file join $work settle.devices] $devices]
+lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+    "tran 2n [format %.7e [at $stop_us]] 0 ${max_step_ns}n uic" \
+    "wrdata [file join $work settle.txt] [join [concat $vectors $currents]]" \
+    "wrdata [file join $work settle_voltages.txt] [join $voltages]" \
+    quit .endc .end
+write_text [file join $work settle.sp] [join $lines \n]
+set data [simulate settle.sp]
+
+# FIGURES
+lassign [row_window 1 shr] reset_start
+lassign [row_window 2 shs] signal_start
+lassign $fit_us fit_from fit_to
+set arguments [list --data $data --columns $columns --held $held_us --fit $fit_from $fit_to \
+    --reset [at $reset_start] --signal [at $signal_start]]
+set pairs [post_pairs settle_post.py $arguments]
+set voltage [post voltages.py [list --data [file join $work settle_voltages.txt] \
+    --devices [file join $work settle.devices] --report [file join $work settle_voltage.txt] \
+    --start [at [expr {$flush_end + $edge}]]]]
+puts [string trim [read_text [file join $work settle_voltage.txt]]]
+foreach {name value} [concat $pairs [dict get $voltage]] {
+    puts "$name = $value"
+}
