@@ -71,7 +71,7 @@ sizing: build/sizing/sizes.tcl
 build/sizing/sizes.tcl: $(wildcard sizing/*.tcl) xschem/pixel.sch
 	tclsh sizing/size.tcl build/sizing
 
-test: layout
+test: layout netlists
 	tclsh tests/all.tcl
 
 # Both configurations run even when the first fails, so one run shows everything.

@@ -10,9 +10,9 @@ set line_cap 2e-12
 set bus_cap 2e-12
 set hold_cap 1e-12                      ;# nominal CR and CS, for the hand kT/C
 set fd_sweep {2.0 4.2 0.01}
-set fd_floor 2.3
 set noise_band {1 1e10}
 set points_per_decade 20
+set probe_frequency 1e10                 ;# Hz, for the node capacitances
 set max_shift_mv 5.0                    ;# node moves allowed when switches become resistors
 set spice_options "gmin=1e-15 reltol=1e-5"
 
@@ -50,7 +50,7 @@ set cds_period [expr {($shs_end - $shr_end) * 1e-6}]
 set netlist [read_text $env(SIGNOFF_NETLIST)]
 set cells {
     pixel {copy pixel_probed nets {fd} ports {vddpix vss col sel rst tx}}
-    column {copy column_probed nets {hr hs} ports {col nbias pbias shr shs csel hold vdd vss outr outs}}
+    column {copy column_probed nets {hr hs fr fs} ports {col nbias pbias shr shs csel hold vdd vss outr outs}}
 }
 set cells [cell_copies $netlist $cells]
 
@@ -184,7 +184,8 @@ proc chain {copies controls fd extra} {
         "vpix vddpix 0 {vdd}" \
         [instance xpix pixel [dict get $copies pixel] {vddpix vddpix vss 0 col col sel sel rst rst tx tx fd fd}] \
         [instance xcol column [dict get $copies column] {
-            col col nbias nbias pbias pbias shr shr shs shs csel csel hold hold vdd vdd vss 0 outr outr outs outs hr hr hs hs}] \
+            col col nbias nbias pbias pbias shr shr shs shs csel csel hold hold vdd vdd vss 0 outr outr outs outs hr hr hs hs
+            fr fr fs fs}] \
         "iline_reference vdd nref $line_reference_current" \
         "xline_reference nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $load_reference w] l=[dict get $load_reference l]" \
         {*}[bias_devices] \
@@ -246,7 +247,7 @@ set includes {pixel_probed.spice column_probed.spice}
 # held until its release. It is read at the end of the reset sample. A
 # reset from the operating point alone leaves FD some 0.3 V higher.
 set rst_wave [concat [held $flush_end {{vdd}}] [raised $rst_start $rst_end {{vdd}}]]
-set tx_wave [raised $flush_start $flush_end $vtxh]
+set tx_wave [raised {*}[window flush_tx] $vtxh]
 set reset_read [at $shr_end]
 set circuit [lmap line [chain $probed {sel 1 rst 0 shr 1 shs 1 csel 1} "" {}] {
     switch -glob -- $line {
@@ -307,6 +308,16 @@ dict for {phase controls} $phase_controls {
         lappend control "let gds_$index = [lindex $vectors $index]"
         lappend written gds_$index
     }
+
+    # The reset buffer's gate capacitance to its source and its source-tied
+    # well, which holds the charge that a sample freezes
+    set terms {}
+    foreach device [find_devices column pfet gate hr] {
+        set name [flat_name xcol $device pfet]
+        lappend terms "abs(@$name\[cgs\]) + abs(@$name\[cgb\])"
+    }
+    lappend control "let gate_cap = [join $terms { + }]"
+    lappend written gate_cap
     lappend control "wrdata [file join $work op_$phase.txt] v(col) v(hr) v(hs) v(outr) [join $written]"
     write_deck op_$phase.sp "column chain, $phase operating point, $corner" $includes \
         [chain $probed $controls [format %.6f $fd_reset] [holders [dict get $phase_holders $phase]]] $control
@@ -374,8 +385,41 @@ dict for {phase controls} $phase_controls {
 }
 dict set figures switch_shift_mv [format %.6g $largest_shift]
 
+# FROZEN BUFFER NOISE
+# The track phase again, with the reset follower's output against the held
+# node as the output.
+set control [string map [list OUTPUT fr,hr DATA noise_frozen.txt LEVELS levels_frozen.txt] $noise_control]
+set circuit [chain [dict create pixel pixel_track column column_track] [dict get $phase_controls track] \
+    "dc [format %.6f $fd_reset] ac 1" [holders [dict get $phase_holders track]]]
+write_deck noise_frozen.sp "column chain, frozen buffer noise, $corner" {pixel_track.spice column_track.spice} $circuit $control
+set frozen_data [simulate noise_frozen.sp]
+set coupling [expr {[dict get $operating track gate_cap] / $hold_cap}]
+
+# NODE CAPACITANCES
+# The track phase with a 1 A AC current into one node at a time. At
+# probe_frequency the switch's resistance isolates the held node from the
+# line, and the follower's output resistance is far above the line's
+# reactance, so each node reads as its own capacitance.
+set node_caps {}
+foreach node {hr col} {
+    set circuit [chain [dict create pixel pixel_track column column_track] [dict get $phase_controls track] \
+        "dc [format %.6f $fd_reset]" [concat [holders [dict get $phase_holders track]] [list "iprobe 0 $node dc 0 ac 1"]]]
+    write_deck cap_$node.sp "column chain, capacitance of [string toupper $node], $corner" {pixel_track.spice column_track.spice} $circuit \
+        [list "ac lin 1 $probe_frequency $probe_frequency" \
+            "let node_cap = -1 / (2 * pi * $probe_frequency * imag(v($node)))" \
+            "wrdata [file join $work cap_$node.txt] node_cap"]
+    set row [read_row [simulate cap_$node.sp]]
+    set value [dict get $row node_cap]
+    if {$value <= 0} {
+        fail "[string toupper $node] reads $value F at [format %g $probe_frequency] Hz, not a capacitance"
+    }
+    dict set node_caps $node $value
+}
+
 set arguments [list noise --track [dict get $noise_data track] --read [dict get $noise_data read] \
-    --period $cds_period --band {*}$noise_band --temp $env(SIGNOFF_TEMP) --hold-cap $hold_cap --line-cap $line_cap]
+    --period $cds_period --band {*}$noise_band --temp $env(SIGNOFF_TEMP) --hold-cap $hold_cap \
+    --hold-node-cap [format %.6g [dict get $node_caps hr]] --line-node-cap [format %.6g [dict get $node_caps col]] \
+    --frozen $frozen_data --coupling [format %.6g $coupling]]
 lappend arguments {*}[group_argument track follower [gated pixel xpix nfet {fd}]]
 lappend arguments {*}[group_argument track select [resistors track select]]
 lappend arguments {*}[group_argument track load [gated column xcol nfet {nbias}]]

@@ -184,7 +184,17 @@ def noise(arguments):
         totals[phase] = integral(found.frequency, found.column("onoise_spectrum"), arguments.band, periods[phase])
         figures[f"noise_{phase}_uv"] = math.sqrt(totals[phase]) * 1e6
 
-    figures["read_noise_uv"] = math.sqrt(totals["track"] + totals["read"]) * 1e6
+    # The buffer's noise against its gate when a sample opens is frozen into
+    # the floating hold node's charge, through the buffer's gate capacitance
+    # over the hold capacitance (k). Both channels freeze their own sample,
+    # and the signal side is the mirror image of the reset side.
+    frozen = Spectra(arguments.frozen)
+    power = integral(frozen.frequency, frozen.column("onoise_spectrum"), arguments.band)
+    totals["frozen"] = 2 * arguments.coupling ** 2 * power
+    figures["noise_frozen_uv"] = math.sqrt(totals["frozen"]) * 1e6
+    figures["buffer_coupling"] = arguments.coupling
+
+    figures["read_noise_uv"] = math.sqrt(totals["track"] + totals["read"] + totals["frozen"]) * 1e6
 
     # The CDS weight counts the sampled kT/C of both hold capacitors, since
     # the weight averages 2 where the switch noise lies. Half is one capacitor.
@@ -192,10 +202,13 @@ def noise(arguments):
     thermal = BOLTZMANN * (arguments.temp + 273.15)
     figures["ktc_hand_uv"] = math.sqrt(thermal / arguments.hold_cap) * 1e6
 
-    # The switch sits between the hold capacitor and the line capacitance, so
-    # its noise divides between them. The hold capacitor keeps this share.
-    share = arguments.line_cap / (arguments.hold_cap + arguments.line_cap)
-    figures["ktc_line_uv"] = math.sqrt(thermal / arguments.hold_cap * share) * 1e6
+    # The switch sits between the held node and the line, so its noise
+    # divides between their capacitances, as the run measured them. The held
+    # node keeps this share.
+    share = arguments.line_node_cap / (arguments.hold_node_cap + arguments.line_node_cap)
+    figures["ktc_line_uv"] = math.sqrt(thermal / arguments.hold_node_cap * share) * 1e6
+    figures["hold_node_cap_pf"] = arguments.hold_node_cap * 1e12
+    figures["line_node_cap_pf"] = arguments.line_node_cap * 1e12
     return figures
 
 
@@ -219,7 +232,10 @@ def main():
     spectra.add_argument("--band", type=positive, nargs=2, required=True)
     spectra.add_argument("--temp", type=finite, required=True)
     spectra.add_argument("--hold-cap", type=positive, required=True)
-    spectra.add_argument("--line-cap", type=positive, required=True)
+    spectra.add_argument("--hold-node-cap", type=positive, required=True, help="held node capacitance in the run, F")
+    spectra.add_argument("--line-node-cap", type=positive, required=True, help="line capacitance in the run, F")
+    spectra.add_argument("--frozen", required=True, help="track-phase spectrum of the follower output against the held node")
+    spectra.add_argument("--coupling", type=positive, required=True, help="buffer gate capacitance over hold capacitance")
     spectra.add_argument("--group", action="append", default=[])
     arguments = parser.parse_args()
 

@@ -28,6 +28,8 @@ proc write_text {path text} {
     close $handle
 }
 
+set fd_floor 2.3                        ;# lowest FD that the column reads
+
 # TIME BASE
 # Row times are in us from the row's SEL edge, shifted by offset in the
 # decks. Through the preamble and the flush the pixel is selected and held
@@ -60,29 +62,162 @@ proc raised {start stop level} {
     return [list [at $start] 0 [at [expr {$start + $edge}]] $level [at $stop] $level [at [expr {$stop + $edge}]] 0]
 }
 
-# VDDPIX sits at the supply but for two low pulses in each listed row, at
-# the start of RST and at the park.
-proc vddpix_wave {{rows 0}} {
+# SEQUENCES ON THE TOP CELL
+# A sequence is a list of rows, each {start US row N stretch NAME}, where
+# start is the row's SEL edge in us from the first frame's, row the array
+# row it selects, and stretch a sample window (shr or shs) that lasts
+# stretch_us longer, pushing what follows it in its row along, or "". The
+# frame flushes give the first row start of each frame.
+
+# Start and end of a window of one row of a sequence, in us
+proc sequence_window {row name stretch_us} {
+    lassign [window $name] start stop
+    set stretch [dict get $row stretch]
+    if {$stretch ne ""} {
+        set point [lindex [window $stretch] 0]
+        if {$start > $point} {
+            set start [expr {$start + $stretch_us}]
+        }
+        if {$stop > $point} {
+            set stop [expr {$stop + $stretch_us}]
+        }
+    }
+    set row_start [dict get $row start]
+    return [list [expr {$row_start + $start}] [expr {$row_start + $stop}]]
+}
+
+proc wave {level windows} {
+    set points {}
+    foreach {start stop} $windows {
+        lappend points {*}[raised $start $stop $level]
+    }
+    return $points
+}
+
+# The waves of the whole sequence as PWL points, keyed sel0..3, rst0..3,
+# tx0..3, csel0..3, shr, shs, hold and vddpix. A frame flush raises RST of
+# every row with HOLD, SHR and SHS high and no row selected, and TX for its
+# last part (flush_tx). HOLD is released in each row, sits at the clamp
+# level through its reset sample and rises again after its signal sample
+# until the next row's release, or to the end of the run after the last
+# row. Both buses read at once: CSEL 0 and 1 in the first window, 2 and 3
+# in the second.
+proc sequence_waves {rows frames stretch_us} {
+    global timing edge
+    set flush [window flush]
+    set windows [dict create]
+    foreach name {shr shs rst0 rst1 rst2 rst3 tx0 tx1 tx2 tx3 sel0 sel1 sel2 sel3 csel0 csel1 csel2 csel3} {
+        dict set windows $name {}
+    }
+    set flush_tx [window flush_tx]
+    set fill [window fill]
+    set lows {}
+    foreach frame $frames {
+        lappend lows [list [expr {$frame + [lindex $fill 0]}] [expr {$frame + [lindex $fill 1]}]]
+        foreach name {shr shs rst0 rst1 rst2 rst3} {
+            dict lappend windows $name [expr {$frame + [lindex $flush 0]}] [expr {$frame + [lindex $flush 1]}]
+        }
+        foreach name {tx0 tx1 tx2 tx3} {
+            dict lappend windows $name [expr {$frame + [lindex $flush_tx 0]}] [expr {$frame + [lindex $flush_tx 1]}]
+        }
+    }
+    set release [hold_release]
+    set level "{vdd-[dict get $timing hold_drop]}"
+    set clamp_level "{vdd-[dict get $timing clamp_drop]}"
+    set low [dict get $timing vddpix_low]
+    set hold [held [expr {[dict get [lindex $rows 0] start] + $release}] $level]
+    set count [llength $rows]
+    lassign [dict get $timing csel] first second
+    for {set index 0} {$index < $count} {incr index} {
+        set row [lindex $rows $index]
+        set number [dict get $row row]
+        dict lappend windows sel$number {*}[sequence_window $row sel $stretch_us]
+        dict lappend windows rst$number {*}[sequence_window $row rst $stretch_us] {*}[sequence_window $row park $stretch_us]
+        dict lappend windows tx$number {*}[sequence_window $row tx $stretch_us]
+        foreach name {shr shs} {
+            dict lappend windows $name {*}[sequence_window $row $name $stretch_us] \
+                {*}[sequence_window $row precharge $stretch_us]
+        }
+        foreach window [list $first $second] columns {{0 1} {2 3}} {
+            set shift [expr {[lindex [sequence_window $row shs $stretch_us] 1] - [lindex [window shs] 1]}]
+            set start [expr {[dict get $window start] + $shift}]
+            foreach column $columns {
+                dict lappend windows csel$column $start [expr {$start + [dict get $window width]}]
+            }
+        }
+        lappend hold {*}[raised {*}[sequence_window $row clamp $stretch_us] $clamp_level]
+        lassign [sequence_window $row hold $stretch_us] hold_start
+        if {$index + 1 < $count} {
+            lappend hold {*}[raised $hold_start [expr {[dict get [lindex $rows [expr {$index + 1}]] start] + $release}] $level]
+        } else {
+            lappend hold [at $hold_start] 0 [at [expr {$hold_start + $edge}]] $level
+        }
+        foreach name {pulse park_pulse} {
+            lappend lows [sequence_window $row $name $stretch_us]
+        }
+    }
+    set vddpix [list 0 {{vdd}}]
+    foreach window [lsort -real -index 0 $lows] {
+        lassign $window start stop
+        lappend vddpix [at $start] {{vdd}} [at [expr {$start + $edge}]] $low \
+            [at $stop] $low [at [expr {$stop + $edge}]] {{vdd}}
+    }
+    set waves [dict create hold $hold vddpix $vddpix]
+    dict for {name list} $windows {
+        set pairs {}
+        foreach {start stop} $list {
+            lappend pairs [list $start $stop]
+        }
+        # Windows that overlap or touch become one, so the PWL only runs forward
+        set merged {}
+        foreach pair [lsort -real -index 0 $pairs] {
+            lassign $pair start stop
+            if {[llength $merged] > 0 && $start <= [lindex $merged end] + 2 * $edge} {
+                lset merged end [expr {max([lindex $merged end], $stop)}]
+            } else {
+                lappend merged $start $stop
+            }
+        }
+        set level [expr {[string match tx* $name] ? [dict get $timing vtxh] : "{vdd}"}]
+        dict set waves $name [concat 0 0 [wave $level $merged]]
+    }
+    return $waves
+}
+
+# VDDPIX sits at the supply but for the fill of each listed flush (by its
+# start, the first frame's flush if none is given) and two low pulses in
+# each listed row, at the start of RST and at the park.
+proc vddpix_wave {{rows 0} {flushes ""}} {
     global timing edge
     set low [dict get $timing vddpix_low]
-    set points [list 0 {{vdd}}]
+    lassign [window flush] flush_start
+    lassign [window fill] fill_start fill_stop
+    set windows {}
+    foreach flush [expr {$flushes eq "" ? $flush_start : $flushes}] {
+        set shift [expr {$flush - $flush_start}]
+        lappend windows [list [expr {$fill_start + $shift}] [expr {$fill_stop + $shift}]]
+    }
     foreach row $rows {
         set shift [expr {$row * [dict get $timing row_us]}]
         foreach name {pulse park_pulse} {
             lassign [window $name] start stop
-            set start [expr {$start + $shift}]
-            set stop [expr {$stop + $shift}]
-            lappend points [at $start] {{vdd}} [at [expr {$start + $edge}]] $low \
-                [at $stop] $low [at [expr {$stop + $edge}]] {{vdd}}
+            lappend windows [list [expr {$start + $shift}] [expr {$stop + $shift}]]
         }
+    }
+    set points [list 0 {{vdd}}]
+    foreach window [lsort -real -index 0 $windows] {
+        lassign $window start stop
+        lappend points [at $start] {{vdd}} [at [expr {$start + $edge}]] $low \
+            [at $stop] $low [at [expr {$stop + $edge}]] {{vdd}}
     }
     return $points
 }
 
 # HOLD is high from the start of the deck until its release in the first
-# row, and again from the end of each listed row's signal sample. With open
-# set it stays high after the last row. Its high level is hold_drop under
-# the supply.
+# row, clamp_drop under the supply through each listed row's reset sample
+# (the clamp window), and high again from the end of its signal sample.
+# With open set it stays high after the last row. Its high level is
+# hold_drop under the supply.
 proc hold_release {} {
     global timing
     lassign [window hold] start stop
@@ -94,8 +229,11 @@ proc hold_wave {{rows 0} {open 0}} {
     set level "{vdd-[dict get $timing hold_drop]}"
     lassign [window hold] start stop
     set points [held [hold_release] $level]
+    lassign [window clamp] clamp_start clamp_stop
+    set clamp_level "{vdd-[dict get $timing clamp_drop]}"
     foreach row $rows {
         set shift [expr {$row * [dict get $timing row_us]}]
+        lappend points {*}[raised [expr {$clamp_start + $shift}] [expr {$clamp_stop + $shift}] $clamp_level]
         if {$open && $row == [lindex $rows end]} {
             lappend points [at [expr {$start + $shift}]] 0 [at [expr {$start + $shift + $edge}]] $level
         } else {
@@ -179,6 +317,18 @@ proc probed_copy {text cell nets copy} {
     return [list $ports [join [list ".subckt $copy [join [concat $ports $nets]]" {*}$body .ends] \n]]
 }
 
+# The top cell with the listed inner nets brought out as ports after its
+# own, which must be the ones that the top-level benches drive.
+proc top_copy {netlist probes} {
+    lassign [probed_copy $netlist meadow_top $probes meadow_top_probed] ports text
+    set expected {vdd vddpix vss ibias ibus sel[0] sel[1] sel[2] sel[3] rst[0] rst[1] rst[2] rst[3]
+        tx[0] tx[1] tx[2] tx[3] shr shs hold csel[0] csel[1] csel[2] csel[3] outr_b outs_b outr_t outs_t}
+    if {[lrange $ports 0 end] ne [lrange $expected 0 end]} {
+        error "the meadow_top ports are [string toupper $ports], not the [llength $expected] that the bench drives"
+    }
+    return [list $ports $text]
+}
+
 # Each cell of the dict gets its probed copy as text, and as order its
 # ports followed by the probed nets. The copy's ports must be exactly the
 # ones the bench drives.
@@ -202,6 +352,13 @@ proc cell_copies {netlist cells} {
         dict set cells $cell text $text
     }
     return $cells
+}
+
+# ngspice reads nf[22] in a vector name as an index, so bracketed nets
+# are spelt nf_22 in a bench's copy. Decks connect ports by position.
+proc vector_safe {text} {
+    regsub -all {\[([0-9]+)\]} $text {_\1} text
+    return $text
 }
 
 # RUNS

@@ -29,6 +29,7 @@ set work $env(SIGNOFF_DIR)
 
 # ROW WINDOWS
 lassign [window flush] flush_start flush_end
+lassign [window flush_tx] flush_tx_start flush_tx_end
 lassign [window rst] rst_start rst_end
 lassign [window sel] sel_start sel_end
 lassign [window tx] tx_start tx_end
@@ -43,7 +44,7 @@ set clamp [dict get [source [file join $root build sizing sizes.tcl]] clamp]
 lassign [window park] park_start park_end
 set rst_wave [concat [held $flush_end {{vdd}}] [raised $rst_start $rst_end {{vdd}}] \
     [raised $park_start $park_end {{vdd}}]]
-set tx_wave [concat [raised $flush_start $flush_end $vtxh] [raised $tx_start $tx_end $vtxh]]
+set tx_wave [concat [raised $flush_tx_start $flush_tx_end $vtxh] [raised $tx_start $tx_end $vtxh]]
 set sel_wave [concat [held $flush_end {{vdd}}] [raised $sel_start $sel_end {{vdd}}]]
 set load_wave [concat [held $flush_end $load_current] [raised $sel_start $sel_end $load_current]]
 

@@ -69,14 +69,6 @@ proc row_windows {name rows} {
     return $pairs
 }
 
-proc wave {level windows} {
-    set points {}
-    foreach {start stop} $windows {
-        lappend points {*}[raised $start $stop $level]
-    }
-    return $points
-}
-
 # Each sample window of a row, then the precharge that returns both hold
 # capacitors to the held line after the row's reads.
 proc sample_windows {name} {
@@ -96,12 +88,15 @@ proc rst_wave {row} {
 }
 
 proc tx_wave {row} {
-    global flush_start flush_end vtxh second_flush
-    return [wave $vtxh [concat $flush_start $flush_end [row_windows tx $row] $second_flush]]
+    global vtxh second_flush
+    lassign [window flush] flush_start
+    lassign [window flush_tx] start stop
+    set shift [expr {[lindex $second_flush 0] - $flush_start}]
+    return [wave $vtxh [concat $start $stop [row_windows tx $row] [expr {$start + $shift}] [expr {$stop + $shift}]]]
 }
 
 set hold_points [hold_wave {0 1} 1]
-set vddpix_points [vddpix_wave {0 1}]
+set vddpix_points [vddpix_wave {0 1} [list [lindex [window flush] 0] [lindex $second_flush 0]]]
 
 # CASES
 # Each case is {photocurrent of row 0, of row 1, forced line level or ""}.

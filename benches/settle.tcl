@@ -47,15 +47,10 @@ for {set column 0} {$column < $columns} {incr column} {
         lappend probes xarray_xr${row}c${column}_pd
     }
 }
-if {[catch {probed_copy $netlist meadow_top $probes meadow_top_probed} result]} {
+if {[catch {top_copy $netlist $probes} result]} {
     fail $result
 }
 lassign $result ports text
-set expected {vdd vddpix vss ibias ibus sel[0] sel[1] sel[2] sel[3] rst[0] rst[1] rst[2] rst[3]
-    tx[0] tx[1] tx[2] tx[3] shr shs hold csel[0] csel[1] csel[2] csel[3] outr_b outs_b outr_t outs_t}
-if {[lrange $ports 0 end] ne [lrange $expected 0 end]} {
-    fail "the meadow_top ports are [string toupper $ports], not the [llength $expected] that the bench drives"
-}
 
 proc metered_copy {text columns} {
     set lines {}
@@ -105,9 +100,7 @@ if {[catch {metered_copy [string tolower $text] $columns} result]} {
 }
 lassign $result metered found
 
-# ngspice reads nf[22] in a vector name as an index, so bracketed nets are
-# spelt nf_22 in the copy. The deck connects the ports by position.
-regsub -all {\[([0-9]+)\]} $metered {_\1} metered
+set metered [vector_safe $metered]
 write_text [file join $work meadow_top_probed.spice] $metered
 set order [concat $ports $probes]
 for {set column 0} {$column < $columns} {incr column} {
@@ -124,63 +117,18 @@ set rows {
     {row 1 bright 0 stretch shr}
     {row 2 bright 1 stretch shs}
 }
-set starts {}
 set start 0.0
+set sequence {}
 foreach item $rows {
-    lappend starts $start
+    lappend sequence [dict create start $start row [dict get $item row] stretch [dict get $item stretch]]
     set start [expr {$start + $row_us + ([dict get $item stretch] eq "" ? 0 : $stretch_us)}]
 }
 set stop_us [expr {$start + [hold_release]}]
+set waves [sequence_waves $sequence {0.0} $stretch_us]
 
-# Start and end of a window of one row, in us from the first SEL edge
 proc row_window {index name} {
-    global rows starts stretch_us
-    set item [lindex $rows $index]
-    set row_start [lindex $starts $index]
-    lassign [window $name] start stop
-    set stretch [dict get $item stretch]
-    if {$stretch ne ""} {
-        set point [lindex [window $stretch] 0]
-        if {$start > $point} {
-            set start [expr {$start + $stretch_us}]
-        }
-        if {$stop > $point} {
-            set stop [expr {$stop + $stretch_us}]
-        }
-    }
-    return [list [expr {$row_start + $start}] [expr {$row_start + $stop}]]
-}
-
-proc wave {level windows} {
-    set points {}
-    foreach {start stop} $windows {
-        lappend points {*}[raised $start $stop $level]
-    }
-    return $points
-}
-
-# WAVES
-# The flush raises TX and RST of every row with HOLD, SHR and SHS high and
-# no row selected. HOLD is released in each row and rises again after its
-# signal sample until the next row's release.
-set release [hold_release]
-set hold_level "{vdd-[dict get $timing hold_drop]}"
-set hold_points [held $release $hold_level]
-set samples {shr {} shs {}}
-set vddpix_points [list 0 {{vdd}}]
-set low [dict get $timing vddpix_low]
-for {set index 0} {$index < [llength $rows]} {incr index} {
-    lassign [row_window $index hold] hold_start
-    set next [expr {$index + 1 < [llength $rows] ? [lindex $starts [expr {$index + 1}]] : $stop_us - $release}]
-    lappend hold_points {*}[raised $hold_start [expr {$next + $release}] $hold_level]
-    foreach name {shr shs} {
-        dict lappend samples $name {*}[row_window $index $name] {*}[row_window $index precharge]
-    }
-    foreach name {pulse park_pulse} {
-        lassign [row_window $index $name] start stop
-        lappend vddpix_points [at $start] {{vdd}} [at [expr {$start + $edge}]] $low \
-            [at $stop] $low [at [expr {$stop + $edge}]] {{vdd}}
-    }
+    global sequence stretch_us
+    return [sequence_window [lindex $sequence $index] $name $stretch_us]
 }
 
 set lines [list "* settling of the four columns, $corner" \
@@ -191,25 +139,17 @@ if {$default_gmin} {
     lappend lines ".option gmin=1e-12"
 }
 lappend lines "vdd vdd 0 {vdd}" \
-    "vpix vddpix 0 [pwl $vddpix_points]" \
-    "vhold hold 0 [pwl $hold_points]" \
+    "vpix vddpix 0 [pwl [dict get $waves vddpix]]" \
+    "vhold hold 0 [pwl [dict get $waves hold]]" \
     "iibias vdd ibias $reference_current" \
     "iibus ibus 0 $bus_reference_current"
 foreach name {shr shs} {
-    lappend lines "v$name $name 0 [pwl [wave {{vdd}} [concat $flush_start $flush_end [dict get $samples $name]]]]"
+    lappend lines "v$name $name 0 [pwl [dict get $waves $name]]"
 }
 for {set row 0} {$row < 4} {incr row} {
-    set sel {}
-    set rst [list $flush_start $flush_end]
-    set tx [list $flush_start $flush_end]
-    if {$row < [llength $rows]} {
-        set sel [row_window $row sel]
-        lappend rst {*}[row_window $row rst] {*}[row_window $row park]
-        lappend tx {*}[row_window $row tx]
+    foreach name {sel rst tx} {
+        lappend lines "v$name$row $name$row 0 [pwl [dict get $waves $name$row]]"
     }
-    lappend lines "vsel$row sel$row 0 [pwl [concat 0 0 [wave {{vdd}} $sel]]]" \
-        "vrst$row rst$row 0 [pwl [wave {{vdd}} $rst]]" \
-        "vtx$row tx$row 0 [pwl [wave $vtxh $tx]]"
 }
 
 set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold]

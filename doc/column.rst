@@ -29,8 +29,11 @@ One row takes 10 us. The times below are from the rising edge of SEL and are own
    * - sample the reset level
      - SHR high
      - 1.1 to 3.1
+   * - catch an overexposed line
+     - HOLD at VDD - 2.3 V
+     - 1.1 to 3.15
    * - transfer
-     - TX at VTXH (2.65 V)
+     - TX at VTXH (2.55 V)
      - 3.2 to 4.2
    * - sample the signal level
      - SHS high
@@ -48,7 +51,7 @@ One row takes 10 us. The times below are from the rising edge of SEL and are own
      - SHR and SHS high
      - 9.0 to 10.4
 
-The frame flush raises TX and RST of every row together, with HOLD, SHR and SHS high and no row selected, 2 us before row 0. The held line keeps a selected follower from carrying FD up (design review D1 and F1), the park keeps a deselected one from doing so (G1), and the precharge makes each sample start from the same level, so the 1.1 % coupling between the hold nodes leaves no memory of the previous row (D3).
+The frame flush raises RST of every row from 2 us to 1 us before row 0, with HOLD, SHR and SHS high and no row selected. TX is high from its start to 0.01 us before its end, and VDDPIX is low from 1.5 to 1.2 us before row 0, so each photodiode is first flooded to 1 V through FD and then spills to the barrier for 0.2 us, which leaves the same bias charge in every pixel whatever its history (readout note). The held line keeps a selected follower from carrying FD up (design review D1 and F1), the park keeps a deselected one from doing so (G1), and the precharge makes each sample start from the same level, so the 1.1 % coupling between the hold nodes leaves no memory of the previous row (D3).
 
 Floorplan
 ---------

@@ -255,4 +255,85 @@ The column testbench and the rows bench were run on the extracted pixel and colu
 
 The first and second rows are full scale above each row's own dark level. The forced line moved the dark row by at most 0.002 mV at every crossing. The row sequence holds everywhere: no device passes 5.05 V, a dark row after a full-scale row reads as after a dark row, and the first row after the flush reads within 0.32 % of the second (ff_hot). The column bench carries the drawn NBIAS filter and the bus loads. Its read noise reaches 140.6 uV at ss_hot_rc_low and 137.9 uV at ff_hot, above the 136.0 uV of the sign-off corners and under the 150 uV goal, and the line at FD = 2.3 V falls to 0.697 V at fs, below its goal as at the sign-off corners. The unselected photodiode figure (0.24 to 0.44 mV) misses its 0.1 mV goal at every crossing, as at the sign-off corners (design review D4).
 
-The settle, readout and offset benches and the top level are not built yet, so their crossings stand in the pending list.
+The tables of this section and the pixel section were run before the fill and spill flush, the reset sample clamp and VTXH at 2.55 V (readout note). Of them only the pixel bench at ff, 85 C, 4.5 V has been run again (barrier margin 0.229 V). The settle bench has not been run at the crossings, and the offset bench is not built. These stand in the pending list.
+
+Readout
+-------
+
+The readout bench was run on the extracted top cell at every crossing on 2026-12-23 with ``signoff sim signoff/crossings.toml readout``, after the fill and spill flush, the reset sample clamp and VTXH at 2.55 V. Each figure is the worst column.
+
+.. list-table:: Readout bench at the crossings
+   :header-rows: 1
+
+   * - Corner
+     - Swing (V)
+     - Nonlinearity (%)
+     - Chain noise (uV)
+     - Overexposed over full scale
+     - Crosstalk (mV)
+     - Highest device voltage (V)
+   * - tt
+     - 0.810
+     - 1.52
+     - 145.2
+     - 1.104
+     - 3.35
+     - 5.42
+   * - ss_cold
+     - 0.793
+     - 1.56
+     - 126.4
+     - 0.978
+     - 2.33
+     - 5.54
+   * - ff_hot
+     - 0.826
+     - 1.47
+     - 160.2
+     - 1.198
+     - 3.54
+     - 5.29
+   * - ff_hot_low
+     - 0.755
+     - 1.25
+     - 159.8
+     - 0.895
+     - 4.28
+     - 4.80
+   * - tt_low
+     - 0.737
+     - 1.30
+     - 144.9
+     - 0.792
+     - 4.02
+     - 4.92
+   * - sf
+     - 1.017
+     - 1.60
+     - 145.3
+     - 1.177
+     - 2.17
+     - 5.33
+   * - fs
+     - 0.772
+     - 1.55
+     - 145.2
+     - 1.026
+     - 3.94
+     - 5.45
+   * - ss_hot_rc_low
+     - 0.786
+     - 1.51
+     - 162.3
+     - 1.095
+     - 4.26
+     - 5.33
+   * - ff_cold_rc_high
+     - 0.826
+     - 1.54
+     - 124.9
+     - 1.091
+     - 1.23
+     - 5.47
+
+Two weaknesses show only at the crossings. At ss, -40 C the pixel follower's gate to drain reaches 5.54 V at 100 times full scale, over the 5.5 V that every bench holds at its own corners, because FD follows the forward-biased photodiode further below 0 V in the cold. At a 4.5 V supply the overexposed pixels read 0.79 (tt) and 0.90 (ff, 85 C) of full scale, because the clamp follows VDD down while the signal does not shrink with it, as the sizing code's clamp table warns at that crossing. Both are design review cases J6 and J7. The image lag stays under 0.05 %, the first row within 0.55 % of a later one, and the dark row after a full-scale row within 0.33 mV at every crossing.

@@ -24,13 +24,13 @@ The architecture plan had one review before any design work. The reviewers had n
      - high
      - MSF gate area is at least 10 um2. The column load is long, with gm well under the follower's, and the mirror gate lines are filtered below 10 kHz or their noise is counted. Read noise is one CDS-weighted integral of the held-node spectrum from 1 Hz to 10 GHz plus the read-phase buffer and bus term.
      - Static-column .noise at ss_hot with the 4 sin²(πfT) weight, printed per contributor, then readout.read_noise_uv at three corners.
-     - MSF is drawn at 2.5/4.0 um (10 um2). The column bench gives 112 to 136 uV over the three corners with the drawn NBIAS filter and bus loads (read noise budget note, sign-off run of 2026-12-23), under the 150 uV goal, but without the frozen buffer noise of case E2. The read noise row waits for the readout bench and stands in the pending list.
+     - MSF is drawn at 2.5/4.0 um (10 um2). The column chain gives 128 to 158 uV over the three corners with the drawn NBIAS filter, the bus loads and the frozen buffer noise of case E2 (read noise budget note, sign-off run of 2026-12-23), which misses the 150 uV goal at ss_hot. With the photodiode reset noise the readout bench reads 536 to 775 uV (case C3). The read noise row stands in the pending list with these figures.
    * - R3
      - FD from 2.8 to 3.8 V through a follower gain of 0.78 to 0.84 and a PMOS buffer with its well at VDD (gain 0.80) gives 0.65 V at the bus, 19 % short of 0.8 V.
      - high
      - FD swings from its reset level (about 3.7 V) down to about 2.3 V, above the TX barrier. Each PMOS follower has its own n-well tied to its source (gain about 0.98), with the wells in ABBA order. The headroom table is redone from simulated levels.
      - DC sweep of FD through pixel, column and bus at three corners, printing dOUT/dFD and the lowest line voltage, then readout.swing_v.
-     - Not built yet (column block). It stands in the pending list.
+     - Open. The column testbench gives dOUT/dFD of 0.72 to 0.76 and the readout bench a swing of 0.787 V at ss_hot (0.810 V at tt, 0.826 V at ff_cold) in the sign-off run of 2026-12-23. The transfer is concave and the line runs under the load's 0.8 V at the top of the sweep (readout note). The swing row stands in the pending list.
    * - R4
      - The offset budget left out the pixel. TX turn-off charge and RST mismatch give a dark pedestal sigma of 1.6 to 4 mV per pixel at the output, and each seed read only one pixel per column.
      - high
@@ -42,7 +42,7 @@ The architecture plan had one review before any design work. The reviewers had n
      - high
      - Every simulation runs with gmin = 1e-15. The settling error is taken against a line fitted to the held value from 10 to 20 us and extrapolated back to 2 us, so leakage drift cancels.
      - Settle bench on the nominal design at ss_hot, under 0.2 mV. The same bench at default gmin is kept as a test case of the bench.
-     - Closed. The settle bench reads 0.05 to 0.10 mV at ss_hot on the extracted top, against the 0.2 mV of its goals, and its default-gmin case (bench settle_gmin) reads 0.059 to 0.074 mV there, because the fitted line takes the drift out (settling note, sign-off run of 2026-12-23).
+     - Closed. The settle bench reads 0.03 to 0.07 mV at ss_hot on the extracted top, against the 0.2 mV of its goals, and its default-gmin case (bench settle_gmin) reads 0.037 to 0.045 mV there, because the fitted line takes the drift out (settling note, sign-off run of 2026-12-23).
    * - R6
      - When CS starts low (first row after power-up) the follower pulls the line up and the weak load never slews, so mirror_w_tenth_settle shows only 0.08 mV of error. After a dark row it shows 153 mV.
      - high
@@ -60,13 +60,13 @@ The architecture plan had one review before any design work. The reviewers had n
      - medium
      - Each bus reads one column at a time and both buses read at once. Row time is 10 us, and every CSEL window ends at least 1 us before the next SEL edge.
      - The readout bench fails on any CSEL window that overlaps SHR or SHS, and compares column 3 with column 1.
-     - The readout bench is not built yet. It stands in the pending list.
+     - Closed for the overlap (0 us at every corner). Column 3 reads 2.1 to 4.2 mV under column 1 in the dark (sign-off run of 2026-12-23), against a 1 mV goal, with no cause found yet. The goal stands in the pending list.
    * - R9
      - At 3 to 30 times full scale ngspice stops with "timestep too small" at the PD. At 100 times full scale the pixel reads black because FD leaks during the reset sample.
      - medium
      - Overexposure cases at 3, 10 and 100 times full scale must converge and read at or above full scale. A column clamp or a TX low level that drains excess charge is left to the design.
      - Readout overexposure cases, printed as figures and listed as misses until they pass.
-     - The readout bench is not built yet. It stands in the pending list.
+     - Closed. The pixel read black (-0.8 mV) at 10 and 100 times full scale. HOLD now holds the line hold at 2.3 V under VDD through each reset sample, which catches the line, and the readout bench reads 1.07 to 1.42 times full scale at 3, 10 and 100 times (goal readout_overexposed, sign-off run of 2026-12-23). The clamp went to its own review (K1 to K7 below).
    * - R10
      - A hold capacitor array ringed by full 7.75 um dummy units needs at least 25.2 um, more than the 20 um column.
      - medium
@@ -112,7 +112,7 @@ These three cases were raised by reading the architecture plan and the specifica
      - high
      - The photodiode reset noise is counted in read noise and dynamic range. Any binding row that then misses stays listed as unmet.
      - Pixel testbench figures pixel.pd_cap_ff, pixel.pd_noise_e and pixel.pd_noise_col_uv at each corner, then the readout bench.
-     - Holds. The pixel testbench gives 570 to 800 uV rms at the column line over the three corners (CI run of 2026-12-22), which alone is several times the 150 uV of the read noise row. The readout bench is not built yet and must add this noise to read noise and dynamic range. Both rows stay in the pending list, expected to miss.
+     - Holds. The readout bench adds the photodiode reset noise (kT/C of the extracted photodiode, an estimate) at its measured conversion gain, 520 to 759 uV at the output, and reads 536 to 775 uV of read noise and 60.2 to 65.4 dB of dynamic range (sign-off run of 2026-12-23). Both rows stand in the pending list for the photodiode noise study.
 
 Cases found while checking them
 -------------------------------
@@ -138,7 +138,7 @@ Cases found while checking them
      - low
      - The hand value takes the node capacitances from the run.
      - Goal column_ktc_ratio in the sign-off configuration.
-     - Open, listed in the pending list with its figure.
+     - Closed. The column testbench measures the held node (1.47 pF) and the line (2.04 pF) with a 10 GHz AC current in the track phase, and the hand value with them is 40.4 uV against 40.6 uV from the noise run at tt (ratio 1.005, sign-off run of 2026-12-23).
 
 Review of the amended column and pixel
 --------------------------------------
@@ -166,7 +166,7 @@ The amendments made while building the column (VTXH at 2.65 V, a standing curren
      - high
      - The column testbench adds the frozen term. A smaller k (buffer well on VDD, or less gate area with the offset budget moved elsewhere) needs its own study.
      - The column testbench, then the readout bench.
-     - Open. Listed with the column noise goal in the pending list.
+     - Counted. The column testbench adds the buffer noise of FR against HR in the track phase times k (the buffer gate's cgs and cgb over 1 pF, 1.14 to 1.19) for both channels, 63 to 81 uV, and the column chain reads 128 to 158 uV (sign-off run of 2026-12-23). The goal misses at ss_hot and stands in the pending list. A smaller k needs its own study.
    * - E3
      - The load's gm is 0.72 of the follower's, not well under it, and the load gives 52 to 55 uV against 40 uV budgeted for load and reference together. An unfiltered reference adds 133 to 139 uV. A pole under 10 kHz needs a large series resistor.
      - medium
@@ -214,7 +214,7 @@ The plan's second round of review (F1 to F4) came after the pixel, the array and
      - high
      - HOLD keeps the line at a clamp level until 0.5 us into RST, and RST ends after the line has come down.
      - Rows bench cases bright_dark and dark_dark, and the forced-line cases, with the device voltage figure over the whole sequence.
-     - Closed. dark_after_bright 0.00001 mV at worst, forced line within 0.003 mV, highest device voltage 5.049 V (sign-off run of 2026-12-23).
+     - Closed. dark_after_bright 0.00001 mV at worst, forced line within 0.003 mV, highest device voltage 5.050 V (sign-off run of 2026-12-23).
    * - F2
      - With SEL low through the frame flush the line sits at 0 V before row 0, FD peaks at 6.7 to 7.3 V and full scale reads 57 to 146 mV.
      - high
@@ -232,7 +232,7 @@ The plan's second round of review (F1 to F4) came after the pixel, the array and
      - low
      - The bound and the photodiode noise study.
      - The readout bench and the photodiode noise study.
-     - Not built yet, listed under the read noise and dynamic range rows.
+     - Built in the readout bench: the bound is 64.0, 63.0 and 65.6 dB at tt, ss_hot and ff_cold, set by FD, beside a dynamic range of 60.2 to 65.4 dB (sign-off run of 2026-12-23). The noise study is still to come and stands under the rows.
 
 Review of the held line and the flushed reset
 ---------------------------------------------
@@ -254,19 +254,19 @@ Before the hold device was drawn, the held line and the flushed reset went to a 
      - high
      - FD is parked after each read. RST pulses again from 6.6 to 6.7 us while VDDPIX is low from 6.6 to 6.8 us, so FD is left near 1 V and the follower is off when SEL falls. The row table checks that the park pulse starts after HOLD is up, that RST falls before VDDPIX returns and that the park ends before the next row.
      - Rows bench device voltage figure over two rows and a second frame flush (row device_voltage_rows, at most 5.5 V). Sizing row table checks.
-     - Closed. The highest device voltage on the extracted cells is 5.049 V (gate to bulk of the column select at the CSEL edge), sign-off run of 2026-12-23.
+     - Closed. The highest device voltage of the rows bench on the extracted cells is 5.050 V (gate to drain of the column select at the CSEL edge), sign-off run of 2026-12-23.
    * - G2
      - The kit's photodiode model stops ngspice with "timestep too small" at 0.1 V of forward bias (its sidewall term), so a pixel that keeps its light after the transfer, or an overexposed one, cannot be simulated.
      - medium
      - In the bench's copy only, split the photodiode into the kit diode with zero perimeter and a linear sidewall capacitor, checked once against the extracted diode.
      - The readout bench's overexposure cases.
-     - Open. The rows bench turns the light off at each row's transfer. The overexposure cases come with the readout bench and are listed there.
+     - Closed. The readout bench splits every photodiode this way. Its AC check gives 0.002 % of error at the full-scale level, and the overexposed cases converge at every corner with the photodiode at about -0.4 V (sign-off run of 2026-12-23).
    * - G3
      - A check that the line has settled within 1 mV before RST ends fails at every corner whatever the clamp does, because the soft reset is still raising FD by 0.13 to 0.31 mV/ns when RST ends and RST's fall drags FD down by about 40 mV.
      - low
      - The sizing code checks the settling of the fall that the HOLD release causes, as slew plus time constants against the time left in RST, and the samples themselves are left to the settle bench.
      - Sizing line hold table (every corner passes with 0.08 us or more to spare). The settle bench.
-     - Closed for the sizing check. The settle bench is not built yet and is listed.
+     - Closed. The sizing check passes, and the settle bench holds both samples within 0.1 mV of their fitted lines at 2 us on the extracted top.
    * - G4
      - HOLD rising as SHS falls moved the held signal by 6.5 mV with 50 ns edges (0.75 mV with 10 ns edges).
      - low
@@ -331,3 +331,188 @@ The park (G1) and the precharge (D3) went to a second reviewer who had no part i
      - Closed. On the extracted column the follower source was already within 0.4 mV at 9.49 us with the 0.5 us precharge, because the buffer's gate carries it up with HS, and the two reads agreed within 0.002 mV. The longer window was taken anyway, for the overexposed rows that cannot be simulated yet (G2).
 
 The reviewer found no device above the supply with the park at any corner or crossing (FD at most 4.07 V, against 5.68 V without the park), parked FDs staying between 0.90 and 1.18 V until the next flush, the park moving unread photodiodes by at most 3 uV against a deck without it, and no change above 0.01 mV in a read that runs during the park. It also reports a frame-to-frame lag outside these amendments: a pixel read at full scale reads 13 to 22 mV high when dark in the next frame, with or without the park, because the 1 us flush does not empty the photodiode to the level a dark row leaves. That belongs to the image lag figure of the readout bench and is listed there. It did not check the extracted layout, mismatch, noise, the second column on a bus, finite driver impedance or real current sources.
+
+Cases found with the readout bench
+----------------------------------
+
+.. list-table:: Cases found on the extracted top cell with the readout bench
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - J1
+     - With the 1 us TX flush a dark pixel read about 25 mV over the line through the lit points at tt, and the first step of the sweep had 0.78 of the fitted gain, so the plan's swing definition gave no swing at all. The photodiode settles to the barrier in weak inversion, and a dark one goes on settling through its own transfer while a lit one ends it at a fixed level. A 0.1 us TX flush made it worse (37 mV).
+     - high
+     - A fill and spill flush. VDDPIX is low for 0.3 us with RST and TX high, which floods every photodiode to 1 V, and TX stays up only 0.2 us after VDDPIX is back, which leaves a bias charge of about 0.15 V of FD. The architecture change went to its own review (L1 to L7 below).
+     - Readout bench sweep and lag, pixel testbench low-light conversion gain. Sizing row table checks of the fill and spill windows.
+     - Closed for the knee and the lag. The pixel testbench's low-light gain went from 15.8 to 17.8 uV/e- against 17.9 over the sweep, and the image lag is 0.003 to 0.016 % (sign-off run of 2026-12-23). The swing and nonlinearity rows still miss on the concave transfer of J3.
+   * - J2
+     - The first row after the DC solution reads 2 to 3 mV under the same row a frame later, at every corner.
+     - low
+     - The bench runs one dark row with its own flush first and does not read it.
+     - Readout bench.
+     - Closed.
+   * - J3
+     - The transfer is concave. The incremental gain falls from 1.09 of the fitted gain to 0.80 (ss_hot) to 0.88 (ff_cold) over the sweep, so the swing is 0.787 V at ss_hot and the nonlinearity 1.51 to 1.55 %.
+     - high
+     - None yet. The line nears the load's 0.8 V at the top of the sweep (goal column_line_min) and FD's junction capacitance grows as FD falls. The load's headroom and the bias charge are the levers.
+     - Rows swing and nonlinearity.
+     - Open, listed with the figures.
+   * - J4
+     - Column 3 reads 2.1 to 4.2 mV under column 1 in the dark and about 2 % lower at full scale. Columns 0 and 2 agree within 0.8 mV.
+     - medium
+     - None yet. The bus settles within the read window for both, so the difference is in the held values.
+     - Goal readout_column31.
+     - Open, listed.
+   * - J5
+     - A dark column beside three bright ones reads 2.0 to 3.9 mV low. The shared NBIAS line moves by a few mV with the light, and a bright line that falls between the two samples kicks it (K2).
+     - medium
+     - None yet. A larger filter capacitor at NBIAS, or a cascode on each load, would cut the kick.
+     - Goal readout_crosstalk.
+     - Open, listed.
+
+The readout bench at the crossings (corner crossings note) added two cases.
+
+.. list-table:: Cases found at the crossings with the readout bench
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - J6
+     - At ss, -40 C, 100 times full scale takes FD with the forward-biased photodiode far enough under 0 V that the pixel follower's gate to drain reaches 5.54 V.
+     - medium
+     - None yet. A low level of RST a little above 0 V would drain the excess through the reset device and hold FD near 0 V, but it must not lift a parked FD.
+     - Readout bench at the crossing ss_cold.
+     - Open. It holds 5.47 V at the sign-off corners.
+   * - J7
+     - At a 4.5 V supply the overexposed pixels read 0.79 (tt) and 0.90 (ff, 85 C) of full scale, because the clamp level follows VDD down.
+     - medium
+     - None yet. A level between a fixed one and one that follows VDD would keep both margins (K1).
+     - Readout bench at the crossings tt_low and ff_hot_low, sizing clamp table.
+     - Open. It holds 1.07 and more at the sign-off corners.
+
+Review of the reset sample clamp
+--------------------------------
+
+Before the clamp was adopted, the proposal (HOLD at a fixed 2.6 V through each reset sample, no layout change) went to a reviewer who had no part in it and was given only the requirements, the plan and the proposal. The reviewer worked by hand and ran no simulation.
+
+.. list-table:: Findings on the reset sample clamp
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - K1
+     - A fixed level does not follow the line's reset level with the supply. At 4.5 V the margin falls to about 0.1 V at tt, the clamp then shares the line with the follower during the reset sample, and about 0.2 mV of FD reset noise survives CDS.
+     - high
+     - The level follows VDD (2.3 V under it), and the sizing code holds it 0.4 V under the line's reset level and above the line's swing at every locked corner, printing the crossing. With 2.1 V under VDD the pixel testbench's FD step case read 2.3 mV, which showed the same sharing, so the level was taken lower.
+     - Sizing clamp table. Pixel testbench fd_step_mv (0.23 to 0.31 mV, goal 0.5 mV).
+     - Closed.
+   * - K2
+     - An overexposed line held at the clamp falls to 0 V after HOLD drops, between the other columns' two samples, and kicks the shared NBIAS line, which moves their signal samples by a few mV.
+     - medium
+     - A case in the readout bench: a dark column beside three bright columns against the dark frame.
+     - Goal readout_crosstalk.
+     - Open. The case reads 2.0 to 3.9 mV, with the neighbours at full scale as well as overexposed, so the kick is there without the clamp (J5).
+   * - K3
+     - At 100 times full scale FD follows the photodiode to about -0.4 V, which puts the follower's gate to drain near 5.4 V.
+     - medium
+     - The device voltage figure of the readout bench covers every row with overexposure.
+     - Row device_voltage_readout.
+     - Closed. The highest voltage is 5.47 V at ff_cold (sign-off run of 2026-12-23), under 5.5 V.
+   * - K4
+     - If HOLD falls with SHR, its edge reaches the reset sample.
+     - low
+     - HOLD's clamp window ends 0.05 us after SHR, before TX.
+     - Sizing row table checks "clamp after shr" and "tx after clamp".
+     - Closed.
+   * - K5
+     - A forward-biased photodiode injects electrons that would reach a neighbour's FD in silicon, which the models do not hold.
+     - low
+     - Stated in the readout note as not checked.
+     - None.
+     - Open, not simulated.
+   * - K6
+     - Above saturation the transfer peaks and falls back to the clamp's read, which a flat swing limit in the Verilog-A model would miss.
+     - low
+     - The model's comparison is taken over the swing.
+     - The Verilog-A view.
+     - Open, with the view.
+   * - K7
+     - HOLD now needs a three-level driver.
+     - low
+     - Accepted. TX and VDDPIX already carry levels of their own.
+     - None.
+     - Closed.
+
+Review of the fill and spill
+----------------------------
+
+The fill and spill flush went to a second reviewer, with only the requirements, the plan, the measured sweep and the proposal (a 20 ns spill). The reviewer worked by hand. The flush was built before the findings came back, so this review came with the work rather than before it.
+
+.. list-table:: Findings on the fill and spill
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The bias charge takes FD about 0.17 V lower at full scale, under the plan's 2.3 V floor, and eats the barrier margin.
+     - high
+     - The spill lasts 0.2 us rather than 20 ns, which lowered the dark output from 0.22 to 0.11 V at tt, and VTXH went from 2.65 to 2.55 V, after the pixel testbench read 0.154 V of barrier margin at ff, 85 C, 4.5 V.
+     - Goal pixel_barrier_margin_low_supply (0.229 V). Rows swing and nonlinearity.
+     - Partly closed. The barrier holds, and the swing and nonlinearity misses stand with J3.
+   * - L2
+     - The measured points do not show the knee that the proposal claims. The lit curve is concave on its own, and the dark point sits on the line through all seven lit points.
+     - high
+     - Probed runs showed both. Against the dark frame the sweep is concave (J3), and the low-light conversion gain of the pixel testbench moved from 15.8 to 17.8 uV/e- with the fill and spill, so the knee was real at low light.
+     - Readout bench, pixel testbench cg_fd_low_uv_per_e.
+     - Closed. The reviewer was right that the concave transfer is a separate problem.
+   * - L3
+     - Under steady light integration starts at the TX edge, not at the end of the flush.
+     - medium
+     - TX now falls 0.01 us before the end of the flush.
+     - Sizing row table check "flush rst after spill".
+     - Closed.
+   * - L4
+     - The spill leaves a fresh kT/2C sample, so a dark pixel now carries the full photodiode kT/C.
+     - low
+     - None. The read noise row already counts kT/C of the photodiode as its estimate.
+     - The photodiode noise study.
+     - Open, with the study.
+   * - L5
+     - Each ns of a 20 ns spill moves the pedestal by about 1.6 mV, and row-to-row driver skew becomes row offset.
+     - low
+     - The 0.2 us spill makes the edges a small part of it.
+     - None.
+     - Closed for the bench. Driver skew is not simulated.
+   * - L6
+     - The pedestal multiplies every column gain mismatch into offset, about 0.26 mV for 0.2 % of gain sigma.
+     - medium
+     - None yet.
+     - The offset bench at 40 seeds.
+     - Open, with the offset bench.
+   * - L7
+     - The photodiode's capacitance depends on its bias, and FD is still on its soft-reset tail during the spill.
+     - low
+     - None. The readout bench's photodiode split and dark frame take both as they come.
+     - Readout bench.
+     - Closed.

@@ -46,24 +46,31 @@ The read noise of the column readout is the CDS-weighted integral of the held-no
      - 23.3
      - 25.1
      - 20.9
+   * - buffer noise frozen on the hold node, both channels
+     - none
+     - 72.9
+     - 80.6
+     - 62.7
    * - total
      - 140
-     - 125.6
-     - 136.0
-     - 111.5
+     - 145.2
+     - 158.1
+     - 128.0
 
-The filter takes the reference from 113 to 133 uV, fed straight from the diode, down to 1.4 to 2.5 uV. The chain's own thermal noise adds 4 uV, and the real bus loads add 21 to 25 uV that the ideal bus sources of the earlier runs left out. The total is 9 % under the 150 uV of the specification at ss_hot. It still leaves out the buffer noise frozen on the floating hold node when each sample opens (design review E2), about 123 uV differential by the review's estimate, which would put the total near 180 uV. The readout bench must count it, and the read noise row stands in the pending list until it does.
+The filter takes the reference from 113 to 133 uV, fed straight from the diode, down to 1.4 to 2.5 uV. The chain's own thermal noise adds 4 uV, and the real bus loads add 21 to 25 uV that the ideal bus sources of the earlier runs left out.
 
-The kT/C part is lower than the plan's 99 uV because the switch noise divides between the 1 pF hold capacitor and the column line (2 pF in the bench plus the extracted wiring), which leaves less than two thirds of the power on the hold capacitor. The bench compares the switch part with the hand value for a 2 pF line at tt, which is the goal column_ktc_ratio. It gave 0.97 on the schematic and 0.772 on the extracted column, which misses its lower bound of 0.8. The hand value leaves out the buffer's gate and the extracted wiring on both nodes, so the goal stands in the pending list until the hand value takes the node capacitances from the run.
+When a sample opens, the hold node floats and the buffer's noise against its gate at that moment is frozen into the node's charge through the buffer's gate capacitance (design review E2). The bench takes the track-phase spectrum of FR against HR, integrates it without the CDS weight, and scales it by k, the reset buffer's gate capacitance (cgs and cgb at the operating point) over the 1 pF hold capacitor, for each of the two channels. k is 1.14 to 1.19, a little under the review's 1.25, and the frozen part comes to 63 to 81 uV against the review's estimate of 123 uV. With it the total is 145 uV at tt and 158 uV at ss_hot, 5 % over the 150 uV goal there. The goal stands in the pending list.
+
+The kT/C part is lower than the plan's 99 uV because the switch noise divides between the held node and the column line, which leaves less than two thirds of the power on the held node. The bench measures both capacitances in the track phase with a 1 A AC current at 10 GHz into one node at a time, where the switch's resistance isolates the two: 1.47 pF on the held node (the 1 pF capacitor, the buffer's gate and the wiring) and 2.04 pF on the line. The hand value with them is 40.4 uV against 40.6 uV from the noise run at tt (goal column_ktc_ratio, 1.005). With exactly 1 pF and 2 pF the same comparison gave 0.772.
 
 Levers
 ------
 
-- Count the frozen buffer noise (E2), and lower the buffer's coupling to the hold node if it dominates.
+- Lower the buffer's coupling to the hold node (E2), by a smaller buffer gate with the offset taken out by a crowbar read, as the plan suggests.
 - Lengthen the load fingers. The load's gm is 0.77 to 0.85 of the follower's, not well under it as the plan asks, and the load contributes 48 to 56 uV.
 - Raise the pixel follower's gate area beyond 10 um2. Its 1/f noise gives 59 to 70 uV.
 
 Photodiode reset noise
 ----------------------
 
-The photodiode is not pinned, so the flush and the transfer each leave it at the barrier with a fresh noise sample, and CDS removes only the FD reset noise (second design review, case C3). The pixel testbench gives 570 to 800 uV rms of it at the column line over the three corners, several times the whole readout budget. No sizing of the readout can bring a total that includes it under 150 uV. The read noise and dynamic range rows stay in the pending list until the readout bench measures them with this noise counted.
+The photodiode is not pinned, so the flush and the transfer each leave it at the barrier with a fresh noise sample, and CDS removes only the FD reset noise (second design review, case C3). The readout bench takes it as kT/C of the extracted photodiode (14 fF at tt) at the conversion gain that its sweep measures, 520 to 759 uV at the output over the three corners, several times the whole readout budget, and reads 536 to 775 uV of read noise (readout note). No sizing of the readout can bring that under 150 uV. The figure is an estimate until the photodiode noise study checks it against a noise simulation of the flush and the transfer.

@@ -10,7 +10,7 @@ The whole top cell has no DC operating point in ngspice at gmin 1e-15, and a tra
 Results
 -------
 
-From ``signoff run signoff/meadow.toml`` on 2026-12-23, on the extracted top cell. Each range covers the four columns.
+From ``signoff run signoff/meadow.toml`` on 2026-12-23, on the extracted top cell, with the fill and spill flush, the reset sample clamp and VTXH at 2.55 V (readout note). Each range covers the four columns.
 
 .. list-table::
    :header-rows: 1
@@ -21,36 +21,36 @@ From ``signoff run signoff/meadow.toml`` on 2026-12-23, on the extracted top cel
      - ff_cold
      - Limit
    * - reset sample error at 2 us
-     - 0.012 to 0.016 mV
-     - 0.081 to 0.099 mV
-     - 0.004 mV
+     - 0.001 to 0.004 mV
+     - 0.057 to 0.070 mV
+     - 0.039 to 0.040 mV
      - 1 mV
    * - signal sample error at 2 us
-     - 0.016 to 0.020 mV
-     - 0.053 to 0.067 mV
-     - 0.042 to 0.043 mV
+     - 0.020 to 0.024 mV
+     - 0.030 to 0.038 mV
+     - 0.060 to 0.061 mV
      - 1 mV
    * - reset sample within 1 mV after
-     - 1.18 to 1.21 us
-     - 1.40 to 1.43 us
+     - 1.17 to 1.20 us
+     - 1.37 to 1.40 us
      - 0.94 to 0.96 us
      - none
    * - signal sample within 1 mV after
-     - 1.29 to 1.30 us
-     - 1.49 to 1.51 us
-     - 1.06 to 1.07 us
+     - 1.28 to 1.30 us
+     - 1.46 to 1.47 us
+     - 1.06 to 1.08 us
      - none
    * - column current, line at reset and at full-scale level
-     - 8.73 to 8.80 uA
-     - 8.47 to 8.58 uA
-     - 8.94 to 9.01 uA
+     - 8.70 to 8.81 uA
+     - 8.41 to 8.59 uA
+     - 8.93 to 9.02 uA
      - 5 to 10 uA
 
-The current is the line load (7.5 to 8.0 uA) and the 1 uA of the two standing sources. The sign-off configuration holds both errors to 0.2 mV with goals, well inside the specification's 1 mV, so that a drifting fit or leakage would show first.
+The current is the line load (7.4 to 8.0 uA) and the 1 uA of the two standing sources. The sign-off configuration holds both errors to 0.2 mV with goals, well inside the specification's 1 mV, so that a drifting fit or leakage would show first.
 
-The sizing code's estimate for the signal sample is 1.02 us at tt, a slew of 1.1 V into 3 pF at 8 uA and seven time constants of the follower. The bench takes 1.29 to 1.30 us, 27 % longer, which is inside a factor of 2 and on the side that the estimate leaves out. In the bench the step starts from the precharge level, about 1.4 V above full scale, and the hold node also carries the buffer's gate, which the estimate does not count.
+The sizing code's estimate for the signal sample is 1.02 us at tt, a slew of 1.1 V into 3 pF at 8 uA and seven time constants of the follower. The bench takes 1.28 to 1.30 us, 25 to 27 % longer, which is inside a factor of 2 and on the side that the estimate leaves out. In the bench the step starts from the precharge level, about 1.4 V above full scale, and the hold node also carries the buffer's gate, which the estimate does not count.
 
-The same bench at ngspice's default gmin (1e-12 S, bench settle_gmin) reads 0.059 to 0.074 mV on the signal sample at ss_hot. The default gmin leaks several pA from every floating junction, and the fitted line takes that drift out as it should. The goal holds it to 1 mV.
+The same bench at ngspice's default gmin (1e-12 S, bench settle_gmin) reads 0.037 to 0.045 mV on the signal sample at ss_hot. The default gmin leaks several pA from every floating junction, and the fitted line takes that drift out as it should. The goal holds it to 1 mV.
 
 Faults
 ------

@@ -94,7 +94,7 @@ The hold capacitor (16 units of 5.44 x 5.44 um) comes to 999.94 fF with the kit'
 
 The time constant is 3 pF times the resistance into the line, taken from a 1 Hz AC run of the follower (MSF with its body effect, MSEL in series) on an ideal load. Of the two FD levels (lowest and reset) the larger one is used. At 5 uA the slowest total is 1.555 us (ss_hot). A load cut to a tenth (0.8 uA) takes 4.125 us to slew and fails at every corner. The count of time constants is ln(1.1 V / 1 mV), counted from the whole step after the whole slew, so the total is an upper bound.
 
-.. list-table:: TX barrier under VTXH = 2.65 V at 1 pA
+.. list-table:: TX barrier under VTXH = 2.55 V at 1 pA
    :header-rows: 1
 
    * - Corner
@@ -104,18 +104,18 @@ The time constant is 3 pF times the resistance into the line, taken from a 1 Hz 
      - Highest VTXH for 0.2 V
    * - tt
      - 2.400 V
-     - 2.108 V
-     - 0.292 V
+     - 2.027 V
+     - 0.373 V
      - 2.765 V
    * - ss_hot
      - 2.413 V
-     - 2.180 V
-     - 0.233 V
+     - 2.101 V
+     - 0.312 V
      - 2.691 V
    * - ff_cold
      - 2.369 V
-     - 2.007 V
-     - 0.361 V
+     - 1.925 V
+     - 0.443 V
      - 2.848 V
    * - ff, 85 C, 4.5 V
      - 2.116 V
@@ -123,7 +123,7 @@ The time constant is 3 pF times the resistance into the line, taken from a 1 Hz 
      - under 0.093 V (fails, not gated)
      - 2.171 V
 
-The first run of this code had VTXH at 2.7 V, which missed the 0.2 V margin at ss_hot by 8 mV (0.192 V), so the run failed and VTXH was lowered to 2.65 V in the row timing. The table is from the run of 2026-12-23 with 2.65 V and the flushed reset, whose soft part lasts 0.64 us. The highest VTXH that holds the margin at the locked corners is 2.691 V. With the low-supply crossing as well it is 2.171 V. The crossing is not gated here, because the specification is written at 5 V and the pixel testbench carries the crossing as a stretch row.
+The first run of this code had VTXH at 2.7 V, which missed the 0.2 V margin at ss_hot by 8 mV (0.192 V), so the run failed and VTXH was lowered to 2.65 V in the row timing. The flush's bias charge (readout note) later took FD about 0.1 V lower at full scale, and the pixel testbench then read a barrier margin of 0.154 V at ff, 85 C, 4.5 V, under its 0.2 V goal. VTXH is now 2.55 V, which gave 0.229 V there (``signoff sim`` of the pixel bench, 2026-12-23). The table is from the run of 2026-12-23 with 2.55 V and the flushed reset, whose soft part lasts 0.64 us. The sizing code's lowest FD level still leaves the bias charge out. The highest VTXH that holds the margin at the locked corners is 2.691 V. With the low-supply crossing as well it is 2.171 V. The crossing is not gated here, because the specification is written at 5 V and the pixel testbench carries the crossing as a stretch row.
 
 .. list-table:: Vgs mismatch, 10/10 um diode-connected at 2 uA, tt_mm
    :header-rows: 1
@@ -179,7 +179,7 @@ The line load carries 7.47 to 8.01 uA at the locked corners with the line at its
 Row table and line hold
 -----------------------
 
-The row table checks need no simulation. Each sample keeps its 2.0 us, the second column select window ends at 8.81 us, 1.19 us before the next SEL, and every window starts after the edge of the one before it has ended. HOLD rises 0.14 us after SHS is off (0.1 us is required, design review G4). The park pulse (RST from 6.6 us, VDDPIX low from 6.6 to 6.8 us) starts after HOLD is up and RST falls before VDDPIX returns. The precharge (SHR and SHS from 9.0 to 10.4 us) starts after the last read and ends before HOLD is released in the next row (design review D3 and H1). HOLD is released at 0.5 us, after the VDDPIX pulse and before RST ends. The run fails when any of these misses.
+The row table checks need no simulation. Each sample keeps its 2.0 us, the second column select window ends at 8.81 us, 1.19 us before the next SEL, and every window starts after the edge of the one before it has ended. HOLD rises 0.14 us after SHS is off (0.1 us is required, design review G4). The park pulse (RST from 6.6 us, VDDPIX low from 6.6 to 6.8 us) starts after HOLD is up and RST falls before VDDPIX returns. The precharge (SHR and SHS from 9.0 to 10.4 us) starts after the last read and ends before HOLD is released in the next row (design review D3 and H1). HOLD is released at 0.5 us, after the VDDPIX pulse and before RST ends. Its clamp window starts with SHR, after the release, and ends 0.05 us after SHR, so its edge does not reach the reset sample, and before TX rises. In the frame flush VDDPIX is low for the fill window, TX is up when the fill starts, falls at least one edge after VDDPIX is back (the spill) and before RST falls. The run fails when any of these misses.
 
 The line hold is a 2.0/0.5 um nfet from VDD with its gate 1.5 V under VDD (3.5 V at 5 V). The clamp level is its source against the eight-finger line load, and the line's reset level is the follower on the same load with FD at the reset level.
 
@@ -218,6 +218,44 @@ The line hold is a 2.0/0.5 um nfet from VDD with its gate 1.5 V under VDD (3.5 V
      - 0.306 us
 
 The settling time is the slew of the clamp-to-reset step at the corner's load current into the 2 pF line, then ln(step / 1 mV) time constants of the follower's output resistance, as for the samples, and it must end before RST does (0.49 us after the release). It covers the fall that the release causes and nothing more. The line does not stand still at the end of RST, because the soft reset is still raising FD by 0.13 to 0.31 mV/ns then and RST's fall drags FD down by about 40 mV (design review G3), so the samples themselves are judged by the settle bench. With a fixed 3.5 V HOLD level the clamp stood 510 mV above the reset level at 4.5 V and its fall took 0.544 us, which is why the level follows the supply.
+
+Through each reset sample HOLD sits 2.3 V under VDD, so the same device catches the line of an overexposed pixel, whose photodiode spills into FD during the sample (readout note). The clamp must stay shut at the line's reset level and still sit above the line's designed swing, so that such a pixel reads at least full scale. The line's reset level here is taken with RST still high, and RST's fall takes the line about 0.17 V lower in the pixel testbench, so the margin asked is 0.4 V. The clamp's weak-inversion current is then a few nA, which the follower's gm turns into well under 0.1 mV.
+
+.. list-table:: Clamp through the reset sample, HOLD 2.3 V under VDD
+   :header-rows: 1
+
+   * - Corner
+     - Line reset level
+     - Line swing
+     - Clamp
+     - Under the reset level
+     - Above the swing
+   * - tt
+     - 2.070 V
+     - 1.258 V
+     - 1.554 V
+     - 516 mV
+     - 297 mV
+   * - ss_hot
+     - 2.045 V
+     - 1.248 V
+     - 1.533 V
+     - 512 mV
+     - 285 mV
+   * - ff_cold
+     - 2.080 V
+     - 1.265 V
+     - 1.568 V
+     - 513 mV
+     - 302 mV
+   * - ff, 85 C, 4.5 V
+     - 1.834 V
+     - 1.232 V
+     - 1.220 V
+     - 615 mV
+     - -12 mV (fails, not gated)
+
+With HOLD at 2.1 V under VDD the clamp stood only 0.17 V under the line in the pixel testbench, and the FD step case read 2.3 mV against its 0.5 mV goal, because the clamp then shares the line with the follower during the reset sample.
 
 NBIAS filter
 ------------

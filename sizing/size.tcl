@@ -28,6 +28,7 @@ set full_scale_electrons 73600
 set cg_col 14.7e-6                      ;# V per electron at the column line
 set slope_factor 1.5                    ;# weak-inversion n of the reset device
 set barrier_margin 0.2
+set shr_clamp_margin 0.4                ;# V, of which RST's fall takes about 0.17
 set offset_budget 0.6e-3
 set select_limit 1000.0                 ;# ohm
 set options "gmin=1e-15"
@@ -60,7 +61,7 @@ set filter {resistor {device nfet_g5v0d10v5 w 0.42 l 20 count 24}
 set filter_limit 10e3
 set trnoise_step 1e-9
 set trnoise_window {5e-6 55e-6}         ;# s, after the line has settled
-set clamp_sweep {2.5 5.0 0.005}                                 ;# HOLD level, for the lowest that clamps
+set clamp_sweep {2.0 5.0 0.005}                                 ;# HOLD level, for the lowest that clamps
 set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}}
 set buffer_case {w 80 l 5 fingers 2 rows 2}                     ;# diffpair_buffer case
 set buffer_widest 100
@@ -124,6 +125,7 @@ set status [catch {
     set timing [source [file join $root sizing timing.tcl]]
     set vtxh [sizing::positive [dict get $timing vtxh] "VTXH of the row timing"]
     set hold_drop [sizing::positive [dict get $timing hold_drop] "HOLD drop under VDD of the row timing"]
+    set clamp_drop [sizing::positive [dict get $timing clamp_drop] "HOLD drop under VDD in the reset sample of the row timing"]
     lassign [sizing::pick least [dict create shr [dict get $timing shr width] shs [dict get $timing shs width]]] name window
     set window [expr {$window * 1e-6}]
 
@@ -200,7 +202,8 @@ set status [catch {
         set text [sizing::simulate $file]
         dict set results $name [sizing::corner_result $folder $text $followers [dict create \
             reset_end $reset_end barrier_current $barrier_current thermal $thermal margin $barrier_margin \
-            select_widths [dict get $select widths] reference $reference lowest_fd_tt $lowest_fd_tt]]
+            select_widths [dict get $select widths] reference $reference lowest_fd_tt $lowest_fd_tt \
+            clamp_gate [expr {[dict get $corner vdd] - $clamp_drop}]]]
         if {$reference eq ""} {
             set reference [dict get $results $name reset_level]
         }
@@ -351,6 +354,27 @@ set status [catch {
     lassign [sizing::pick greatest $lowest] name value
     say "Lowest HOLD level that keeps the clamp at the reset level at the locked corners: [format %.3f $value] V, set by $name."
     say
+
+    # CLAMP IN THE RESET SAMPLE
+    # The clamp must stay shut at the line's reset level, and must still
+    # catch an overexposed line above the designed swing under the reset
+    # level, so that the pixel reads at least full scale. The line's reset
+    # level here is taken with RST still high. Its fall takes FD and the line
+    # down by about 0.17 V in the pixel testbench, so the margin carries
+    # that on top of the 0.25 V that keeps the clamp's current under a few nA.
+    set rows {}
+    dict for {name corner} $corners {
+        set result [dict get $results $name]
+        set line [dict get $result line high]
+        set swing [expr {$line - [dict get $result line low]}]
+        set level [dict get $result shr_clamp]
+        set pass [sizing::shr_clamp_fits $level $line $swing $shr_clamp_margin]
+        lappend rows [list $name [format %.3f $line] [format %.3f $swing] [format %.3f $level] \
+            [format %.0f [expr {($line - $level) * 1e3}]] [format %.0f [expr {($level - $swing) * 1e3}]] \
+            [verdict $pass "reset sample clamp at $name" [dict get $corner locked]]]
+    }
+    say "Reset sample clamp, HOLD $clamp_drop V under VDD, at least [format %.0f [expr {$shr_clamp_margin * 1e3}]] mV under the line's reset level and above the line's swing"
+    table {corner "line reset (V)" "line swing (V)" "clamp (V)" "under reset (mV)" "above swing (mV)" verdict} $rows
 
     # NBIAS FILTER
     # Every element of the chain sits at the NBIAS level with no current, so

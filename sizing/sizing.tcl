@@ -87,6 +87,19 @@ proc sizing::ktc {capacitance kelvin} {
     return [expr {sqrt($boltzmann * $kelvin / $capacitance)}]
 }
 
+# PIXEL BOUND
+# The charge that both the photodiode and FD hold, the smaller of the two,
+# over the photodiode's noise charge. Returns the bound in dB, the side
+# that sets it and its charge in electrons.
+proc sizing::pixel_bound {pd_cap pd_swing fd_cap fd_swing noise} {
+    variable electron
+    set sides [dict create \
+        photodiode [expr {[positive $pd_cap "photodiode capacitance"] * [positive $pd_swing "photodiode swing"] / $electron}] \
+        fd [expr {[positive $fd_cap "FD capacitance"] * [positive $fd_swing "FD swing"] / $electron}]]
+    lassign [pick least $sides] side charge
+    return [list [expr {20 * log10($charge / [positive $noise "noise charge"])}] $side $charge]
+}
+
 # SETTLING
 # The line slews the whole step before the follower takes over, and the
 # small-signal part is then counted from the whole step as well. Both are
@@ -113,6 +126,12 @@ proc sizing::settling {step capacitance current resistance error window} {
 # Checks of the row sequence on its own, each {name value limit pass} with
 # times in us. An edge takes edge_us, so a window that starts when another
 # ends must wait for that edge.
+# The reset sample's clamp sits at least margin under the line's reset
+# level and above the line's swing.
+proc sizing::shr_clamp_fits {level line swing margin} {
+    expr {[at_most $level [expr {$line - $margin}]] && [at_least $level $swing]}
+}
+
 proc sizing::window_times {timing name} {
     if {![dict exists $timing $name start] || ![dict exists $timing $name width]} {
         fail "the row timing has no $name window with a start and a width"
@@ -130,7 +149,7 @@ proc sizing::row_checks {timing sample} {
     }
     set row [positive [dict get $timing row_us] row_us]
     set edge [positive [dict get $timing edge_us] edge_us]
-    foreach name {sel pulse rst shr tx shs hold park park_pulse precharge} {
+    foreach name {sel pulse rst shr clamp tx shs hold park park_pulse precharge flush fill flush_tx} {
         set $name [window_times $timing $name]
     }
     set checks {}
@@ -153,6 +172,13 @@ proc sizing::row_checks {timing sample} {
         "rst after pulse" rst 1 pulse 1 1
         "shr after rst" shr 0 rst 1 1
         "tx after shr" tx 0 shr 1 1
+        "clamp with shr" clamp 0 shr 0 0
+        "clamp after shr" clamp 1 shr 1 1
+        "tx after clamp" tx 0 clamp 1 1
+        "fill in flush" fill 0 flush 0 0
+        "flush tx with fill" flush_tx 0 flush 0 0
+        "spill after fill" flush_tx 1 fill 1 1
+        "flush rst after spill" flush 1 flush_tx 1 1
         "shs after tx" shs 0 tx 1 1
         "park after hold" park 0 hold 0 1
         "park pulse with park" park_pulse 0 park 0 0
@@ -183,6 +209,10 @@ proc sizing::row_checks {timing sample} {
     lappend checks [list "hold release after pulse" $release [expr {[lindex $pulse 1] + $edge}] \
         [at_least $release [expr {[lindex $pulse 1] + $edge}]]]
     lappend checks [list "hold release before rst end" $release [lindex $rst 1] [at_most $release [lindex $rst 1]]]
+    set fill_start [lindex $fill 0]
+    lappend checks [list "flush tx up at fill" [lindex $flush_tx 0] $fill_start [at_most [lindex $flush_tx 0] $fill_start]]
+    lappend checks [list "clamp after hold release" [lindex $clamp 0] [expr {$release + $edge}] \
+        [at_least [lindex $clamp 0] [expr {$release + $edge}]]]
     return $checks
 }
 
@@ -295,6 +325,29 @@ proc sizing::crossing {rows target what {sense falling}} {
         fail "$what: y is not $sense through $target between x = $first and $last"
     }
     return $found
+}
+
+# Value of a swept table at one x, interpolated between its two neighbours
+proc sizing::value_at {rows x what} {
+    set x [number $x "$what x"]
+    if {[llength $rows] < 2} {
+        fail "$what: the sweep has fewer than two points"
+    }
+    set previous ""
+    foreach row $rows {
+        lassign $row x1 y1
+        if {$previous ne ""} {
+            lassign $previous x0 y0
+            if {$x1 <= $x0} {
+                fail "$what: the sweep does not rise at x = $x1"
+            }
+            if {$x >= $x0 && $x <= $x1} {
+                return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+            }
+        }
+        set previous $row
+    }
+    fail "$what: x = $x lies outside the sweep from [lindex $rows 0 0] to [lindex $rows end 0]"
 }
 
 # NGSPICE OUTPUT
@@ -552,9 +605,11 @@ proc sizing::corner_result {folder text followers settings} {
     dict set result highest_vtxh [crossing [lmap row $rows {list [lindex $row 0] [lindex $row 2]}] \
         $barrier_current "highest VTXH" rising]
 
-    # lowest HOLD level whose clamp meets the line's reset level
+    # lowest HOLD level whose clamp meets the line's reset level, and the
+    # clamp at the reset sample's HOLD level
     set rows [read_table [file join $folder clamp.txt] v(clamp)]
     dict set result lowest_hold [crossing $rows [dict get $result line high] "lowest HOLD level" rising]
+    dict set result shr_clamp [value_at $rows $clamp_gate "clamp at the reset sample's HOLD level"]
     return $result
 }
 

@@ -62,7 +62,13 @@ set groups {--group track:follower=m.xpix.m1 --group track:switch=r.xcol.rsw --g
 
 proc noise {track {read noise_read.txt} args} {
     set arguments [list --track [file join $::cases $track] --read [file join $::cases $read] \
-        --period 1e-3 --band 1 1250 --temp 27 --hold-cap 1e-12 --line-cap 2e-12]
+        --period 1e-3 --band 1 1250 --temp 27 --hold-cap 1e-12]
+    if {![string match *--hold-node-cap* $args]} {
+        lappend arguments --hold-node-cap 1e-12 --line-node-cap 2e-12
+    }
+    if {![string match *--frozen* $args]} {
+        lappend arguments --frozen [file join $::cases noise_read.txt] --coupling 1.25
+    }
     if {![string match *--group* $args]} {
         lappend arguments {*}$::groups
     }
@@ -176,10 +182,35 @@ test noise-read-flicker {a 1/f density between the frequency points integrates t
     near [figure [noise noise_track.txt noise_read_flicker.txt] noise_read_uv] [expr {sqrt(1e-10 * log(1250)) * 1e6}] 1e-4
 } -result 1
 
-test noise-total {the two phases add as power} -body {
+test noise-total {the two phases and the frozen part add as power} -body {
     set values [figures [lindex [noise noise_track.txt] 1]]
-    set expected [expr {sqrt([weighted_white 3.5e-12 1 1250 1e-3] + 1e-12 * 1249) * 1e6}]
+    set expected [expr {sqrt([weighted_white 3.5e-12 1 1250 1e-3] + 1e-12 * 1249 + 2 * 1.25 ** 2 * 1e-12 * 1249) * 1e6}]
     near [dict get $values read_noise_uv] $expected 1e-3
+} -result 1
+
+# The frozen case uses the white read-phase case as its spectrum.
+test noise-frozen {the frozen part is k times the unweighted integral, for both channels} -body {
+    set values [figures [lindex [noise noise_track.txt] 1]]
+    list [near [dict get $values noise_frozen_uv] [expr {sqrt(2) * 1.25 * sqrt(1e-12 * 1249) * 1e6}] 1e-3] \
+        [dict get $values buffer_coupling]
+} -result {1 1.25}
+
+test noise-frozen-coupling {twice the coupling gives twice the frozen part} -body {
+    set one [figure [noise noise_track.txt noise_read.txt --frozen [file join $cases noise_read.txt] --coupling 1.0] noise_frozen_uv]
+    set two [figure [noise noise_track.txt noise_read.txt --frozen [file join $cases noise_read.txt] --coupling 2.0] noise_frozen_uv]
+    near [expr {$two / $one}] 2.0 1e-9
+} -result 1
+
+test noise-frozen-missing {a missing frozen spectrum fails} -body {
+    refused [noise noise_track.txt noise_read.txt --frozen [file join $cases absent.txt] --coupling 1.25] {absent.txt}
+} -result 1
+
+test noise-frozen-garbled {a garbled frozen spectrum fails} -body {
+    refused [noise noise_track.txt noise_read.txt --frozen [file join $cases noise_truncated.txt] --coupling 1.25] {noise_truncated.txt}
+} -result 1
+
+test noise-coupling-negative {a coupling that is not positive fails} -body {
+    refused [noise noise_track.txt noise_read.txt --frozen [file join $cases noise_read.txt] --coupling -1] {not a positive number}
 } -result 1
 
 test noise-ktc {hand kT/C at the corner temperature, alone and with the line capacitance in series} -body {
@@ -189,6 +220,26 @@ test noise-ktc {hand kT/C at the corner temperature, alone and with the line cap
         [near [dict get $values ktc_line_uv] [expr {sqrt($thermal / 1e-12 * 2.0 / 3.0) * 1e6}]] \
         [near [dict get $values ktc_switch_uv] [expr {sqrt([weighted_white 2e-12 1 1250 1e-3] / 2) * 1e6}] 1e-3]
 } -result {1 1 1}
+
+# 1.5 pF held against 2.5 pF of line keeps 2.5/4 of kT/1.5pF, and swapped 1.5/4 of kT/2.5pF
+test noise-ktc-node-caps {the hand value takes the node capacitances of the run, in either order} -body {
+    set thermal [expr {1.380649e-23 * 300.15}]
+    set first [figures [lindex [noise noise_track.txt noise_read.txt --hold-node-cap 1.5e-12 --line-node-cap 2.5e-12] 1]]
+    set second [figures [lindex [noise noise_track.txt noise_read.txt --hold-node-cap 2.5e-12 --line-node-cap 1.5e-12] 1]]
+    list [near [dict get $first ktc_line_uv] [expr {sqrt($thermal / 1.5e-12 * 2.5 / 4.0) * 1e6}] 1e-5] \
+        [near [dict get $second ktc_line_uv] [expr {sqrt($thermal / 2.5e-12 * 1.5 / 4.0) * 1e6}] 1e-5] \
+        [dict get $first hold_node_cap_pf] [dict get $second line_node_cap_pf]
+} -result {1 1 1.5 1.5}
+
+test noise-node-cap-missing {a run without the line's capacitance fails} -body {
+    refused [run python3 $post noise --track [file join $cases noise_track.txt] --read [file join $cases noise_read.txt] \
+        --period 1e-3 --band 1 1250 --temp 27 --hold-cap 1e-12 --hold-node-cap 1e-12 \
+        --frozen [file join $cases noise_read.txt] --coupling 1.25 {*}$groups] {line-node-cap}
+} -result 1
+
+test noise-node-cap-negative {a held node capacitance that is not positive fails} -body {
+    refused [noise noise_track.txt noise_read.txt --hold-node-cap=-1e-12 --line-node-cap 2e-12] {not a positive number}
+} -result 1
 
 test noise-band-at-end {a band ending on the last frequency is read} -body {
     lindex [noise noise_track.txt noise_read.txt --band 1 1e4] 0
@@ -341,7 +392,7 @@ test bench-probed-copies {an extracted-style netlist gets HR, HS and FD as ports
     file delete -force [file join $scratch column_probed.spice] [file join $scratch pixel_probed.spice]
     bench chain_extracted.spice
     list [first_line column_probed.spice] [first_line pixel_probed.spice]
-} -result {{.subckt column_probed col nbias pbias shr shs csel hold vdd vss outr outs hr hs} {.subckt pixel_probed vddpix vss col sel rst tx fd}}
+} -result {{.subckt column_probed col nbias pbias shr shs csel hold vdd vss outr outs hr hs fr fs} {.subckt pixel_probed vddpix vss col sel rst tx fd}}
 
 test bench-nokit {models of a kit that is not here stop the bench} -body {
     refused [bench chain_schematic.spice] {ngspice stopped on reset.sp \(Error: Could not find library file nokit}

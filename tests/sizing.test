@@ -64,7 +64,7 @@ proc read_text {file} {
 
 set tt_followers {low_0 low 0.8e-6 low_1 low 5e-6 low_2 low 8e-6 high_3 high 0.8e-6 high_4 high 5e-6 high_5 high 8e-6}
 set tt_settings {reset_end 6.3628e-10 barrier_current 1e-12 thermal 0.025865 margin 0.2
-    select_widths {2 4 6 8 10 12 16 20 24 32 40} reference "" lowest_fd_tt 2.4}
+    select_widths {2 4 6 8 10 12 16 20 24 32 40} reference "" lowest_fd_tt 2.4 clamp_gate 2.6}
 
 proc tt_result {folder {text ""}} {
     if {$text eq ""} {
@@ -373,6 +373,66 @@ test corner-clamp-low {a clamp that never reaches the line's reset level fails} 
     refused {tt_result $folder} {lowest HOLD level: y is not rising through 2.05489}
 } -result 1
 
+test corner-shr-clamp {the stored tt run gives the clamp at the reset sample's HOLD level} -body {
+    set result [tt_result [file join $cases tt]]
+    set rows [sizing::read_table [file join $cases tt clamp.txt] v(clamp)]
+    set index [lsearch -real -index 0 $rows 2.6]
+    list [expr {$index > 0}] [expr {abs([dict get $result shr_clamp] - [lindex $rows $index 1]) < 1e-9}]
+} -result {1 1}
+
+test corner-shr-clamp-outside {a reset sample HOLD level outside the clamp sweep fails} -body {
+    refused {sizing::corner_result [file join $cases tt] [read_text [file join $cases tt corner.txt]] \
+        $::tt_followers [dict replace $::tt_settings clamp_gate 2.4]} {x = 2.4 lies outside the sweep}
+} -result 1
+
+test value-at {a value between two rows is interpolated on the straight line} -body {
+    sizing::value_at {{1.0 2.0} {2.0 4.0} {3.0 10.0}} 2.25 test
+} -result 5.5
+
+test value-at-order {a sweep whose x does not rise fails} -body {
+    refused {sizing::value_at {{1.0 2.0} {1.0 4.0}} 1.0 test} {does not rise}
+} -result 1
+
+test value-at-garbled {an x that is not a number fails} -body {
+    refused {sizing::value_at {{1.0 2.0} {2.0 4.0}} 2.x test} {not a finite number}
+} -result 1
+
+# 11 fF over 1.6 V is 109.85 ke-, 8.2 fF over 1.4 V is 71.65 ke-
+test pixel-bound-fd {FD holding less charge sets the bound} -body {
+    lassign [sizing::pixel_bound 11e-15 1.6 8.2e-15 1.4 42] db side charge
+    list [format %.2f $db] $side [format %.0f $charge]
+} -result {64.64 fd 71653}
+
+test pixel-bound-photodiode {the photodiode holding less charge sets the bound} -body {
+    lassign [sizing::pixel_bound 8.2e-15 1.4 11e-15 1.6 42] db side charge
+    list [format %.2f $db] $side [format %.0f $charge]
+} -result {64.64 photodiode 71653}
+
+test pixel-bound-swing {a photodiode swing of zero fails} -body {
+    refused {sizing::pixel_bound 11e-15 0 8.2e-15 1.4 42} {photodiode swing}
+} -result 1
+
+test pixel-bound-garbled {a noise charge that is not a number fails} -body {
+    refused {sizing::pixel_bound 11e-15 1.6 8.2e-15 1.4 4x2} {noise charge}
+} -result 1
+
+# reset level 2.0 V, swing 1.2 V, margin 0.25 V: the clamp fits from 1.2 to 1.75 V
+test shr-clamp-fits {a clamp inside its window fits} -body {
+    list [sizing::shr_clamp_fits 1.2 2.0 1.2 0.25] [sizing::shr_clamp_fits 1.75 2.0 1.2 0.25]
+} -result {1 1}
+
+test shr-clamp-high {a clamp just less than the margin under the reset level fails} -body {
+    sizing::shr_clamp_fits 1.751 2.0 1.2 0.25
+} -result 0
+
+test shr-clamp-low {a clamp just under the line's swing fails} -body {
+    sizing::shr_clamp_fits 1.199 2.0 1.2 0.25
+} -result 0
+
+test shr-clamp-garbled {a clamp level that is not a number fails} -body {
+    refused {sizing::shr_clamp_fits abc 2.0 1.2 0.25} {not a finite number}
+} -result 1
+
 test table-missing {a missing table fails} -body {
     refused {sizing::read_table [file join $cases absent.txt] reset_current} {is missing}
 } -result 1
@@ -457,7 +517,7 @@ proc retimed {name key value} {
 
 test row-table {the project's row table passes every check} -body {
     list [llength [sizing::row_checks $row_timing 2.0]] [row_verdicts $row_timing]
-} -result {19 {}}
+} -result {28 {}}
 
 foreach {what name key value failed} {
     "a signal sample one grid step short of 2 us" shs width 1.995 {{shs width}}
@@ -466,12 +526,21 @@ foreach {what name key value failed} {
     "RST ending while the pulse still rises back" rst width 0.155 {{rst after pulse} {hold release before rst end}}
     "HOLD released while VDDPIX is still low" hold width 3.805 {{precharge before hold release} {hold release after pulse}}
     "HOLD released after RST ends" hold width 4.455 {{hold release before rst end}}
+    "HOLD released after the clamp is up" hold width 4.555 {{hold release before rst end} {clamp after hold release}}
     "the park outlasting its VDDPIX pulse" park width 0.195 {{park pulse after park}}
     "the park pulse running into the next row" park_pulse width 3.395 {{park before next sel}}
     "the park before HOLD is up" park start 6.555 {{park after hold}}
     "the precharge during the second read" precharge start 8.805 {{precharge after reads}}
     "the precharge lasting past the HOLD release" precharge width 1.495 {{precharge before hold release}}
-    "TX rising before SHR has fallen" tx start 3.105 {{tx after shr}}
+    "TX rising before SHR has fallen" tx start 3.105 {{tx after shr} {tx after clamp}}
+    "the clamp starting before SHR" clamp start 1.095 {{clamp with shr}}
+    "TX rising before the flush" flush_tx start -2.005 {{flush tx with fill}}
+    "TX rising after the fill has started" flush_tx start -1.495 {{flush rst after spill} {flush tx up at fill}}
+    "the fill starting before the flush" fill start -2.005 {{fill in flush} {flush tx up at fill}}
+    "TX falling while VDDPIX comes back" flush_tx width 0.805 {{spill after fill}}
+    "TX falling as RST falls" flush_tx width 0.995 {{flush rst after spill}}
+    "HOLD falling with SHR" clamp width 2.0 {{clamp after shr}}
+    "TX rising while the clamp is on" clamp width 2.095 {{tx after clamp}}
 } {
     test row-table-[string map {" " -} $what] "$what fails" -body {
         set timing $row_timing

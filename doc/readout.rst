@@ -1,0 +1,180 @@
+Readout bench
+=============
+
+The readout bench (``benches/readout.tcl``) runs the full row sequence on the extracted top cell with all four columns and both buses, 2 pF on each column line and 2 pF on each bus line. Its copy of the netlist brings every photodiode net out by its schematic name (``xarray_xRcC_pd``) and adds one PWL current source to each. A missing net stops the bench. Each source is on from the end of its frame's flush to the pixel's TX edge, at its fraction of full scale (73600 e-, the pixel testbench's 2.95 nA over 4 us) over that integration time. An overexposed pixel keeps its light to the end of the frame.
+
+The run starts with one dark row that has its own flush and is not read, because the first row after the DC solution reads 2 to 3 mV under the same row a frame later. Four frames follow.
+
+.. list-table:: Frames of the readout bench (fractions of full scale, rows 0 to 3)
+   :header-rows: 1
+
+   * - Frame
+     - Columns 0 and 2
+     - Columns 1 and 3
+     - Use
+   * - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - dark reference of every pixel
+   * - 1
+     - 0, 0.15, 0.3, 0.45
+     - 0, 0.15, 0.3, 0.45
+     - sweep
+   * - 2
+     - 1.0, 0.6, 0.8, 1.2
+     - 0.6, 1.0, 0.8, 1.2
+     - sweep, first row at full scale
+   * - 3
+     - 0, 1.0, 0, 3 (column 0) or 10 (column 2)
+     - 0, 1.0, 0, 0 (column 1) and 0, 0, 0, 100 (column 3)
+     - cases
+
+Each read is OUTR minus OUTS of its bus 0.05 us before its CSEL window closes. A lit read is taken against the same pixel's read in frame 0. Row r integrates r row times longer than row 0, so its dark signal is larger, about 15 mV of FD a row at ss 85 C, and without the dark frame that shows as scatter across the sweep.
+
+The kit's photodiode model stops ngspice at 0.1 V of forward bias through its sidewall term, which an overexposed pixel reaches (design review G2). In the bench's copy each photodiode keeps its area in the kit's model and its sidewall becomes a linear capacitor of the sidewall's value at the flushed level. A small AC run at 1.0 V and 1.8 V gives that value and the split's error at the full-scale level, 0.002 % at every corner.
+
+Changes found with the bench
+----------------------------
+
+Three changes to the row sequence came out of the first runs of this bench. None of them touches the layout.
+
+The first sweeps had no linear span at all by the plan's definition. At tt with a 1 us TX flush the dark point sat about 25 mV over the line through the lit points, and the first step had 0.78 of the fitted gain. The photodiode is not pinned and settles to the TX barrier in weak inversion, logarithmically in time. A lit photodiode starts its transfer far under the barrier and ends it at the same level whatever its charge, but a dark one starts near the level that the flush left and goes on settling through its own transfer. A flush with TX up for only 0.1 us made the dark point worse (37 mV). The flush now fills and spills. VDDPIX is low for 0.3 us while RST and TX are high, so every photodiode floods to 1 V through FD whatever its history, and TX then stays up for only 0.2 us after VDDPIX is back. The photodiode spills to a barrier level some n kT/q ln(5) under the one that a 1 us transfer reaches, so every transfer, a dark one too, starts well under its end level. The pixel testbench's low-light conversion gain went from 15.8 to 17.8 uV/e- at FD, against 17.9 over its whole sweep, and the image lag from the 13 to 22 mV that the review of the park reported to under 0.02 %. The bias charge costs about 0.11 V of output at tt (the dark output) and about 0.15 V of FD.
+
+With the light left on at 10 and 100 times full scale the photodiode went to -0.4 V, spilled through TX into FD during the reset sample, and the pixel read black (-0.8 mV, design review R9). HOLD now sits 2.3 V under VDD through each reset sample, so the line hold catches the line about 0.5 V under its reset level (sizing note), and such a pixel reads 1.07 to 1.42 times full scale.
+
+The bias charge took FD lower at full scale, and the pixel testbench read a barrier margin of 0.154 V at ff, 85 C, 4.5 V, under its 0.2 V goal. VTXH went from 2.65 to 2.55 V, which gave 0.229 V there.
+
+Figures
+-------
+
+Swing and nonlinearity follow the plan's definitions, on the eight dark-corrected points of each column. The read noise is the column chain (the column testbench, with the buffer noise frozen on the hold node counted) and the photodiode reset noise added as power. The photodiode part is the pixel testbench's kT/C of the extracted photodiode in electrons times the conversion gain that the sweep measured, which is an estimate and not a noise simulation. The dynamic range is the swing over that total. The pixel bound beside it is the smaller charge of the photodiode (14 fF from its flushed level to 0 V) and FD (from its reset level down to the 2.3 V that the column testbench reads to) over the photodiode's noise charge, from ``sizing::pixel_bound``.
+
+The cases are:
+
+- image lag, a dark row 0 after a full-scale row 0 in the frame before, against the dark frame;
+- the first row after the flush at full scale against row 1 at full scale, in the same column;
+- a dark row after a full-scale row (column 1) against a dark row after a dark row (column 3), with the two columns' own difference one row earlier taken off;
+- the dark outputs of columns 3 and 1, which share a bus and are read in the second and first CSEL windows;
+- a dark column beside three bright ones, at full scale and overexposed, against the dark frame;
+- 3, 10 and 100 times full scale against the same column's full-scale read;
+- any overlap of a CSEL window with SHR or SHS in the bench's own waves;
+- the highest voltage across any 5 V device over the whole run from the first flush, overexposure included.
+
+Results
+-------
+
+From ``signoff run signoff/meadow.toml`` on 2026-12-23 (worst column, or the range over the columns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Row or goal
+   * - swing
+     - 0.810 to 0.994 V
+     - 0.787 to 0.947 V
+     - 0.826 to 1.013 V
+     - at least 0.8 V
+   * - nonlinearity
+     - 1.00 to 1.52 %
+     - 0.91 to 1.51 %
+     - 1.09 to 1.55 %
+     - at most 1.5 %
+   * - conversion gain at the output
+     - 13.3 to 13.8 uV/e-
+     - 12.9 to 13.5 uV/e-
+     - 13.5 to 14.1 uV/e-
+     - at least 20 (stretch)
+   * - column chain read noise
+     - 145 uV
+     - 158 uV
+     - 128 uV
+     - 150 uV (goal)
+   * - photodiode reset noise (estimate)
+     - 636 to 662 uV
+     - 727 to 759 uV
+     - 520 to 542 uV
+     - none
+   * - read noise
+     - 653 to 678 uV
+     - 744 to 775 uV
+     - 536 to 557 uV
+     - at most 150 uV
+   * - dynamic range
+     - 61.6 to 63.5 dB
+     - 60.2 to 62.1 dB
+     - 63.4 to 65.4 dB
+     - at least 72 dB
+   * - pixel bound
+     - 64.0 dB
+     - 63.0 dB
+     - 65.6 dB
+     - none
+   * - image lag
+     - 0.016 %
+     - 0.004 %
+     - 0.003 %
+     - at most 1 % (stretch)
+   * - first row against a later row
+     - 0.40 %
+     - 0.31 %
+     - 0.50 %
+     - 1 % (goal)
+   * - dark row after a full-scale row
+     - 0.027 mV
+     - 0.231 mV
+     - 0.0001 mV
+     - 1 mV (goal)
+   * - column 3 against column 1, dark
+     - 3.1 mV
+     - 4.2 mV
+     - 2.1 mV
+     - 1 mV (goal)
+   * - dark column beside three bright ones
+     - 2.3 to 3.3 mV
+     - 2.4 to 3.9 mV
+     - 2.0 to 2.2 mV
+     - 1 mV (goal)
+   * - overexposed over full scale
+     - 1.10 to 1.41
+     - 1.07 to 1.42
+     - 1.10 to 1.24
+     - at least 1 (goal)
+   * - CSEL overlap with SHR or SHS
+     - 0 us
+     - 0 us
+     - 0 us
+     - 0 (goal)
+   * - highest device voltage
+     - 5.42 V
+     - 5.33 V
+     - 5.47 V
+     - at most 5.5 V
+
+The highest device voltage in every corner is the gate to drain of a pixel follower at 100 times full scale, where FD follows the forward-biased photodiode to about -0.4 V against VDDPIX at 5 V.
+
+Two figures were compared once with other runs, tightly enough that a factor of 2 would fall outside both goals. The conversion gain is 0.92 to 1.01 of q over the pixel testbench's FD capacitance (8.4 fF) times the column testbench's gain from FD to the output. The swing is 0.71 to 0.90 of the column testbench's DC output span, which runs from the reset level down to FD = 2.3 V. The readout's swing ends where the 90 % rule stops it, short of that span.
+
+Misses
+------
+
+Read noise and dynamic range miss by a wide margin because of the photodiode's own reset noise, as the plan expected. The column chain alone meets 150 uV at tt and ff_cold and misses at ss_hot (158 uV), because the frozen buffer noise (63 to 81 uV) is now counted. The pixel bound of 63 to 66 dB shows that no readout reaches 72 dB with this photodiode. Both rows wait for the photodiode noise study.
+
+Swing and nonlinearity miss narrowly. The transfer is concave in every column: the incremental gain is 1.09 to 1.10 of the fitted gain between 0.15 and 0.3 of full scale and falls to 0.86 to 0.88 (tt, ff_cold) and 0.80 to 0.81 (ss_hot) between 1.0 and 1.2. The 90 % rule then ends the span at 1.0 of full scale at tt and ff_cold, and at 0.8 at ss_hot. In a probed run at ss_hot (made before VTXH was lowered to 2.55 V) the line's share of the FD step fell from 0.81 to 0.74 over the sweep, as the line nears the 0.8 V that the load needs (goal column_line_min, 0.71 V at FD = 2.3 V), and FD's own step per electron fell too, as its junction capacitance grows with FD going down. The levers are the load's headroom and the bias charge.
+
+Column 3 reads 2.1 to 4.2 mV under column 1 in the dark and about 2 % lower at full scale, while columns 0 and 2 on the other bus agree within 0.8 mV. The bus settles within the window for both, so the difference is in the held values. The cause is not found yet.
+
+A dark column beside three bright ones reads 2 to 4 mV low. In a probed run at tt the filtered NBIAS line moved between 1.381 and 1.386 V with the light. A bright line falls between the two samples and kicks NBIAS, which every load shares, so the dark column's signal sample sees a different load current from its reset sample (review of the reset sample clamp, K2).
+
+Runtime
+-------
+
+``signoff sim signoff/meadow.toml readout`` took 1 min 40 s for the three corners at once on six cores on 2026-12-23. One corner took about 105 s, of which 75 s is the transient of 180 us. The column and pixel testbenches run inside the bench first (about 11 s).
+
+Not covered
+-----------
+
+The bench runs without mismatch, so the offsets here are systematic ones. The photodiode noise is the kT/C estimate named above. Blooming into a neighbour's FD through the substrate, which a forward-biased photodiode would cause in silicon, is not in the models, and the bench does not check it.
