@@ -140,6 +140,7 @@ proc bias_devices {} {
     global filter bus_load
     set resistor [dict get $filter resistor]
     set capacitor [dict get $filter capacitor]
+    lassign [filter_capacitor $capacitor] device rail
     set lines {}
     set count [dict get $resistor count]
     for {set index 1} {$index <= $count} {incr index} {
@@ -148,7 +149,7 @@ proc bias_devices {} {
         lappend lines "xfilter_r$index $from vdd $to 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $resistor w] l=[dict get $resistor l]"
     }
     for {set index 1} {$index <= [dict get $capacitor count]} {incr index} {
-        lappend lines "xfilter_c$index vdd nbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $capacitor w] l=[dict get $capacitor l]"
+        lappend lines "xfilter_c$index $rail nbias $rail $rail sky130_fd_pr__$device w=[dict get $capacitor w] l=[dict get $capacitor l]"
     }
     lappend lines "xbuffer_reference pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load reference_w] l=[dict get $bus_load l]"
     foreach bus {outr outs} {
@@ -425,7 +426,7 @@ lappend arguments {*}[group_argument track select [resistors track select]]
 lappend arguments {*}[group_argument track load [gated column xcol nfet {nbias}]]
 lappend arguments {*}[group_argument track reference [list m.xline_reference.msky130_fd_pr__nfet_g5v0d10v5]]
 lappend arguments {*}[group_argument track filter [concat \
-    [bias_names xfilter_r [dict get $filter resistor count] nfet] [bias_names xfilter_c [dict get $filter capacitor count] pfet]]]
+    [bias_names xfilter_r [dict get $filter resistor count] nfet] [bias_names xfilter_c [dict get $filter capacitor count] [string range [dict get $filter capacitor device] 0 3]]]]
 lappend arguments {*}[group_argument track switch [resistors track switch]]
 lappend arguments {*}[group_argument track buffer_track [gated column xcol pfet {hr hs pbias}]]
 lappend arguments {*}[group_argument read buffer [concat [gated column xcol pfet {hr hs pbias}] [resistors read column_select]]]

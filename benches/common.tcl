@@ -317,6 +317,141 @@ proc probed_copy {text cell nets copy} {
     return [list $ports [join [list ".subckt $copy [join [concat $ports $nets]]" {*}$body .ends] \n]]
 }
 
+# PHOTODIODE SPLIT
+# The kit's photodiode model stops ngspice at 0.1 V of forward bias through
+# its sidewall term, which an overexposed pixel reaches. In a bench's copy each
+# photodiode keeps its area in the kit's model and its sidewall becomes a
+# linear capacitor of the same value at the flushed level. A small AC run
+# gives that value and the error at the full-scale level.
+# Returns the copy and the error in percent.
+proc photodiode_split {text spice_options} {
+    global env work
+    set corner $env(SIGNOFF_CORNER)
+    set split_bias {1.0 1.8}                ;# reverse voltages at full scale and flushed
+    set diodes {}
+    foreach line [split $text \n] {
+        set words [device_words $line]
+        if {[lsearch -exact $words sky130_fd_pr__diode_pw2nd_05v5] == 3} {
+            lappend diodes $words
+        }
+    }
+    if {[llength $diodes] != 16} {
+        fail "the meadow_top holds [llength $diodes] photodiodes, not 16"
+    }
+    set shapes {}
+    foreach words $diodes {
+        set area ""
+        set perimeter ""
+        foreach word [lrange $words 4 end] {
+            regexp {^area=(\S+)$} $word -> area
+            regexp {^perim=(\S+)$} $word -> perimeter
+        }
+        if {![string is double -strict $area] || ![string is double -strict $perimeter]} {
+            fail "photodiode [lindex $words 0] has no readable area and perimeter"
+        }
+        dict set shapes "$area $perimeter" 1
+    }
+    if {[dict size $shapes] != 1} {
+        fail "the photodiodes are not all drawn alike: [dict keys $shapes]"
+    }
+    lassign [lindex [dict keys $shapes] 0] area perimeter
+
+    set lines [list "* photodiode sidewall, $corner" ".include \"$env(SIGNOFF_HEADER)\"" ".option $spice_options"]
+    set index 0
+    foreach bias $split_bias {
+        lappend lines "vfull$index full$index 0 dc $bias ac 1" \
+            "xfull$index 0 full$index sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=$perimeter" \
+            "varea$index area$index 0 dc $bias ac 1" \
+            "xarea$index 0 area$index sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=0"
+        incr index
+    }
+    lappend lines .control "set num_threads=1" "ac lin 1 1e3 1e3"
+    set index 0
+    foreach bias $split_bias {
+        lappend lines "let full$index = abs(imag(i(vfull$index))) / (2 * pi * 1e3)" \
+            "let area$index = abs(imag(i(varea$index))) / (2 * pi * 1e3)" \
+            "echo \"full$index = \$&full$index\"" "echo \"area$index = \$&area$index\""
+        incr index
+    }
+    lappend lines quit .endc .end
+    write_text [file join $work split.sp] [join $lines \n]
+    set log [file join $work split.log]
+    if {[catch {exec ngspice -b [file join $work split.sp] >& $log}] || [regexp {(?i)^\s*error} [read_text $log]]} {
+        fail "ngspice failed on split.sp; see $log"
+    }
+    set split {}
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^(full|area)(\d) = (\S+)$} [string trim $line] -> kind index value]} {
+            dict set split $kind$index $value
+        }
+    }
+    foreach key {full0 area0 full1 area1} {
+        if {![dict exists $split $key] || ![string is double -strict [dict get $split $key]]} {
+            fail "split.log gives no $key"
+        }
+    }
+    # index 1 is the flushed level, index 0 the full-scale level
+    set sidewall [expr {[dict get $split full1] - [dict get $split area1]}]
+    set split_error [expr {abs([dict get $split area0] + $sidewall - [dict get $split full0]) / [dict get $split full0] * 100}]
+
+    set copy {}
+    set count 0
+    foreach line [split $text \n] {
+        set words [device_words $line]
+        if {[lsearch -exact $words sky130_fd_pr__diode_pw2nd_05v5] == 3} {
+            lassign $words name anode cathode
+            lappend copy "$name $anode $cathode sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=0" \
+                "csidewall$count $cathode $anode [format %.6e $sidewall]"
+            incr count
+            continue
+        }
+        lappend copy $line
+    }
+    return [list [vector_safe [join $copy \n]] $split_error]
+}
+
+# TOP CELL DRIVES
+# Sources for the top cell's inputs from the waves of sequence_waves, the
+# two bias references and a capacitor on every bus, with the deck node of
+# each port. Without selects every CSEL sits at 0 V.
+proc top_drives {waves references bus_cap {selects 1}} {
+    set lines [list "vdd vdd 0 {vdd}" \
+        "vpix vddpix 0 [pwl [dict get $waves vddpix]]" \
+        "vhold hold 0 [pwl [dict get $waves hold]]" \
+        "iibias vdd ibias [dict get $references load]" \
+        "iibus ibus 0 [dict get $references bus]"]
+    foreach name {shr shs} {
+        lappend lines "v$name $name 0 [pwl [dict get $waves $name]]"
+    }
+    set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold]
+    for {set index 0} {$index < 4} {incr index} {
+        foreach name {sel rst tx csel} {
+            if {$name eq "csel" && !$selects} {
+                dict set nodes $name\[$index\] 0
+                continue
+            }
+            lappend lines "v$name$index $name$index 0 [pwl [dict get $waves $name$index]]"
+            dict set nodes $name\[$index\] $name$index
+        }
+    }
+    foreach port {outr_b outs_b outr_t outs_t} {
+        lappend lines "c$port $port 0 $bus_cap"
+        dict set nodes $port $port
+    }
+    return [list $lines $nodes]
+}
+
+# NBIAS filter capacitor as the benches draw it: the kit device and the
+# rail its channel and body sit on, VSS for an nfet gate and VDD for a pfet.
+proc filter_capacitor {capacitor} {
+    set device [dict get $capacitor device]
+    switch -glob -- $device {
+        nfet_* {return [list $device 0]}
+        pfet_* {return [list $device vdd]}
+        default {fail "the NBIAS filter capacitor is a $device, neither an nfet nor a pfet"}
+    }
+}
+
 # The top cell with the listed inner nets brought out as ports after its
 # own, which must be the ones that the top-level benches drive.
 proc top_copy {netlist probes} {

@@ -18,7 +18,6 @@ set line_cap 2e-12
 set bus_cap 2e-12
 set read_before_us 0.05                 ;# the output is read this long before CSEL falls
 set frame_lead_us 2.0                   ;# from a frame's flush to its first SEL edge
-set split_bias {1.0 1.8}                ;# photodiode reverse voltages of the capacitance check
 set max_step_ns 5
 set settled_us 0.1                      ;# after the flush, for the flushed photodiode level
 set spice_options "reltol=1e-4"
@@ -105,91 +104,7 @@ if {[catch {top_copy $netlist $probes} result]} {
 lassign $result ports text
 
 # PHOTODIODE SPLIT
-# The kit's photodiode model stops ngspice at 0.1 V of forward bias through
-# its sidewall term, which an overexposed pixel reaches. In this copy each
-# photodiode keeps its area in the kit's model and its sidewall becomes a
-# linear capacitor of the same value at the flushed level. A small AC run
-# gives that value and the error at the full-scale level.
-set diodes {}
-foreach line [split $text \n] {
-    set words [device_words $line]
-    if {[lsearch -exact $words sky130_fd_pr__diode_pw2nd_05v5] == 3} {
-        lappend diodes $words
-    }
-}
-if {[llength $diodes] != 16} {
-    fail "the meadow_top holds [llength $diodes] photodiodes, not 16"
-}
-set shapes {}
-foreach words $diodes {
-    set area ""
-    set perimeter ""
-    foreach word [lrange $words 4 end] {
-        regexp {^area=(\S+)$} $word -> area
-        regexp {^perim=(\S+)$} $word -> perimeter
-    }
-    if {![string is double -strict $area] || ![string is double -strict $perimeter]} {
-        fail "photodiode [lindex $words 0] has no readable area and perimeter"
-    }
-    dict set shapes "$area $perimeter" 1
-}
-if {[dict size $shapes] != 1} {
-    fail "the photodiodes are not all drawn alike: [dict keys $shapes]"
-}
-lassign [lindex [dict keys $shapes] 0] area perimeter
-
-set lines [list "* photodiode sidewall, $corner" ".include \"$env(SIGNOFF_HEADER)\"" ".option $spice_options"]
-set index 0
-foreach bias $split_bias {
-    lappend lines "vfull$index full$index 0 dc $bias ac 1" \
-        "xfull$index 0 full$index sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=$perimeter" \
-        "varea$index area$index 0 dc $bias ac 1" \
-        "xarea$index 0 area$index sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=0"
-    incr index
-}
-lappend lines .control "set num_threads=1" "ac lin 1 1e3 1e3"
-set index 0
-foreach bias $split_bias {
-    lappend lines "let full$index = abs(imag(i(vfull$index))) / (2 * pi * 1e3)" \
-        "let area$index = abs(imag(i(varea$index))) / (2 * pi * 1e3)" \
-        "echo \"full$index = \$&full$index\"" "echo \"area$index = \$&area$index\""
-    incr index
-}
-lappend lines quit .endc .end
-write_text [file join $work split.sp] [join $lines \n]
-set log [file join $work split.log]
-if {[catch {exec ngspice -b [file join $work split.sp] >& $log}] || [regexp {(?i)^\s*error} [read_text $log]]} {
-    fail "ngspice failed on split.sp; see $log"
-}
-set split {}
-foreach line [split [read_text $log] \n] {
-    if {[regexp {^(full|area)(\d) = (\S+)$} [string trim $line] -> kind index value]} {
-        dict set split $kind$index $value
-    }
-}
-foreach key {full0 area0 full1 area1} {
-    if {![dict exists $split $key] || ![string is double -strict [dict get $split $key]]} {
-        fail "split.log gives no $key"
-    }
-}
-# index 1 is the flushed level, index 0 the full-scale level
-set sidewall [expr {[dict get $split full1] - [dict get $split area1]}]
-set split_error [expr {abs([dict get $split area0] + $sidewall - [dict get $split full0]) / [dict get $split full0] * 100}]
-
-set copy {}
-set count 0
-foreach line [split $text \n] {
-    set words [device_words $line]
-    if {[lsearch -exact $words sky130_fd_pr__diode_pw2nd_05v5] == 3} {
-        lassign $words name anode cathode
-        lappend copy "$name $anode $cathode sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=0" \
-            "csidewall$count $cathode $anode [format %.6e $sidewall]"
-        incr count
-        continue
-    }
-    lappend copy $line
-}
-set copy [vector_safe [join $copy \n]]
+lassign [photodiode_split $text $spice_options] copy split_error
 write_text [file join $work meadow_top_probed.spice] $copy
 
 # SEQUENCE
@@ -236,30 +151,9 @@ proc light {column row} {
 set lines [list "* full row sequence on the top cell, $corner" \
     ".include \"$env(SIGNOFF_HEADER)\"" \
     ".include \"[file join $work meadow_top_probed.spice]\"" \
-    ".option $spice_options" \
-    "vdd vdd 0 {vdd}" \
-    "vpix vddpix 0 [pwl [dict get $waves vddpix]]" \
-    "vhold hold 0 [pwl [dict get $waves hold]]" \
-    "iibias vdd ibias $reference_current" \
-    "iibus ibus 0 $bus_reference_current"]
-foreach name {shr shs} {
-    lappend lines "v$name $name 0 [pwl [dict get $waves $name]]"
-}
-for {set index 0} {$index < 4} {incr index} {
-    foreach name {sel rst tx csel} {
-        lappend lines "v$name$index $name$index 0 [pwl [dict get $waves $name$index]]"
-    }
-}
-set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold]
-for {set index 0} {$index < 4} {incr index} {
-    foreach name {sel rst tx csel} {
-        dict set nodes $name\[$index\] $name$index
-    }
-}
-foreach port {outr_b outs_b outr_t outs_t} {
-    dict set nodes $port $port
-    lappend lines "c$port $port 0 $bus_cap"
-}
+    ".option $spice_options"]
+lassign [top_drives $waves [dict create load $reference_current bus $bus_reference_current] $bus_cap] drives nodes
+lappend lines {*}$drives
 for {set column_index 0} {$column_index < $columns} {incr column_index} {
     dict set nodes col$column_index col$column_index
     lappend lines "cline$column_index col$column_index 0 $line_cap"

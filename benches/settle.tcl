@@ -138,31 +138,8 @@ set lines [list "* settling of the four columns, $corner" \
 if {$default_gmin} {
     lappend lines ".option gmin=1e-12"
 }
-lappend lines "vdd vdd 0 {vdd}" \
-    "vpix vddpix 0 [pwl [dict get $waves vddpix]]" \
-    "vhold hold 0 [pwl [dict get $waves hold]]" \
-    "iibias vdd ibias $reference_current" \
-    "iibus ibus 0 $bus_reference_current"
-foreach name {shr shs} {
-    lappend lines "v$name $name 0 [pwl [dict get $waves $name]]"
-}
-for {set row 0} {$row < 4} {incr row} {
-    foreach name {sel rst tx} {
-        lappend lines "v$name$row $name$row 0 [pwl [dict get $waves $name$row]]"
-    }
-}
-
-set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold]
-for {set index 0} {$index < 4} {incr index} {
-    dict set nodes sel\[$index\] sel$index
-    dict set nodes rst\[$index\] rst$index
-    dict set nodes tx\[$index\] tx$index
-    dict set nodes csel\[$index\] 0
-}
-foreach port {outr_b outs_b outr_t outs_t} {
-    dict set nodes $port $port
-    lappend lines "c$port $port 0 $bus_cap"
-}
+lassign [top_drives $waves [dict create load $reference_current bus $bus_reference_current] $bus_cap 0] drives nodes
+lappend lines {*}$drives
 set vectors {}
 set currents {}
 for {set column 0} {$column < $columns} {incr column} {

@@ -74,7 +74,8 @@ build column_hold caparray w [size hold w] l [size hold l] rows [size hold units
     pattern [lrepeat [size hold units] RS] \
     nets {R HR S HS} bottom VSS dummy ends dummy_net VSS
 build column_buffer diffpair device [size buffer device] w [size buffer w] l [size buffer l] fingers 2 rows 2 dummies 0 source split well source
-build column_standing mirror device pfet_g5v0d10v5 w 0.42 l 8 ratio {1 1 1} dummies 0 reference external
+build column_standing mirror device [size bus_load device] w [size bus_load reference_w] l [size bus_load l] \
+    ratio {1 1 1} dummies 0 rows 2 reference external
 build column_select mirror device [size select device] w [size select w] l [size select l] ratio {1 1} dummies 0 reference external
 build column_inverter_p mirror device pfet_g5v0d10v5 w 0.84 l 0.5 ratio {1 1} dummies 0 reference external
 build column_inverter_n mirror device nfet_g5v0d10v5 w 0.42 l 0.5 ratio {1 1} dummies 0 reference external
@@ -157,7 +158,7 @@ set inverterp [place column_inverter_p $standingx $rowy]
 set invertern [place column_inverter_n [expr {[lindex [dict get $inverterp box] 2] + 0.665}] $rowy]
 set rowtop [expr {max([lindex [dict get $inverterp box] 3], [lindex [dict get $invertern box] 3])}]
 
-set standing [place column_standing $standingx [expr {$rowtop + 2.6}]]
+set standing [place column_standing $standingx [expr {$rowtop + 3.1}]]
 
 # The standing current well is carried out to both cell edges, where it
 # merges with the neighbouring column's, because two 5 V wells closer
@@ -170,8 +171,8 @@ select clear
 load column -silent
 set wy1 [expr {$wy1 * 0.005 + [lindex [dict get $standing box] 1]}]
 set wy2 [expr {$wy2 * 0.005 + [lindex [dict get $standing box] 1]}]
-rect nwell 0 $wy1 [expr {$standingx + 0.5}] $wy2
-rect nwell [expr {$width - $standingx - 0.5}] $wy1 $width $wy2
+rect nwell 0 $wy1 [expr {$standingx + $wx1 * 0.005 + 0.5}] $wy2
+rect nwell [expr {$standingx + $wx2 * 0.005 - 0.5}] $wy1 $width $wy2
 
 set selectinfo [dict get $surveys column_select]
 set selectwidth [lindex [dict get $selectinfo box] 2]
@@ -264,8 +265,11 @@ via2 14.0 [mid [dict get $standing OUT2] y]
 # VDD
 # One metal 1 bar along the top edge, with straps down to every n-tap ring.
 rect metal1 0 $barbottom $width $top
+# The standing pair's tap columns lie further in than MINVP's, so the
+# straps keep MINVP's line and the right one lands on the pair's ring.
 lassign [dict get $standing B] vx1 vy1 vx2 vy2
-set left [expr {($vx1 + $vx2) / 2.0}]
+lassign [dict get $inverterp B] ix1 iy1 ix2 iy2
+set left [expr {($ix1 + $ix2) / 2.0}]
 set right [expr {$width - $left}]
 strap $left [expr {[lindex [dict get $inverterp S] 1] - 0.05}] $top
 strap $right $vy1 $top

@@ -37,7 +37,7 @@ proc size {args} {
     return [dict get $sizes {*}$args]
 }
 if {[size bus_load fingers] != 10} {
-    refuse "the bus load is drawn as ten fingers in five rows, the sizing asks [size bus_load fingers]"
+    refuse "the bus load is drawn as ten fingers in ten rows, the sizing asks [size bus_load fingers]"
 }
 
 proc square {layer x y half} {
@@ -160,7 +160,7 @@ build meadow_top_capacitor mirror device [size filter capacitor device] w [size 
 build meadow_top_bus_reference mirror device [size bus_load device] w [size bus_load reference_w] \
     l [size bus_load l] ratio {1 1} dummies 0 reference external
 build meadow_top_bus_load mirror device [size bus_load device] w [size bus_load w] l [size bus_load l] \
-    ratio [list 1 [size bus_load fingers]] rows 5 dummies 0 reference external
+    ratio [list 1 [size bus_load fingers]] rows [size bus_load fingers] dummies 0 reference external
 
 cellname create meadow_top
 load meadow_top -silent
@@ -367,6 +367,16 @@ foreach placed [concat $chain [list $reference]] {
     lassign [dict get $placed B] x1 y1 x2 y2
     rect metal1 $vssbar $y1 $x2 $y2
 }
+
+# Capacitor channels and ring
+foreach port {S OUT1} {
+    lassign [dict get $caps $port] x1 y1 x2 y2
+    rect metal2 $vssbar $y1 [expr {$x1 + 0.3}] $y2
+    via1 [expr {$vssbar + 0.2}] [mid [dict get $caps $port] y]
+}
+set capring [mid [dict get $caps B] x]
+set y [expr {$arraytop / 2.0 - 1.0}]
+rect metal1 $vssbar [expr {$y - 0.25}] [expr {$capring + 0.15}] [expr {$y + 0.25}]
 lassign [dict get $reference S] x1 y1 x2 y2
 rect metal2 $vssbar $y1 [expr {[lindex [dict get $reference box] 0] + 0.3}] $y2
 via1 [expr {$vssbar + 0.2}] [mid [dict get $reference S] y]
@@ -394,11 +404,6 @@ rect metal1 $left $y1 $x2 $y2
 dict set pins VDD [list $left $y1 [expr {$left + 0.4}] $y2]
 
 # Bias block
-foreach port {S OUT1} {
-    lassign [dict get $caps $port] x1 y1 x2 y2
-    rect metal2 $x2 $y1 [expr {$vddcentre + 0.25}] $y2
-    via2 $vddcentre [mid [dict get $caps $port] y]
-}
 foreach placed $chain {
     lassign [dict get $placed REF] x1 y1 x2 y2
     rect metal2 $x2 $y1 [expr {$vddcentre + 0.25}] $y2
@@ -408,13 +413,17 @@ lassign [dict get $busreference S] x1 y1 x2 y2
 rect metal2 $x2 $y1 [expr {$vddcentre + 0.25}] $y2
 via2 $vddcentre [mid [dict get $busreference S] y]
 
-# Array ring to capacitor ring
+# Array n-well ring
+# The capacitors' channels are at VSS, so the array's n-well ring reaches
+# the trunk on metal 4, above the bias block's metal 2 and 3.
 set nwellcentre [ring_centre nwell right]
-set capring [mid [dict get $caps B] x]
 set y [expr {$arraytop / 2.0 - 1.0}]
-track [expr {$nwellcentre - 0.15}] [expr {$capring + 0.15}] $y
-via1 $nwellcentre $y
-via1 $capring $y
+drop $nwellcentre $y
+foreach x [list $nwellcentre $vddcentre] {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+    square via3 $x $y 0.16
+}
+rect metal4 [expr {$nwellcentre - 0.3}] [expr {$y - 0.3}] [expr {$vddcentre + 0.3}] [expr {$y + 0.3}]
 
 # MPREF ring to source
 lassign [dict get $busreference B] x1 y1 x2 y2
@@ -437,14 +446,20 @@ via2 $ibuscentre [mid [dict get $busreference OUT1] y]
 dict set pins IBUS [list [expr {$right - 0.4}] $y1 $right $y2]
 
 # PBIAS bridges to the trunk
-# The far column's PBIAS bus starts 0.675 um in, so each bridge runs
-# 0.9 um into it.
+# The standing pair joins its two source buses on metal 2 at its left
+# end, 0.52 to 0.82 um into the column, and its PBIAS bus starts 1.12 um
+# in. The bridge from the near column crosses that joint on metal 3.
 foreach pair [list $bottom $top] {
     lassign $pair near far
     lassign [dict get $near PBIAS] x1 y1 x2 y2
-    rect metal2 $x1 $y1 [point_x $far 0.9] $y2
-    lassign [dict get $far PBIAS] x1 y1 x2 y2
-    rect metal2 $x2 $y1 [expr {$ibuscentre + 0.2}] $y2
+    lassign [dict get $far PBIAS] fx1 fy1 fx2 fy2
+    set y [expr {($y1 + $y2) / 2.0}]
+    set from [expr {$x2 - 0.3}]
+    set to [point_x $far 1.4]
+    rect metal3 [expr {$from - 0.165}] [expr {$y - 0.165}] [expr {$to + 0.165}] [expr {$y + 0.165}]
+    via2 $from $y
+    via2 $to $y
+    rect metal2 $fx2 $fy1 [expr {$ibuscentre + 0.2}] $fy2
     via2 $ibuscentre [mid [dict get $far PBIAS] y]
 }
 

@@ -81,7 +81,7 @@ The parts are stacked along the column, from the array side (COL at the bottom e
      - ``meadow::diffpair``, buffer size (pfet 100/5 um, two fingers per device in two rows), source-tied wells (device A is the reset follower)
    * - standing current
      - MIR, MIS
-     - ``meadow::mirror`` pfet 0.42/8 um, ratio {1 1 1}, reference external (two matched outputs)
+     - ``meadow::mirror``, IBUS reference size (pfet 0.42/16 um), ratio {1 1 1}, reference external, rows 2 (two matched outputs, one in each row)
    * - column select
      - MCR, MCS
      - ``meadow::mirror``, select size (pfet 32/0.5 um), ratio {1 1}, reference external

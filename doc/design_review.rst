@@ -24,19 +24,19 @@ The architecture plan had one review before any design work. The reviewers had n
      - high
      - MSF gate area is at least 10 um2. The column load is long, with gm well under the follower's, and the mirror gate lines are filtered below 10 kHz or their noise is counted. Read noise is one CDS-weighted integral of the held-node spectrum from 1 Hz to 10 GHz plus the read-phase buffer and bus term.
      - Static-column .noise at ss_hot with the 4 sin²(πfT) weight, printed per contributor, then readout.read_noise_uv at three corners.
-     - MSF is drawn at 2.5/4.0 um (10 um2). The column chain gives 128 to 158 uV over the three corners with the drawn NBIAS filter, the bus loads and the frozen buffer noise of case E2 (read noise budget note, sign-off run of 2026-12-23), which misses the 150 uV goal at ss_hot. With the photodiode reset noise the readout bench reads 536 to 775 uV (case C3). The read noise row stands in the pending list with these figures.
+     - MSF is drawn at 2.5/4.0 um (10 um2). The column chain gives 126 to 155 uV over the three corners with the drawn NBIAS filter, the bus loads and the frozen buffer noise of case E2 (read noise budget note, sign-off run of 2026-12-23 after the offset sizing), which misses the 150 uV goal at ss_hot. With the photodiode reset noise the readout bench reads 536 to 775 uV (case C3). The read noise row stands in the pending list with these figures.
    * - R3
      - FD from 2.8 to 3.8 V through a follower gain of 0.78 to 0.84 and a PMOS buffer with its well at VDD (gain 0.80) gives 0.65 V at the bus, 19 % short of 0.8 V.
      - high
      - FD swings from its reset level (about 3.7 V) down to about 2.3 V, above the TX barrier. Each PMOS follower has its own n-well tied to its source (gain about 0.98), with the wells in ABBA order. The headroom table is redone from simulated levels.
      - DC sweep of FD through pixel, column and bus at three corners, printing dOUT/dFD and the lowest line voltage, then readout.swing_v.
-     - Open. The column testbench gives dOUT/dFD of 0.72 to 0.76 and the readout bench a swing of 0.787 V at ss_hot (0.810 V at tt, 0.826 V at ff_cold) in the sign-off run of 2026-12-23. The transfer is concave and the line runs under the load's 0.8 V at the top of the sweep (readout note). The swing row stands in the pending list.
+     - Open. The column testbench gives dOUT/dFD of 0.72 to 0.76 and the readout bench a swing of 0.788 V at ss_hot (0.811 V at tt, 0.828 V at ff_cold) in the sign-off run of 2026-12-23 after the offset sizing. The transfer is concave and the line runs under the load's 0.8 V at the top of the sweep (readout note). The swing row stands in the pending list.
    * - R4
      - The offset budget left out the pixel. TX turn-off charge and RST mismatch give a dark pedestal sigma of 1.6 to 4 mV per pixel at the output, and each seed read only one pixel per column.
      - high
      - Barrier transfer leaves little charge under TX, and MTX is at minimum area. A column's offset is its dark output averaged over its four rows. The two columns on one bus are subtracted and the difference is divided by √2.
      - Offset bench at 40 seeds, once with only the pixel devices mismatched and once with only the column devices, plus a copy with +1 sigma on one TX gate.
-     - MTX is drawn at minimum area (0.42/0.5 um). The offset bench is not built yet. It stands in the pending list.
+     - Closed by the offset bench at 40 seeds on the extracted top (sign-off run of 2026-12-23): the pixel pedestal reads 0.26 to 0.45 mV sigma per pixel, and the dark offsets, which hold it averaged over four rows, meet 1 mV at every corner (offset note). MTX is drawn at minimum area (0.42/0.5 um). The split run with only the pixel or only the column devices mismatched was not run.
    * - R5
      - The default gmin (1e-12 S) leaks about 3.8 pA from each FD junction, so CR moves 21 to 30 mV between a 2 us and a 20 us sample on a settled line. Real junction leakage at ss 85 C still gives 1.6 mV.
      - high
@@ -106,7 +106,7 @@ These three cases were raised by reading the architecture plan and the specifica
      - high
      - Bus-load mismatch is added to the offset budget and the loads are sized for it.
      - Project goals in the offset bench with the same 1 mV limit for column 0 against column 1 and for column 2 against column 3.
-     - Not built yet (offset bench). The rule is recorded in the pending list. The column buffer was sized up to 2 x 100/5 um from a remeasured coefficient, which does not cover the bus loads.
+     - Closed. The bus loads went from 0.42/8 to 0.42/16 um fingers, which halves their term in the sizing code's estimate, and the offset bench holds rows dark_offset_01 and dark_offset_23 at 1 mV: 0.87 to 0.93 mV sigma over 40 seeds at the three corners (sign-off run of 2026-12-23, offset note).
    * - C3
      - Read noise and dynamic range leave out the photodiode's own reset noise. The photodiode is not pinned, so the flush and the transfer each leave it at the barrier with a fresh noise sample of about kT/2C, and CDS removes only the FD reset noise. With about 11 to 16 fF this is roughly 40 to 50 electrons rms, or about 1 mV at the column output at 23 uV/e-, which puts dynamic range near 60 dB against the specification's 72 dB. The reference cited in the architecture plan ("CMOS active pixel image sensor", section II) uses a photogate whose differential output removes the pixel's kTC noise, and this pixel has no such output.
      - high
@@ -159,14 +159,14 @@ The amendments made while building the column (VTXH at 2.65 V, a standing curren
      - The buffer's gate charge is coupled to FR through its source-tied well, and its gate area is larger than the hold capacitor (coupling k of about 1.25 to 1.29). When CSEL closes the follower current goes from 0.5 to 5.5 uA, and the held gate steps by 139 to 201 mV. The output then depends on the standing current, and a 10 mV shift of the standing source's gate moves it by about 1.1 mV. With a 0.42/8 um standing source (6.5 mV sigma) a 30-seed Monte Carlo at tt_mm gave 1.12 mV sigma for OUTR minus OUTS, over the 1 mV offset rows before the pixel and switch terms.
      - high
      - A standing source of at least 80 um2 at the same W/L, or the same buffer current in sampling and reading. The standing sources enter the offset budget and the offset bench.
-     - The offset bench at 40 seeds.
-     - Open. Listed with the offset rows in the pending list.
+     - The coupling bench on the extracted pixel and column at three corners, and the offset bench at 40 seeds.
+     - Closed. The coupling bench finds k of 1.21 to 1.25 and a hold step of 134 to 194 mV on the extracted cells, so the case holds. The standing sources went from 0.42/8 to 0.42/16 um, the longest that fits the pitch, which halves their term (0.50 to 0.53 mV from the coupling bench's sensitivity), and the offset rows meet 1 mV at every corner (sign-off run of 2026-12-23, offset note). The same buffer current in both phases would break the 10 uA column current, and a crowbar read removes the buffer pair's offset but not the charge left on the hold node.
    * - E2
      - With the hold node floating, the buffer's noise at the output is about 1 + k times its value with the node driven, and the noise of FR against the gate when the sample opens is frozen onto the gate charge and appears as k times 54 uV. The reviewer's estimate is 87 uV per side, 123 uV differential, and about 183 uV in all against the 150 uV limit. The column testbench holds the node through a 1 TOhm resistor, so it sees the first part, but it does not count the frozen part.
      - high
      - The column testbench adds the frozen term. A smaller k (buffer well on VDD, or less gate area with the offset budget moved elsewhere) needs its own study.
      - The column testbench, then the readout bench.
-     - Counted. The column testbench adds the buffer noise of FR against HR in the track phase times k (the buffer gate's cgs and cgb over 1 pF, 1.14 to 1.19) for both channels, 63 to 81 uV, and the column chain reads 128 to 158 uV (sign-off run of 2026-12-23). The goal misses at ss_hot and stands in the pending list. A smaller k needs its own study.
+     - Counted. The column testbench adds the buffer noise of FR against HR in the track phase times k (the buffer gate's cgs and cgb over 1 pF, 1.14 to 1.19) for both channels, 60 to 77 uV, and the column chain reads 126 to 155 uV (sign-off run of 2026-12-23 after the offset sizing). The goal misses at ss_hot and stands in the pending list. A smaller k needs its own study.
    * - E3
      - The load's gm is 0.72 of the follower's, not well under it, and the load gives 52 to 55 uV against 40 uV budgeted for load and reference together. An unfiltered reference adds 133 to 139 uV. A pole under 10 kHz needs a large series resistor.
      - medium
@@ -509,10 +509,45 @@ The fill and spill flush went to a second reviewer, with only the requirements, 
      - medium
      - None yet.
      - The offset bench at 40 seeds.
-     - Open, with the offset bench.
+     - Closed for the sigma rows, which meet 1 mV with it in the bench. The systematic part is open with the readout goal between columns 3 and 1 (O2).
    * - L7
      - The photodiode's capacitance depends on its bias, and FD is still on its soft-reset tail during the spill.
      - low
      - None. The readout bench's photodiode split and dark frame take both as they come.
      - Readout bench.
      - Closed.
+
+Cases found with the offset and PSRR benches
+--------------------------------------------
+
+The column was sized for the offset budget without a change of its architecture (standing sources and bus loads at a longer length), so it had no review of its own. The NBIAS capacitor change keeps the filter's devices, size and pole.
+
+.. list-table:: Cases found on the extracted top cell with the offset and PSRR benches
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - O1
+     - A 50 mV ripple at 10 kHz on VDD gave 18 mV at the output (8.9 dB at tt). The NBIAS filter capacitors were pfet gates with their channels at VDD, so NBIAS followed VDD above the filter's 2 to 4 kHz pole and the line loads' current moved between the two samples.
+     - high
+     - The capacitors are nfet gates of 100/20 um with their channels at VSS, and the array's n-well ring, which reached VDD through the capacitor ring, takes it from the trunk on metal 4.
+     - PSRR bench at three corners, sizing code's NBIAS filter table.
+     - Closed. VDD rejection is 38.4 to 39.6 dB (sign-off run of 2026-12-23), and the filter's pole is unchanged (1.72 to 4.33 kHz).
+   * - O2
+     - Without mismatch the offset bench reads 1.6 to 1.9 mV between columns 0 and 2, 0.6 to 2.8 mV between columns 1 and 3 and 0.7 to 7.3 mV between rows 0 and 1 of column 0. The sigma rows do not see it.
+     - medium
+     - None yet.
+     - Offset bench without mismatch, readout goal between columns 3 and 1.
+     - Open. The cause is not found (offset note).
+   * - O3
+     - VDDPIX rejection is 32.3 to 32.6 dB against the 40 dB stretch goal. The selected pixel's FD coupling to VDDPIX accounts for about a quarter of it.
+     - low
+     - None yet.
+     - PSRR bench.
+     - Open, a stretch goal.
+

@@ -1,7 +1,7 @@
 Read noise budget
 =================
 
-The read noise of the column readout is the CDS-weighted integral of the held-node spectrum in the track phase, plus the buffer and bus noise in the read phase, with both channels added as power. The column testbench computes it from ``.noise`` runs of the static column with every switch that is on replaced by its on-resistance. The figures below are from ``signoff run signoff/meadow.toml`` on 2026-12-23, with the extracted pixel and the extracted column (buffer 2 x 100/5 um, select 32/0.5 um, ten load fingers of 0.42/8 um). The bias is the top level's, drawn in the bench as kit devices at the sizes of the sizing code, not extracted: NBIAS comes from a 0.525/8 um reference at 1 uA through the filter (24 nfets of 0.42/20 um in series into 11.4 pF of pfet gate), and each bus line has ten pfet fingers of 0.42/8 um mirrored from a 0.42/8 um reference at 0.5 uA, with 2 pF.
+The read noise of the column readout is the CDS-weighted integral of the held-node spectrum in the track phase, plus the buffer and bus noise in the read phase, with both channels added as power. The column testbench computes it from ``.noise`` runs of the static column with every switch that is on replaced by its on-resistance. The figures below are from ``signoff run signoff/meadow.toml`` on 2026-12-23 after the offset sizing, with the extracted pixel and the extracted column (buffer 2 x 100/5 um, select 32/0.5 um, ten load fingers of 0.42/8 um). The bias is the top level's, drawn in the bench as kit devices at the sizes of the sizing code, not extracted: NBIAS comes from a 0.525/8 um reference at 1 uA through the filter (24 nfets of 0.42/20 um in series into 11.4 pF of nfet gate), and each bus line has ten pfet fingers of 0.42/16 um mirrored from a 0.42/16 um reference at 0.5 uA, with 2 pF.
 
 .. list-table:: Differential read noise by contributor (uV rms)
    :header-rows: 1
@@ -38,26 +38,26 @@ The read noise of the column readout is the CDS-weighted integral of the held-no
      - 4.6
    * - buffer pair and select switches, read phase
      - 60
-     - 66.7
-     - 73.5
-     - 57.9
+     - 66.6
+     - 73.3
+     - 57.8
    * - bus loads, read phase
      - (with the buffer)
-     - 23.3
-     - 25.1
-     - 20.9
+     - 18.8
+     - 20.2
+     - 16.9
    * - buffer noise frozen on the hold node, both channels
      - none
-     - 72.9
-     - 80.6
-     - 62.7
+     - 69.7
+     - 77.0
+     - 60.0
    * - total
      - 140
-     - 145.2
-     - 158.1
-     - 128.0
+     - 142.9
+     - 155.4
+     - 126.0
 
-The filter takes the reference from 113 to 133 uV, fed straight from the diode, down to 1.4 to 2.5 uV. The chain's own thermal noise adds 4 uV, and the real bus loads add 21 to 25 uV that the ideal bus sources of the earlier runs left out.
+The filter takes the reference from 113 to 133 uV, fed straight from the diode, down to 1.4 to 2.5 uV. The chain's own thermal noise adds 4 uV, and the real bus loads (0.42/16 um fingers since the offset sizing) add 17 to 20 uV that the ideal bus sources of the earlier runs left out.
 
 When a sample opens, the hold node floats and the buffer's noise against its gate at that moment is frozen into the node's charge through the buffer's gate capacitance (design review E2). The bench takes the track-phase spectrum of FR against HR, integrates it without the CDS weight, and scales it by k, the reset buffer's gate capacitance (cgs and cgb at the operating point) over the 1 pF hold capacitor, for each of the two channels. k is 1.14 to 1.19, a little under the review's 1.25, and the frozen part comes to 63 to 81 uV against the review's estimate of 123 uV. With it the total is 145 uV at tt and 158 uV at ss_hot, 5 % over the 150 uV goal there. The goal stands in the pending list.
 

@@ -63,7 +63,7 @@ The cases are:
 Results
 -------
 
-From ``signoff run signoff/meadow.toml`` on 2026-12-23 (worst column, or the range over the columns).
+From ``signoff run signoff/meadow.toml`` on 2026-12-23 (worst column, or the range over the columns). The run after the offset sizing (offset note) moved the swing, nonlinearity and chain noise in the last digits shown, and the table gives its chain noise.
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +89,9 @@ From ``signoff run signoff/meadow.toml`` on 2026-12-23 (worst column, or the ran
      - 13.5 to 14.1 uV/e-
      - at least 20 (stretch)
    * - column chain read noise
-     - 145 uV
-     - 158 uV
-     - 128 uV
+     - 143 uV
+     - 155 uV
+     - 126 uV
      - 150 uV (goal)
    * - photodiode reset noise (estimate)
      - 636 to 662 uV
@@ -161,11 +161,11 @@ Two figures were compared once with other runs, tightly enough that a factor of 
 Misses
 ------
 
-Read noise and dynamic range miss by a wide margin because of the photodiode's own reset noise, as the plan expected. The column chain alone meets 150 uV at tt and ff_cold and misses at ss_hot (158 uV), because the frozen buffer noise (63 to 81 uV) is now counted. The pixel bound of 63 to 66 dB shows that no readout reaches 72 dB with this photodiode. Both rows wait for the photodiode noise study.
+Read noise and dynamic range miss by a wide margin because of the photodiode's own reset noise, as the plan expected. The column chain alone meets 150 uV at tt and ff_cold and misses at ss_hot (155 uV), because the frozen buffer noise (60 to 77 uV) is now counted. The pixel bound of 63 to 66 dB shows that no readout reaches 72 dB with this photodiode. Both rows wait for the photodiode noise study.
 
 Swing and nonlinearity miss narrowly. The transfer is concave in every column: the incremental gain is 1.09 to 1.10 of the fitted gain between 0.15 and 0.3 of full scale and falls to 0.86 to 0.88 (tt, ff_cold) and 0.80 to 0.81 (ss_hot) between 1.0 and 1.2. The 90 % rule then ends the span at 1.0 of full scale at tt and ff_cold, and at 0.8 at ss_hot. In a probed run at ss_hot (made before VTXH was lowered to 2.55 V) the line's share of the FD step fell from 0.81 to 0.74 over the sweep, as the line nears the 0.8 V that the load needs (goal column_line_min, 0.71 V at FD = 2.3 V), and FD's own step per electron fell too, as its junction capacitance grows with FD going down. The levers are the load's headroom and the bias charge.
 
-Column 3 reads 2.1 to 4.2 mV under column 1 in the dark and about 2 % lower at full scale, while columns 0 and 2 on the other bus agree within 0.8 mV. The bus settles within the window for both, so the difference is in the held values. The cause is not found yet.
+Column 3 reads 2.1 to 4.1 mV under column 1 in the dark and about 2 % lower at full scale. The bus settles within the window for both, so the difference is in the held values. The offset bench without mismatch finds systematic differences between every pair of columns (offset note, design review O2). The cause is not found yet.
 
 A dark column beside three bright ones reads 2 to 4 mV low. In a probed run at tt the filtered NBIAS line moved between 1.381 and 1.386 V with the light. A bright line falls between the two samples and kicks NBIAS, which every load shares, so the dark column's signal sample sees a different load current from its reset sample (review of the reset sample clamp, K2).
 

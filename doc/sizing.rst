@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 58 s on one core (under ``taskset``) on 2026-12-23, 17 s of it in the transient of the trnoise check.
+The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 69 s on two cores (under ``taskset``) on 2026-12-23, with one ngspice run at a time.
 
 The pixel device sizes are read from the pixel schematic, and VTXH, the HOLD level and the row windows from the row timing (``sizing/timing.tcl``), so none is typed twice. Every figure below comes from the run of ``make sizing`` on this branch on 2026-12-23, unless another run is named.
 
@@ -143,6 +143,38 @@ The first run of this code had VTXH at 2.7 V, which missed the 0.2 V margin at s
 
 With A = 13.39 mV um the buffer pair needs 996 um2 per device for 0.6 mV, which rounds up to two fingers of 100/5 um (1000 um2, 0.599 mV). The library's diffpair_buffer case (two fingers of 80/5 um, 800 um2) gives 0.669 mV, so it does not meet the computed need. The kit declares threshold mismatch coefficients of 8.2 mV um for the nfet and 12.0 mV um for the pfet, and our one-seed figures lie 1.7 and 2.1 standard errors above them. With the declared 12.0 mV um the 800 um2 case would meet the budget exactly.
 
+The dark offset between two columns is then estimated at each locked corner from the same coefficient, for the buffer pair, the two standing sources and the bus loads, and must stay under the specification's 1 mV between neighbouring columns. The model and its comparison with the offset bench are in the offset note. An extra deck per corner gives gm/I of the follower at 0.5 and 5.5 uA, of a standing source and of a bus load, from two operating points 1 % apart, and the follower's gate capacitance to its source and well at 1 kHz with its source held.
+
+.. list-table:: Dark offset estimate without the pixel pedestal, run of 2026-12-23
+   :header-rows: 1
+
+   * - Corner
+     - k
+     - standing sensitivity
+     - bus sensitivity
+     - one bus
+     - neighbours
+   * - tt
+     - 0.953
+     - 0.0637
+     - 0.1870
+     - 0.758 mV
+     - 0.873 mV
+   * - ss_hot
+     - 0.963
+     - 0.0645
+     - 0.1805
+     - 0.762 mV
+     - 0.868 mV
+   * - ff_cold
+     - 0.936
+     - 0.0624
+     - 0.1971
+     - 0.752 mV
+     - 0.879 mV
+
+With the earlier 0.42/8 um standing sources and bus loads the same estimate was 1.42 to 1.45 mV between neighbours and failed.
+
 .. list-table:: Column sizes written to the sizes dict
    :header-rows: 1
 
@@ -154,10 +186,13 @@ With A = 13.39 mV um the buffer pair needs 996 um2 per device for 0.6 mV, which 
      - ten fingers of 0.42/8 um, against a 0.525/8 um reference at 1 uA
    * - bus loads and IBUS reference
      - pfet_g5v0d10v5
-     - ten fingers of 0.42/8 um per bus line, against one 0.42/8 um reference at 0.5 uA
+     - ten fingers of 0.42/16 um per bus line, against one 0.42/16 um reference at 0.5 uA
+   * - standing sources
+     - pfet_g5v0d10v5
+     - 0.42/16 um each, from the IBUS reference
    * - NBIAS filter
-     - nfet_g5v0d10v5 and pfet_g5v0d10v5
-     - 24 nfets of 0.42/20 um in series, two pfet gate capacitors of 100/20 um
+     - nfet_g5v0d10v5
+     - 24 nfets of 0.42/20 um in series, two nfet gate capacitors of 100/20 um
    * - sampling switches SHR, SHS
      - nfet_g5v0d10v5
      - 2.0/0.5 um
@@ -260,7 +295,7 @@ With HOLD at 2.1 V under VDD the clamp stood only 0.17 V under the line in the p
 NBIAS filter
 ------------
 
-The line loads' gate line is filtered by a chain of 24 nfets of 0.42/20 um in series, each with its gate at VDD, into two pfet gate capacitors of 100/20 um with their channels at VDD. Each chain element sits at the NBIAS level (1.39 V at tt) with no current, so the chain is 24 times one element's on-resistance. L is the kit's longest model bin (20.2 um), which is why the chain is long.
+The line loads' gate line is filtered by a chain of 24 nfets of 0.42/20 um in series, each with its gate at VDD, into two nfet gate capacitors of 100/20 um with their channels at VSS. Each chain element sits at the NBIAS level (1.39 V at tt) with no current, so the chain is 24 times one element's on-resistance. L is the kit's longest model bin (20.2 um), which is why the chain is long.
 
 .. list-table:: NBIAS filter, pole against the 10 kHz limit
    :header-rows: 1
@@ -273,25 +308,27 @@ The line loads' gate line is filtered by a chain of 24 nfets of 0.42/20 um in se
    * - tt
      - 223 kohm
      - 5.36 Mohm
-     - 11.42 pF
-     - 2.60 kHz
+     - 11.38 pF
+     - 2.61 kHz
    * - ss_hot
      - 339 kohm
      - 8.14 Mohm
-     - 11.38 pF
+     - 11.35 pF
      - 1.72 kHz
    * - ff_cold
      - 134 kohm
      - 3.22 Mohm
-     - 11.46 pF
-     - 4.31 kHz
+     - 11.42 pF
+     - 4.33 kHz
    * - ff, 85 C, 4.5 V
      - 297 kohm
      - 7.14 Mohm
-     - 11.35 pF
-     - 1.96 kHz
+     - 11.33 pF
+     - 1.97 kHz
 
-The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/8 um on each bus line, mirrored from the IBUS reference (0.5 uA into a 0.42/8 um pfet), which also sets each follower's standing current.
+The capacitors were pfet gates with their channels at VDD until the PSRR bench found that NBIAS then carried VDD's ripple above the pole (design review O1). As nfet gates at VSS they give within 0.4 % of the same capacitance.
+
+The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/16 um on each bus line, mirrored from the IBUS reference (0.5 uA into a 0.42/16 um pfet), which also sets each follower's standing current through a 0.42/16 um source. The length is set by the offset estimate, since in strong inversion a source's current mismatch falls as 1/L, and 16 um is the longest at which both standing sources fit the column's pitch.
 
 Held node noise
 ---------------
@@ -346,7 +383,7 @@ Cross-check
      - 1.139 us
      - 0.899 us
 
-The NBIAS filter's pole was compared once with an AC run of the whole filter (``sizing/crosscheck.tcl``, 2026-12-23): the reference diode at 1 uA, the 24-element chain, both gate capacitors and the gates of the 40 load fingers. NBIAS falls 3 dB at 2.35, 1.57 and 3.82 kHz at tt, ss_hot and ff_cold, against 2.60, 1.72 and 4.31 kHz from the sizing code's R times C. The sizing code leaves out the load gates (about 1 pF), so its pole is 10 to 13 % high, on the side of the 10 kHz limit.
+The NBIAS filter's pole was compared once with an AC run of the whole filter (``sizing/crosscheck.tcl``, 2026-12-23, run again with the capacitors' channels at VSS): the reference diode at 1 uA, the 24-element chain, both gate capacitors and the gates of the 40 load fingers. NBIAS falls 3 dB at 2.36, 1.57 and 3.84 kHz at tt, ss_hot and ff_cold, against 2.61, 1.72 and 4.33 kHz from the sizing code's R times C. The sizing code leaves out the load gates (about 1 pF), so its pole is 10 to 13 % high, on the side of the 10 kHz limit.
 
 The clamp and the line's reset level were compared once with the rows bench on the extracted pixel and column (sign-off run of 2026-12-23). The held line 0.05 us before the release reads 2.258, 2.232 and 2.276 V at tt, ss_hot and ff_cold, within 11 mV of the sizing code's clamp (2.251, 2.221 and 2.274 V). The line at the end of RST reads 2.027, 1.976 and 2.059 V, 21 to 54 mV under the sizing code's reset level, because the soft reset is still rising there (design review G3). The clamp therefore stands 217 to 256 mV above the line at the end of RST in the bench, against 188 to 194 mV in the sizing code, with the same sign and order.
 
@@ -356,5 +393,5 @@ Not covered
 -----------
 
 - The conversion gain, full well and photodiode reset noise from the extracted capacitances are not coded yet.
-- The sampling switch charge injection and the capacitor mismatch (the rest of the column offset budget) are not computed.
+- The sampling switch charge injection and the capacitor mismatch are not in the offset estimate. The offset bench holds them.
 - The column select limit is a stated assumption, not derived from the bus load, which is not sized yet.

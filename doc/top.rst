@@ -21,22 +21,22 @@ The bias block stands right of the lower pair, past a routing channel. From the 
      - ``meadow::mirror``, one diode-connected nfet, load reference_w/l (0.525/8 um), takes IBIAS
    * - NBIAS filter
      - MR[23:0], MC[1:0]
-     - 24 single-device mirrors, nfet 0.42/20 um with the gate at VDD, in series from IBIAS to NBIAS, and two pfet gate capacitors of 100/20 um with the channel at VDD
+     - 24 single-device mirrors, nfet 0.42/20 um with the gate at VDD, in series from IBIAS to NBIAS, and two nfet gate capacitors of 100/20 um with the channel at VSS
    * - bus and standing current reference
      - MPREF
-     - one diode-connected pfet 0.42/8 um, takes IBUS
+     - one diode-connected pfet 0.42/16 um, takes IBUS
    * - bus loads
      - MBUS_OUTR_B[9:0] and the three others
-     - ``meadow::mirror``, ten pfet fingers of 0.42/8 um in five rows per bus line, gate on IBUS
+     - ``meadow::mirror``, ten pfet fingers of 0.42/16 um in ten rows per bus line, gate on IBUS
 
 Routing
 -------
 
 - SHR, SHS and HOLD leave each column on metal 3 and run along the gaps between the array and the columns on metal 2. The lower and upper lines meet on metal 3 in the routing channel, and the lower lines carry the pins to the left edge.
 - NBIAS joins each abutting pair with metal 2 bridges. The lower pair's line rises in the channel and the upper pair's runs to a metal 3 riser on the capacitor gates and the last filter element.
-- IBUS is a metal 3 trunk along the right edge that joins the PBIAS bridges of both pairs, the bus-load gates at both ends and MPREF.
-- VDD is a metal 3 trunk beside it that joins both pairs' VDD bars, the capacitors, the filter gates and MPREF.
-- VSS joins the array's p-tap ring, the bias taps and the column rings, and ties the pairs ring to ring across each abutment.
+- IBUS is a metal 3 trunk along the right edge that joins the PBIAS bridges of both pairs, the bus-load gates at both ends and MPREF. Each bridge crosses the far column's standing-source joint (0.52 to 0.82 um into the column) on metal 3.
+- VDD is a metal 3 trunk beside it that joins both pairs' VDD bars, the filter gates and MPREF, and reaches the array's n-well ring on metal 4 over the bias block.
+- VSS joins the array's p-tap ring, the bias taps, the capacitors' channels and ring and the column rings, and ties the pairs ring to ring across each abutment.
 - OUTR and OUTS of each pair run on metal 2 just beyond the column ends, and the outer columns' output risers carry the bus pins through the loads to the bottom and top edges.
 
 The script reads a few offsets from inside the column (where its NBIAS and PBIAS buses start, its VSS tie heights and its CSEL gate line), so a change to the column must be signed off again at the top level, where DRC and LVS will catch it.

@@ -95,7 +95,7 @@ foreach {corner process celsius} {tt tt 27 ss_hot ss 85 ff_cold ff -40} {
         lappend lines [sizing::instance r$index [list $from vdd $to 0] nfet_g5v0d10v5 [dict get $resistor w] [dict get $resistor l]]
     }
     for {set index 1} {$index <= [dict get $capacitor count]} {incr index} {
-        lappend lines [sizing::instance c$index {vdd nbias vdd vdd} pfet_g5v0d10v5 [dict get $capacitor w] [dict get $capacitor l]]
+        lappend lines [sizing::instance c$index {0 nbias 0 0} nfet_g5v0d10v5 [dict get $capacitor w] [dict get $capacitor l]]
     }
     for {set index 1} {$index <= 40} {incr index} {
         lappend lines "vload$index drain$index 0 1.5" \

@@ -117,7 +117,7 @@ proc sizing::corner_deck {folder corner settings} {
         "vfilter fend fref 0.001" \
         [instance fr {fend vdd fref 0} $nfet [dict get $resistor w] [dict get $resistor l]] \
         "vfgate fgate fref 0 ac 1" \
-        [instance fc {vdd fgate vdd vdd} $pfet [dict get $capacitor w] [dict get $capacitor l]]
+        [instance fc {0 fgate 0 0} $nfet [dict get $capacitor w] [dict get $capacitor l]]
 
     # sampling switch at the top of the line range, 1 mV across
     set level [dict get $sample level]
@@ -246,5 +246,52 @@ proc sizing::held_noise_deck {folder settings} {
             {*}[echo held_noise "sqrt(mean(deviation * deviation))"]
     }
     lappend lines quit .endc .end
+    return [join $lines \n]
+}
+
+# OFFSET DECK
+# gm/I of the buffer follower in both phases, of the standing source and
+# of the bus load, each from two operating points 1 % apart in current
+# (plots op1 and op2), and the follower's gate capacitance to its source and well with the source
+# held by a large capacitor. The follower's fingers stand as one device
+# each.
+proc sizing::offset_deck {folder settings} {
+    dict with settings {}
+    set pfet pfet_g5v0d10v5
+    set lines [header "meadow sizing, column offset sensitivities at $name" $library $process $temp $options]
+    lappend lines "vdd vdd 0 $vdd" "vgate gate 0 dc $hold ac 1"
+    set sources {}
+    foreach {tag current} [list sample $standing_current read [expr {$standing_current + $bus_current}]] {
+        lappend lines "i$tag vdd f$tag $current"
+        for {set finger 1} {$finger <= [dict get $buffer fingers]} {incr finger} {
+            lappend lines [instance f${tag}_$finger [list 0 gate f$tag f$tag] $pfet [dict get $buffer w] [dict get $buffer l]]
+        }
+        lappend sources i$tag $current
+    }
+    lappend lines "vheld fsample held 0" "cheld held 0 1"
+    lappend lines "istanding standing 0 $standing_current" \
+        [instance standing {standing standing vdd vdd} $pfet [dict get $bus_load reference_w] [dict get $bus_load l]]
+    lappend lines "ibus bus 0 $bus_current"
+    for {set finger 1} {$finger <= [dict get $bus_load fingers]} {incr finger} {
+        lappend lines [instance bus_$finger {bus bus vdd vdd} $pfet [dict get $bus_load w] [dict get $bus_load l]]
+    }
+    lappend sources istanding $standing_current ibus $bus_current
+    set nodes {sample fsample read fread standing standing bus bus}
+
+    lappend lines .control "set num_threads=1" op
+    foreach {tag node} $nodes {
+        lappend lines {*}[echo ${tag}_level v($node)]
+    }
+    foreach {source current} $sources {
+        lappend lines "alter $source dc = [format %.6e [expr {$current * 1.01}]]"
+    }
+    lappend lines op
+    foreach {tag node} $nodes {
+        lappend lines {*}[echo ${tag}_gm "ln(1.01) / abs(v($node) - op1.${tag}_level)"]
+    }
+    foreach {source current} $sources {
+        lappend lines "alter $source dc = [format %.6e $current]"
+    }
+    lappend lines "ac lin 1 1e3 1e3" {*}[echo gate_cap "abs(imag(i(vheld))) / (2 * pi * 1e3)"] quit .endc .end
     return [join $lines \n]
 }

@@ -30,6 +30,7 @@ set slope_factor 1.5                    ;# weak-inversion n of the reset device
 set barrier_margin 0.2
 set shr_clamp_margin 0.4                ;# V, of which RST's fall takes about 0.17
 set offset_budget 0.6e-3
+set dark_offset_limit 1.0e-3            ;# V sigma, the specification's dark offset rows
 set select_limit 1000.0                 ;# ohm
 set options "gmin=1e-15"
 set seed 1
@@ -50,14 +51,20 @@ set corners {
 set load {device nfet_g5v0d10v5 w 0.42 l 8 fingers 10 reference_w 0.525}
 set sample {device nfet_g5v0d10v5 w 2.0 l 0.5 level 2.2}        ;# top of the line range
 set clamp {device nfet_g5v0d10v5 w 2.0 l 0.5}                   ;# line hold from VDD
-set bus_load {device pfet_g5v0d10v5 w 0.42 l 8 fingers 10 reference_w 0.42}   ;# 5 uA from 0.5 uA
+# The bus loads and the standing sources copy the IBUS reference at one
+# length. L is 16 um, the longest that still draws both standing sources
+# in the column's 20 um pitch, because in strong inversion the current
+# mismatch falls as 1/L whatever the width.
+set bus_load {device pfet_g5v0d10v5 w 0.42 l 16 fingers 10 reference_w 0.42}   ;# 5 uA from 0.5 uA
 set bus_reference_current 0.5e-6        ;# into IBUS, also each follower's standing current
 
 # NBIAS FILTER
-# A chain of long nfets with their gates at VDD in series, into pfet gate
-# capacitors with their channels at VDD. The limit is the plan's 10 kHz.
+# A chain of long nfets with their gates at VDD in series, into nfet gate
+# capacitors with their channels at VSS. The limit is the plan's 10 kHz.
+# Capacitors to VDD put VDD's ripple on NBIAS above the pole, and the
+# line loads then turned 50 mV at 10 kHz into 18 mV at the output.
 set filter {resistor {device nfet_g5v0d10v5 w 0.42 l 20 count 24}
-    capacitor {device pfet_g5v0d10v5 w 100 l 20 count 2}}
+    capacitor {device nfet_g5v0d10v5 w 100 l 20 count 2}}
 set filter_limit 10e3
 set trnoise_step 1e-9
 set trnoise_window {5e-6 55e-6}         ;# s, after the line has settled
@@ -398,7 +405,7 @@ set status [catch {
             [format %.2f [expr {$chain / 1e6}]] [format %.2f [expr {$gates * 1e12}]] [format %.2f [expr {$pole / 1e3}]] \
             [verdict [sizing::at_most $pole $filter_limit] "NBIAS filter at $name" [dict get $corner locked]]]
     }
-    say "NBIAS filter, [dict get $resistor count] x [dict get $resistor w]/[dict get $resistor l] um nfet with the gate at VDD into [dict get $capacitor count] x [dict get $capacitor w]/[dict get $capacitor l] um pfet gate, against [format %g [expr {$filter_limit / 1e3}]] kHz"
+    say "NBIAS filter, [dict get $resistor count] x [dict get $resistor w]/[dict get $resistor l] um nfet with the gate at VDD into [dict get $capacitor count] x [dict get $capacitor w]/[dict get $capacitor l] um nfet gate, against [format %g [expr {$filter_limit / 1e3}]] kHz"
     table {corner "one R (kohm)" "R (Mohm)" "C (pF)" "pole (kHz)" verdict} $rows
     lassign [sizing::pick greatest $poles] name value
     say "Highest pole at the locked corners: [format %.2f [expr {$value / 1e3}]] kHz, at $name."
@@ -515,6 +522,48 @@ set status [catch {
     say "Buffer pair: [format %.1f $need] um2 of gate per device for [format %g [expr {$offset_budget * 1e3}]] mV."
     say "Sized as [dict get $buffer fingers] fingers of [format %g [dict get $buffer w]]/[format %g [dict get $buffer l]] um per device, [format %g [dict get $buffer area]] um2, [format %.3f [expr {$offset * 1e3}]] mV: $status."
     say "The diffpair_buffer case ([dict get $buffer_case w]/[dict get $buffer_case l] um, [dict get $buffer_case fingers] fingers, [format %g $case_area] um2) gives [format %.3f [expr {$case_offset * 1e3}]] mV and $case_status the budget."
+    say
+
+    # COLUMN OFFSET
+    # The estimate leaves out the pixel pedestal and the switch charge,
+    # which the offset bench measures.
+    set follower_sigma [expr {$coefficient / sqrt([dict get $buffer area] * 1e-12)}]
+    set standing_sigma [expr {$coefficient / sqrt([dict get $bus_load reference_w] * [dict get $bus_load l] * 1e-12)}]
+    set bus_sigma [expr {$coefficient / sqrt([dict get $bus_load w] * [dict get $bus_load l] * [dict get $bus_load fingers] * 1e-12)}]
+    set bus_current [expr {[dict get $bus_load fingers] * $bus_reference_current}]
+    set rows {}
+    set estimates {}
+    dict for {name corner} $locked {
+        set folder [file join $work offset_$name]
+        file mkdir $folder
+        set file [file join $folder offset.sp]
+        set handle [open $file w]
+        puts $handle [sizing::offset_deck $folder [dict merge $corner [dict create name $name library $library \
+            options $options hold [format %.4f [dict get $results $name line high]] \
+            buffer [dict create w [dict get $buffer w] l [dict get $buffer l] fingers [dict get $buffer fingers]] \
+            bus_load $bus_load standing_current $bus_reference_current bus_current $bus_current]]]
+        close $handle
+        set values [sizing::read_values [sizing::simulate $file] {sample_gm read_gm standing_gm bus_gm gate_cap} \
+            "the offset deck at $name"]
+        dict with values {}
+        set k [expr {$gate_cap / $hold_cap}]
+        set sensitivity [sizing::current_sensitivities $k $sample_gm $read_gm $standing_gm $bus_gm \
+            $bus_reference_current $bus_current]
+        set offset [sizing::column_offset $follower_sigma $standing_sigma [dict get $sensitivity standing] \
+            $bus_sigma [dict get $sensitivity bus]]
+        dict set estimates $name [dict get $offset neighbour]
+        set pass [sizing::at_most [dict get $offset neighbour] $dark_offset_limit]
+        lappend rows [list $name [format %.3f $k] [format %.2f $sample_gm] [format %.2f $read_gm] \
+            [format %.2f $standing_gm] [format %.2f $bus_gm] [format %.4f [dict get $sensitivity standing]] \
+            [format %.4f [dict get $sensitivity bus]] [format %.3f [expr {[dict get $offset same] * 1e3}]] \
+            [format %.3f [expr {[dict get $offset neighbour] * 1e3}]] \
+            [verdict $pass "dark offset estimate at $name"]]
+    }
+    say "Dark offset between two columns from the mismatch coefficient, without the pixel pedestal, against [format %g [expr {$dark_offset_limit * 1e3}]] mV"
+    say "Threshold sigma: follower [format %.3f [expr {$follower_sigma * 1e3}]] mV, standing source [format %.3f [expr {$standing_sigma * 1e3}]] mV, bus load [format %.3f [expr {$bus_sigma * 1e3}]] mV."
+    table {corner k "gm/I sample" "gm/I read" "gm/I standing" "gm/I bus" "standing (V/V)" "bus (V/V)" "one bus (mV)" "neighbours (mV)" verdict} $rows
+    lassign [sizing::pick greatest $estimates] name value
+    say "Highest estimate between neighbours: [format %.3f [expr {$value * 1e3}]] mV, at $name."
     say
 
     # SIZES

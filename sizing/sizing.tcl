@@ -254,6 +254,43 @@ proc sizing::pair_offset {coefficient area} {
     return [expr {sqrt(2.0) * $coefficient / sqrt($area)}]
 }
 
+# COLUMN OFFSET
+# A pfet follower's output is the frozen hold node plus its source-gate
+# voltage. When CSEL closes, the follower current steps from the standing
+# current to standing plus bus current, and the hold node moves by k times
+# the step in source-gate voltage, k being the buffer's gate capacitance to
+# its source and well over the hold capacitance. So
+#   out = hold + (1 + k) Vsg(read) - k Vsg(sample).
+# A relative current error d gives d / (gm/I) of Vsg. The bus load's error
+# is in the read phase only, the standing source's in both. Each
+# sensitivity is the output shift for 1 V of threshold shift on one device
+# and the gm/I are in 1/V.
+proc sizing::current_sensitivities {k sample read standing bus standing_current bus_current} {
+    set k [positive $k "buffer coupling k"]
+    foreach name {sample read standing bus standing_current bus_current} {
+        set $name [positive [set $name] [string map {_ " "} $name]]
+    }
+    set total [expr {$standing_current + $bus_current}]
+    set share [expr {(1.0 + $k) / $read / $total}]
+    return [dict create \
+        standing [expr {$standing * abs($share * $standing_current - $k / $sample)}] \
+        bus [expr {$bus * $share * $bus_current}]]
+}
+
+# Dark offset sigma between two columns, their difference over sqrt 2.
+# Each column holds two followers, two standing sources, and two bus
+# loads that it shares with the other columns of its bus, so columns on one
+# bus differ by follower and standing terms and neighbours by the bus loads
+# as well. The sigmas are of one device's threshold.
+proc sizing::column_offset {follower standing standing_sensitivity bus bus_sensitivity} {
+    foreach name {follower standing standing_sensitivity bus bus_sensitivity} {
+        set $name [positive [set $name] [string map {_ " "} $name]]
+    }
+    set same [expr {2.0 * $follower ** 2 + 2.0 * ($standing_sensitivity * $standing) ** 2}]
+    set buses [expr {2.0 * ($bus_sensitivity * $bus) ** 2}]
+    return [dict create same [expr {sqrt($same)}] neighbour [expr {sqrt($same + $buses)}]]
+}
+
 proc sizing::area_for_offset {coefficient budget} {
     set coefficient [positive $coefficient "mismatch coefficient"]
     set budget [positive $budget "offset budget"]

@@ -172,4 +172,23 @@ foreach {name file pattern replacement message} {
 }
 
 file delete -force $scratch
+# NBIAS FILTER CAPACITOR
+test filter-capacitor-rails {an nfet gate sits on VSS and a pfet gate on VDD} -body {
+    list [filter_capacitor {device nfet_g5v0d10v5 w 100 l 20 count 2}] \
+        [filter_capacitor {device pfet_g5v0d10v5 w 100 l 20 count 2}]
+} -result {{nfet_g5v0d10v5 0} {pfet_g5v0d10v5 vdd}}
+
+test filter-capacitor-other {a capacitor of another kind stops the bench} -body {
+    set script [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] filter_capacitor_[pid].tcl]
+    set handle [open $script w]
+    puts $handle [list set bench_name readout]
+    puts $handle [list set root $root]
+    puts $handle [list source [file join $root benches common.tcl]]
+    puts $handle {filter_capacitor {device nokit_cap w 100 l 20 count 2}}
+    close $handle
+    set code [catch {exec tclsh $script 2>@1} output]
+    file delete $script
+    list $code [regexp {neither an nfet nor a pfet} $output]
+} -result {1 1}
+
 cleanupTests

@@ -162,6 +162,49 @@ test offset-at-budget {the offset at the budget passes} -body {
     sizing::at_most [sizing::pair_offset 12e-9 800e-12] 0.6e-3
 } -result 1
 
+# COLUMN OFFSET
+# k 1, gm/I 20 and 16 V^-1 for the follower in the two phases, 2 V^-1 for
+# the standing source and the bus load, 0.5 and 5 uA: standing
+# 2 |2 / 16 x 0.5 / 5.5 - 1 / 20| = 0.0772727, bus 2 x 2 / 16 x 5 / 5.5 = 0.2272727.
+test sensitivity-hand {the standing and bus sensitivities match the hand figures} -body {
+    set values [sizing::current_sensitivities 1 20 16 2 2 0.5e-6 5e-6]
+    list [near [dict get $values standing] 0.0772727 1e-5] [near [dict get $values bus] 0.2272727 1e-5]
+} -result {1 1}
+
+test sensitivity-phases {a follower with equal gm/I in both phases and no coupling keeps only the read share} -body {
+    set values [sizing::current_sensitivities 1e-12 16 16 2 2 0.5e-6 5e-6]
+    near [dict get $values standing] [expr {2.0 / 16 * 0.5 / 5.5}] 1e-6
+} -result 1
+
+test sensitivity-bad {a k of zero, a negative gm/I or a garbled current fails} -body {
+    list [refused {sizing::current_sensitivities 0 20 16 2 2 0.5e-6 5e-6} {buffer coupling k must be positive}] \
+        [refused {sizing::current_sensitivities 1 20 -16 2 2 0.5e-6 5e-6} {read must be positive}] \
+        [refused {sizing::current_sensitivities 1 20 16 2 2 0.5u 5e-6} {standing current is not a finite number}]
+} -result {1 1 1}
+
+# Follower 0.5 mV, standing 5 mV at 0.06, bus 2 mV at 0.2:
+# one bus sqrt(2 x 0.25 + 2 x 0.09) = 0.8246 mV, neighbours sqrt(0.68 + 0.32) = 1 mV.
+test column-offset-hand {the offsets on one bus and between neighbours match the hand figures} -body {
+    set values [sizing::column_offset 0.5e-3 5e-3 0.06 2e-3 0.2]
+    list [near [dict get $values same] 0.8246211e-3 1e-6] [near [dict get $values neighbour] 1e-3 1e-9]
+} -result {1 1}
+
+test column-offset-limit {neighbours at 1 mV pass, and a bus load sigma just above fails} -body {
+    list [sizing::at_most [dict get [sizing::column_offset 0.5e-3 5e-3 0.06 2e-3 0.2] neighbour] 1e-3] \
+        [sizing::at_most [dict get [sizing::column_offset 0.5e-3 5e-3 0.06 2.001e-3 0.2] neighbour] 1e-3]
+} -result {1 0}
+
+test column-offset-order {the follower and standing terms trade places without changing the offset} -body {
+    set one [sizing::column_offset 0.5e-3 5e-3 0.06 2e-3 0.2]
+    set other [sizing::column_offset 0.3e-3 0.5e-3 1.0 2e-3 0.2]
+    near [dict get $one neighbour] [dict get $other neighbour] 1e-9
+} -result 1
+
+test column-offset-bad {a missing or garbled sigma fails} -body {
+    list [refused {sizing::column_offset 0.5e-3 "" 0.06 2e-3 0.2} {standing is not a finite number}] \
+        [refused {sizing::column_offset 0.5e-3 5e-3 0.06 nan 0.2} {bus is not a finite number}]
+} -result {1 1}
+
 test fingers-exact {an area on the grid is not rounded up} -body {
     sizing::finger_size 800 5 2 100 0.5
 } -result {w 80.0 l 5.0 fingers 2 area 800.0}

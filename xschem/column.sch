@@ -211,8 +211,8 @@ C {lab_pin.sym} 100 180 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 60 150 0 0 {name=l59 lab=HS}
 C {lab_pin.sym} 100 150 0 0 {name=l60 lab=FS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -150 0 0 {name=MIR
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes bus_load reference_w])"
+L="tcleval([dict get $::meadow_sizes bus_load l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -222,8 +222,8 @@ C {lab_pin.sym} 220 -120 0 0 {name=l62 lab=FR}
 C {lab_pin.sym} 180 -150 0 0 {name=l63 lab=PBIAS}
 C {lab_pin.sym} 220 -150 0 0 {name=l64 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -150 0 0 {name=MIS
-W=0.42
-L=8
+W="tcleval([dict get $::meadow_sizes bus_load reference_w])"
+L="tcleval([dict get $::meadow_sizes bus_load l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5

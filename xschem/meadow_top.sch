@@ -124,17 +124,17 @@ C {lab_pin.sym} -780 670 0 0 {name=l68 lab=IBIAS,NF[22:0]}
 C {lab_pin.sym} -780 730 0 0 {name=l69 lab=NF[22:0],NBIAS}
 C {lab_pin.sym} -820 700 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} -780 700 0 0 {name=l71 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 700 0 0 {name=MC[1:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -600 700 0 0 {name=MC[1:0]
 W="tcleval([dict get $::meadow_sizes filter capacitor w])"
 L="tcleval([dict get $::meadow_sizes filter capacitor l])"
 nf=1
 mult=1
-model=pfet_g5v0d10v5
+model=nfet_g5v0d10v5
 spiceprefix=X}
-C {lab_pin.sym} -580 670 0 0 {name=l72 lab=VDD}
-C {lab_pin.sym} -580 730 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} -580 670 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} -580 730 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} -620 700 0 0 {name=l74 lab=NBIAS}
-C {lab_pin.sym} -580 700 0 0 {name=l75 lab=VDD}
+C {lab_pin.sym} -580 700 0 0 {name=l75 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 700 0 0 {name=MPREF
 W="tcleval([dict get $::meadow_sizes bus_load reference_w])"
 L="tcleval([dict get $::meadow_sizes bus_load l])"

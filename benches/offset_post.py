@@ -1,0 +1,66 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from tables import Table, Unreadable, report
+
+COLUMNS = 4
+ROWS = 4
+
+
+def read_reads(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise Unreadable(f"{path}: {error.strerror}") from None
+    reads = {}
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != 3:
+            raise Unreadable(f"{path} line {number} is not COLUMN ROW TIME")
+        try:
+            column, row, time = int(fields[0]), int(fields[1]), float(fields[2])
+        except ValueError:
+            raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
+        if not (0 <= column < COLUMNS and 0 <= row < ROWS):
+            raise Unreadable(f"{path} line {number} names column {column}, row {row}")
+        if (column, row) in reads:
+            raise Unreadable(f"{path} reads column {column}, row {row} twice")
+        reads[(column, row)] = time
+    if len(reads) != COLUMNS * ROWS:
+        raise Unreadable(f"{path} holds {len(reads)} reads, not one for each of the {COLUMNS * ROWS} pixels")
+    return reads
+
+
+def offset(arguments):
+    table = Table(arguments.data)
+    reads = read_reads(arguments.reads)
+    dark = np.zeros((COLUMNS, ROWS))
+    for (column, row), time in reads.items():
+        bus = "b" if column % 2 == 0 else "t"
+        dark[column, row] = (table.at(f"outr_{bus}", time) - table.at(f"outs_{bus}", time)) * 1e3
+    means = dark.mean(axis=1)
+    pairs = [("dark_offset_bottom_mv", (means[0] - means[2]) / math.sqrt(2)),
+             ("dark_offset_top_mv", (means[1] - means[3]) / math.sqrt(2)),
+             ("dark_offset_01_mv", (means[0] - means[1]) / math.sqrt(2)),
+             ("dark_offset_23_mv", (means[2] - means[3]) / math.sqrt(2))]
+    pairs.extend(("dark_output_mv", value) for value in means)
+
+    # Two pixels of one column share its chain, so their difference over the
+    # square root of 2 has one pixel's pedestal sigma. The rows' systematic
+    # offsets stay in its mean, which a sigma does not see.
+    pairs.append(("pixel_pedestal_mv", (dark[0, 0] - dark[0, 1]) / math.sqrt(2)))
+    return pairs
+
+
+def main():
+    parser = argparse.ArgumentParser(description="dark output offsets of the four columns")
+    parser.add_argument("--data", required=True)
+    parser.add_argument("--reads", required=True, help="one read a line: column, row, moment")
+    return report("offset_post.py", offset, parser.parse_args())
+
+
+if __name__ == "__main__":
+    sys.exit(main())

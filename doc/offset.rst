@@ -1,0 +1,145 @@
+Column offset and supply rejection
+==================================
+
+The dark output of a column is OUTR minus OUTS with both hold capacitors holding the same dark level, so whatever differs between the two channels, or between two columns, is offset. CDS removes the pixel follower and the line load, because both samples pass through them. We count four terms that remain:
+
+- the buffer pair, whose threshold mismatch appears at the output one for one;
+- the two standing sources, whose current sets the follower's source-gate voltage when the sample opens;
+- the two bus loads of each bus, whose current sets it in the read, and which columns on one bus share;
+- the pixel pedestal (TX and RST charge and mismatch), averaged over a column's four rows.
+
+Columns 0 and 2 share the bottom bus and columns 1 and 3 the top one, so neighbouring columns also differ by their bus loads (second review C2).
+
+Buffer coupling
+---------------
+
+The follower's gate capacitance to its source and well is about as large as the hold capacitor, and the well is tied to the source. When CSEL closes, the follower current steps from the standing current (0.5 uA) to standing plus bus current (5.5 uA), its source-gate voltage rises, and the floating hold node follows by k times that step. The output is then
+
+   out = hold + (1 + k) Vsg(read) - k Vsg(sample)
+
+A relative current error d moves Vsg by d over the follower's gm/I. A bus-load error acts in the read only. A standing-source error acts in both phases, with opposite signs, and the sample phase dominates because the follower is in weak inversion at 0.5 uA. The current error itself is gm/I of the source times its threshold error. In strong inversion that falls as 1/L whatever the width, so a longer source helps and a wider one does not.
+
+The coupling bench (``benches/coupling.tcl``) settles design review E1 on the extracted pixel and column. It runs one row with the standing sources on and with their ends opened, shifts the reset channel's standing-source gate by 10 mV, and measures the buffer gate capacitance against the rest of the hold node by AC.
+
+.. list-table:: Coupling bench, extracted pixel and column
+   :header-rows: 1
+
+   * - Figure
+     - 0.42/8 um sources (run of 2026-12-23, before the change)
+     - 0.42/16 um sources (sign-off run of 2026-12-23)
+   * - k, hold step over source step when CSEL closes
+     - 1.21 to 1.25
+     - 1.21 to 1.24
+   * - hold node step when CSEL closes
+     - 134 to 194 mV
+     - 137 to 201 mV
+   * - difference of the two channels' steps
+     - not recorded here
+     - 1.0 to 1.4 mV
+   * - output shift over standing gate shift
+     - 0.100 to 0.105
+     - 0.069 to 0.073
+   * - dark offset from both standing sources
+     - 1.03 to 1.08 mV
+     - 0.50 to 0.53 mV
+
+The step is there as the review found it, so E1 holds on the extracted cells. With the sources opened, the hold node steps by 0.95 to 1.20 V when CSEL closes, because the follower then starts from no current at all. That is why the standing current stays.
+
+Sizing
+------
+
+We kept the column's architecture and sized for the budget. The standing sources and the bus loads copy the IBUS reference at one length, which went from 8 to 16 um. 16 um is the longest length at which both standing sources still fit the 20 um pitch, in two rows. The buffer pair stays at 2 x 100/5 um per device (0.6 mV). A larger buffer would raise k and with it the frozen buffer noise (design review E2).
+
+The sizing code now estimates the dark offset from the measured mismatch coefficient (13.39 mV um for the pfet), from gm/I of each device taken from two operating points 1 % apart in current, and from k taken as the follower's gate capacitance to its source and well over the hold capacitor. The pixel pedestal and the switch charge are left out. Its k (0.94 to 0.96) is smaller than the coupling bench's, which divides the hold step by the source step on the extracted cells.
+
+.. list-table:: Sizing code estimate at tt, one device's threshold sigma and the output per volt of it
+   :header-rows: 1
+
+   * - Term
+     - 0.42/8 um
+     - 0.42/16 um
+   * - standing source, sigma and sensitivity
+     - 7.30 mV, 0.093
+     - 5.16 mV, 0.064
+   * - bus load, sigma and sensitivity
+     - 2.31 mV, 0.272
+     - 1.63 mV, 0.187
+   * - columns on one bus
+     - 1.13 mV
+     - 0.76 mV
+   * - neighbouring columns
+     - 1.44 mV
+     - 0.87 mV
+
+The estimate is a check in the sizing code against the specification's 1 mV, between neighbours at each locked corner (0.87 to 0.88 mV with the present sizes).
+
+Offset bench
+------------
+
+The offset bench (``benches/offset.tcl``) runs a warm-up row and then one dark frame on the extracted meadow_top with both buses and 2 pF on each column line and bus line, at 40 fixed seeds at each corner. Each column's dark output is its mean over its four rows. The bench prints the difference of two columns over the square root of 2 for each bus and for columns 0 and 1 and 2 and 3, and the pixel pedestal as the difference of two pixels of column 0 over the square root of 2. Sign-off takes the sigma over the 40 samples. A sample takes 5.3 to 5.4 s on two cores (3 min 33 s to 3 min 36 s for 40 in ``signoff sim`` runs of each corner on 2026-12-23), against the plan's 8 s.
+
+.. list-table:: Dark offset sigma over 40 seeds, sign-off run of 2026-12-23, limit 1 mV
+   :header-rows: 1
+
+   * - Corner
+     - columns 0 and 2
+     - columns 1 and 3
+     - columns 0 and 1
+     - columns 2 and 3
+     - pixel pedestal
+   * - tt
+     - 0.677 mV
+     - 0.759 mV
+     - 0.882 mV
+     - 0.900 mV
+     - 0.348 mV
+   * - ss_hot
+     - 0.719 mV
+     - 0.813 mV
+     - 0.925 mV
+     - 0.917 mV
+     - 0.454 mV
+   * - ff_cold
+     - 0.652 mV
+     - 0.720 mV
+     - 0.869 mV
+     - 0.886 mV
+     - 0.256 mV
+
+With the 0.42/8 um sources and loads, the same bench at tt gave 1.26, 1.28, 1.63 and 1.47 mV and a pedestal of 0.36 mV (run of 2026-12-23, before the change). All four rows now meet 1 mV at every corner. The sigma of 40 samples has a relative standard error of about 11 %, and ss_hot is within 8 % of the limit between neighbours.
+
+The sizing code's estimate, with half the measured pedestal added as power, gives 0.78 mV on one bus and 0.89 mV between neighbours at tt, against 0.68 to 0.76 mV and 0.88 to 0.90 mV from the bench. Before the change it gave 1.14 and 1.45 mV against 1.26 to 1.28 and 1.47 to 1.63 mV. It agrees within 16 % in every case, which is our comparison of the offset figures with a second method. Its standing sensitivity is 7 to 12 % under the coupling bench's.
+
+Without mismatch, the bench reads systematic offsets that the sigma rows do not see: columns 0 and 2 differ by 1.6 to 1.9 mV and columns 1 and 3 by 0.6 to 2.8 mV, and rows 0 and 1 of column 0 differ by 0.7 to 7.3 mV. The readout bench's goal between columns 3 and 1 misses for the same reason (readout note). We have not found the cause.
+
+Supply rejection
+----------------
+
+The PSRR bench (``benches/psrr.tcl``) reads three dark frames on the extracted top with a 50 mV sine at 10 kHz in series with VDD, then with VDDPIX, and once without ripple. The row drives, HOLD and the bias currents stay clean. Each column's reads, less those of the quiet run, are fitted with a level for each array row and a sine and cosine at 10 kHz, and the rejection is the ripple amplitude over the largest fitted amplitude.
+
+The first run found VDD's rejection at 8.9 dB at tt. The NBIAS filter capacitors were pfet gates with their channels at VDD, so above the filter's pole NBIAS carried VDD's ripple, and the line loads turned it into 18 mV at the output. The capacitors are now nfet gates of the same size with their channels at VSS (11.4 pF, the filter's pole unchanged), and the array's n-well ring, which took VDD through the capacitors' ring, reaches the VDD trunk on metal 4.
+
+.. list-table:: Supply rejection at 10 kHz, sign-off run of 2026-12-23, stretch goal 40 dB
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - VDDPIX
+   * - tt
+     - 39.6 dB
+     - 32.3 dB
+   * - ss_hot
+     - 38.7 dB
+     - 32.6 dB
+   * - ff_cold
+     - 38.4 dB
+     - 32.4 dB
+
+The outputs follow the ripple's slope rather than its level, as a CDS difference of a sampled supply should. A second run at tt with 25 mV gave 40.3 and 31.7 dB, within 0.7 dB of the 50 mV run, so the bench scales with the amplitude. The fit leaves up to 0.43 mV on single reads at 50 mV and 0.34 mV at 25 mV, about the size of the VDD figure, so the VDD figure is known to about a dB. The VDDPIX path is not through the selected pixel's FD alone: an AC run of the extracted pixel with RST and TX off puts 3.9 % of VDDPIX on FD and 0.4 % on the line at 10 kHz, less than the bench shows. We have not found the rest, nor the remaining VDD path.
+
+Not run
+-------
+
+- The offset, coupling and PSRR benches have not been run at the corner crossings.
+- The review's split run of R4 (pixel devices only, column devices only, one TX gate at +1 sigma) has not been run. The pedestal is measured on its own instead.
+- The switch charge and the hold capacitor mismatch are in the bench but not in the sizing code's estimate.

@@ -1,0 +1,32 @@
+"""Writes the offset post-processing cases of tests/offset_bench.test.
+Run from this folder: python3 make_cases.py. Every .txt file here is its output."""
+import numpy as np
+
+# Dark outputs in mV, columns 0 to 3 by rows 0 to 3
+DARK = np.array([[110.0, 111.0, 112.0, 113.0],     # mean 111.5
+                 [112.0, 112.0, 112.0, 112.0],     # mean 112.0
+                 [109.0, 108.0, 110.0, 111.0],     # mean 109.5
+                 [111.0, 111.0, 111.0, 117.0]])    # mean 112.5
+
+
+def write(name, dark):
+    reads = [(column, row) for row in range(4) for column in range(4)]
+    times = np.arange(len(reads) + 2) * 1e-6
+    table = np.full((len(times), 5), 3.0)
+    table[:, 0] = times
+    lines = []
+    for slot, (column, row) in enumerate(reads, 1):
+        bus = 1 if column % 2 == 0 else 3
+        table[slot, bus] = 3.0 + dark[column, row] * 1e-3
+        lines.append(f"{column} {row} {times[slot]:.6e}")
+    with open(f"{name}.txt", "w") as handle:
+        handle.write(" time v(outr_b) v(outs_b) v(outr_t) v(outs_t)\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    with open(f"{name}_reads.txt", "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+write("basic", DARK)
+# Columns 0 and 2, 1 and 3 swapped
+write("swapped", DARK[[2, 3, 0, 1]])

@@ -1,0 +1,97 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set cases [file join $root tests cases offset_bench]
+set post [file join $root benches offset_post.py]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] offset_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# HELPERS
+# Exit code, the printed pairs in order, and the whole output
+proc offset {data reads} {
+    set code [catch {exec python3 $::post --data $data --reads $reads 2>@1} output]
+    set pairs {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend pairs $name $value
+        }
+    }
+    return [list $code $pairs $output]
+}
+
+proc case {name} {
+    offset [file join $::cases $name.txt] [file join $::cases ${name}_reads.txt]
+}
+
+proc rounded {pairs names} {
+    lmap name $names {format %.4f [dict get $pairs $name]}
+}
+
+proc edited {name pattern replacement} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -all -line -- $pattern $text $replacement]
+    close $handle
+    return $path
+}
+
+set names {dark_offset_bottom_mv dark_offset_top_mv dark_offset_01_mv dark_offset_23_mv pixel_pedestal_mv}
+
+# FIGURES
+# Column means 111.5, 112, 109.5 and 112.5 mV: bottom (111.5 - 109.5) / sqrt 2,
+# top -0.5 / sqrt 2, columns 0 and 1 -0.5 / sqrt 2, columns 2 and 3 -3 / sqrt 2,
+# and the pedestal (110 - 111) / sqrt 2 from column 0.
+test offset-values {each offset is the difference of two column means over the square root of 2} -body {
+    lassign [case basic] code pairs
+    list $code [rounded $pairs $names]
+} -result {0 {1.4142 -0.3536 -0.3536 -2.1213 -0.7071}}
+
+test offset-order {with columns 0 and 2, 1 and 3 swapped the bus offsets change sign and the neighbours trade places} -body {
+    lassign [case swapped] code pairs
+    list $code [rounded $pairs $names]
+} -result {0 {-1.4142 0.3536 -2.1213 -0.3536 0.7071}}
+
+test offset-means {the dark output of each column is its mean over four rows} -body {
+    lassign [case basic] code pairs
+    set means {}
+    foreach {name value} $pairs {
+        if {$name eq "dark_output_mv"} {
+            lappend means $value
+        }
+    }
+    set means
+} -result {111.5 112 109.5 112.5}
+
+# BAD INPUT
+foreach {name file pattern replacement message} {
+    single-read basic_reads.txt {^(?!0 0 ).*$} {} {holds 1 reads, not one for each of the 16 pixels}
+    twice basic_reads.txt {^1 0 (\S+)$} {0 0 \1} {reads column 0, row 0 twice}
+    outside basic_reads.txt {^3 3 (\S+)$} {4 3 \1} {names column 4, row 3}
+    garbled-read basic_reads.txt {^2 2 \S+$} {2 2 1.0e-0x} {not a number}
+    garbled-data basic.txt {^3.000000000000e-06 .*$} {3.000000000000e-06 3.0 3,1 3.0 3.0} {holds a field that is not a number}
+    single-sample basic.txt {^[1-9]\.\d+e-0\d .*$} {} {fewer than two time points}
+} {
+    test offset-$name "$name fails and prints no figure" -body {
+        set path [edited $file $pattern $replacement]
+        if {$file eq "basic.txt"} {
+            lassign [offset $path [file join $cases basic_reads.txt]] code pairs output
+        } else {
+            lassign [offset [file join $cases basic.txt] $path] code pairs output
+        }
+        list $code [llength $pairs] [regexp -- $message $output]
+    } -result {1 0 1}
+}
+
+test offset-missing {a missing sample file fails and prints no figure} -body {
+    lassign [offset [file join $cases absent.txt] [file join $cases basic_reads.txt]] code pairs output
+    list $code [llength $pairs] [regexp {No such file} $output]
+} -result {1 0 1}
+
+file delete -force $scratch
+cleanupTests

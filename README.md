@@ -31,8 +31,8 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
 | lef/ | the committed LEF of meadow_top, compared with the one just built |
-| doc/ | design review, library reference, column block, top level, sizing, read noise budget, settling, readout, corner crossings |
+| doc/ | design review, library reference, column block, top level, sizing, read noise budget, settling, readout, column offset and supply rejection, corner crossings |
 
 ## CI time
 
-The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` on 2026-12-22: 1 min 44 s, with the sizing run, the pixel, the array, the column and the 34 primitive cases signed off, and the pixel and column testbenches at three corners. The budget is 60 minutes on two cores.
+The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` on 2026-12-23 at the commit that added the readout bench: 24 min 33 s, ending 806 passed, 0 failed, with the project's tests, the sizing run, every layout, and both sign-off configurations, the meadow one with the pixel, column, rows, settle and readout benches at three corners. The offset bench adds 40 samples at each corner at 5.3 to 5.4 s a sample on two cores. The budget is 60 minutes on two cores.
