@@ -6,7 +6,7 @@ CELLS := pixel pixel_array column meadow_top
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout netlists primitives sizing lef test signoff clean
+.PHONY: all layout netlists primitives sizing lef test check-layout signoff clean
 
 all: netlists layout primitives sizing lef
 
@@ -73,6 +73,14 @@ build/sizing/sizes.tcl: $(wildcard sizing/*.tcl) xschem/pixel.sch
 
 test: layout netlists
 	tclsh tests/all.tcl
+
+# The target fails unless the check's last line is the pass line, so a
+# crash or a time-out is never a pass.
+check-layout: build/gds/meadow_top.gds check/layout.tcl
+	@mkdir -p build/check
+	timeout 300 $(MAGIC) check/layout.tcl meadow_top build/mag < /dev/null > build/check/layout.txt 2>&1; \
+	status=$$?; cat build/check/layout.txt; \
+	test $$status -eq 0 && test "$$(tail -n 1 build/check/layout.txt)" = "layout check: pass"
 
 # Both configurations run even when the first fails, so one run shows everything.
 signoff: all

@@ -134,31 +134,6 @@ proc instance {name cell copy nodes} {
     return "$name [join $words] $copy"
 }
 
-# The filter chain from NREF to NBIAS with its gate capacitors, the IBUS
-# reference and the bus loads, as kit devices named for the noise groups.
-proc bias_devices {} {
-    global filter bus_load
-    set resistor [dict get $filter resistor]
-    set capacitor [dict get $filter capacitor]
-    lassign [filter_capacitor $capacitor] device rail
-    set lines {}
-    set count [dict get $resistor count]
-    for {set index 1} {$index <= $count} {incr index} {
-        set from [expr {$index == 1 ? "nref" : "nf[expr {$index - 1}]"}]
-        set to [expr {$index == $count ? "nbias" : "nf$index"}]
-        lappend lines "xfilter_r$index $from vdd $to 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $resistor w] l=[dict get $resistor l]"
-    }
-    for {set index 1} {$index <= [dict get $capacitor count]} {incr index} {
-        lappend lines "xfilter_c$index $rail nbias $rail $rail sky130_fd_pr__$device w=[dict get $capacitor w] l=[dict get $capacitor l]"
-    }
-    lappend lines "xbuffer_reference pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load reference_w] l=[dict get $bus_load l]"
-    foreach bus {outr outs} {
-        for {set index 1} {$index <= [dict get $bus_load fingers]} {incr index} {
-            lappend lines "xbus_${bus}_$index $bus pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load w] l=[dict get $bus_load l]"
-        }
-    }
-    return $lines
-}
 
 proc bias_names {prefix count type} {
     set names {}
@@ -170,7 +145,7 @@ proc bias_names {prefix count type} {
 
 # Levels of the controls, 0 or the supply, and what drives FD.
 proc chain {copies controls fd extra} {
-    global line_reference_current buffer_reference_current line_cap bus_cap load_reference
+    global line_reference_current buffer_reference_current line_cap bus_cap load_reference filter bus_load
     set level [lmap name {sel rst shr shs csel} {expr {[dict get $controls $name] ? "{vdd}" : 0}}]
     lassign $level sel rst shr shs csel
     set lines [list \
@@ -189,7 +164,7 @@ proc chain {copies controls fd extra} {
             fr fr fs fs}] \
         "iline_reference vdd nref $line_reference_current" \
         "xline_reference nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $load_reference w] l=[dict get $load_reference l]" \
-        {*}[bias_devices] \
+        {*}[bias_chain $filter $bus_load ""] \
         "ibuffer_reference pbias 0 $buffer_reference_current" \
         "cline col 0 $line_cap" \
         "cbus_r outr 0 $bus_cap" \

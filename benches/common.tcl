@@ -441,6 +441,63 @@ proc top_drives {waves references bus_cap {selects 1}} {
     return [list $lines $nodes]
 }
 
+# FRAMES
+# A warm-up row with a flush of its own and no read comes first, because
+# the first row after the DC solution reads 2 to 3 mV under the same row a
+# frame later. Returns the sequence, the frame starts and the end of the
+# last row, in us.
+proc frame_sequence {frames lead_us} {
+    global timing
+    set row_us [dict get $timing row_us]
+    set sequence [list [dict create start 0.0 row 0 stretch ""]]
+    set starts {}
+    for {set frame 0} {$frame < $frames} {incr frame} {
+        set start [expr {$row_us + $lead_us + $frame * (4 * $row_us + $lead_us)}]
+        lappend starts $start
+        for {set row 0} {$row < 4} {incr row} {
+            lappend sequence [dict create start [expr {$start + $row * $row_us}] row $row stretch ""]
+        }
+    }
+    return [list $sequence $starts [expr {[dict get [lindex $sequence end] start] + $row_us}]]
+}
+
+# Moment of a column's read in a row of the sequence, before_us ahead of
+# the end of its CSEL window. Columns 0 and 1 are read in the first window,
+# 2 and 3 in the second.
+proc read_moment {row column before_us} {
+    global timing
+    set csel [lindex [dict get $timing csel] [expr {$column < 2 ? 0 : 1}]]
+    lassign [sequence_window $row sel 0.0] start
+    return [at [expr {$start + [dict get $csel start] + [dict get $csel width] - $before_us}]]
+}
+
+# BIAS CHAIN
+# The NBIAS filter chain from NREF with its gate capacitors, the IBUS
+# reference diode on PBIAS and the loads of both bus lines, as kit devices
+# at the sizing code's sizes. Every instance and node name ends in suffix.
+proc bias_chain {filter bus_load suffix} {
+    set resistor [dict get $filter resistor]
+    set capacitor [dict get $filter capacitor]
+    lassign [filter_capacitor $capacitor] device rail
+    set lines {}
+    set count [dict get $resistor count]
+    for {set index 1} {$index <= $count} {incr index} {
+        set from [expr {$index == 1 ? "nref$suffix" : "nf[expr {$index - 1}]$suffix"}]
+        set to [expr {$index == $count ? "nbias$suffix" : "nf$index$suffix"}]
+        lappend lines "xfilter_r$index$suffix $from vdd $to 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $resistor w] l=[dict get $resistor l]"
+    }
+    for {set index 1} {$index <= [dict get $capacitor count]} {incr index} {
+        lappend lines "xfilter_c$index$suffix $rail nbias$suffix $rail $rail sky130_fd_pr__$device w=[dict get $capacitor w] l=[dict get $capacitor l]"
+    }
+    lappend lines "xbuffer_reference$suffix pbias$suffix pbias$suffix vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load reference_w] l=[dict get $bus_load l]"
+    foreach bus {outr outs} {
+        for {set index 1} {$index <= [dict get $bus_load fingers]} {incr index} {
+            lappend lines "xbus_${bus}_$index$suffix $bus$suffix pbias$suffix vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load w] l=[dict get $bus_load l]"
+        }
+    }
+    return $lines
+}
+
 # NBIAS filter capacitor as the benches draw it: the kit device and the
 # rail its channel and body sit on, VSS for an nfet gate and VDD for a pfet.
 proc filter_capacitor {capacitor} {
@@ -497,12 +554,36 @@ proc vector_safe {text} {
 }
 
 # RUNS
+# A deck FILE.sp in the work folder logs to FILE.log and writes FILE.txt.
 proc simulate {file} {
+    global work
+    file delete -force [file join $work [file rootname $file].txt] [file join $work [file rootname $file].log]
+    set status [catch {exec ngspice -b [file join $work $file] >& [file join $work [file rootname $file].log]} message]
+    return [run_verdict $file $status $message]
+}
+
+# Decks run side by side, one ngspice thread each. A pipeline opened for
+# writing lets its output go to the log, and close waits for it.
+proc simulate_together {files} {
+    global work
+    set channels {}
+    foreach file $files {
+        set log [file join $work [file rootname $file].log]
+        file delete -force [file join $work [file rootname $file].txt] $log
+        lappend channels [open |[list ngspice -b [file join $work $file] >& $log] w]
+    }
+    set tables {}
+    foreach file $files channel $channels {
+        set status [catch {close $channel} message]
+        lappend tables [run_verdict $file $status $message]
+    }
+    return $tables
+}
+
+proc run_verdict {file status message} {
     global work
     set log [file join $work [file rootname $file].log]
     set data [file join $work [file rootname $file].txt]
-    file delete -force $data $log
-    set status [catch {exec ngspice -b [file join $work $file] >& $log} message]
     set text ""
     if {[file exists $log]} {
         set text [read_text $log]

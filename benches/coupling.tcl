@@ -192,28 +192,10 @@ proc instance {name cell copy nodes} {
 
 proc bias_devices {case} {
     global filter bus_load load_reference line_reference_current buffer_reference_current line_cap bus_cap
-    set resistor [dict get $filter resistor]
-    set capacitor [dict get $filter capacitor]
-    lassign [filter_capacitor $capacitor] device rail
     set lines [list \
         "iline_reference_$case vdd nref_$case $line_reference_current" \
         "xline_reference_$case nref_$case nref_$case 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $load_reference w] l=[dict get $load_reference l]"]
-    set count [dict get $resistor count]
-    for {set index 1} {$index <= $count} {incr index} {
-        set from [expr {$index == 1 ? "nref_$case" : "nf[expr {$index - 1}]_$case"}]
-        set to [expr {$index == $count ? "nbias_$case" : "nf${index}_$case"}]
-        lappend lines "xfilter_r${index}_$case $from vdd $to 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $resistor w] l=[dict get $resistor l]"
-    }
-    for {set index 1} {$index <= [dict get $capacitor count]} {incr index} {
-        lappend lines "xfilter_c${index}_$case $rail nbias_$case $rail $rail sky130_fd_pr__$device w=[dict get $capacitor w] l=[dict get $capacitor l]"
-    }
-    lappend lines "ibuffer_reference_$case pbias_$case 0 $buffer_reference_current" \
-        "xbuffer_reference_$case pbias_$case pbias_$case vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load reference_w] l=[dict get $bus_load l]"
-    foreach bus {outr outs} {
-        for {set index 1} {$index <= [dict get $bus_load fingers]} {incr index} {
-            lappend lines "xbus_${bus}_${index}_$case ${bus}_$case pbias_$case vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load w] l=[dict get $bus_load l]"
-        }
-    }
+    lappend lines {*}[bias_chain $filter $bus_load _$case] "ibuffer_reference_$case pbias_$case 0 $buffer_reference_current"
     lappend lines "cline_$case col_$case 0 $line_cap" "cbus_r_$case outr_$case 0 $bus_cap" "cbus_s_$case outs_$case 0 $bus_cap"
     return $lines
 }

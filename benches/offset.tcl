@@ -19,7 +19,6 @@ set references [dict create load [dict get $sizes load reference] bus [dict get 
 require_environment {HEADER NETLIST DIR CORNER}
 set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
-set row_us [dict get $timing row_us]
 lassign [window flush] flush_start flush_end
 
 # NETLIST COPY
@@ -37,16 +36,9 @@ lassign [photodiode_split $text $spice_options] copy
 write_text [file join $work meadow_top_probed.spice] $copy
 
 # SEQUENCE
-# One dark row with a flush of its own and no read, because the first row
-# after the DC solution reads 2 to 3 mV under the same row a frame later,
-# then one dark frame of four rows.
-set frame_start [expr {$row_us + $frame_lead_us}]
-set sequence [list [dict create start 0.0 row 0 stretch ""]]
-for {set row 0} {$row < 4} {incr row} {
-    lappend sequence [dict create start [expr {$frame_start + $row * $row_us}] row $row stretch ""]
-}
-set waves [sequence_waves $sequence [list 0.0 $frame_start] 0.0]
-set stop_us [expr {$frame_start + 4 * $row_us}]
+# The warm-up row, then one dark frame of four rows
+lassign [frame_sequence 1 $frame_lead_us] sequence frame_starts stop_us
+set waves [sequence_waves $sequence [concat 0.0 $frame_starts] 0.0]
 
 # DECK
 set lines [list "* dark frame on the top cell, $corner" \
@@ -73,14 +65,10 @@ write_text [file join $work offset.sp] [join $lines \n]
 set data [simulate offset.sp]
 
 # READS
-# Columns 0 and 1 are read in the first select window, 2 and 3 in the second.
 set reads {}
-for {set row 0} {$row < 4} {incr row} {
-    lassign [sequence_window [lindex $sequence [expr {$row + 1}]] sel 0.0] start
+foreach row [lrange $sequence 1 end] {
     for {set column 0} {$column < $columns} {incr column} {
-        set csel [lindex [dict get $timing csel] [expr {$column < 2 ? 0 : 1}]]
-        set moment [expr {$start + [dict get $csel start] + [dict get $csel width] - $read_before_us}]
-        lappend reads "$column $row [format %.7e [at $moment]]"
+        lappend reads "$column [dict get $row row] [format %.7e [read_moment $row $column $read_before_us]]"
     }
 }
 write_text [file join $work reads.txt] [join $reads \n]

@@ -4,26 +4,15 @@ import sys
 
 import numpy as np
 
-from tables import Table, Unreadable, report
+from tables import Table, Unreadable, bus_output, read_column_reads, report
 
 COLUMNS = 4
 ROWS = 4
 
 
 def read_reads(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise Unreadable(f"{path}: {error.strerror}") from None
     reads = {}
-    for number, fields in enumerate(lines, 1):
-        if len(fields) != 3:
-            raise Unreadable(f"{path} line {number} is not COLUMN ROW TIME")
-        try:
-            column, row, time = int(fields[0]), int(fields[1]), float(fields[2])
-        except ValueError:
-            raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
+    for number, (column, row, time) in enumerate(read_column_reads(path), 1):
         if not (0 <= column < COLUMNS and 0 <= row < ROWS):
             raise Unreadable(f"{path} line {number} names column {column}, row {row}")
         if (column, row) in reads:
@@ -39,8 +28,7 @@ def offset(arguments):
     reads = read_reads(arguments.reads)
     dark = np.zeros((COLUMNS, ROWS))
     for (column, row), time in reads.items():
-        bus = "b" if column % 2 == 0 else "t"
-        dark[column, row] = (table.at(f"outr_{bus}", time) - table.at(f"outs_{bus}", time)) * 1e3
+        dark[column, row] = bus_output(table, column, time) * 1e3
     means = dark.mean(axis=1)
     pairs = [("dark_offset_bottom_mv", (means[0] - means[2]) / math.sqrt(2)),
              ("dark_offset_top_mv", (means[1] - means[3]) / math.sqrt(2)),

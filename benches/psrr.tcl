@@ -32,7 +32,6 @@ set bus_reference_current [dict get $sizes bus_reference_current]
 require_environment {HEADER NETLIST DIR CORNER}
 set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
-set row_us [dict get $timing row_us]
 lassign [window flush] flush_start flush_end
 
 # NETLIST COPY
@@ -49,21 +48,8 @@ set copy [vector_safe $text]
 write_text [file join $work meadow_top_probed.spice] $copy
 
 # SEQUENCE
-# A dark row with a flush of its own comes first and is not read. The first
-# row after the DC solution reads 2 to 3 mV under the same row a frame later.
-set sequence [list [dict create start 0.0 row 0 stretch ""]]
-set frame_starts {}
-set frame_length [expr {4 * $row_us + $frame_lead_us}]
-set warm_length [expr {$row_us + $frame_lead_us}]
-for {set frame 0} {$frame < $frames} {incr frame} {
-    set frame_start [expr {$warm_length + $frame * $frame_length}]
-    lappend frame_starts $frame_start
-    for {set row 0} {$row < 4} {incr row} {
-        lappend sequence [dict create start [expr {$frame_start + $row * $row_us}] row $row stretch ""]
-    }
-}
+lassign [frame_sequence $frames $frame_lead_us] sequence frame_starts stop_us
 set waves [sequence_waves $sequence [concat 0.0 $frame_starts] 0.0]
-set stop_us [expr {[dict get [lindex $sequence end] start] + $row_us}]
 
 # DECK
 # Each supply reaches the top cell through a ripple source in series, so
@@ -136,48 +122,15 @@ foreach run [concat quiet $supplies] {
 }
 
 # RUNS
-# The three transients run side by side, one ngspice thread each. A pipeline
-# opened for writing lets its output go to the log, and close waits for it.
-proc simulate_together {files} {
-    global work
-    set channels {}
-    foreach file $files {
-        set log [file join $work [file rootname $file].log]
-        file delete -force [file join $work [file rootname $file].txt] $log
-        lappend channels [open |[list ngspice -b [file join $work $file] >& $log] w]
-    }
-    set pattern {(?im)^\s*(error|fatal)\M.*$|timestep too small|simulation\(s\) aborted|undefined parameter|unable to open|no such vector|could not find.*$}
-    set tables {}
-    foreach file $files channel $channels {
-        set status [catch {close $channel} message]
-        set log [file join $work [file rootname $file].log]
-        set data [file join $work [file rootname $file].txt]
-        set text [expr {[file exists $log] ? [read_text $log] : ""}]
-        if {[regexp $pattern $text found]} {
-            fail "ngspice stopped on $file ([string trim $found]); see $log"
-        }
-        if {$status} {
-            fail "ngspice failed on $file: [lindex [split $message \n] 0]"
-        }
-        if {![file exists $data]} {
-            fail "ngspice wrote no [file tail $data]; see $log"
-        }
-        lappend tables $data
-    }
-    return $tables
-}
+# The three transients run side by side.
 set tables [simulate_together [lmap run [concat quiet $supplies] {string cat psrr_$run.sp}]]
 
 # READS
-# One line for each read: column, array row, moment. Columns 0 and 1 are
-# read in the first select window, 2 and 3 in the second.
+# One line for each read: column, array row, moment.
 set reads {}
 foreach row [lrange $sequence 1 end] {
-    lassign [sequence_window $row sel 0.0] start
     for {set column 0} {$column < $columns} {incr column} {
-        set csel [lindex [dict get $timing csel] [expr {$column < 2 ? 0 : 1}]]
-        set moment [expr {$start + [dict get $csel start] + [dict get $csel width] - $read_before_us}]
-        lappend reads "$column [dict get $row row] [format %.7e [at $moment]]"
+        lappend reads "$column [dict get $row row] [format %.7e [read_moment $row $column $read_before_us]]"
     }
 }
 write_text [file join $work reads.txt] [join $reads \n]

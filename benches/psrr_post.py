@@ -4,35 +4,10 @@ import sys
 
 import numpy as np
 
-from tables import Table, Unreadable, positive, report
+from tables import Table, Unreadable, bus_output, positive, read_column_reads, report
 
 SUPPLIES = ("vdd", "vddpix")
 FLOOR = 1e-9                            # V, ten steps of wrdata's last digit at 5 V
-
-
-def read_reads(path):
-    """Lines of COLUMN ROW TIME, ROW being the array row."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise Unreadable(f"{path}: {error.strerror}") from None
-    reads = []
-    for number, fields in enumerate(lines, 1):
-        if len(fields) != 3:
-            raise Unreadable(f"{path} line {number} is not COLUMN ROW TIME")
-        try:
-            reads.append((int(fields[0]), int(fields[1]), float(fields[2])))
-        except ValueError:
-            raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
-    if not reads:
-        raise Unreadable(f"{path} lists no read")
-    return reads
-
-
-def output(table, column, time):
-    bus = "b" if column % 2 == 0 else "t"
-    return table.at(f"outr_{bus}", time) - table.at(f"outs_{bus}", time)
 
 
 def ripple(table, quiet, reads, column, frequency):
@@ -50,7 +25,7 @@ def ripple(table, quiet, reads, column, frequency):
     design = np.column_stack([levels, np.sin(phase), np.cos(phase)])
     if len(picked) <= design.shape[1]:
         raise Unreadable(f"column {column} has {len(picked)} reads for {design.shape[1]} unknowns")
-    outputs = np.array([output(table, column, time) - output(quiet, column, time) for row, time in picked])
+    outputs = np.array([bus_output(table, column, time) - bus_output(quiet, column, time) for row, time in picked])
     solution, residuals, rank, values = np.linalg.lstsq(design, outputs, rcond=None)
     if rank < design.shape[1]:
         raise Unreadable(f"the reads of column {column} cannot tell the ripple from the row levels")
@@ -59,7 +34,7 @@ def ripple(table, quiet, reads, column, frequency):
 
 
 def psrr(arguments):
-    reads = read_reads(arguments.reads)
+    reads = read_column_reads(arguments.reads)
     columns = sorted({column for column, row, time in reads})
     quiet = Table(arguments.quiet)
     pairs, worst, residual = [], {}, 0.0

@@ -108,21 +108,9 @@ lassign [photodiode_split $text $spice_options] copy split_error
 write_text [file join $work meadow_top_probed.spice] $copy
 
 # SEQUENCE
-# A dark row with a flush of its own comes first and is not read. The first
-# row after the DC solution reads 2 to 3 mV under the same row a frame later.
-set sequence [list [dict create start 0.0 row 0 stretch ""]]
-set frame_starts {}
+lassign [frame_sequence [llength $frames] $frame_lead_us] sequence frame_starts stop_us
 set frame_length [expr {4 * $row_us + $frame_lead_us}]
-set warm_length [expr {$row_us + $frame_lead_us}]
-for {set frame 0} {$frame < [llength $frames]} {incr frame} {
-    set frame_start [expr {$warm_length + $frame * $frame_length}]
-    lappend frame_starts $frame_start
-    for {set row 0} {$row < 4} {incr row} {
-        lappend sequence [dict create start [expr {$frame_start + $row * $row_us}] row $row stretch ""]
-    }
-}
 set waves [sequence_waves $sequence [concat 0.0 $frame_starts] 0.0]
-set stop_us [expr {[dict get [lindex $sequence end] start] + $row_us}]
 
 proc row_window {frame row name} {
     global sequence
@@ -200,10 +188,8 @@ foreach name {pd_flushed fd_reset} {
 # are read in the first select window, 2 and 3 in the second.
 set reads {}
 proc read_time {frame row column} {
-    global read_before_us
-    set csel [lindex [dict get $::timing csel] [expr {$column < 2 ? 0 : 1}]]
-    lassign [row_window $frame $row sel] start
-    return [at [expr {$start + [dict get $csel start] + [dict get $csel width] - $read_before_us}]]
+    global read_before_us sequence
+    return [read_moment [lindex $sequence [expr {1 + 4 * $frame + $row}]] $column $read_before_us]
 }
 proc add_read {column role frame row {lit 0}} {
     global reads frames dark_frame

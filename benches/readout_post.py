@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from tables import Table, Unreadable, positive, report
+from tables import Table, Unreadable, bus_output, positive, read_fields, report
 
 ROLES = ("sweep", "first_row", "later_row", "lag_before", "lag_bright", "lag_after", "over", "over_reference",
          "after_bright", "after_dark", "compare", "beside_bright", "beside_dark")
@@ -14,13 +14,8 @@ GAIN_RULE = 0.9
 
 def read_reads(path):
     """Lines of COLUMN ROLE FRACTION TIME, and DARK_TIME for a lit role."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise Unreadable(f"{path}: {error.strerror}") from None
     reads = []
-    for number, fields in enumerate(lines, 1):
+    for number, fields in enumerate(read_fields(path), 1):
         if len(fields) not in (4, 5) or fields[1] not in ROLES:
             raise Unreadable(f"{path} line {number} is not COLUMN ROLE FRACTION TIME [DARK_TIME]")
         if (len(fields) == 5) != (fields[1] in LIT):
@@ -32,18 +27,13 @@ def read_reads(path):
     return reads
 
 
-def output(table, column, time):
-    bus = "b" if column % 2 == 0 else "t"
-    return table.at(f"outr_{bus}", time) - table.at(f"outs_{bus}", time)
-
-
 def read_outputs(table, reads):
     """Each read as COLUMN ROLE FRACTION OUTPUT, a lit one less its dark read."""
     found = []
     for column, role, fraction, times in reads:
-        value = output(table, column, times[0])
+        value = bus_output(table, column, times[0])
         if len(times) == 2:
-            value -= output(table, column, times[1])
+            value -= bus_output(table, column, times[1])
         found.append((column, role, fraction, value))
     return found
 

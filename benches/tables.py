@@ -68,6 +68,36 @@ class Table:
         return float(min(inside.min(initial=math.inf), self.at(name, start), self.at(name, stop)))
 
 
+def read_fields(path):
+    """The whitespace-separated fields of each line that is not blank."""
+    try:
+        with open(path) as handle:
+            return [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise Unreadable(f"{path}: {error.strerror}") from None
+
+
+def read_column_reads(path):
+    """Lines of COLUMN ROW TIME, ROW being the array row."""
+    reads = []
+    for number, fields in enumerate(read_fields(path), 1):
+        if len(fields) != 3:
+            raise Unreadable(f"{path} line {number} is not COLUMN ROW TIME")
+        try:
+            reads.append((int(fields[0]), int(fields[1]), float(fields[2])))
+        except ValueError:
+            raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
+    if not reads:
+        raise Unreadable(f"{path} lists no read")
+    return reads
+
+
+def bus_output(table, column, time):
+    """OUTR less OUTS of the bus that the column drives, columns 0 and 2 on the bottom one."""
+    bus = "b" if column % 2 == 0 else "t"
+    return table.at(f"outr_{bus}", time) - table.at(f"outs_{bus}", time)
+
+
 def positive(text):
     value = float(text)
     if not math.isfinite(value) or value <= 0:

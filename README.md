@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the project's root:
 | `make signoff` | builds every layout, netlist and bench input from source into build/, then runs `signoff run signoff/meadow.toml` and `signoff run signoff/primitives.toml` |
 | `make test` | runs the project's own tcltest suites and ends with a line `N passed, N failed` |
 
-`make` alone builds without signing off. `.ci/run` installs what is missing, runs both and prints signoff/pending.
+`make` alone builds without signing off. `.ci/run` installs what is missing, runs both, runs `make check-layout` and prints its lines, and prints signoff/pending.
 
 ## Tools
 
@@ -27,11 +27,12 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 | cells/ | Magic Tcl scripts of the pixel, the array, the column block, the top cell, its LEF and the primitive cases |
 | xschem/ | schematics and symbols |
 | benches/ | testbench scripts and their numpy post-processing |
+| check/ | the own layout check of the column guard rings and the periphery shield (`make check-layout`) |
 | sizing/ | timing and sizing shared by benches and layout |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
 | lef/ | the committed LEF of meadow_top, compared with the one just built |
-| doc/ | design review, library reference, column block, top level, sizing, read noise budget, settling, readout, column offset and supply rejection, corner crossings |
+| doc/ | design review, library reference, column block, top level, sizing, read noise budget, settling, readout, column offset and supply rejection, own layout check, corner crossings |
 
 ## CI time
 
