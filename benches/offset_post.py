@@ -4,17 +4,12 @@ import sys
 
 import numpy as np
 
-from tables import Table, Unreadable, bus_output, read_column_reads, report
-
-COLUMNS = 4
-ROWS = 4
+from tables import COLUMNS, ROWS, Table, Unreadable, bus_output, read_column_reads, report
 
 
 def read_reads(path):
     reads = {}
     for number, (column, row, time) in enumerate(read_column_reads(path), 1):
-        if not (0 <= column < COLUMNS and 0 <= row < ROWS):
-            raise Unreadable(f"{path} line {number} names column {column}, row {row}")
         if (column, row) in reads:
             raise Unreadable(f"{path} reads column {column}, row {row} twice")
         reads[(column, row)] = time

@@ -8,6 +8,7 @@ from tables import Table, Unreadable, bus_output, positive, read_column_reads, r
 
 SUPPLIES = ("vdd", "vddpix")
 FLOOR = 1e-9                            # V, ten steps of wrdata's last digit at 5 V
+CONDITION = 100                         # the most that the fit may amplify the tables' rounding
 
 
 def ripple(table, quiet, reads, column, frequency):
@@ -25,10 +26,14 @@ def ripple(table, quiet, reads, column, frequency):
     design = np.column_stack([levels, np.sin(phase), np.cos(phase)])
     if len(picked) <= design.shape[1]:
         raise Unreadable(f"column {column} has {len(picked)} reads for {design.shape[1]} unknowns")
+    # Reads that keep the ripple's phase within each row make the fit
+    # ill-conditioned long before they make it singular.
+    condition = np.linalg.cond(design)
+    if not condition <= CONDITION:
+        raise Unreadable(f"the reads of column {column} cannot tell the ripple from the row levels: "
+                         f"condition number {condition:.4g}, more than {CONDITION}")
     outputs = np.array([bus_output(table, column, time) - bus_output(quiet, column, time) for row, time in picked])
-    solution, residuals, rank, values = np.linalg.lstsq(design, outputs, rcond=None)
-    if rank < design.shape[1]:
-        raise Unreadable(f"the reads of column {column} cannot tell the ripple from the row levels")
+    solution = np.linalg.lstsq(design, outputs, rcond=None)[0]
     residual = np.abs(outputs - design @ solution).max()
     return math.hypot(solution[-2], solution[-1]), residual
 

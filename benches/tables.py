@@ -5,6 +5,10 @@ import sys
 import numpy as np
 
 
+COLUMNS = 4                             # columns and rows of the array
+ROWS = 4
+
+
 class Unreadable(Exception):
     pass
 
@@ -78,15 +82,23 @@ def read_fields(path):
 
 
 def read_column_reads(path):
-    """Lines of COLUMN ROW TIME, ROW being the array row."""
+    """Lines of COLUMN ROW TIME, ROW being the array row, each a pixel of the
+    4x4 array read at a moment of its own."""
     reads = []
     for number, fields in enumerate(read_fields(path), 1):
         if len(fields) != 3:
             raise Unreadable(f"{path} line {number} is not COLUMN ROW TIME")
         try:
-            reads.append((int(fields[0]), int(fields[1]), float(fields[2])))
+            column, row, time = int(fields[0]), int(fields[1]), float(fields[2])
         except ValueError:
             raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
+        if not (0 <= column < COLUMNS and 0 <= row < ROWS):
+            raise Unreadable(f"{path} line {number} names column {column}, row {row}")
+        if not (math.isfinite(time) and time >= 0):
+            raise Unreadable(f"{path} line {number} reads at {fields[2]} s")
+        if (column, row, time) in reads:
+            raise Unreadable(f"{path} line {number} repeats the read of column {column}, row {row} at {time * 1e6:.4g} us")
+        reads.append((column, row, time))
     if not reads:
         raise Unreadable(f"{path} lists no read")
     return reads

@@ -117,6 +117,8 @@ Supply rejection
 
 The PSRR bench (``benches/psrr.tcl``) reads three dark frames on the extracted top with a 50 mV sine at 10 kHz in series with VDD, then with VDDPIX, and once without ripple. The row drives, HOLD and the bias currents stay clean. Each column's reads, less those of the quiet run, are fitted with a level for each array row and a sine and cosine at 10 kHz, and the rejection is the ripple amplitude over the largest fitted amplitude.
 
+The post-processing script (``benches/psrr_post.py``) fails without a figure when a read names a column or row outside the 4x4 array, a negative moment or one read twice, when a column's reads span less than one ripple period, and when the fit's condition number exceeds 100, so that reads which keep the ripple's phase nearly fixed within each row fail instead of giving an amplitude swamped by the tables' rounding. The bench's reads give a condition number of 1.67. ``tests/psrr_bench.test`` holds a case at 111.4 that fails and one at 92.8 that passes.
+
 The first run found VDD's rejection at 8.9 dB at tt. The NBIAS filter capacitors were pfet gates with their channels at VDD, so above the filter's pole NBIAS carried VDD's ripple, and the line loads turned it into 18 mV at the output. The capacitors are now nfet gates of the same size with their channels at VSS (11.4 pF, the filter's pole unchanged), and the array's n-well ring, which took VDD through the capacitors' ring, reaches the VDD trunk on metal 4.
 
 .. list-table:: Supply rejection at 10 kHz, sign-off run of 2026-12-23, stretch goal 40 dB

@@ -84,6 +84,23 @@ test psrr-span-long {reads spanning 100.1 us, over one period, give the ripple} 
     list $code [rounded $pairs {vdd_output_uv psrr_db}]
 } -result {0 {2000.0000 2000.0000 2000.0000 2000.0000 27.9588}}
 
+# CONDITION LIMIT
+# Frames one period and 0.5 us or 0.6 us apart leave the ripple's phase
+# almost still within each row: condition numbers 111.4 and 92.8 against 100.
+test psrr-condition-over {reads whose fit has a condition number of 111.4 fail} -body {
+    failure drifting_reads.txt periodic_quiet.txt periodic_ripple.txt periodic_ripple.txt \
+        {column 0 cannot tell the ripple from the row levels: condition number 111.4, more than 100}
+} -result {1 0 1}
+
+test psrr-condition-under {reads whose fit has a condition number of 92.8 give the ripple} -body {
+    lassign [psrr steady_reads.txt periodic_quiet.txt periodic_ripple.txt periodic_ripple.txt] code pairs
+    set amplitudes {}
+    foreach value [rounded $pairs vdd_output_uv] {
+        lappend amplitudes [format %.1f $value]
+    }
+    list $code $amplitudes
+} -result {0 {2000.0 2000.0 2000.0 2000.0}}
+
 # ROW LEVELS
 # The VDD run carries offsets of -4 to 6 mV that the quiet run lacks, one for
 # each column and row.
@@ -99,6 +116,10 @@ foreach {name reads vdd message} {
     garbled-read garbled_reads.txt ripple_2mv.txt {line 6 holds a field that is not a number}
     two-fields two_field_reads.txt ripple_2mv.txt {line 6 is not COLUMN ROW TIME}
     empty-reads empty_reads.txt ripple_2mv.txt {lists no read}
+    outside-column outside_column_reads.txt ripple_2mv.txt {line 6 names column 4, row 1}
+    outside-row outside_row_reads.txt ripple_2mv.txt {line 6 names column 1, row 4}
+    negative-time negative_time_reads.txt ripple_2mv.txt {line 6 reads at -3.2050000e-05 s}
+    duplicate-read duplicate_reads.txt ripple_2mv.txt {line 7 repeats the read of column 1, row 1 at 32.05 us}
     no-ripple reads.txt quiet.txt {the vdd run shows no ripple at all}
     no-ripple-rows reads.txt row_offsets_flat.txt {the vdd run shows no ripple at all}
     missing-vector reads.txt no_outs_t.txt {has no column outs_t}

@@ -112,6 +112,29 @@ write_table("span_quiet.txt", [short, long], lambda column, row, time: 1e-3 * (1
 write_table("span_ripple.txt", [short, long],
             lambda column, row, time: 1e-3 * (1 + column % 2) + 2e-3 * np.sin(2 * np.pi * FREQUENCY * time))
 
+# CONDITION LIMIT
+# Each row is read once a frame, and the frames come one period and DELTA
+# apart, so the ripple's phase hardly moves within a row and the fit can
+# barely tell it from the row levels. The condition number of the fit is
+# about 56 us / DELTA: 111.4 at 0.5 us and 92.8 at 0.6 us, against the
+# script's limit of 100.
+def periodic_reads(delta):
+    reads = []
+    for frame in range(3):
+        for row in range(4):
+            start = 22.05e-6 + row * 10e-6 + frame * (100e-6 + delta)
+            for column in range(4):
+                reads.append((column, row, moment(start + (0 if column < 2 else 1.2e-6))))
+    return reads
+
+
+steady = periodic_reads(0.6e-6)
+drifting = periodic_reads(0.5e-6)
+write_reads("steady_reads.txt", steady)
+write_reads("drifting_reads.txt", drifting)
+write_table("periodic_quiet.txt", [steady, drifting], quiet)
+write_table("periodic_ripple.txt", [steady, drifting], ripple([2e-3] * 4))
+
 # BAD READS
 lines = [f"{column} {row} {time:.7e}\n" for column, row, time in reads]
 with open("garbled_reads.txt", "w") as handle:
@@ -120,3 +143,11 @@ with open("two_field_reads.txt", "w") as handle:
     handle.write("".join(lines[:5] + ["1 3.2050000e-05\n"] + lines[6:]))
 with open("empty_reads.txt", "w") as handle:
     handle.write("")
+with open("outside_column_reads.txt", "w") as handle:
+    handle.write("".join(lines[:5] + ["4 1 3.2050000e-05\n"] + lines[6:]))
+with open("outside_row_reads.txt", "w") as handle:
+    handle.write("".join(lines[:5] + ["1 4 3.2050000e-05\n"] + lines[6:]))
+with open("duplicate_reads.txt", "w") as handle:
+    handle.write("".join(lines[:6] + [lines[5]] + lines[6:]))
+with open("negative_time_reads.txt", "w") as handle:
+    handle.write("".join(lines[:5] + ["1 1 -3.2050000e-05\n"] + lines[6:]))

@@ -36,4 +36,4 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 
 ## CI time
 
-The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` on 2026-12-23 at the commit that added the readout bench: 24 min 33 s, ending 806 passed, 0 failed, with the project's tests, the sizing run, every layout, and both sign-off configurations, the meadow one with the pixel, column, rows, settle and readout benches at three corners. The offset bench adds 40 samples at each corner at 5.3 to 5.4 s a sample on two cores. The budget is 60 minutes on two cores.
+The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` on 2026-12-23 at the commit that added the own layout check: 31 min 16 s, ending 902 passed, 0 failed, with the project's tests, the sizing run, every layout, the layout check, and both sign-off configurations, the meadow one with the pixel, column, rows, settle, readout, offset, coupling and PSRR benches at three corners and the faults. At the commit that added the readout bench, before the offset, coupling and PSRR benches, it took 24 min 33 s. The budget is 60 minutes on two cores.
