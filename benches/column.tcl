@@ -246,10 +246,8 @@ write_deck reset.sp "column chain, FD reset level, $corner" $includes $circuit [
     "wrdata [file join $work reset.txt] v(fd) v(col)" \
     "wrdata [file join $work reset_voltages.txt] [join $voltages]"]
 set reset_data [simulate reset.sp]
-set figures [post voltages.py [list --data [file join $work reset_voltages.txt] \
-    --devices [file join $work reset.devices] --report [file join $work reset_voltage.txt] \
-    --start [at [expr {$flush_end + $edge}]]]]
-puts [string trim [read_text [file join $work reset_voltage.txt]]]
+set figures [device_voltage reset reset.devices]
+puts [voltage_report reset]
 
 # DC SWEEP
 lassign $fd_sweep sweep_start sweep_stop sweep_step

@@ -753,3 +753,19 @@ proc device_map {file devices} {
     write_text $file [join $lines \n]
     return [lmap node $nodes {string cat v( $node )}]
 }
+
+# The highest voltage across any device of DEVICES (a list written by
+# device_map) in the run's NAME_voltages.txt, from the end of the flush on,
+# before which FD holds whatever the DC solution left on it. The report
+# goes to NAME_voltage.txt, and voltage_report returns it.
+proc device_voltage {name devices} {
+    global work flush_end edge
+    return [post voltages.py [list --data [file join $work ${name}_voltages.txt] \
+        --devices [file join $work $devices] --report [file join $work ${name}_voltage.txt] \
+        --start [at [expr {$flush_end + $edge}]]]]
+}
+
+proc voltage_report {name} {
+    global work
+    return [string trim [read_text [file join $work ${name}_voltage.txt]]]
+}

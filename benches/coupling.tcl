@@ -276,10 +276,8 @@ write_deck row.sp $lines [list \
     "wrdata [file join $work row.txt] [join $vectors]" \
     "wrdata [file join $work row_voltages.txt] [join $voltages]"]
 set row_data [simulate row.sp]
-set figures [post voltages.py [list --data [file join $work row_voltages.txt] \
-    --devices [file join $work row.devices] --report [file join $work row_voltage.txt] \
-    --start [at [expr {$flush_end + $edge}]]]]
-puts [string trim [read_text [file join $work row_voltage.txt]]]
+set figures [device_voltage row row.devices]
+puts [voltage_report row]
 
 # HELD STATE
 # FD is driven at the dark case's reset level, both samples are open, CSEL

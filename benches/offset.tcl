@@ -74,10 +74,8 @@ foreach row [lrange $sequence 1 end] {
 write_text [file join $work reads.txt] [join $reads \n]
 
 set pairs [post_pairs offset_post.py [list --data $data --reads [file join $work reads.txt]]]
-set voltage [post voltages.py [list --data [file join $work offset_voltages.txt] \
-    --devices [file join $work offset.devices] --report [file join $work offset_voltage.txt] \
-    --start [at [expr {$flush_end + $edge}]]]]
-puts [string trim [read_text [file join $work offset_voltage.txt]]]
+set voltage [device_voltage offset offset.devices]
+puts [voltage_report offset]
 lappend pairs {*}[dict get $voltage]
 foreach {name value} $pairs {
     puts "$name = $value"

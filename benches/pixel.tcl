@@ -165,9 +165,7 @@ set figures [dict merge $figures [post pixel_post.py [list sweep --data $data \
 # up to 6.4 V at ss -40 C, which no reset has yet pulled down.
 set highest {}
 foreach deck {caps sweep} {
-    dict set highest $deck [post voltages.py [list --data [file join $work ${deck}_voltages.txt] \
-        --devices [file join $work $deck.devices] --report [file join $work ${deck}_voltage.txt] \
-        --start [at [expr {$flush_end + $edge}]]]]
+    dict set highest $deck [device_voltage $deck $deck.devices]
 }
 set worst [expr {max([dict get $highest caps device_voltage_v], [dict get $highest sweep device_voltage_v])}]
 dict set figures device_voltage_v $worst

@@ -145,17 +145,14 @@ set pairs [post_pairs psrr_post.py $arguments]
 # The higher device voltage of the two runs
 set worst ""
 foreach supply $supplies {
-    set report [file join $work psrr_${supply}_voltage.txt]
-    set voltage [post voltages.py [list --data [file join $work psrr_${supply}_voltages.txt] \
-        --devices [file join $work psrr.devices] --report $report --start [at [expr {$flush_end + $edge}]]]]
-    set value [dict get $voltage device_voltage_v]
+    set value [dict get [device_voltage psrr_$supply psrr.devices] device_voltage_v]
     if {$worst eq "" || $value > [lindex $worst 0]} {
-        set worst [list $value $supply $report]
+        set worst [list $value $supply]
     }
 }
-lassign $worst value supply report
+lassign $worst value supply
 puts "ripple [format %.6g $ripple_mv] mV at [format %.6g [expr {$ripple_hz * 1e-3}]] kHz"
-puts "[string trim [read_text $report]] (ripple on [string toupper $supply])"
+puts "[voltage_report psrr_$supply] (ripple on [string toupper $supply])"
 foreach {name value} [concat $pairs [list device_voltage_v $value]] {
     puts "$name = $value"
 }

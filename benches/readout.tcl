@@ -264,10 +264,8 @@ set arguments [list --data $data --reads [file join $work reads.txt] \
     --fd-cap-ff [dict get $pixel fd_cap_ff] --chain-gain [dict get $column dout_dfd] \
     --column-span [dict get $column out_span_v]]
 set pairs [post_pairs readout_post.py $arguments]
-set voltage [post voltages.py [list --data [file join $work readout_voltages.txt] \
-    --devices [file join $work readout.devices] --report [file join $work readout_voltage.txt] \
-    --start [at [expr {$flush_end + $edge}]]]]
-puts [string trim [read_text [file join $work readout_voltage.txt]]]
+set voltage [device_voltage readout readout.devices]
+puts [voltage_report readout]
 # Pixel bound: the photodiode swings from its flushed level to 0 V and FD
 # from its reset level to the floor that the column reads
 if {[catch {sizing::pixel_bound [expr {[dict get $pixel pd_cap_ff] * 1e-15}] [dict get $levels pd_flushed] \

@@ -210,10 +210,8 @@ set figures [post rows_post.py [list --data $data \
     --reads [at $read0] [at [expr {$read0 + $row_us}]] \
     --reset-samples [at $shr_end] [at [expr {$shr_end + $row_us}]] \
     {*}$pulses]]
-set figures [dict merge $figures [post voltages.py [list --data [file join $work rows_voltages.txt] \
-    --devices [file join $work rows.devices] --report [file join $work rows_voltage.txt] \
-    --start [at [expr {$flush_end + $edge}]]]]]
-puts [string trim [read_text [file join $work rows_voltage.txt]]]
+set figures [dict merge $figures [device_voltage rows rows.devices]]
+puts [voltage_report rows]
 
 dict for {name value} $figures {
     puts "$name = $value"

@@ -183,10 +183,8 @@ lassign $fit_us fit_from fit_to
 set arguments [list --data $data --columns $columns --held $held_us --fit $fit_from $fit_to \
     --reset [at $reset_start] --signal [at $signal_start]]
 set pairs [post_pairs settle_post.py $arguments]
-set voltage [post voltages.py [list --data [file join $work settle_voltages.txt] \
-    --devices [file join $work settle.devices] --report [file join $work settle_voltage.txt] \
-    --start [at [expr {$flush_end + $edge}]]]]
-puts [string trim [read_text [file join $work settle_voltage.txt]]]
+set voltage [device_voltage settle settle.devices]
+puts [voltage_report settle]
 foreach {name value} [concat $pairs [dict get $voltage]] {
     puts "$name = $value"
 }
