@@ -404,7 +404,7 @@ The readout bench at the crossings (corner crossings note) added two cases.
 Review of the reset sample clamp
 --------------------------------
 
-Before the clamp was adopted, the proposal (HOLD at a fixed 2.6 V through each reset sample, no layout change) went to a reviewer who had no part in it and was given only the requirements, the plan and the proposal. The reviewer worked by hand and ran no simulation.
+Before the clamp was adopted, the proposal (HOLD at a fixed 2.6 V through each reset sample, no layout change) went to a reviewer who had no part in it and was given only the requirements, the plan and the proposal. The findings come from reading and hand calculation; no simulation was run for the review.
 
 .. list-table:: Findings on the reset sample clamp
    :header-rows: 1
@@ -462,7 +462,7 @@ Before the clamp was adopted, the proposal (HOLD at a fixed 2.6 V through each r
 Review of the fill and spill
 ----------------------------
 
-The fill and spill flush went to a second reviewer, with only the requirements, the plan, the measured sweep and the proposal (a 20 ns spill). The reviewer worked by hand. The flush was built before the findings came back, so this review came with the work rather than before it.
+The fill and spill flush went to a second reviewer, with only the requirements, the plan, the measured sweep and the proposal (a 20 ns spill). Its findings come from reading and hand calculation. The flush was built before the findings came back, so this review came with the work rather than before it.
 
 .. list-table:: Findings on the fill and spill
    :header-rows: 1
