@@ -212,6 +212,16 @@ def noise(arguments):
     return figures
 
 
+def weighted(arguments):
+    """Total output noise of one .noise run, plain and under the weight of two reads a period apart."""
+    found = Spectra(arguments.data)
+    total = found.column("onoise_spectrum")
+    return {
+        "plain_uv": math.sqrt(integral(found.frequency, total, arguments.band)) * 1e6,
+        "weighted_uv": math.sqrt(integral(found.frequency, total, arguments.band, arguments.period)) * 1e6,
+    }
+
+
 GROUP = re.compile(r"(track|read):(\w+)=([^,\s]+(?:,[^,\s]+)*)")
 
 
@@ -237,11 +247,15 @@ def main():
     spectra.add_argument("--frozen", required=True, help="track-phase spectrum of the follower output against the held node")
     spectra.add_argument("--coupling", type=positive, required=True, help="buffer gate capacitance over hold capacitance")
     spectra.add_argument("--group", action="append", default=[])
+    single = modes.add_parser("weighted")
+    single.add_argument("--data", required=True)
+    single.add_argument("--period", type=positive, required=True)
+    single.add_argument("--band", type=positive, nargs=2, required=True)
     arguments = parser.parse_args()
 
+    if arguments.mode in ("noise", "weighted") and arguments.band[1] <= arguments.band[0]:
+        parser.error("band must be given as start and stop")
     if arguments.mode == "noise":
-        if arguments.band[1] <= arguments.band[0]:
-            parser.error("band must be given as start and stop")
         if arguments.temp <= -273.15:
             parser.error("temp is below absolute zero")
         groups, seen = {}, set()
@@ -260,7 +274,8 @@ def main():
             parser.error("the track phase needs a switch group, for the kT/C comparison")
         arguments.groups = groups
 
-    return report("column_post.py", sweep if arguments.mode == "sweep" else noise, arguments)
+    modes = {"sweep": sweep, "noise": noise, "weighted": weighted}
+    return report("column_post.py", modes[arguments.mode], arguments)
 
 
 if __name__ == "__main__":

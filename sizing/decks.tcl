@@ -270,7 +270,7 @@ proc sizing::offset_deck {folder settings} {
     }
     lappend lines "vheld fsample held 0" "cheld held 0 1"
     lappend lines "istanding standing 0 $standing_current" \
-        [instance standing {standing standing vdd vdd} $pfet [dict get $bus_load reference_w] [dict get $bus_load l]]
+        [instance standing {standing standing vdd vdd} $pfet [dict get $standing w] [dict get $standing l]]
     lappend lines "ibus bus 0 $bus_current"
     for {set finger 1} {$finger <= [dict get $bus_load fingers]} {incr finger} {
         lappend lines [instance bus_$finger {bus bus vdd vdd} $pfet [dict get $bus_load w] [dict get $bus_load l]]
@@ -293,5 +293,136 @@ proc sizing::offset_deck {folder settings} {
         lappend lines "alter $source dc = [format %.6e $current]"
     }
     lappend lines "ac lin 1 1e3 1e3" {*}[echo gate_cap "abs(imag(i(vheld))) / (2 * pi * 1e3)"] quit .endc .end
+    return [join $lines \n]
+}
+
+# BUFFER CANDIDATES
+# Each candidate sits in two columns on one bus line for every bus load
+# width, as the top level has them: the follower's fingers in a well tied
+# to its source, a standing source, the column select and the bus load
+# fingers with 2 pF. Each bus reads its first column (early) in a long
+# first window and its second column (late) after the slot gap. The rise
+# bus goes from the low hold level to the high one, the fall bus the other
+# way, and the idle bus selects nothing first, as at the start of a row,
+# when the bus has floated up on its load since the last row. Every copy
+# has its own reference, so that no copy's noise reaches another. The DC
+# sweep moves the low column's gate over the hold range while it is
+# selected on the rise bus.
+set sizing::buses {rise {low high} fall {high low} idle {high low}}
+
+proc sizing::bus_copy {tag candidate width settings} {
+    dict with settings {}
+    set pfet pfet_g5v0d10v5
+    set lines [list "iref_$tag pbias_$tag 0 $reference_current" \
+        [instance ref_$tag [list pbias_$tag pbias_$tag vdd vdd] $pfet [dict get $bus_load reference_w] [dict get $bus_load l]]]
+    foreach {bus gates} $sizing::buses {
+        foreach turn {early late} gate $gates {
+            set source f_${tag}_${bus}_$turn
+            for {set finger 1} {$finger <= [dict get $candidate fingers]} {incr finger} {
+                lappend lines [instance buffer_${tag}_${bus}_${turn}_$finger [list 0 $gate $source $source] $pfet \
+                    [dict get $candidate w] [dict get $candidate l]]
+            }
+            lappend lines [instance standing_${tag}_${bus}_$turn [list $source pbias_$tag vdd vdd] $pfet \
+                    [dict get $standing w] [dict get $standing l]] \
+                [instance select_${tag}_${bus}_$turn [list out_${tag}_$bus csel_${bus}_$turn $source vdd] $pfet \
+                    [dict get $select w] [dict get $select l]]
+        }
+        for {set finger 1} {$finger <= [dict get $bus_load fingers]} {incr finger} {
+            lappend lines [instance bus_${tag}_${bus}_$finger [list out_${tag}_$bus pbias_$tag vdd vdd] $pfet $width [dict get $bus_load l]]
+        }
+        lappend lines "cbus_${tag}_$bus out_${tag}_$bus 0 $bus_cap"
+    }
+    return $lines
+}
+
+proc sizing::bus_deck {folder settings} {
+    dict with settings {}
+    set lines [header "meadow sizing, buffer and bus candidates at $name" $library $process $temp $options]
+    lappend lines "vdd vdd 0 $vdd" "vlow low 0 $hold_low" "vhigh high 0 $hold_high"
+
+    # A select is on at 0 V.
+    lassign $windows first gap second
+    set edge 1e-8
+    set off [expr {$first + $gap}]
+    set end [expr {$off + $second}]
+    foreach {bus gates} $sizing::buses {
+        set early [expr {$bus eq "idle" ? $vdd : 0}]
+        lappend lines "vcsel_${bus}_early csel_${bus}_early 0 pwl(0 $early [format %.4e $first] $early [format %.4e [expr {$first + $edge}]] $vdd)" \
+            "vcsel_${bus}_late csel_${bus}_late 0 pwl(0 $vdd [format %.4e $off] $vdd [format %.4e [expr {$off + $edge}]] 0)"
+    }
+    set vectors {}
+    set outputs {}
+    foreach pair $pairs {
+        lassign $pair tag index width
+        lappend lines {*}[bus_copy $tag [lindex $candidates $index] $width $settings]
+        foreach {bus gates} $sizing::buses {
+            lappend outputs v(out_${tag}_$bus)
+        }
+        lappend vectors v(out_${tag}_rise)
+    }
+
+    lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "tran 1n [format %.4e $end] 0 1n" "linearize [join $outputs]" \
+        "wrdata [file join $folder steps.txt] [join $outputs]"
+    lassign $sweep from to step
+    lappend lines "dc vlow $from $to $step" "wrdata [file join $folder gain.txt] [join $vectors]"
+    lappend lines quit .endc .end
+    return [list [join $lines \n] $off $end]
+}
+
+# Noise of each chosen pair of buffer and bus load width. The read copy has
+# the gate on a source at the high hold level, the select as its
+# on-resistance and the bus load. The track copy has the gate on the hold
+# capacitor behind the sampling switch's on-resistance from the line, and
+# only the standing source, as between the reads. Each .noise run leaves
+# its spectra in the odd-numbered noise plot, which is written as ASCII.
+proc sizing::buffer_noise_deck {folder settings} {
+    dict with settings {}
+    set pfet pfet_g5v0d10v5
+    set lines [header "meadow sizing, buffer noise at $name" $library $process $temp $options]
+    lappend lines "vdd vdd 0 $vdd" "vhigh high 0 dc $hold_high ac 1"
+    foreach pair $pairs {
+        lassign $pair tag index width
+        set candidate [lindex $candidates $index]
+        lappend lines "iref_$tag pbias_$tag 0 $reference_current" \
+            [instance ref_$tag [list pbias_$tag pbias_$tag vdd vdd] $pfet [dict get $bus_load reference_w] [dict get $bus_load l]] \
+            "rline_$tag high held_$tag $switch" "chold_$tag held_$tag 0 $hold_cap"
+        foreach phase {read track} gate [list high held_$tag] {
+            set source f_${tag}_$phase
+            for {set finger 1} {$finger <= [dict get $candidate fingers]} {incr finger} {
+                lappend lines [instance buffer_${tag}_${phase}_$finger [list 0 $gate $source $source] $pfet \
+                    [dict get $candidate w] [dict get $candidate l]]
+            }
+            lappend lines [instance standing_${tag}_$phase [list $source pbias_$tag vdd vdd] $pfet \
+                [dict get $standing w] [dict get $standing l]]
+        }
+        lappend lines "rselect_$tag f_${tag}_read out_$tag $select_resistance"
+        for {set finger 1} {$finger <= [dict get $bus_load fingers]} {incr finger} {
+            lappend lines [instance bus_${tag}_$finger [list out_$tag pbias_$tag vdd vdd] $pfet $width [dict get $bus_load l]]
+        }
+        lappend lines "cbus_$tag out_$tag 0 $bus_cap"
+    }
+
+    lappend lines .control "set num_threads=1" "set sqrnoise" "set filetype=ascii" op
+    foreach pair $pairs {
+        lassign $pair tag index
+        set terms {}
+        for {set finger 1} {$finger <= [dict get [lindex $candidates $index] fingers]} {incr finger} {
+            foreach field {cgs cgb} {
+                lappend terms "abs([probe buffer_${tag}_track_$finger $pfet $field])"
+            }
+        }
+        lappend lines {*}[echo gate_cap_$tag [join $terms " + "]]
+    }
+    set plot 1
+    foreach pair $pairs {
+        lassign $pair tag
+        foreach phase {read track} output [list v(out_$tag) "v(f_${tag}_track,held_$tag)"] {
+            lappend lines "noise $output vhigh dec 20 [join $band] 1" "setplot noise$plot" \
+                "write [file join $folder noise_${tag}_$phase.raw]"
+            incr plot 2
+        }
+    }
+    lappend lines quit .endc .end
     return [join $lines \n]
 }

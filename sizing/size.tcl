@@ -29,7 +29,6 @@ set cg_col 14.7e-6                      ;# V per electron at the column line
 set slope_factor 1.5                    ;# weak-inversion n of the reset device
 set barrier_margin 0.2
 set shr_clamp_margin 0.4                ;# V, of which RST's fall takes about 0.17
-set offset_budget 0.6e-3
 set dark_offset_limit 1.0e-3            ;# V sigma, the specification's dark offset rows
 set select_limit 1000.0                 ;# ohm
 set options "gmin=1e-15"
@@ -55,8 +54,14 @@ set clamp {device nfet_g5v0d10v5 w 2.0 l 0.5}                   ;# line hold fro
 # length. L is 16 um, the longest that still draws both standing sources
 # in the column's 20 um pitch, because in strong inversion the current
 # mismatch falls as 1/L whatever the width.
-set bus_load {device pfet_g5v0d10v5 w 0.42 l 16 fingers 10 reference_w 0.42}   ;# 5 uA from 0.5 uA
-set bus_reference_current 0.5e-6        ;# into IBUS, also each follower's standing current
+# The IBUS reference runs at ten times the standing current in a
+# reference ten times as wide, because a bus step kicks PBIAS through the
+# bus loads' gate overlap, and a 0.5 uA reference in strong inversion took
+# microseconds to bring it back, which moved the bus by millivolts at the
+# read. The bus load finger width is chosen below.
+set bus_load {device pfet_g5v0d10v5 w 0.42 l 16 fingers 10 reference_w 4.2}
+set standing {device pfet_g5v0d10v5 w 0.42 l 16}
+set bus_reference_current 5e-6          ;# into IBUS
 
 # NBIAS FILTER
 # A chain of long nfets with their gates at VDD in series, into nfet gate
@@ -70,9 +75,19 @@ set trnoise_step 1e-9
 set trnoise_window {5e-6 55e-6}         ;# s, after the line has settled
 set clamp_sweep {2.0 5.0 0.005}                                 ;# HOLD level, for the lowest that clamps
 set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}}
-set buffer_case {w 80 l 5 fingers 2 rows 2}                     ;# diffpair_buffer case
-set buffer_widest 100
-set buffer_grid 0.5
+# Buffer candidates per finger, two fingers per device in two rows (AB
+# over BA), each finger in a well tied to its source.
+set buffer_candidates {{w 5 l 1} {w 10 l 1} {w 20 l 1} {w 5 l 2} {w 10 l 2} {w 20 l 2}}
+set buffer_fingers 2
+set buffer_rows 2
+set buffer_flatness 0.97                ;# least over greatest gain across the hold range
+set buffer_noise_share 1.05
+set bus_widths {0.42 0.63}              ;# bus load finger widths
+set bus_cap 2e-12
+set bus_settle_error 1e-4
+set read_before 0.05                    ;# us, the benches read this long before CSEL falls
+set noise_band {1 1e10}
+set crowbar {device nfet_g5v0d10v5 w 2.0 l 0.5}                  ;# the sampling switch size
 set mismatch {count 200 diode_current 2e-6 diode_size 10 mismatch_section tt_mm}
 
 # REPORT
@@ -510,27 +525,206 @@ set status [catch {
     say "Vgs mismatch of $count diode-connected [dict get $mismatch diode_size]/[dict get $mismatch diode_size] um devices of each kind at [micro [dict get $mismatch diode_current] 0] uA, [dict get $mismatch mismatch_section], seed $seed"
     table {device "mean |Vgs| (V)" "sigma (mV)" "A (mV um)" "standard error of A"} $rows
 
-    # BUFFER PAIR
-    set coefficient [lindex [dict get $coefficients pfet] 1]
-    set need [expr {[sizing::area_for_offset $coefficient $offset_budget] * 1e12}]
-    set buffer [sizing::finger_size $need [dict get $buffer_case l] [dict get $buffer_case fingers] $buffer_widest $buffer_grid]
-    set offset [sizing::pair_offset $coefficient [expr {[dict get $buffer area] * 1e-12}]]
-    set status [verdict [sizing::at_most $offset $offset_budget] "buffer pair offset"]
-    set case_area [expr {[dict get $buffer_case w] * [dict get $buffer_case l] * [dict get $buffer_case fingers]}]
-    set case_offset [sizing::pair_offset $coefficient [expr {$case_area * 1e-12}]]
-    set case_status [expr {[sizing::at_most $case_offset $offset_budget] ? "meets" : "does not meet"}]
-    say "Buffer pair: [format %.1f $need] um2 of gate per device for [format %g [expr {$offset_budget * 1e3}]] mV."
-    say "Sized as [dict get $buffer fingers] fingers of [format %g [dict get $buffer w]]/[format %g [dict get $buffer l]] um per device, [format %g [dict get $buffer area]] um2, [format %.3f [expr {$offset * 1e3}]] mV: $status."
-    say "The diffpair_buffer case ([dict get $buffer_case w]/[dict get $buffer_case l] um, [dict get $buffer_case fingers] fingers, [format %g $case_area] um2) gives [format %.3f [expr {$case_offset * 1e3}]] mV and $case_status the budget."
+    # BUFFER AND BUS LOAD
+    # The crowbar read takes the buffer pair's offset out, so the buffer is
+    # sized for noise and the bus for its read windows. Each candidate is
+    # run with every bus load width on two columns of one bus, between the
+    # low and the high hold level of the corner. It must settle in each read
+    # window up to the read moment, and its gain must stay flat over the
+    # hold range. For each buffer the narrowest bus load that settles is
+    # kept, and the pair's noise is run: the read phase under the weight of
+    # the two reads a period apart, and the buffer noise that a sample
+    # freezes on the hold node through the buffer's gate capacitance (k).
+    set reads {}
+    foreach key {csel crowbar_csel} {
+        foreach window [dict get $timing $key] {
+            lappend reads [list [dict get $window start] [dict get $window width]]
+        }
+    }
+    set gaps {}
+    set previous ""
+    foreach read $reads {
+        lassign $read start width
+        if {$previous ne ""} {
+            lappend gaps [expr {$start - $previous - $edge}]
+        }
+        set previous [expr {$start + $width}]
+    }
+    set gap [expr {[tcl::mathfunc::min {*}$gaps] * 1e-6}]
+    set available [expr {([tcl::mathfunc::min {*}[lmap read $reads {lindex $read 1}]] - $read_before) * 1e-6}]
+    set periods {}
+    foreach first [dict get $timing csel] second [dict get $timing crowbar_csel] {
+        lappend periods [expr {([dict get $second start] + [dict get $second width] - [dict get $first start] - [dict get $first width]) * 1e-6}]
+    }
+    set period [tcl::mathfunc::max {*}$periods]
+
+    set candidates {}
+    set index 0
+    foreach candidate $buffer_candidates {
+        dict set candidate fingers $buffer_fingers
+        lappend candidates $candidate
+        incr index
+    }
+    set pairs {}
+    for {set index 0} {$index < [llength $candidates]} {incr index} {
+        foreach width $bus_widths {
+            lappend pairs [list c${index}w[string map {. p} $width] $index $width]
+        }
+    }
+    set bus_settings [dict create library $library options $options reference_current $bus_reference_current \
+        bus_load $bus_load standing $standing select [dict create w $chosen l [dict get $select l]] bus_cap $bus_cap \
+        candidates $candidates pairs $pairs windows [list 1e-6 $gap [expr {$available + 0.5e-6}]] \
+        settle_error $bus_settle_error]
+    set settles {}
+    set flat {}
+    dict for {name corner} $corners {
+        set result [dict get $results $name]
+        set low [dict get $result line low]
+        set high [dict get $result line high]
+        set folder [file join $work bus_$name]
+        file mkdir $folder
+        lassign [sizing::bus_deck $folder [dict merge $corner $bus_settings [dict create name $name \
+            hold_low [format %.4f $low] hold_high [format %.4f $high] \
+            sweep [list [format %.4f $low] [format %.4f $high] 0.01]]]] deck off end
+        set file [file join $folder bus.sp]
+        set handle [open $file w]
+        puts $handle $deck
+        close $handle
+        sizing::simulate $file
+        set names {}
+        foreach pair $pairs {
+            foreach bus {rise fall idle} {
+                lappend names v(out_[lindex $pair 0]_$bus)
+            }
+        }
+        set rows [sizing::read_table [file join $folder steps.txt] $names]
+        set column 1
+        foreach pair $pairs {
+            foreach bus {rise fall idle} {
+                dict set settles $name [lindex $pair 0] $bus [sizing::settle_time $rows $column $off $bus_settle_error \
+                    "bus $bus of [lindex $pair 0] at $name"]
+                incr column
+            }
+        }
+        set rows [sizing::read_table [file join $folder gain.txt] [lmap pair $pairs {string cat v(out_ [lindex $pair 0] _rise)}]]
+        set column 1
+        foreach pair $pairs {
+            dict set flat $name [lindex $pair 0] [sizing::flatness $rows $column "gain of [lindex $pair 0] at $name"]
+            incr column
+        }
+    }
+
+    # narrowest bus load that settles at every locked corner
+    set rows {}
+    set kept {}
+    for {set index 0} {$index < [llength $candidates]} {incr index} {
+        set candidate [lindex $candidates $index]
+        set found ""
+        foreach pair $pairs {
+            lassign $pair tag number width
+            if {$number != $index} continue
+            set worst {}
+            dict for {name corner} $locked {
+                dict for {bus time} [dict get $settles $name $tag] {
+                    dict set worst $name/$bus $time
+                }
+            }
+            lassign [sizing::pick greatest $worst] where time
+            set settled [sizing::at_most $time $available]
+            lassign [sizing::pick least [dict map {name corner} $locked {lindex [dict get $flat $name $tag] 2}]] flat_name flat_ratio
+            lappend rows [list [dict get $candidate w]/[dict get $candidate l] $width [format %.3f [expr {$time * 1e6}]] $where \
+                [format %.4f $flat_ratio] $flat_name]
+            if {$settled && $found eq ""} {
+                set found $pair
+            }
+        }
+        if {$found ne ""} {
+            lappend kept $found
+        }
+    }
+    say "Buffer and bus load candidates, [dict get [lindex $candidates 0] fingers] fingers per device, bus step to [format %g [expr {$bus_settle_error * 1e3}]] mV in [format %.2f [expr {$available * 1e6}]] us (read windows less [format %g $read_before] us), slot gap [format %.2f [expr {$gap * 1e6}]] us, locked corners"
+    table {"W/L per finger (um)" "bus finger W (um)" "settle (us)" "at" "least/greatest gain" "at"} $rows
+
+    # noise of the kept pairs
+    set noises {}
+    set couplings {}
+    dict for {name corner} $corners {
+        set result [dict get $results $name]
+        set folder [file join $work buffer_noise_$name]
+        file mkdir $folder
+        set file [file join $folder noise.sp]
+        set handle [open $file w]
+        puts $handle [sizing::buffer_noise_deck $folder [dict merge $corner $bus_settings [dict create name $name \
+            pairs $kept hold_high [format %.4f [dict get $result line high]] hold_cap $hold_target \
+            switch [format %.1f [dict get $result hold_ron]] select_resistance [format %.1f [dict get $result select_ron $chosen]] \
+            band $noise_band]]]
+        close $handle
+        set text [sizing::simulate $file]
+        set values [sizing::read_values $text [lmap pair $kept {string cat gate_cap_ [lindex $pair 0]}] "the buffer noise deck at $name"]
+        foreach pair $kept {
+            set tag [lindex $pair 0]
+            set k [expr {[dict get $values gate_cap_$tag] / $hold_target}]
+            set figures {}
+            foreach phase {read track} {
+                set printed [exec python3 [file join $root benches column_post.py] weighted \
+                    --data [file join $folder noise_${tag}_$phase.raw] --period $period --band {*}$noise_band]
+                set figures [dict merge $figures [sizing::read_values $printed {plain_uv weighted_uv} "the $phase noise of $tag at $name"]]
+                dict set figures $phase [dict get $figures weighted_uv]
+                dict set figures ${phase}_plain [dict get $figures plain_uv]
+            }
+            # both channels
+            set read [expr {sqrt(2.0) * [dict get $figures read]}]
+            set frozen [expr {sqrt(2.0) * $k * [dict get $figures track_plain]}]
+            dict set noises $name $tag [list $read $frozen [expr {hypot($read, $frozen)}] [expr {sqrt(2.0) * [dict get $figures read_plain]}]]
+            dict set couplings $name $tag $k
+        }
+    }
+    set rows {}
+    set choices {}
+    foreach pair $kept {
+        lassign $pair tag index width
+        set candidate [lindex $candidates $index]
+        set worst {}
+        dict for {name corner} $corners {
+            lassign [dict get $noises $name $tag] read frozen total single
+            lappend rows [list [dict get $candidate w]/[dict get $candidate l] $width $name \
+                [format %.3f [dict get $couplings $name $tag]] [micro [expr {$single * 1e-6}] 1] [micro [expr {$read * 1e-6}] 1] \
+                [micro [expr {$frozen * 1e-6}] 1] [micro [expr {$total * 1e-6}] 1]]
+            if {[dict get $corner locked]} {
+                dict set worst $name $total
+            }
+        }
+        lassign [sizing::pick greatest $worst] name total
+        set flat_ratios [dict map {name corner} $locked {lindex [dict get $flat $name $tag] 2}]
+        lassign [sizing::pick least $flat_ratios] flat_name flat_ratio
+        set area [expr {[dict get $candidate w] * [dict get $candidate l] * [dict get $candidate fingers]}]
+        dict set choices $tag [list $area $total [sizing::at_least $flat_ratio $buffer_flatness]]
+    }
+    say "Buffer noise of the kept pairs, both channels, in uV rms: one read, the first read less the crowbar read [format %.2f [expr {$period * 1e6}]] us later, and the frozen part"
+    table {"W/L per finger (um)" "bus finger W (um)" corner k "one read" "crowbar read" frozen total} $rows
+    set tag [sizing::choose_buffer $choices $buffer_noise_share]
+    set pair [lsearch -inline -index 0 $kept $tag]
+    lassign $pair tag index bus_width
+    set buffer [lindex $candidates $index]
+    dict set buffer area [lindex [dict get $choices $tag] 0]
+    lassign [dict get $choices $tag] area total
+    say "Chosen: [dict get $buffer fingers] fingers of [format %g [dict get $buffer w]]/[format %g [dict get $buffer l]] um per device ([format %g $area] um2), bus load fingers of [format %g $bus_width] um, [micro [expr {$total * 1e-6}] 1] uV at the worst locked corner, the least gate area within [format %.0f [expr {($buffer_noise_share - 1) * 100}]] % of the quietest candidate with a least to greatest gain of at least $buffer_flatness."
+    verdict 1 "buffer choice"
+    dict set bus_load w $bus_width
     say
 
     # COLUMN OFFSET
-    # The estimate leaves out the pixel pedestal and the switch charge,
-    # which the offset bench measures.
-    set follower_sigma [expr {$coefficient / sqrt([dict get $buffer area] * 1e-12)}]
-    set standing_sigma [expr {$coefficient / sqrt([dict get $bus_load reference_w] * [dict get $bus_load l] * 1e-12)}]
+    set coefficient [lindex [dict get $coefficients pfet] 1]
+    # The estimate leaves out the pixel pedestal, the switch charge and the
+    # hold capacitor mismatch, which the offset bench measures. The first
+    # read alone carries the follower, standing and bus load terms; the
+    # crowbar read removes all but k times the standing and bus load terms.
+    set follower_sigma [expr {$coefficient / sqrt($area * 1e-12)}]
+    set standing_sigma [expr {$coefficient / sqrt([dict get $standing w] * [dict get $standing l] * 1e-12)}]
     set bus_sigma [expr {$coefficient / sqrt([dict get $bus_load w] * [dict get $bus_load l] * [dict get $bus_load fingers] * 1e-12)}]
-    set bus_current [expr {[dict get $bus_load fingers] * $bus_reference_current}]
+    set unit_current [expr {$bus_reference_current / [dict get $bus_load reference_w]}]
+    set bus_current [expr {[dict get $bus_load fingers] * [dict get $bus_load w] * $unit_current}]
+    set standing_current [expr {[dict get $standing w] * $unit_current}]
     set rows {}
     set estimates {}
     dict for {name corner} $locked {
@@ -541,29 +735,33 @@ set status [catch {
         puts $handle [sizing::offset_deck $folder [dict merge $corner [dict create name $name library $library \
             options $options hold [format %.4f [dict get $results $name line high]] \
             buffer [dict create w [dict get $buffer w] l [dict get $buffer l] fingers [dict get $buffer fingers]] \
-            bus_load $bus_load standing_current $bus_reference_current bus_current $bus_current]]]
+            bus_load $bus_load standing $standing standing_current $standing_current bus_current $bus_current]]]
         close $handle
         set values [sizing::read_values [sizing::simulate $file] {sample_gm read_gm standing_gm bus_gm gate_cap} \
             "the offset deck at $name"]
         dict with values {}
         set k [expr {$gate_cap / $hold_cap}]
-        set sensitivity [sizing::current_sensitivities $k $sample_gm $read_gm $standing_gm $bus_gm \
-            $bus_reference_current $bus_current]
-        set offset [sizing::column_offset $follower_sigma $standing_sigma [dict get $sensitivity standing] \
-            $bus_sigma [dict get $sensitivity bus]]
-        dict set estimates $name [dict get $offset neighbour]
-        set pass [sizing::at_most [dict get $offset neighbour] $dark_offset_limit]
-        lappend rows [list $name [format %.3f $k] [format %.2f $sample_gm] [format %.2f $read_gm] \
-            [format %.2f $standing_gm] [format %.2f $bus_gm] [format %.4f [dict get $sensitivity standing]] \
-            [format %.4f [dict get $sensitivity bus]] [format %.3f [expr {[dict get $offset same] * 1e3}]] \
-            [format %.3f [expr {[dict get $offset neighbour] * 1e3}]] \
+        set offsets {}
+        foreach subtracted {0 1} {
+            set sensitivity [sizing::current_sensitivities $k $sample_gm $read_gm $standing_gm $bus_gm \
+                $standing_current $bus_current $subtracted]
+            dict set offsets $subtracted [sizing::column_offset [expr {$subtracted ? 0.0 : $follower_sigma}] $standing_sigma \
+                [dict get $sensitivity standing] $bus_sigma [dict get $sensitivity bus]]
+        }
+        dict set estimates $name [dict get $offsets 1 neighbour]
+        set pass [sizing::at_most [dict get $offsets 1 neighbour] $dark_offset_limit]
+        lappend rows [list $name [format %.4f $k] [format %.2f $sample_gm] [format %.2f $read_gm] \
+            [format %.2f $standing_gm] [format %.2f $bus_gm] \
+            [format %.3f [expr {[dict get $offsets 0 neighbour] * 1e3}]] \
+            [format %.4f [expr {[dict get $offsets 1 same] * 1e3}]] \
+            [format %.4f [expr {[dict get $offsets 1 neighbour] * 1e3}]] \
             [verdict $pass "dark offset estimate at $name"]]
     }
     say "Dark offset between two columns from the mismatch coefficient, without the pixel pedestal, against [format %g [expr {$dark_offset_limit * 1e3}]] mV"
     say "Threshold sigma: follower [format %.3f [expr {$follower_sigma * 1e3}]] mV, standing source [format %.3f [expr {$standing_sigma * 1e3}]] mV, bus load [format %.3f [expr {$bus_sigma * 1e3}]] mV."
-    table {corner k "gm/I sample" "gm/I read" "gm/I standing" "gm/I bus" "standing (V/V)" "bus (V/V)" "one bus (mV)" "neighbours (mV)" verdict} $rows
+    table {corner k "gm/I sample" "gm/I read" "gm/I standing" "gm/I bus" "first read, neighbours (mV)" "crowbar, one bus (mV)" "crowbar, neighbours (mV)" verdict} $rows
     lassign [sizing::pick greatest $estimates] name value
-    say "Highest estimate between neighbours: [format %.3f [expr {$value * 1e3}]] mV, at $name."
+    say "Highest estimate between neighbours after the crowbar read: [format %.4f [expr {$value * 1e3}]] mV, at $name."
     say
 
     # SIZES
@@ -573,14 +771,16 @@ set status [catch {
             reference $reference_current current $nominal_current] \
         sample [dict create device [dict get $sample device] w [dict get $sample w] l [dict get $sample l]] \
         clamp [dict create device [dict get $clamp device] w [dict get $clamp w] l [dict get $clamp l]] \
-        bus_load [dict create {*}$bus_load current [format %g [expr {[dict get $bus_load fingers] * $bus_reference_current}]]] \
+        bus_load [dict create {*}$bus_load current [format %g $bus_current]] \
+        standing [dict create {*}$standing current [format %g $standing_current]] \
         bus_reference_current $bus_reference_current \
         filter $filter \
         trnoise [dict create amplitude [format %.4e $amplitude] step $trnoise_step node held \
             at "in series with the pixel follower, at tt"] \
         hold [dict create device cap_mim_m3_1 w $hold_unit l $hold_unit units $hold_units capacitance [format %.4e $hold_cap]] \
         buffer [dict create device pfet_g5v0d10v5 w [format %g [dict get $buffer w]] l [format %g [dict get $buffer l]] \
-            fingers [dict get $buffer fingers] rows [dict get $buffer_case rows]] \
+            fingers [dict get $buffer fingers] rows $buffer_rows] \
+        crowbar $crowbar \
         select [dict create device [dict get $select device] w [format %g $chosen] l [dict get $select l]] \
         line_cap $line_cap]
     if {$failures eq ""} {

@@ -157,13 +157,45 @@ proc sizing::row_checks {timing sample} {
         lappend checks [list "$name width" [lindex [set $name] 2] $sample             [at_least [lindex [set $name] 2] $sample]]
     }
     set next [expr {$row + [lindex $sel 0] - 1.0}]
-    set index 0
+    set crowbar [window_times $timing crowbar]
     set reads {}
-    foreach window [dict get $timing csel] {
-        set end [expr {[number [dict get $window start] "csel start"] + [positive [dict get $window width] "csel width"] + $edge}]
-        lappend checks [list "csel $index end" $end $next [at_most $end $next]]
-        lappend reads $end
-        incr index
+    set bus {}
+    foreach key {csel crowbar_csel} {
+        if {![dict exists $timing $key]} {
+            fail "the row timing has no $key windows"
+        }
+        if {[llength [dict get $timing $key]] != 2} {
+            fail "the row timing gives [llength [dict get $timing $key]] $key windows, not one for each of the two slots"
+        }
+        set index 0
+        foreach window [dict get $timing $key] {
+            set what "[string map {_ " "} $key] $index"
+            set start [number [dict get $window start] "$what start"]
+            set end [expr {$start + [positive [dict get $window width] "$what width"] + $edge}]
+            lappend checks [list "$what end" $end $next [at_most $end $next]]
+            lappend reads $end
+            lappend bus [list $what $start $end]
+            incr index
+        }
+    }
+
+    # Both slots of a bus share its lines, so the four reads follow each
+    # other in the order first reads, crowbar reads, and none may start
+    # before the signal sample is off.
+    set early [expr {[lindex $shs 1] + $edge}]
+    set before shs
+    foreach window $bus {
+        lassign $window what start end
+        lappend checks [list "$what after $before" $start $early [at_least $start $early]]
+        set early $end
+        set before $what
+    }
+    lassign [lindex $bus 1] what start last_first
+    lappend checks [list "crowbar after first reads" [lindex $crowbar 0] $last_first [at_least [lindex $crowbar 0] $last_first]]
+    foreach window [lrange $bus 2 3] {
+        lassign $window what start end
+        set early [expr {[lindex $crowbar 0] + $edge}]
+        lappend checks [list "$what after crowbar" $start $early [at_least $start $early]]
     }
     # window, its start (0) or end (1), the earlier window, its point, and
     # whether the earlier edge must be over first
@@ -205,6 +237,14 @@ proc sizing::row_checks {timing sample} {
         [at_least [lindex $precharge 0] [expr {[lindex $hold 0] + $edge}]]]
     set end [expr {[lindex $precharge 1] + $edge}]
     lappend checks [list "precharge before hold release" $end [lindex $hold 1] [at_most $end [lindex $hold 1]]]
+
+    # CB opens while both samples are on, and after its last read.
+    set open [lindex $crowbar 1]
+    lappend checks [list "crowbar after its reads" $open $last [at_least $open $last]]
+    set early [expr {[lindex $precharge 0] + $edge}]
+    lappend checks [list "crowbar opens in precharge" $open $early [at_least $open $early]]
+    set late [expr {[lindex $precharge 1] - $edge}]
+    lappend checks [list "crowbar open before precharge ends" $open $late [at_most $open $late]]
     set release [expr {[lindex $hold 1] - $row}]
     lappend checks [list "hold release after pulse" $release [expr {[lindex $pulse 1] + $edge}] \
         [at_least $release [expr {[lindex $pulse 1] + $edge}]]]
@@ -265,13 +305,17 @@ proc sizing::pair_offset {coefficient area} {
 # is in the read phase only, the standing source's in both. Each
 # sensitivity is the output shift for 1 V of threshold shift on one device
 # and the gm/I are in 1/V.
-proc sizing::current_sensitivities {k sample read standing bus standing_current bus_current} {
+# The crowbar read sees the hold nodes shorted, so it carries the read
+# term without k, and its subtraction leaves k times the read and sample
+# terms.
+proc sizing::current_sensitivities {k sample read standing bus standing_current bus_current {crowbar 0}} {
     set k [positive $k "buffer coupling k"]
     foreach name {sample read standing bus standing_current bus_current} {
         set $name [positive [set $name] [string map {_ " "} $name]]
     }
     set total [expr {$standing_current + $bus_current}]
-    set share [expr {(1.0 + $k) / $read / $total}]
+    set gain [expr {$crowbar ? $k : 1.0 + $k}]
+    set share [expr {$gain / $read / $total}]
     return [dict create \
         standing [expr {$standing * abs($share * $standing_current - $k / $sample)}] \
         bus [expr {$bus * $share * $bus_current}]]
@@ -283,8 +327,12 @@ proc sizing::current_sensitivities {k sample read standing bus standing_current 
 # bus differ by follower and standing terms and neighbours by the bus loads
 # as well. The sigmas are of one device's threshold.
 proc sizing::column_offset {follower standing standing_sensitivity bus bus_sensitivity} {
-    foreach name {follower standing standing_sensitivity bus bus_sensitivity} {
+    foreach name {standing standing_sensitivity bus bus_sensitivity} {
         set $name [positive [set $name] [string map {_ " "} $name]]
+    }
+    set follower [number $follower "follower"]
+    if {$follower < 0} {
+        fail "follower sigma must not be negative, not $follower"
     }
     set same [expr {2.0 * $follower ** 2 + 2.0 * ($standing_sensitivity * $standing) ** 2}]
     set buses [expr {2.0 * ($bus_sensitivity * $bus) ** 2}]
@@ -676,4 +724,80 @@ proc sizing::mismatch_result {file count supply size} {
         dict set result $device [list $sigma [expr {$sigma * $size * 1e-6}] $mean]
     }
     return $result
+}
+
+# BUS SETTLING
+# Time from the select edge at start until a column of a tran table last
+# lies further than error from its final value, or 0 if it never does
+# after the edge. The final value is the table's last point.
+proc sizing::settle_time {rows column start error what} {
+    set error [positive $error "$what settling error"]
+    if {[llength $rows] < 2} {
+        fail "$what: the transient has fewer than two points"
+    }
+    if {$column < 1 || $column >= [llength [lindex $rows 0]]} {
+        fail "$what: the transient has no column $column"
+    }
+    set final [lindex $rows end $column]
+    if {[lindex $rows end 0] <= $start} {
+        fail "$what: the transient ends before the select edge"
+    }
+    set last $start
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time > $start && abs([lindex $row $column] - $final) > $error} {
+            set last $time
+        }
+    }
+    return [expr {$last - $start}]
+}
+
+# Least and greatest incremental gain of a column of a DC sweep, and
+# their ratio. The sweep must rise.
+proc sizing::flatness {rows column what} {
+    if {[llength $rows] < 3} {
+        fail "$what: the sweep has fewer than three points"
+    }
+    set gains {}
+    set previous ""
+    foreach row $rows {
+        if {$previous ne ""} {
+            set dx [expr {[lindex $row 0] - [lindex $previous 0]}]
+            if {$dx <= 0} {
+                fail "$what: the sweep does not rise at x = [lindex $row 0]"
+            }
+            lappend gains [expr {([lindex $row $column] - [lindex $previous $column]) / $dx}]
+        }
+        set previous $row
+    }
+    set least [tcl::mathfunc::min {*}$gains]
+    set greatest [tcl::mathfunc::max {*}$gains]
+    if {$greatest <= 0} {
+        fail "$what: the gain is nowhere positive"
+    }
+    return [list $least $greatest [expr {$least / $greatest}]]
+}
+
+# The candidate with the least gate area whose noise is within share of
+# the least noise, of those that pass. Ties in area keep the quieter one.
+# Candidates is a dict of name to {area noise pass}.
+proc sizing::choose_buffer {candidates share} {
+    set share [positive $share "noise share"]
+    set passing [dict filter $candidates script {name values} {lindex $values 2}]
+    if {[dict size $passing] == 0} {
+        fail "no buffer candidate passes"
+    }
+    lassign [pick least [dict map {name values} $passing {lindex $values 1}]] quietest least
+    set best ""
+    dict for {name values} $passing {
+        lassign $values area noise
+        set area [positive $area "gate area of $name"]
+        if {![at_most $noise [expr {$least * $share}]]} continue
+        if {$best eq "" || $area < $best_area || ($area == $best_area && $noise < $best_noise)} {
+            set best $name
+            set best_area $area
+            set best_noise $noise
+        }
+    }
+    return $best
 }

@@ -26,8 +26,16 @@
 # photodiode spills into FD during the sample. Without it such a pixel
 # samples 0 V twice and reads black. HOLD falls after SHR is off, so its
 # edge does not reach the reset sample.
+# Each bus reads one column of each pair per window, first the two
+# samples (csel) and then, with CB shorting the hold nodes, the crowbar
+# reads (crowbar_csel) in the same slot order. The four reads made the row
+# 11 us long, because a bus step kicks PBIAS and the bus needs about
+# 0.7 us to come within 0.1 mV. The column's output is the
+# first read minus the crowbar read, which takes the buffer pair's offset
+# out. CB stays closed through its reads and opens inside the precharge,
+# so its turn-off charge lands on the held line and is overwritten.
 dict create \
-    row_us 10.0 \
+    row_us 11.0 \
     edge_us 0.01 \
     vtxh 2.55 \
     hold_drop 1.5 \
@@ -40,11 +48,13 @@ dict create \
     clamp {start 1.1 width 2.05} \
     tx {start 3.2 width 1.0} \
     shs {start 4.4 width 2.0} \
-    csel {{start 6.6 width 1.0} {start 7.8 width 1.0}} \
-    hold {start 6.55 width 3.95} \
+    csel {{start 6.45 width 0.8} {start 7.3 width 0.8}} \
+    crowbar {start 8.11 width 2.29} \
+    crowbar_csel {{start 8.15 width 0.8} {start 9.0 width 0.8}} \
+    hold {start 6.55 width 4.95} \
     park {start 6.6 width 0.1} \
     park_pulse {start 6.6 width 0.2} \
-    precharge {start 9.0 width 1.4} \
+    precharge {start 10.0 width 1.4} \
     flush {start -2.0 width 1.0} \
     fill {start -1.5 width 0.3} \
     flush_tx {start -2.0 width 0.99}

@@ -211,8 +211,8 @@ C {lab_pin.sym} 100 180 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 60 150 0 0 {name=l59 lab=HS}
 C {lab_pin.sym} 100 150 0 0 {name=l60 lab=FS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -150 0 0 {name=MIR
-W="tcleval([dict get $::meadow_sizes bus_load reference_w])"
-L="tcleval([dict get $::meadow_sizes bus_load l])"
+W="tcleval([dict get $::meadow_sizes standing w])"
+L="tcleval([dict get $::meadow_sizes standing l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -222,8 +222,8 @@ C {lab_pin.sym} 220 -120 0 0 {name=l62 lab=FR}
 C {lab_pin.sym} 180 -150 0 0 {name=l63 lab=PBIAS}
 C {lab_pin.sym} 220 -150 0 0 {name=l64 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -150 0 0 {name=MIS
-W="tcleval([dict get $::meadow_sizes bus_load reference_w])"
-L="tcleval([dict get $::meadow_sizes bus_load l])"
+W="tcleval([dict get $::meadow_sizes standing w])"
+L="tcleval([dict get $::meadow_sizes standing l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -276,6 +276,17 @@ C {lab_pin.sym} 620 20 0 0 {name=l81 lab=CSELB}
 C {lab_pin.sym} 620 80 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 580 50 0 0 {name=l83 lab=CSEL}
 C {lab_pin.sym} 620 50 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 450 0 0 {name=MCB
+W="tcleval([dict get $::meadow_sizes crowbar w])"
+L="tcleval([dict get $::meadow_sizes crowbar l])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} -280 420 0 0 {name=l97 lab=HR}
+C {lab_pin.sym} -280 480 0 0 {name=l98 lab=HS}
+C {lab_pin.sym} -320 450 0 0 {name=l99 lab=CB}
+C {lab_pin.sym} -280 450 0 0 {name=l100 lab=VSS}
 C {iopin.sym} 800 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 800 -270 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 800 -240 0 0 {name=p3 lab=COL}
@@ -285,5 +296,6 @@ C {ipin.sym} 800 -150 0 0 {name=p6 lab=SHR}
 C {ipin.sym} 800 -120 0 0 {name=p7 lab=SHS}
 C {ipin.sym} 800 -90 0 0 {name=p8 lab=CSEL}
 C {ipin.sym} 800 -60 0 0 {name=p11 lab=HOLD}
+C {ipin.sym} 800 -50 0 0 {name=p12 lab=CB}
 C {iopin.sym} 800 -40 0 0 {name=p9 lab=OUTR}
 C {iopin.sym} 800 -20 0 0 {name=p10 lab=OUTS}

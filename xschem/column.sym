@@ -10,9 +10,9 @@ E {}
 T {@symname} -40 -6 0 0 0.3 0.3 {}
 T {@name} 80 -142 0 0 0.2 0.2 {}
 L 4 -80 -120 80 -120 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -120 -80 160 {}
-L 4 80 -120 80 160 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -120 -80 200 {}
+L 4 80 -120 80 200 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=COL dir=inout}
 L 4 -100 -100 -80 -100 {}
 T {COL} -75 -104 0 0 0.2 0.2 {}
@@ -34,6 +34,9 @@ T {CSEL} -75 96 0 0 0.2 0.2 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=HOLD dir=in}
 L 4 -100 140 -80 140 {}
 T {HOLD} -75 136 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=CB dir=in}
+L 4 -100 180 -80 180 {}
+T {CB} -75 176 0 0 0.2 0.2 {}
 B 5 97.5 -102.5 102.5 -97.5 {name=VDD dir=inout}
 L 4 80 -100 100 -100 {}
 T {VDD} 75 -104 0 1 0.2 0.2 {}

@@ -26,6 +26,7 @@ C {ipin.sym} -1200 -120 0 0 {name=p17 lab=TX[3]}
 C {ipin.sym} -1200 -90 0 0 {name=p18 lab=SHR}
 C {ipin.sym} -1200 -60 0 0 {name=p19 lab=SHS}
 C {ipin.sym} -1200 -30 0 0 {name=p20 lab=HOLD}
+C {ipin.sym} -1200 -15 0 0 {name=p29 lab=CB}
 C {ipin.sym} -1200 0 0 0 {name=p21 lab=CSEL[0]}
 C {ipin.sym} -1200 30 0 0 {name=p22 lab=CSEL[1]}
 C {ipin.sym} -1200 60 0 0 {name=p23 lab=CSEL[2]}
@@ -62,6 +63,7 @@ C {lab_pin.sym} -200 120 0 0 {name=l23 lab=SHR}
 C {lab_pin.sym} -200 160 0 0 {name=l24 lab=SHS}
 C {lab_pin.sym} -200 200 0 0 {name=l25 lab=CSEL[0]}
 C {lab_pin.sym} -200 240 0 0 {name=l26 lab=HOLD}
+C {lab_pin.sym} -200 280 0 0 {name=l120 lab=CB}
 C {lab_pin.sym} 0 0 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 0 40 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 0 80 0 0 {name=l29 lab=OUTR_B}
@@ -74,6 +76,7 @@ C {lab_pin.sym} 200 120 0 0 {name=l34 lab=SHR}
 C {lab_pin.sym} 200 160 0 0 {name=l35 lab=SHS}
 C {lab_pin.sym} 200 200 0 0 {name=l36 lab=CSEL[1]}
 C {lab_pin.sym} 200 240 0 0 {name=l37 lab=HOLD}
+C {lab_pin.sym} 200 280 0 0 {name=l121 lab=CB}
 C {lab_pin.sym} 400 0 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 400 40 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 400 80 0 0 {name=l40 lab=OUTR_T}
@@ -86,6 +89,7 @@ C {lab_pin.sym} 600 120 0 0 {name=l45 lab=SHR}
 C {lab_pin.sym} 600 160 0 0 {name=l46 lab=SHS}
 C {lab_pin.sym} 600 200 0 0 {name=l47 lab=CSEL[2]}
 C {lab_pin.sym} 600 240 0 0 {name=l48 lab=HOLD}
+C {lab_pin.sym} 600 280 0 0 {name=l122 lab=CB}
 C {lab_pin.sym} 800 0 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 800 40 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 800 80 0 0 {name=l51 lab=OUTR_B}
@@ -98,6 +102,7 @@ C {lab_pin.sym} 1000 120 0 0 {name=l56 lab=SHR}
 C {lab_pin.sym} 1000 160 0 0 {name=l57 lab=SHS}
 C {lab_pin.sym} 1000 200 0 0 {name=l58 lab=CSEL[3]}
 C {lab_pin.sym} 1000 240 0 0 {name=l59 lab=HOLD}
+C {lab_pin.sym} 1000 280 0 0 {name=l123 lab=CB}
 C {lab_pin.sym} 1200 0 0 0 {name=l60 lab=VDD}
 C {lab_pin.sym} 1200 40 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1200 80 0 0 {name=l62 lab=OUTR_T}

@@ -10,9 +10,9 @@ E {}
 T {@symname} -60 -6 0 0 0.3 0.3 {}
 T {@name} 100 -242 0 0 0.2 0.2 {}
 L 4 -100 -220 100 -220 {}
-L 4 -100 220 100 220 {}
-L 4 -100 -220 -100 220 {}
-L 4 100 -220 100 220 {}
+L 4 -100 240 100 240 {}
+L 4 -100 -220 -100 240 {}
+L 4 100 -220 100 240 {}
 B 5 117.5 -202.5 122.5 -197.5 {name=VDD dir=inout}
 L 4 100 -200 120 -200 {}
 T {VDD} 95 -204 0 1 0.2 0.2 {}
@@ -73,18 +73,21 @@ T {SHS} -95 96 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=HOLD dir=in}
 L 4 -120 120 -100 120 {}
 T {HOLD} -95 116 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=CSEL[0] dir=in}
+B 5 -122.5 137.5 -117.5 142.5 {name=CB dir=in}
 L 4 -120 140 -100 140 {}
-T {CSEL[0]} -95 136 0 0 0.2 0.2 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=CSEL[1] dir=in}
+T {CB} -95 136 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=CSEL[0] dir=in}
 L 4 -120 160 -100 160 {}
-T {CSEL[1]} -95 156 0 0 0.2 0.2 {}
-B 5 -122.5 177.5 -117.5 182.5 {name=CSEL[2] dir=in}
+T {CSEL[0]} -95 156 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=CSEL[1] dir=in}
 L 4 -120 180 -100 180 {}
-T {CSEL[2]} -95 176 0 0 0.2 0.2 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=CSEL[3] dir=in}
+T {CSEL[1]} -95 176 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=CSEL[2] dir=in}
 L 4 -120 200 -100 200 {}
-T {CSEL[3]} -95 196 0 0 0.2 0.2 {}
+T {CSEL[2]} -95 196 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=CSEL[3] dir=in}
+L 4 -120 220 -100 220 {}
+T {CSEL[3]} -95 216 0 0 0.2 0.2 {}
 B 5 117.5 -142.5 122.5 -137.5 {name=OUTR_B dir=out}
 L 4 100 -140 120 -140 {}
 T {OUTR_B} 95 -144 0 1 0.2 0.2 {}
