@@ -288,12 +288,6 @@ proc sizing::sample_sigma {values} {
     return [expr {sqrt($squares / ([llength $values] - 1))}]
 }
 
-proc sizing::pair_offset {coefficient area} {
-    set coefficient [positive $coefficient "mismatch coefficient"]
-    set area [positive $area "gate area"]
-    return [expr {sqrt(2.0) * $coefficient / sqrt($area)}]
-}
-
 # COLUMN OFFSET
 # A pfet follower's output is the frozen hold node plus its source-gate
 # voltage. When CSEL closes, the follower current steps from the standing
@@ -337,36 +331,6 @@ proc sizing::column_offset {follower standing standing_sensitivity bus bus_sensi
     set same [expr {2.0 * $follower ** 2 + 2.0 * ($standing_sensitivity * $standing) ** 2}]
     set buses [expr {2.0 * ($bus_sensitivity * $bus) ** 2}]
     return [dict create same [expr {sqrt($same)}] neighbour [expr {sqrt($same + $buses)}]]
-}
-
-proc sizing::area_for_offset {coefficient budget} {
-    set coefficient [positive $coefficient "mismatch coefficient"]
-    set budget [positive $budget "offset budget"]
-    return [expr {2.0 * ($coefficient / $budget) ** 2}]
-}
-
-# Fingers come in pairs for the common-centroid pair, and the finger width is
-# rounded up to the grid. Integer steps of the grid avoid a ceiling that lands
-# one step high on a rounding residue.
-proc sizing::finger_size {area length fingers widest grid} {
-    set area [positive $area "gate area"]
-    set length [positive $length length]
-    set widest [positive $widest "widest finger"]
-    set grid [positive $grid grid]
-    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
-        fail "fingers must be an even count of at least 2, not $fingers"
-    }
-    while 1 {
-        set steps [expr {$area / ($length * $fingers * $grid)}]
-        set whole [expr {round($steps)}]
-        if {abs($steps - $whole) > 1e-9} {
-            set whole [expr {int(ceil($steps))}]
-        }
-        set width [expr {$whole * $grid}]
-        if {$width <= $widest + 1e-9} break
-        incr fingers 2
-    }
-    return [dict create w $width l $length fingers $fingers area [expr {$width * $length * $fingers}]]
 }
 
 # SWEEP CROSSINGS
@@ -761,6 +725,7 @@ proc sizing::flatness {rows column what} {
     set gains {}
     set previous ""
     foreach row $rows {
+        set row [lmap value [lrange $row 0 $column] {number $value "$what sweep"}]
         if {$previous ne ""} {
             set dx [expr {[lindex $row 0] - [lindex $previous 0]}]
             if {$dx <= 0} {

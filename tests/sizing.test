@@ -147,21 +147,6 @@ test limit-not-number {a figure that is not a number fails} -body {
     refused {sizing::at_least nan 0.2} {not a finite number}
 } -result 1
 
-# OFFSET
-test offset-plan {12 mV um on 800 um2 gives 0.6 mV for the pair} -body {
-    list [near [sizing::pair_offset 12e-9 800e-12] 0.6e-3 1e-9] \
-        [near [sizing::area_for_offset 12e-9 0.6e-3] 800e-12 1e-9]
-} -result {1 1}
-
-test offset-just-above {an area just short of the need puts the offset above budget, which fails} -body {
-    set offset [sizing::pair_offset 12e-9 799.5e-12]
-    list [expr {$offset > 0.6e-3}] [sizing::at_most $offset 0.6e-3]
-} -result {1 0}
-
-test offset-at-budget {the offset at the budget passes} -body {
-    sizing::at_most [sizing::pair_offset 12e-9 800e-12] 0.6e-3
-} -result 1
-
 # COLUMN OFFSET
 # k 1, gm/I 20 and 16 V^-1 for the follower in the two phases, 2 V^-1 for
 # the standing source and the bus load, 0.5 and 5 uA: standing
@@ -175,6 +160,22 @@ test sensitivity-phases {a follower with equal gm/I in both phases and no coupli
     set values [sizing::current_sensitivities 1e-12 16 16 2 2 0.5e-6 5e-6]
     near [dict get $values standing] [expr {2.0 / 16 * 0.5 / 5.5}] 1e-6
 } -result 1
+
+# With the crowbar read the gain on the read term is k alone:
+# standing 2 |1 / 16 x 0.5 / 5.5 - 1 / 20| = 0.0886364, bus 2 x 1 / 16 x 5 / 5.5 = 0.1136364.
+test sensitivity-crowbar {the crowbar read leaves the hand figures with k in place of 1 + k} -body {
+    set values [sizing::current_sensitivities 1 20 16 2 2 0.5e-6 5e-6 1]
+    list [near [dict get $values standing] 0.0886364 1e-5] [near [dict get $values bus] 0.1136364 1e-5]
+} -result {1 1}
+
+# k 0.04: bus ratio k / (1 + k) = 0.0384615, standing
+# 1.6 |0.04 / 10 x 0.5 / 5.5 - 0.04 / 18| = 0.00297374 against 0.0115717 for the first read.
+test sensitivity-crowbar-small-k {a small k shrinks the bus term by k / (1 + k) and the standing term to the hand figure} -body {
+    set first [sizing::current_sensitivities 0.04 18 10 1.6 1.6 0.5e-6 5e-6]
+    set crowbar [sizing::current_sensitivities 0.04 18 10 1.6 1.6 0.5e-6 5e-6 1]
+    list [near [expr {[dict get $crowbar bus] / [dict get $first bus]}] 0.0384615 1e-5] \
+        [near [dict get $crowbar standing] 0.00297374 1e-5] [near [dict get $first standing] 0.0115717 1e-5]
+} -result {1 1 1}
 
 test sensitivity-bad {a k of zero, a negative gm/I or a garbled current fails} -body {
     list [refused {sizing::current_sensitivities 0 20 16 2 2 0.5e-6 5e-6} {buffer coupling k must be positive}] \
@@ -200,26 +201,16 @@ test column-offset-order {the follower and standing terms trade places without c
     near [dict get $one neighbour] [dict get $other neighbour] 1e-9
 } -result 1
 
+test column-offset-no-follower {a follower sigma of zero, as after the crowbar read, leaves the other terms} -body {
+    set values [sizing::column_offset 0 5e-3 0.06 2e-3 0.2]
+    list [near [dict get $values same] [expr {sqrt(2.0) * 0.3e-3}] 1e-9] \
+        [refused {sizing::column_offset -1e-6 5e-3 0.06 2e-3 0.2} {must not be negative}]
+} -result {1 1}
+
 test column-offset-bad {a missing or garbled sigma fails} -body {
     list [refused {sizing::column_offset 0.5e-3 "" 0.06 2e-3 0.2} {standing is not a finite number}] \
         [refused {sizing::column_offset 0.5e-3 5e-3 0.06 nan 0.2} {bus is not a finite number}]
 } -result {1 1}
-
-test fingers-exact {an area on the grid is not rounded up} -body {
-    sizing::finger_size 800 5 2 100 0.5
-} -result {w 80.0 l 5.0 fingers 2 area 800.0}
-
-test fingers-rounded {an area just over a step rounds up one step} -body {
-    dict get [sizing::finger_size 800.1 5 2 100 0.5] w
-} -result 80.5
-
-test fingers-widest {a finger wider than the widest doubles the finger count} -body {
-    dict get [sizing::finger_size 1001 5 2 100 0.5] fingers
-} -result 4
-
-test fingers-odd {an odd finger count fails} -body {
-    refused {sizing::finger_size 800 5 3 100 0.5} {even count}
-} -result 1
 
 test sigma-hand {sample sigma of 1, 2, 3, 4} -body {
     near [sizing::sample_sigma {1 2 3 4}] 1.2909944 1e-6
@@ -540,6 +531,105 @@ test trnoise-decks {the noise deck runs .noise on the held node, the transient d
         [regexp -line {^tran 1e-9 55e-6 5e-6 1e-9$} $transient] [regexp -line {^rswitch line held 1455$} $transient]
 } -result {1 1 1 1 1}
 
+# BUS AND BUFFER
+# A bus step from 2 V to 3 V that decays with 100 ns after the edge at 1 us.
+proc step_rows {tau {final 3.0}} {
+    set rows {}
+    for {set index 0} {$index <= 300} {incr index} {
+        set time [expr {$index * 1e-8}]
+        set value [expr {$time < 1e-6 ? 2.0 : $final - ($final - 2.0) * exp(-($time - 1e-6) / $tau)}]
+        lappend rows [list $time $value]
+    }
+    return $rows
+}
+
+# ln(1 V / 0.1 mV) = 9.21 time constants, found on the 10 ns grid
+test bus-settle-hand {a step with a 100 ns time constant settles to 0.1 mV in about 0.92 us} -body {
+    set time [sizing::settle_time [step_rows 1e-7] 1 1e-6 1e-4 test]
+    expr {$time > 0.91e-6 && $time < 0.93e-6}
+} -result 1
+
+test bus-settle-limit {a settling time just past the window fails and one just inside passes} -body {
+    set time [sizing::settle_time [step_rows 1e-7] 1 1e-6 1e-4 test]
+    list [sizing::at_most $time 0.93e-6] [sizing::at_most $time 0.91e-6]
+} -result {1 0}
+
+test bus-settle-columns {the column asked for is judged, whichever comes first} -body {
+    set fast [step_rows 0.5e-7]
+    set slow [step_rows 1e-7]
+    set rows [lmap one $fast other $slow {list [lindex $one 0] [lindex $one 1] [lindex $other 1]}]
+    set swapped [lmap one $fast other $slow {list [lindex $one 0] [lindex $other 1] [lindex $one 1]}]
+    list [expr {[sizing::settle_time $rows 1 1e-6 1e-4 a] < [sizing::settle_time $rows 2 1e-6 1e-4 b]}] \
+        [expr {[sizing::settle_time $swapped 1 1e-6 1e-4 a] > [sizing::settle_time $swapped 2 1e-6 1e-4 b]}]
+} -result {1 1}
+
+test bus-settle-bad {a missing column, a transient that ends at the edge or a bad error fails} -body {
+    list [refused {sizing::settle_time [step_rows 1e-7] 2 1e-6 1e-4 test} {no column 2}] \
+        [refused {sizing::settle_time [step_rows 1e-7] 1 3e-6 1e-4 test} {ends before the select edge}] \
+        [refused {sizing::settle_time [step_rows 1e-7] 1 1e-6 0.1mV test} {not a finite number}] \
+        [refused {sizing::settle_time {{0 1}} 1 0 1e-4 test} {fewer than two points}]
+} -result {1 1 1 1}
+
+test flatness-hand {gains of 0.95 and 1.0 give a ratio of 0.95, in either order} -body {
+    set rising {{0.0 0.0 0.0} {1.0 0.95 1.0} {2.0 1.95 1.95}}
+    list [sizing::flatness $rising 1 test] [sizing::flatness $rising 2 test]
+} -result {{0.95 1.0 0.95} {0.95 1.0 0.95}}
+
+test flatness-limit {a ratio just under 0.97 fails and one at 0.97 passes} -body {
+    lassign [sizing::flatness {{0 0} {1 0.9699} {2 1.9699}} 1 test] least greatest under
+    lassign [sizing::flatness {{0 0} {1 0.97} {2 1.97}} 1 test] least greatest at
+    list [sizing::at_least $under 0.97] [sizing::at_least $at 0.97]
+} -result {0 1}
+
+test flatness-bad {a sweep that does not rise, a short one or a falling gain fails} -body {
+    list [refused {sizing::flatness {{0 0} {0 1} {1 2}} 1 test} {does not rise}] \
+        [refused {sizing::flatness {{0 0} {1 1}} 1 test} {fewer than three}] \
+        [refused {sizing::flatness {{0 2} {1 1} {2 0}} 1 test} {nowhere positive}] \
+        [refused {sizing::flatness {{0 0} {1 x} {2 2}} 1 test} {.}]
+} -result {1 1 1 1}
+
+test choose-buffer-area {the smallest area within 5 % of the quietest is chosen, in either order} -body {
+    set one {big {80 79.0 1} mid {40 81.0 1} small {20 83.1 1}}
+    set other {small {20 83.1 1} mid {40 81.0 1} big {80 79.0 1}}
+    list [sizing::choose_buffer $one 1.05] [sizing::choose_buffer $other 1.05]
+} -result {mid mid}
+
+test choose-buffer-edge {a candidate at exactly 5 % over the quietest is kept, one just past it is not} -body {
+    list [sizing::choose_buffer {big {80 80.0 1} small {20 84.0 1}} 1.05] \
+        [sizing::choose_buffer {big {80 80.0 1} small {20 84.01 1}} 1.05]
+} -result {small big}
+
+test choose-buffer-failing {a candidate that fails flatness or settling is passed over, and none passing fails} -body {
+    list [sizing::choose_buffer {quiet {20 70.0 0} other {40 80.0 1}} 1.05] \
+        [refused {sizing::choose_buffer {quiet {20 70.0 0}} 1.05} {no buffer candidate passes}] \
+        [refused {sizing::choose_buffer {odd {2O 70.0 1}} 1.05} {not a finite number}]
+} -result {other 1 1}
+
+set bus_settings [dict create name tt process tt temp 27 vdd 5.0 library $library options gmin=1e-15 \
+    reference_current 5e-6 bus_load {w 0.42 l 16 fingers 10 reference_w 4.2} standing {w 0.42 l 16} \
+    select {w 32 l 0.5} bus_cap 2e-12 candidates {{w 10 l 2 fingers 2}} pairs {{c0w0p42 0 0.42}} \
+    windows {1e-6 4e-8 1.25e-6} settle_error 1e-4 hold_low 1.25 hold_high 2.07 sweep {1.25 2.07 0.01}]
+
+test bus-deck {the bus deck reads the low column, then the high one, on the rise bus, and none first on the idle bus} -body {
+    lassign [sizing::bus_deck $scratch $bus_settings] deck off end
+    list [format %.3g $off] [format %.3g $end] \
+        [regexp -line {^vcsel_rise_early csel_rise_early 0 pwl\(0 0 1.0000e-06 0 } $deck] \
+        [regexp -line {^vcsel_idle_early csel_idle_early 0 pwl\(0 5.0 } $deck] \
+        [regexp -line {^xbuffer_c0w0p42_rise_early_2 0 low f_c0w0p42_rise_early f_c0w0p42_rise_early sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2$} $deck] \
+        [regexp -line {^xstanding_c0w0p42_fall_late f_c0w0p42_fall_late pbias_c0w0p42 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16$} $deck] \
+        [regexp -line {^xref_c0w0p42 pbias_c0w0p42 pbias_c0w0p42 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=16$} $deck] \
+        [llength [regexp -all -inline -line {^xbus_c0w0p42_rise_\d+ } $deck]] \
+        [regexp -line {^dc vlow 1.25 2.07 0.01$} $deck]
+} -result {1.04e-06 2.29e-06 1 1 1 1 1 10 1}
+
+test buffer-noise-deck {the noise deck writes each run's spectra from its own odd noise plot} -body {
+    set deck [sizing::buffer_noise_deck $scratch [dict merge $bus_settings {pairs {{a 0 0.42} {b 0 0.42}}
+        hold_cap 1e-12 switch 1932.0 select_resistance 804.0 band {1 1e10}}]]
+    list [regexp -line {^rselect_a f_a_read out_a 804.0$} $deck] [regexp -line {^rline_b high held_b 1932.0$} $deck] \
+        [lmap {match plot} [regexp -all -inline -line {^setplot noise(\d+)$} $deck] {set plot}] \
+        [regexp -line {^noise v\(f_b_track,held_b\) vhigh dec 20 1 1e10 1$} $deck]
+} -result {1 1 {1 3 5 7} 1}
+
 # ROW TABLE
 set row_timing [source [file join $root sizing timing.tcl]]
 
@@ -560,21 +650,24 @@ proc retimed {name key value} {
 
 test row-table {the project's row table passes every check} -body {
     list [llength [sizing::row_checks $row_timing 2.0]] [row_verdicts $row_timing]
-} -result {28 {}}
+} -result {40 {}}
 
 foreach {what name key value failed} {
     "a signal sample one grid step short of 2 us" shs width 1.995 {{shs width}}
     "a reset sample one grid step short of 2 us" shr width 1.995 {{shr width}}
     "HOLD rising 0.095 us after SHS is off" hold start 6.505 {{hold 0.1 us after shs}}
     "RST ending while the pulse still rises back" rst width 0.155 {{rst after pulse} {hold release before rst end}}
-    "HOLD released while VDDPIX is still low" hold width 3.805 {{precharge before hold release} {hold release after pulse}}
-    "HOLD released after RST ends" hold width 4.455 {{hold release before rst end}}
-    "HOLD released after the clamp is up" hold width 4.555 {{hold release before rst end} {clamp after hold release}}
+    "HOLD released while VDDPIX is still low" hold width 4.805 {{precharge before hold release} {hold release after pulse}}
+    "HOLD released after RST ends" hold width 5.455 {{hold release before rst end}}
+    "HOLD released after the clamp is up" hold width 5.555 {{hold release before rst end} {clamp after hold release}}
     "the park outlasting its VDDPIX pulse" park width 0.195 {{park pulse after park}}
-    "the park pulse running into the next row" park_pulse width 3.395 {{park before next sel}}
+    "the park pulse running into the next row" park_pulse width 4.395 {{park before next sel}}
     "the park before HOLD is up" park start 6.555 {{park after hold}}
-    "the precharge during the second read" precharge start 8.805 {{precharge after reads}}
+    "the precharge during the last crowbar read" precharge start 9.805 {{precharge after reads}}
     "the precharge lasting past the HOLD release" precharge width 1.495 {{precharge before hold release}}
+    "CB closing before the second first read is over" crowbar start 8.105 {{crowbar after first reads}}
+    "CB opening before the precharge" crowbar width 1.895 {{crowbar opens in precharge}}
+    "CB opening as the precharge ends" crowbar width 3.285 {{crowbar open before precharge ends}}
     "TX rising before SHR has fallen" tx start 3.105 {{tx after shr} {tx after clamp}}
     "the clamp starting before SHR" clamp start 1.095 {{clamp with shr}}
     "TX rising before the flush" flush_tx start -2.005 {{flush tx with fill}}
@@ -592,28 +685,77 @@ foreach {what name key value failed} {
     } -result $failed
 }
 
-test row-table-csel-late {a column select ending 0.995 us before the next SEL fails} -body {
+test row-table-csel-late {a crowbar read ending 0.995 us before the next SEL fails} -body {
     set timing $row_timing
-    dict set timing csel {{start 6.6 width 1.0} {start 7.8 width 1.195}}
+    dict set timing crowbar_csel {{start 8.15 width 0.8} {start 9.0 width 0.995}}
     row_verdicts $timing
-} -result {{csel 1 end} {precharge after reads}}
+} -result {{crowbar csel 1 end} {precharge after reads}}
 
-test row-table-csel-order {either select window is judged, in both orders} -body {
-    set timing $row_timing
-    dict set timing csel {{start 7.8 width 1.195} {start 6.6 width 1.0}}
-    row_verdicts $timing
-} -result {{csel 0 end} {precharge after reads}}
-
-test row-table-last-read {the precharge waits for the later read, in either order} -body {
+test row-table-first-read-late {a first read ending 0.995 us before the next SEL fails, in either slot} -body {
     set verdicts {}
-    foreach order {{{start 6.6 width 1.0} {start 7.9 width 1.0}} {{start 7.9 width 1.0} {start 6.6 width 1.0}}} {
+    foreach slot {0 1} {
         set timing $row_timing
-        dict set timing precharge start 8.9
-        dict set timing csel $order
+        set windows [dict get $timing csel]
+        lset windows $slot {start 9.2 width 0.795}
+        dict set timing csel $windows
+        lappend verdicts [lindex [row_verdicts $timing] 0]
+    }
+    set verdicts
+} -result {{csel 0 end} {csel 1 end}}
+
+test row-table-read-after-shs {a first read starting on the falling edge of SHS fails} -body {
+    set timing $row_timing
+    dict set timing csel {{start 6.405 width 0.8} {start 7.3 width 0.8}}
+    row_verdicts $timing
+} -result {{csel 0 after shs}}
+
+test row-table-reads-overlap {reads that overlap on a bus fail, whichever pair overlaps} -body {
+    set verdicts {}
+    foreach {key windows} {
+        csel {{start 6.45 width 0.85} {start 7.3 width 0.8}}
+        crowbar_csel {{start 8.15 width 0.85} {start 9.0 width 0.8}}
+    } {
+        set timing $row_timing
+        dict set timing $key $windows
         lappend verdicts [row_verdicts $timing]
     }
     set verdicts
-} -result {{{precharge after reads}} {{precharge after reads}}}
+} -result {{{csel 1 after csel 0}} {{crowbar csel 1 after crowbar csel 0}}}
+
+test row-table-crowbar-read-early {a crowbar read starting on the edge of CB fails} -body {
+    set timing $row_timing
+    dict set timing crowbar {start 8.11 width 2.29}
+    dict set timing crowbar_csel {{start 8.115 width 0.8} {start 9.0 width 0.8}}
+    row_verdicts $timing
+} -result {{crowbar csel 0 after crowbar}}
+
+test row-table-crowbar-read-after-close {CB opening before its last read ends fails} -body {
+    set timing $row_timing
+    dict set timing crowbar {start 8.11 width 1.69}
+    row_verdicts $timing
+} -result {{crowbar after its reads} {crowbar opens in precharge}}
+
+test row-table-last-read {the precharge waits for the latest read, whichever window ends last} -body {
+    set verdicts {}
+    foreach {key windows} {
+        csel {{start 6.45 width 0.8} {start 7.3 width 2.75}}
+        crowbar_csel {{start 8.15 width 0.8} {start 9.0 width 1.0}}
+    } {
+        set timing $row_timing
+        dict set timing $key $windows
+        lappend verdicts [expr {"precharge after reads" in [row_verdicts $timing]}]
+    }
+    set verdicts
+} -result {1 1}
+
+test row-table-crowbar-missing {a row table without the crowbar reads or with three of them fails} -body {
+    set timing [dict remove $row_timing crowbar_csel]
+    set three $row_timing
+    dict lappend three crowbar_csel {start 9.9 width 0.05}
+    list [refused {sizing::row_checks $timing 2.0} {no crowbar_csel windows}] \
+        [refused {sizing::row_checks $three 2.0} {gives 3 crowbar_csel windows}] \
+        [refused {sizing::row_checks [dict remove $row_timing crowbar] 2.0} {no crowbar window}]
+} -result {1 1 1}
 
 test row-table-missing {a row table without a HOLD window fails} -body {
     set timing [dict remove $row_timing hold]
