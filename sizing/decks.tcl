@@ -304,31 +304,36 @@ proc sizing::offset_deck {folder settings} {
 # first window and its second column (late) after the slot gap. The rise
 # bus goes from the low hold level to the high one, the fall bus the other
 # way, and the idle bus selects nothing first, as at the start of a row,
-# when the bus has floated up on its load since the last row. Every copy
-# has its own reference, so that no copy's noise reaches another. The DC
-# sweep moves the low column's gate over the hold range while it is
-# selected on the rise bus.
+# when the bus has floated up on its load since the last row. At the top
+# level all bus lines step together and kick the one PBIAS line, so each
+# bus here has a PBIAS of its own from a reference of a share of the
+# top's width and current, one bus line's worth. No copy's noise reaches
+# another. The DC sweep moves the low column's gate over the hold range
+# while it is selected on the rise bus.
 set sizing::buses {rise {low high} fall {high low} idle {high low}}
 
 proc sizing::bus_copy {tag candidate width settings} {
     dict with settings {}
     set pfet pfet_g5v0d10v5
-    set lines [list "iref_$tag pbias_$tag 0 $reference_current" \
-        [instance ref_$tag [list pbias_$tag pbias_$tag vdd vdd] $pfet [dict get $bus_load reference_w] [dict get $bus_load l]]]
+    set lines {}
     foreach {bus gates} $sizing::buses {
+        set bias pbias_${tag}_$bus
+        lappend lines "iref_${tag}_$bus $bias 0 [format %.6e [expr {$reference_current / $bus_lines}]]" \
+            [instance ref_${tag}_$bus [list $bias $bias vdd vdd] $pfet \
+                [format %.6g [expr {[dict get $bus_load reference_w] / $bus_lines}]] [dict get $bus_load l]]
         foreach turn {early late} gate $gates {
             set source f_${tag}_${bus}_$turn
             for {set finger 1} {$finger <= [dict get $candidate fingers]} {incr finger} {
                 lappend lines [instance buffer_${tag}_${bus}_${turn}_$finger [list 0 $gate $source $source] $pfet \
                     [dict get $candidate w] [dict get $candidate l]]
             }
-            lappend lines [instance standing_${tag}_${bus}_$turn [list $source pbias_$tag vdd vdd] $pfet \
+            lappend lines [instance standing_${tag}_${bus}_$turn [list $source $bias vdd vdd] $pfet \
                     [dict get $standing w] [dict get $standing l]] \
                 [instance select_${tag}_${bus}_$turn [list out_${tag}_$bus csel_${bus}_$turn $source vdd] $pfet \
                     [dict get $select w] [dict get $select l]]
         }
         for {set finger 1} {$finger <= [dict get $bus_load fingers]} {incr finger} {
-            lappend lines [instance bus_${tag}_${bus}_$finger [list out_${tag}_$bus pbias_$tag vdd vdd] $pfet $width [dict get $bus_load l]]
+            lappend lines [instance bus_${tag}_${bus}_$finger [list out_${tag}_$bus $bias vdd vdd] $pfet $width [dict get $bus_load l]]
         }
         lappend lines "cbus_${tag}_$bus out_${tag}_$bus 0 $bus_cap"
     }
@@ -374,8 +379,12 @@ proc sizing::bus_deck {folder settings} {
 # the gate on a source at the high hold level, the select as its
 # on-resistance and the bus load. The track copy has the gate on the hold
 # capacitor behind the sampling switch's on-resistance from the line, and
-# only the standing source, as between the reads. Each .noise run leaves
-# its spectra in the odd-numbered noise plot, which is written as ASCII.
+# only the standing source, as between the reads. The sample copy has the
+# line as 2 pF behind the follower's output resistance, noiseless, so that
+# the held node shows the switch's sampled noise as the line's share
+# leaves it with the buffer's gate on the hold capacitor. Each .noise run
+# leaves its spectra in the odd-numbered noise plot, which is written as
+# ASCII.
 proc sizing::buffer_noise_deck {folder settings} {
     dict with settings {}
     set pfet pfet_g5v0d10v5
@@ -396,6 +405,14 @@ proc sizing::buffer_noise_deck {folder settings} {
             lappend lines [instance standing_${tag}_$phase [list $source pbias_$tag vdd vdd] $pfet \
                 [dict get $standing w] [dict get $standing l]]
         }
+        lappend lines "rfollower_$tag high line_$tag $follower_resistance noisy=0" "cline_$tag line_$tag 0 $line_cap" \
+            "rsample_$tag line_$tag sampled_$tag $switch" "csample_$tag sampled_$tag 0 $hold_cap"
+        for {set finger 1} {$finger <= [dict get $candidate fingers]} {incr finger} {
+            lappend lines [instance buffer_${tag}_sample_$finger [list 0 sampled_$tag f_${tag}_sample f_${tag}_sample] $pfet \
+                [dict get $candidate w] [dict get $candidate l]]
+        }
+        lappend lines [instance standing_${tag}_sample [list f_${tag}_sample pbias_$tag vdd vdd] $pfet \
+            [dict get $standing w] [dict get $standing l]]
         lappend lines "rselect_$tag f_${tag}_read out_$tag $select_resistance"
         for {set finger 1} {$finger <= [dict get $bus_load fingers]} {incr finger} {
             lappend lines [instance bus_${tag}_$finger [list out_$tag pbias_$tag vdd vdd] $pfet $width [dict get $bus_load l]]
@@ -417,7 +434,7 @@ proc sizing::buffer_noise_deck {folder settings} {
     set plot 1
     foreach pair $pairs {
         lassign $pair tag
-        foreach phase {read track} output [list v(out_$tag) "v(f_${tag}_track,held_$tag)"] {
+        foreach phase {read track sample} output [list v(out_$tag) "v(f_${tag}_track,held_$tag)" v(sampled_$tag)] {
             lappend lines "noise $output vhigh dec 20 [join $band] 1" "setplot noise$plot" \
                 "write [file join $folder noise_${tag}_$phase.raw]"
             incr plot 2

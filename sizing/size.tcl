@@ -77,17 +77,21 @@ set clamp_sweep {2.0 5.0 0.005}                                 ;# HOLD level, f
 set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}}
 # Buffer candidates per finger, two fingers per device in two rows (AB
 # over BA), each finger in a well tied to its source.
-set buffer_candidates {{w 5 l 1} {w 10 l 1} {w 20 l 1} {w 5 l 2} {w 10 l 2} {w 20 l 2}}
+set buffer_candidates {{w 5 l 1} {w 10 l 1} {w 20 l 1} {w 10 l 2} {w 20 l 2} {w 20 l 5} {w 50 l 5} {w 100 l 5}}
 set buffer_fingers 2
 set buffer_rows 2
 set buffer_flatness 0.97                ;# least over greatest gain across the hold range
-set buffer_noise_share 1.05
+set buffer_noise_share 1.02
 set bus_widths {0.42 0.63}              ;# bus load finger widths
 set bus_cap 2e-12
+set bus_lines 4                         ;# on one PBIAS at the top level
 set bus_settle_error 1e-4
 set read_before 0.05                    ;# us, the benches read this long before CSEL falls
 set noise_band {1 1e10}
-set crowbar {device nfet_g5v0d10v5 w 2.0 l 0.5}                  ;# the sampling switch size
+# The crowbar switch's noise reaches the read through the bus's pole, in
+# the ratio of that pole to the switch's own with the two hold capacitors
+# in series, so the switch is four times the sampling switch's width.
+set crowbar {device nfet_g5v0d10v5 w 8.0 l 0.5}
 set mismatch {count 200 diode_current 2e-6 diode_size 10 mismatch_section tt_mm}
 
 # REPORT
@@ -557,6 +561,7 @@ set status [catch {
         lappend periods [expr {([dict get $second start] + [dict get $second width] - [dict get $first start] - [dict get $first width]) * 1e-6}]
     }
     set period [tcl::mathfunc::max {*}$periods]
+    set cds_period [expr {([lindex [sizing::window_times $timing shs] 1] - [lindex [sizing::window_times $timing shr] 1]) * 1e-6}]
 
     set candidates {}
     set index 0
@@ -571,12 +576,13 @@ set status [catch {
             lappend pairs [list c${index}w[string map {. p} $width] $index $width]
         }
     }
-    set bus_settings [dict create library $library options $options reference_current $bus_reference_current \
+    set bus_settings [dict create library $library options $options reference_current $bus_reference_current bus_lines $bus_lines \
         bus_load $bus_load standing $standing select [dict create w $chosen l [dict get $select l]] bus_cap $bus_cap \
         candidates $candidates pairs $pairs windows [list 1e-6 $gap [expr {$available + 0.5e-6}]] \
         settle_error $bus_settle_error]
     set settles {}
     set flat {}
+    set decks {}
     dict for {name corner} $corners {
         set result [dict get $results $name]
         set low [dict get $result line low]
@@ -590,13 +596,17 @@ set status [catch {
         set handle [open $file w]
         puts $handle $deck
         close $handle
-        sizing::simulate $file
-        set names {}
-        foreach pair $pairs {
-            foreach bus {rise fall idle} {
-                lappend names v(out_[lindex $pair 0]_$bus)
-            }
+        lappend decks $file
+    }
+    sizing::simulate_decks $decks
+    set names {}
+    foreach pair $pairs {
+        foreach bus {rise fall idle} {
+            lappend names v(out_[lindex $pair 0]_$bus)
         }
+    }
+    dict for {name corner} $corners {
+        set folder [file join $work bus_$name]
         set rows [sizing::read_table [file join $folder steps.txt] $names]
         set column 1
         foreach pair $pairs {
@@ -648,34 +658,48 @@ set status [catch {
     # noise of the kept pairs
     set noises {}
     set couplings {}
+    set decks {}
     dict for {name corner} $corners {
         set result [dict get $results $name]
+        foreach {tag fd bias} [dict get $result followers] {
+            if {$fd eq "high" && $bias == $nominal_current} {
+                set follower_resistance [dict get $result rout $tag]
+            }
+        }
         set folder [file join $work buffer_noise_$name]
         file mkdir $folder
         set file [file join $folder noise.sp]
         set handle [open $file w]
         puts $handle [sizing::buffer_noise_deck $folder [dict merge $corner $bus_settings [dict create name $name \
-            pairs $kept hold_high [format %.4f [dict get $result line high]] hold_cap $hold_target \
+            pairs $kept hold_high [format %.4f [dict get $result line high]] hold_cap $hold_target line_cap $line_cap \
             switch [format %.1f [dict get $result hold_ron]] select_resistance [format %.1f [dict get $result select_ron $chosen]] \
-            band $noise_band]]]
+            follower_resistance [format %.1f $follower_resistance] band $noise_band]]]
         close $handle
-        set text [sizing::simulate $file]
+        lappend decks $file
+    }
+    set texts [sizing::simulate_decks $decks]
+
+    # The read and frozen parts are both channels'. The CDS weight already
+    # counts both samples of the switch noise.
+    foreach {name corner} $corners text $texts {
+        set folder [file join $work buffer_noise_$name]
         set values [sizing::read_values $text [lmap pair $kept {string cat gate_cap_ [lindex $pair 0]}] "the buffer noise deck at $name"]
         foreach pair $kept {
             set tag [lindex $pair 0]
             set k [expr {[dict get $values gate_cap_$tag] / $hold_target}]
             set figures {}
-            foreach phase {read track} {
+            foreach phase {read track sample} weight [list $period $period $cds_period] {
                 set printed [exec python3 [file join $root benches column_post.py] weighted \
-                    --data [file join $folder noise_${tag}_$phase.raw] --period $period --band {*}$noise_band]
+                    --data [file join $folder noise_${tag}_$phase.raw] --period $weight --band {*}$noise_band]
                 set figures [dict merge $figures [sizing::read_values $printed {plain_uv weighted_uv} "the $phase noise of $tag at $name"]]
                 dict set figures $phase [dict get $figures weighted_uv]
                 dict set figures ${phase}_plain [dict get $figures plain_uv]
             }
-            # both channels
             set read [expr {sqrt(2.0) * [dict get $figures read]}]
             set frozen [expr {sqrt(2.0) * $k * [dict get $figures track_plain]}]
-            dict set noises $name $tag [list $read $frozen [expr {hypot($read, $frozen)}] [expr {sqrt(2.0) * [dict get $figures read_plain]}]]
+            set sampled [dict get $figures sample]
+            dict set noises $name $tag [list $read $frozen $sampled [expr {sqrt($read ** 2 + $frozen ** 2 + $sampled ** 2)}] \
+                [expr {sqrt(2.0) * [dict get $figures read_plain]}]]
             dict set couplings $name $tag $k
         }
     }
@@ -686,10 +710,10 @@ set status [catch {
         set candidate [lindex $candidates $index]
         set worst {}
         dict for {name corner} $corners {
-            lassign [dict get $noises $name $tag] read frozen total single
+            lassign [dict get $noises $name $tag] read frozen sampled total single
             lappend rows [list [dict get $candidate w]/[dict get $candidate l] $width $name \
-                [format %.3f [dict get $couplings $name $tag]] [micro [expr {$single * 1e-6}] 1] [micro [expr {$read * 1e-6}] 1] \
-                [micro [expr {$frozen * 1e-6}] 1] [micro [expr {$total * 1e-6}] 1]]
+                [format %.3f [dict get $couplings $name $tag]] [format %.1f $single] [format %.1f $read] \
+                [format %.1f $frozen] [format %.1f $sampled] [format %.1f $total]]
             if {[dict get $corner locked]} {
                 dict set worst $name $total
             }
@@ -700,15 +724,15 @@ set status [catch {
         set area [expr {[dict get $candidate w] * [dict get $candidate l] * [dict get $candidate fingers]}]
         dict set choices $tag [list $area $total [sizing::at_least $flat_ratio $buffer_flatness]]
     }
-    say "Buffer noise of the kept pairs, both channels, in uV rms: one read, the first read less the crowbar read [format %.2f [expr {$period * 1e6}]] us later, and the frozen part"
-    table {"W/L per finger (um)" "bus finger W (um)" corner k "one read" "crowbar read" frozen total} $rows
+    say "Buffer noise of the kept pairs, both channels, in uV rms: one read, the first read less the crowbar read [format %.2f [expr {$period * 1e6}]] us later, the frozen part, and the switch's sampled noise on the hold node with the buffer's gate on it, after CDS over [format %.2f [expr {$cds_period * 1e6}]] us"
+    table {"W/L per finger (um)" "bus finger W (um)" corner k "one read" "crowbar read" frozen sampled total} $rows
     set tag [sizing::choose_buffer $choices $buffer_noise_share]
     set pair [lsearch -inline -index 0 $kept $tag]
     lassign $pair tag index bus_width
     set buffer [lindex $candidates $index]
     dict set buffer area [lindex [dict get $choices $tag] 0]
     lassign [dict get $choices $tag] area total
-    say "Chosen: [dict get $buffer fingers] fingers of [format %g [dict get $buffer w]]/[format %g [dict get $buffer l]] um per device ([format %g $area] um2), bus load fingers of [format %g $bus_width] um, [micro [expr {$total * 1e-6}] 1] uV at the worst locked corner, the least gate area within [format %.0f [expr {($buffer_noise_share - 1) * 100}]] % of the quietest candidate with a least to greatest gain of at least $buffer_flatness."
+    say "Chosen: [dict get $buffer fingers] fingers of [format %g [dict get $buffer w]]/[format %g [dict get $buffer l]] um per device ([format %g $area] um2), bus load fingers of [format %g $bus_width] um, [format %.1f $total] uV at the worst locked corner, the least gate area within [format %.0f [expr {($buffer_noise_share - 1) * 100}]] % of the quietest candidate with a least to greatest gain of at least $buffer_flatness."
     verdict 1 "buffer choice"
     dict set bus_load w $bus_width
     say

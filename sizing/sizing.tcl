@@ -461,38 +461,59 @@ proc sizing::log_errors {text} {
 }
 
 # The kit's start-up settings (hsa compatibility, no model check) and one
-# thread go in a .spiceinit of the work folder, as sign-off does.
+# thread go in a .spiceinit of the work folder, as sign-off does. Decks in
+# one call run side by side, one ngspice each, and each must sit in a
+# folder of its own, whose .spiceinit its run reads.
 proc sizing::simulate {deck} {
-    set folder [file dirname $deck]
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $handle
+    return [lindex [simulate_decks [list $deck]] 0]
+}
 
-    set log [file rootname $deck].log
-    file delete -force $log
+proc sizing::simulate_decks {decks} {
+    set folders {}
+    foreach deck $decks {
+        set folder [file dirname $deck]
+        if {$folder in $folders} {
+            fail "two decks share the folder $folder"
+        }
+        lappend folders $folder
+    }
     set saved [array get ::env SPICE_USERINIT_DIR]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    unset ::env(SPICE_USERINIT_DIR)
+    set runs {}
+    foreach deck $decks folder $folders {
+        set handle [open [file join $folder .spiceinit] w]
+        puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+        close $handle
+        set log [file rootname $deck].log
+        file delete -force $log
+        set ::env(SPICE_USERINIT_DIR) $folder
+        lappend runs [open |[list ngspice -b $deck >& $log] w]
+    }
+    unset -nocomplain ::env(SPICE_USERINIT_DIR)
     array set ::env $saved
 
-    if {![file readable $log]} {
-        fail "ngspice left no log for [file tail $deck]: $message"
+    set texts {}
+    foreach deck $decks run $runs {
+        set status [catch {close $run} message]
+        set log [file rootname $deck].log
+        if {![file readable $log]} {
+            fail "ngspice left no log for [file tail $deck]: $message"
+        }
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set errors [log_errors $text]
+        if {$errors ne ""} {
+            fail "ngspice failed on [file tail $deck] ([lindex $errors 0]); see $log"
+        }
+        if {$status} {
+            fail "ngspice failed on [file tail $deck]: [lindex [split $message \n] 0]; see $log"
+        }
+        if {![string match "*ngspice-* done*" $text]} {
+            fail "ngspice did not finish [file tail $deck]; see $log"
+        }
+        lappend texts $text
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    set errors [log_errors $text]
-    if {$errors ne ""} {
-        fail "ngspice failed on [file tail $deck] ([lindex $errors 0]); see $log"
-    }
-    if {$status} {
-        fail "ngspice failed on [file tail $deck]: [lindex [split $message \n] 0]; see $log"
-    }
-    if {![string match "*ngspice-* done*" $text]} {
-        fail "ngspice did not finish [file tail $deck]; see $log"
-    }
-    return $text
+    return $texts
 }
 
 # KIT FILES

@@ -606,9 +606,16 @@ test choose-buffer-failing {a candidate that fails flatness or settling is passe
 } -result {other 1 1}
 
 set bus_settings [dict create name tt process tt temp 27 vdd 5.0 library $library options gmin=1e-15 \
-    reference_current 5e-6 bus_load {w 0.42 l 16 fingers 10 reference_w 4.2} standing {w 0.42 l 16} \
+    reference_current 5e-6 bus_lines 1 bus_load {w 0.42 l 16 fingers 10 reference_w 4.2} standing {w 0.42 l 16} \
     select {w 32 l 0.5} bus_cap 2e-12 candidates {{w 10 l 2 fingers 2}} pairs {{c0w0p42 0 0.42}} \
     windows {1e-6 4e-8 1.25e-6} settle_error 1e-4 hold_low 1.25 hold_high 2.07 sweep {1.25 2.07 0.01}]
+
+test bus-deck-shares {each bus has a PBIAS of its own from a quarter of the top's reference} -body {
+    lassign [sizing::bus_deck $scratch [dict merge $bus_settings {bus_lines 4}]] deck
+    list [regexp -line {^iref_c0w0p42_idle pbias_c0w0p42_idle 0 1.250000e-06$} $deck] \
+        [regexp -line {^xref_c0w0p42_rise pbias_c0w0p42_rise pbias_c0w0p42_rise vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.05 l=16$} $deck] \
+        [regexp -line {^xbus_c0w0p42_fall_3 out_c0w0p42_fall pbias_c0w0p42_fall vdd vdd } $deck]
+} -result {1 1 1}
 
 test bus-deck {the bus deck reads the low column, then the high one, on the rise bus, and none first on the idle bus} -body {
     lassign [sizing::bus_deck $scratch $bus_settings] deck off end
@@ -616,19 +623,20 @@ test bus-deck {the bus deck reads the low column, then the high one, on the rise
         [regexp -line {^vcsel_rise_early csel_rise_early 0 pwl\(0 0 1.0000e-06 0 } $deck] \
         [regexp -line {^vcsel_idle_early csel_idle_early 0 pwl\(0 5.0 } $deck] \
         [regexp -line {^xbuffer_c0w0p42_rise_early_2 0 low f_c0w0p42_rise_early f_c0w0p42_rise_early sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2$} $deck] \
-        [regexp -line {^xstanding_c0w0p42_fall_late f_c0w0p42_fall_late pbias_c0w0p42 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16$} $deck] \
-        [regexp -line {^xref_c0w0p42 pbias_c0w0p42 pbias_c0w0p42 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=16$} $deck] \
+        [regexp -line {^xstanding_c0w0p42_fall_late f_c0w0p42_fall_late pbias_c0w0p42_fall vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16$} $deck] \
+        [regexp -line {^xref_c0w0p42_rise pbias_c0w0p42_rise pbias_c0w0p42_rise vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=16$} $deck] \
         [llength [regexp -all -inline -line {^xbus_c0w0p42_rise_\d+ } $deck]] \
         [regexp -line {^dc vlow 1.25 2.07 0.01$} $deck]
 } -result {1.04e-06 2.29e-06 1 1 1 1 1 10 1}
 
 test buffer-noise-deck {the noise deck writes each run's spectra from its own odd noise plot} -body {
     set deck [sizing::buffer_noise_deck $scratch [dict merge $bus_settings {pairs {{a 0 0.42} {b 0 0.42}}
-        hold_cap 1e-12 switch 1932.0 select_resistance 804.0 band {1 1e10}}]]
+        hold_cap 1e-12 line_cap 2e-12 switch 1932.0 select_resistance 804.0 follower_resistance 28933.1 band {1 1e10}}]]
     list [regexp -line {^rselect_a f_a_read out_a 804.0$} $deck] [regexp -line {^rline_b high held_b 1932.0$} $deck] \
         [lmap {match plot} [regexp -all -inline -line {^setplot noise(\d+)$} $deck] {set plot}] \
-        [regexp -line {^noise v\(f_b_track,held_b\) vhigh dec 20 1 1e10 1$} $deck]
-} -result {1 1 {1 3 5 7} 1}
+        [regexp -line {^noise v\(f_b_track,held_b\) vhigh dec 20 1 1e10 1$} $deck] \
+        [regexp -line {^rfollower_a high line_a 28933.1 noisy=0$} $deck] [regexp -line {^noise v\(sampled_b\) vhigh } $deck]
+} -result {1 1 {1 3 5 7 9 11} 1 1 1}
 
 # ROW TABLE
 set row_timing [source [file join $root sizing timing.tcl]]
@@ -872,6 +880,22 @@ test simulate-nokit {ngspice on a deck that names a missing kit fails} -body {
     close $handle
     refused {sizing::simulate $deck} {ngspice failed on nokit.sp}
 } -result 1
+
+test simulate-together {decks run side by side, and one that fails among them fails the call} -body {
+    set decks {}
+    foreach name {good bad} {
+        file mkdir [file join $scratch side_$name]
+        set deck [file join $scratch side_$name deck.sp]
+        set handle [open $deck w]
+        set model [expr {$name eq "good" ? "" : ".lib \"[file join $scratch nokit sky130.lib.spice]\" tt\n"}]
+        puts $handle "* side by side\n${model}v1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\nquit\n.endc\n.end"
+        close $handle
+        lappend decks $deck
+    }
+    list [regexp {v\(a\) = 1} [lindex [sizing::simulate_decks [lrange $decks 0 0]] 0]] \
+        [refused {sizing::simulate_decks $decks} {ngspice failed on deck.sp}] \
+        [refused {sizing::simulate_decks [list [lindex $decks 0] [lindex $decks 0]]} {two decks share the folder}]
+} -result {1 1 1}
 
 # WHOLE RUN
 test run-nokit {a run with the PDK root on a missing kit fails and writes no sizes} -body {
