@@ -46,11 +46,22 @@ set vtxh [dict get $timing vtxh]
 # The CDS period runs from the end of the reset sample to the end of the signal sample.
 set cds_period [expr {($shs_end - $shr_end) * 1e-6}]
 
+# Each slot's first read and crowbar read are a period apart, from the end
+# of one CSEL window to the end of the other.
+set crowbar_periods {}
+foreach first [dict get $timing csel] second [dict get $timing crowbar_csel] {
+    if {$first eq "" || $second eq ""} {
+        fail "the row has [llength [dict get $timing csel]] first reads against [llength [dict get $timing crowbar_csel]] crowbar reads"
+    }
+    set period [expr {[dict get $second start] + [dict get $second width] - [dict get $first start] - [dict get $first width]}]
+    lappend crowbar_periods [format %.6g [expr {$period * 1e-6}]]
+}
+
 # NETLIST COPIES
 set netlist [read_text $env(SIGNOFF_NETLIST)]
 set cells {
     pixel {copy pixel_probed nets {fd} ports {vddpix vss col sel rst tx}}
-    column {copy column_probed nets {hr hs fr fs} ports {col nbias pbias shr shs csel hold vdd vss outr outs}}
+    column {copy column_probed nets {hr hs fr fs} ports {col nbias pbias shr shs csel hold cb vdd vss outr outs}}
 }
 set cells [cell_copies $netlist $cells]
 
@@ -97,6 +108,12 @@ set phases {
         select {pixel nfet gate sel}
         column_select {column pfet channel {outr outs}}
         inverter {column nfet gate csel}
+    }
+    crowbar {
+        select {pixel nfet gate sel}
+        column_select {column pfet channel {outr outs}}
+        inverter {column nfet gate csel}
+        crowbar {column nfet gate cb}
     }
 }
 dict for {phase groups} $phases {
@@ -146,8 +163,8 @@ proc bias_names {prefix count type} {
 # Levels of the controls, 0 or the supply, and what drives FD.
 proc chain {copies controls fd extra} {
     global line_reference_current buffer_reference_current line_cap bus_cap load_reference filter bus_load
-    set level [lmap name {sel rst shr shs csel} {expr {[dict get $controls $name] ? "{vdd}" : 0}}]
-    lassign $level sel rst shr shs csel
+    set level [lmap name {sel rst shr shs csel cb} {expr {[dict get $controls $name] ? "{vdd}" : 0}}]
+    lassign $level sel rst shr shs csel cb
     set lines [list \
         "vdd vdd 0 {vdd}" \
         "vsel sel 0 $sel" \
@@ -157,10 +174,11 @@ proc chain {copies controls fd extra} {
         "vshs shs 0 $shs" \
         "vcsel csel 0 $csel" \
         "vhold hold 0 0" \
+        "vcb cb 0 $cb" \
         "vpix vddpix 0 {vdd}" \
         [instance xpix pixel [dict get $copies pixel] {vddpix vddpix vss 0 col col sel sel rst rst tx tx fd fd}] \
         [instance xcol column [dict get $copies column] {
-            col col nbias nbias pbias pbias shr shr shs shs csel csel hold hold vdd vdd vss 0 outr outr outs outs hr hr hs hs
+            col col nbias nbias pbias pbias shr shr shs shs csel csel hold hold cb cb vdd vdd vss 0 outr outr outs outs hr hr hs hs
             fr fr fs fs}] \
         "iline_reference vdd nref $line_reference_current" \
         "xline_reference nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $load_reference w] l=[dict get $load_reference l]" \
@@ -225,7 +243,7 @@ set includes {pixel_probed.spice column_probed.spice}
 set rst_wave [concat [held $flush_end {{vdd}}] [raised $rst_start $rst_end {{vdd}}]]
 set tx_wave [raised {*}[window flush_tx] $vtxh]
 set reset_read [at $shr_end]
-set circuit [lmap line [chain $probed {sel 1 rst 0 shr 1 shs 1 csel 1} "" {}] {
+set circuit [lmap line [chain $probed {sel 1 rst 0 shr 1 shs 1 csel 1 cb 0} "" {}] {
     switch -glob -- $line {
         "vrst *" {string cat "vrst rst 0 " [pwl $rst_wave]}
         "vtx *" {string cat "vtx tx 0 " [pwl $tx_wave]}
@@ -251,7 +269,7 @@ puts [voltage_report reset]
 
 # DC SWEEP
 lassign $fd_sweep sweep_start sweep_stop sweep_step
-write_deck dc.sp "column chain, FD swept, $corner" $includes [chain $probed {sel 1 rst 0 shr 1 shs 1 csel 1} $sweep_start {}] [list \
+write_deck dc.sp "column chain, FD swept, $corner" $includes [chain $probed {sel 1 rst 0 shr 1 shs 1 csel 1 cb 0} $sweep_start {}] [list \
     "dc vfd $sweep_start $sweep_stop $sweep_step" \
     "wrdata [file join $work dc.txt] v(col) v(hr) v(hs) v(outr) v(outs)"]
 set dc_data [simulate dc.sp]
@@ -260,12 +278,13 @@ set fd_reset [dict get $figures fd_reset_v]
 
 # OPERATING POINTS
 # Track: SHR on, as at the end of the reset sample. Read: both samples held
-# and CSEL on. FD sits at its reset level in both.
+# and CSEL on. Crowbar: the read with CB on. FD sits at its reset level in all three.
 set phase_controls {
-    track {sel 1 rst 0 shr 1 shs 0 csel 0}
-    read {sel 1 rst 0 shr 0 shs 0 csel 1}
+    track {sel 1 rst 0 shr 1 shs 0 csel 0 cb 0}
+    read {sel 1 rst 0 shr 0 shs 0 csel 1 cb 0}
+    crowbar {sel 1 rst 0 shr 0 shs 0 csel 1 cb 1}
 }
-set phase_holders {track {hs} read {hr hs}}
+set phase_holders {track {hs} read {hr hs} crowbar {hr hs}}
 dict for {phase controls} $phase_controls {
     set names {}
     set vectors {}
@@ -331,7 +350,7 @@ proc resistors {phase group} {
 set noise_control [list op "wrdata [file join $work LEVELS] v(col) v(hr) v(hs) v(outr)" "set sqrnoise" \
     "noise v(OUTPUT) vfd dec $points_per_decade [join $noise_band] 1" \
     "setplot noise1" "set filetype=ascii" "write [file join $work DATA]"]
-set outputs {track hr read outr,outs}
+set outputs {track hr read outr,outs crowbar outr,outs}
 set largest_shift 0.0
 dict for {phase controls} $phase_controls {
     set control [string map [list OUTPUT [dict get $outputs $phase] DATA noise_$phase.txt LEVELS levels_$phase.txt] $noise_control]
@@ -343,16 +362,25 @@ dict for {phase controls} $phase_controls {
     # The resistors must leave every node of the phase's signal path where
     # the switches had it. A held node hangs on the bench's own holder
     # resistor, and an unselected bus on its ideal load, where femtoamps of
-    # leakage move them by millivolts, so those are left out.
+    # leakage move them by millivolts, so those are left out. With CB on the
+    # pair loses the crowbar switch's junction leakage along with the device
+    # and rises by some 10 mV, so there OUTR is judged against HR.
     set levels [file join $work levels_$phase.txt]
     if {![file exists $levels]} {
         fail "ngspice wrote no levels_$phase.txt; see [file join $work noise_$phase.log]"
     }
     set row [read_row $levels]
-    foreach node [dict get {track {col hr} read {col outr}} $phase] {
-        set shift [expr {abs([dict get $row v($node)] - [dict get $operating $phase v($node)]) * 1e3}]
+    foreach {node reference} [dict get {track {col "" hr ""} read {col "" outr ""} crowbar {col "" outr hr}} $phase] {
+        set level [dict get $row v($node)]
+        set before [dict get $operating $phase v($node)]
+        if {$reference ne ""} {
+            set level [expr {$level - [dict get $row v($reference)]}]
+            set before [expr {$before - [dict get $operating $phase v($reference)]}]
+        }
+        set shift [expr {abs($level - $before) * 1e3}]
         if {$shift > $max_shift_mv} {
-            fail "[string toupper $node] moves by [format %.3g $shift] mV in the $phase phase when the switches become resistors"
+            set name [string toupper [expr {$reference eq "" ? $node : "$node against $reference"}]]
+            fail "$name moves by [format %.3g $shift] mV in the $phase phase when the switches become resistors"
         }
         set largest_shift [expr {max($largest_shift, $shift)}]
     }
@@ -391,7 +419,8 @@ foreach node {hr col} {
 }
 
 set arguments [list noise --track [dict get $noise_data track] --read [dict get $noise_data read] \
-    --period $cds_period --band {*}$noise_band --temp $env(SIGNOFF_TEMP) --hold-cap $hold_cap \
+    --crowbar [dict get $noise_data crowbar] --crowbar-switch [join [resistors crowbar crowbar] ,] \
+    --period $cds_period --read-periods {*}$crowbar_periods --band {*}$noise_band --temp $env(SIGNOFF_TEMP) --hold-cap $hold_cap \
     --hold-node-cap [format %.6g [dict get $node_caps hr]] --line-node-cap [format %.6g [dict get $node_caps col]] \
     --frozen $frozen_data --coupling [format %.6g $coupling]]
 lappend arguments {*}[group_argument track follower [gated pixel xpix nfet {fd}]]

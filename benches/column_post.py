@@ -166,23 +166,42 @@ def sweep(arguments):
 
 
 def noise(arguments):
+    # The read phase is counted twice: under the weight of the first read
+    # less the crowbar read, which pass through the same buffers, selects
+    # and bus loads, and plain, as one read without the crowbar (single).
     spectra = {"track": Spectra(arguments.track), "read": Spectra(arguments.read)}
-    periods = {"track": arguments.period, "read": None}
+    crowbar_period = max(arguments.read_periods)
+    weightings = (("track", arguments.period, ""), ("read", crowbar_period, ""), ("read", None, "_single"))
     figures, totals = {}, {}
-    for phase, found in spectra.items():
+    for phase, period, suffix in weightings:
+        found = spectra[phase]
         groups = arguments.groups.get(phase, {})
         claimed = set()
         for name, devices in groups.items():
             density = sum(found.device(device) for device in devices)
-            power = integral(found.frequency, density, arguments.band, periods[phase])
-            figures[f"noise_{name}_uv"] = math.sqrt(power) * 1e6
-            totals[name] = power
+            power = integral(found.frequency, density, arguments.band, period)
+            figures[f"noise_{name}{suffix}_uv"] = math.sqrt(power) * 1e6
+            totals[name + suffix] = power
             claimed.update(devices)
         rest = [name for name in found.devices if name not in claimed]
         other = sum((found.device(name) for name in rest), np.zeros_like(found.frequency))
-        figures[f"noise_{phase}_other_uv"] = math.sqrt(integral(found.frequency, other, arguments.band, periods[phase])) * 1e6
-        totals[phase] = integral(found.frequency, found.column("onoise_spectrum"), arguments.band, periods[phase])
-        figures[f"noise_{phase}_uv"] = math.sqrt(totals[phase]) * 1e6
+        figures[f"noise_{phase}_other{suffix}_uv"] = math.sqrt(integral(found.frequency, other, arguments.band, period)) * 1e6
+        totals[phase + suffix] = integral(found.frequency, found.column("onoise_spectrum"), arguments.band, period)
+        figures[f"noise_{phase}{suffix}_uv"] = math.sqrt(totals[phase + suffix]) * 1e6
+    figures["crowbar_period_us"] = crowbar_period * 1e6
+
+    # The crowbar switch is on in the crowbar read alone, so its noise in
+    # that run is taken without weight.
+    crowbar = Spectra(arguments.crowbar)
+    density = sum(crowbar.device(device) for device in arguments.crowbar_switch)
+    totals["crowbar"] = integral(crowbar.frequency, density, arguments.band)
+    figures["noise_crowbar_uv"] = math.sqrt(totals["crowbar"]) * 1e6
+
+    # The rest of that run, one read's worth, for comparison with the
+    # plain read phase that the weight assumes it repeats
+    rest = [name for name in crowbar.devices if name not in arguments.crowbar_switch]
+    density = sum((crowbar.device(name) for name in rest), np.zeros_like(crowbar.frequency))
+    figures["noise_crowbar_rest_uv"] = math.sqrt(integral(crowbar.frequency, density, arguments.band)) * 1e6
 
     # The buffer's noise against its gate when a sample opens is frozen into
     # the floating hold node's charge, through the buffer's gate capacitance
@@ -194,7 +213,8 @@ def noise(arguments):
     figures["noise_frozen_uv"] = math.sqrt(totals["frozen"]) * 1e6
     figures["buffer_coupling"] = arguments.coupling
 
-    figures["read_noise_uv"] = math.sqrt(totals["track"] + totals["read"] + totals["frozen"]) * 1e6
+    figures["read_noise_uv"] = math.sqrt(totals["track"] + totals["read"] + totals["crowbar"] + totals["frozen"]) * 1e6
+    figures["read_noise_single_uv"] = math.sqrt(totals["track"] + totals["read_single"] + totals["frozen"]) * 1e6
 
     # The CDS weight counts the sampled kT/C of both hold capacitors, since
     # the weight averages 2 where the switch noise lies. Half is one capacitor.
@@ -238,7 +258,11 @@ def main():
     spectra = modes.add_parser("noise")
     spectra.add_argument("--track", required=True)
     spectra.add_argument("--read", required=True)
+    spectra.add_argument("--crowbar", required=True, help="spectra of the crowbar read, with the crowbar switch as a resistor")
+    spectra.add_argument("--crowbar-switch", required=True, help="the crowbar switch's devices in that run, comma separated")
     spectra.add_argument("--period", type=positive, required=True)
+    spectra.add_argument("--read-periods", type=positive, nargs="+", required=True,
+                         help="s from the first read to the crowbar read, one for each bus slot; the greatest is used")
     spectra.add_argument("--band", type=positive, nargs=2, required=True)
     spectra.add_argument("--temp", type=finite, required=True)
     spectra.add_argument("--hold-cap", type=positive, required=True)
@@ -264,7 +288,8 @@ def main():
             if not match:
                 parser.error(f"group {text!r} is not PHASE:NAME=DEVICE,DEVICE")
             phase, name, devices = match[1], match[2], match[3].split(",")
-            if name in groups.get(phase, {}) or name in ("track", "read", "other") or name in seen:
+            if name in groups.get(phase, {}) or name in ("track", "read", "other", "crowbar") or name.endswith("_single") \
+                    or name in seen:
                 parser.error(f"group {name} is given twice or takes a reserved name")
             if any(device in group for group in groups.get(phase, {}).values() for device in devices):
                 parser.error(f"a device of group {name} is in another group of the {phase} phase")
@@ -273,6 +298,9 @@ def main():
         if "switch" not in groups.get("track", {}):
             parser.error("the track phase needs a switch group, for the kT/C comparison")
         arguments.groups = groups
+        arguments.crowbar_switch = arguments.crowbar_switch.split(",")
+        if "" in arguments.crowbar_switch:
+            parser.error(f"crowbar switch {','.join(arguments.crowbar_switch)!r} is not DEVICE,DEVICE")
 
     modes = {"sweep": sweep, "noise": noise, "weighted": weighted}
     return report("column_post.py", modes[arguments.mode], arguments)

@@ -63,6 +63,12 @@ set groups {--group track:follower=m.xpix.m1 --group track:switch=r.xcol.rsw --g
 proc noise {track {read noise_read.txt} args} {
     set arguments [list --track [file join $::cases $track] --read [file join $::cases $read] \
         --period 1e-3 --band 1 1250 --temp 27 --hold-cap 1e-12]
+    if {![string match *--crowbar* $args]} {
+        lappend arguments --crowbar [file join $::cases noise_crowbar.txt] --crowbar-switch r.xcol.rmcb
+    }
+    if {![string match *--read-periods* $args]} {
+        lappend arguments --read-periods 3e-4 2e-4
+    }
     if {![string match *--hold-node-cap* $args]} {
         lappend arguments --hold-node-cap 1e-12 --line-node-cap 2e-12
     }
@@ -171,22 +177,63 @@ test noise-weight-not-flat {the weighted figure differs from twice the flat inte
     expr {abs($weighted / (sqrt(2 * 3.5e-12 * 1249) * 1e6) - 1) > 0.05}
 } -result 1
 
-test noise-read-flat {the read phase is integrated without weight} -body {
+# The crowbar case holds a white crowbar switch of 4e-12 V^2/Hz and a
+# buffer of 1e-12 V^2/Hz.
+test noise-read-single {one read, before the crowbar, is integrated without weight} -body {
     set values [figures [lindex [noise noise_track.txt] 1]]
-    list [near [dict get $values noise_read_uv] [expr {sqrt(1e-12 * 1249) * 1e6}] 1e-3] \
-        [near [dict get $values noise_buffer_uv] [expr {sqrt(1e-12 * 1249) * 1e6}] 1e-3] \
-        [near [dict get $values noise_read_other_uv] 0]
+    list [near [dict get $values noise_read_single_uv] [expr {sqrt(1e-12 * 1249) * 1e6}] 1e-3] \
+        [near [dict get $values noise_buffer_single_uv] [expr {sqrt(1e-12 * 1249) * 1e6}] 1e-3] \
+        [near [dict get $values noise_read_other_single_uv] 0]
 } -result {1 1 1}
 
+test noise-read-crowbar {the read phase takes the weight of the crowbar read a period later, against the closed form} -body {
+    set values [figures [lindex [noise noise_track.txt] 1]]
+    set expected [expr {sqrt([weighted_white 1e-12 1 1250 3e-4]) * 1e6}]
+    list [near [dict get $values noise_read_uv] $expected 1e-3] [near [dict get $values noise_buffer_uv] $expected 1e-3] \
+        [near [dict get $values noise_read_other_uv] 0] \
+        [expr {abs([dict get $values noise_read_uv] / [dict get $values noise_read_single_uv] - sqrt(2)) > 0.1}]
+} -result {1 1 1 1}
+
+# The white read phase lies wholly below 1/T2 at 10 us, where the weight
+# is small, and above it at 100 ms, where the weight averages 2.
+test noise-crowbar-below {a white spectrum below 1/T2 is weighted nearly to nothing} -body {
+    set values [figures [lindex [noise noise_track.txt noise_read.txt --read-periods 1e-5] 1]]
+    set expected [expr {sqrt([weighted_white 1e-12 1 1250 1e-5]) * 1e6}]
+    list [near [dict get $values noise_read_uv] $expected 1e-3] [expr {[dict get $values noise_read_uv] < 0.1 * [dict get $values noise_read_single_uv]}]
+} -result {1 1}
+
+test noise-crowbar-above {a white spectrum above 1/T2 is weighted by 2, so the crowbar read gives sqrt(2) times one read} -body {
+    set values [figures [lindex [noise noise_track.txt noise_read.txt --read-periods 1e-1] 1]]
+    set expected [expr {sqrt([weighted_white 1e-12 1 1250 1e-1]) * 1e6}]
+    list [near [dict get $values noise_buffer_uv] $expected 1e-3] \
+        [near [expr {[dict get $values noise_buffer_uv] / [dict get $values noise_buffer_single_uv]}] [expr {sqrt(2)}] 1e-2]
+} -result {1 1}
+
+test noise-crowbar-periods {the greater of the two slots' periods is used, in either order} -body {
+    set first [figures [lindex [noise noise_track.txt noise_read.txt --read-periods 1e-5 3e-4] 1]]
+    set second [figures [lindex [noise noise_track.txt noise_read.txt --read-periods 3e-4 1e-5] 1]]
+    set expected [expr {sqrt([weighted_white 1e-12 1 1250 3e-4]) * 1e6}]
+    list [near [dict get $first noise_read_uv] $expected 1e-3] [near [dict get $second noise_read_uv] $expected 1e-3] \
+        [dict get $first crowbar_period_us] [dict get $second crowbar_period_us]
+} -result {1 1 300 300}
+
+test noise-crowbar-switch {the crowbar switch is taken from its own run without weight} -body {
+    set values [figures [lindex [noise noise_track.txt] 1]]
+    list [near [dict get $values noise_crowbar_uv] [expr {sqrt(4e-12 * 1249) * 1e6}] 1e-3] \
+        [near [dict get $values noise_crowbar_rest_uv] [expr {sqrt(1e-12 * 1249) * 1e6}] 1e-3]
+} -result {1 1}
+
 test noise-read-flicker {a 1/f density between the frequency points integrates to its logarithm} -body {
-    near [figure [noise noise_track.txt noise_read_flicker.txt] noise_read_uv] [expr {sqrt(1e-10 * log(1250)) * 1e6}] 1e-4
+    near [figure [noise noise_track.txt noise_read_flicker.txt] noise_read_single_uv] [expr {sqrt(1e-10 * log(1250)) * 1e6}] 1e-4
 } -result 1
 
-test noise-total {the two phases and the frozen part add as power} -body {
+test noise-total {the track phase, the weighted read phase, the crowbar switch and the frozen part add as power} -body {
     set values [figures [lindex [noise noise_track.txt] 1]]
-    set expected [expr {sqrt([weighted_white 3.5e-12 1 1250 1e-3] + 1e-12 * 1249 + 2 * 1.25 ** 2 * 1e-12 * 1249) * 1e6}]
-    near [dict get $values read_noise_uv] $expected 1e-3
-} -result 1
+    set track [weighted_white 3.5e-12 1 1250 1e-3]
+    set frozen [expr {2 * 1.25 ** 2 * 1e-12 * 1249}]
+    list [near [dict get $values read_noise_uv] [expr {sqrt($track + [weighted_white 1e-12 1 1250 3e-4] + 4e-12 * 1249 + $frozen) * 1e6}] 1e-3] \
+        [near [dict get $values read_noise_single_uv] [expr {sqrt($track + 1e-12 * 1249 + $frozen) * 1e6}] 1e-3]
+} -result {1 1}
 
 # The frozen case uses the white read-phase case as its spectrum.
 test noise-frozen {the frozen part is k times the unweighted integral, for both channels} -body {
@@ -298,6 +345,49 @@ test noise-no-devices {a noise file without device densities fails} -body {
     refused [noise noise_no_devices.txt] {lists no device}
 } -result 1
 
+test noise-crowbar-missing {a missing crowbar-read run fails} -body {
+    refused [noise noise_track.txt noise_read.txt --crowbar [file join $cases absent.txt] --crowbar-switch r.xcol.rmcb] {absent.txt: No such file}
+} -result 1
+
+test noise-crowbar-not-given {a run without the crowbar read fails} -body {
+    refused [run python3 $post noise --track [file join $cases noise_track.txt] --read [file join $cases noise_read.txt] \
+        --period 1e-3 --read-periods 3e-4 --band 1 1250 --temp 27 --hold-cap 1e-12 --hold-node-cap 1e-12 --line-node-cap 2e-12 \
+        --frozen [file join $cases noise_read.txt] --coupling 1.25 {*}$groups] {--crowbar}
+} -result 1
+
+test noise-crowbar-garbled {a garbled crowbar-read run fails} -body {
+    refused [noise noise_track.txt noise_read.txt --crowbar [file join $cases noise_truncated.txt] --crowbar-switch r.xcol.rmcb] \
+        {noise_truncated.txt holds}
+} -result 1
+
+test noise-crowbar-negative {a crowbar switch left as a device, with its negative density, fails} -body {
+    refused [noise noise_track.txt noise_read.txt --crowbar [file join $cases noise_negative.txt] --crowbar-switch r.xcol.rsw] \
+        {negative density}
+} -result 1
+
+test noise-crowbar-no-switch {a crowbar-read run without the named switch fails} -body {
+    refused [noise noise_track.txt noise_read.txt --crowbar [file join $cases noise_crowbar.txt] --crowbar-switch r.xcol.rmcs] \
+        {no noise of device r.xcol.rmcs}
+} -result 1
+
+test noise-crowbar-switch-garbled {an empty name in the crowbar switch list fails} -body {
+    refused [noise noise_track.txt noise_read.txt --crowbar [file join $cases noise_crowbar.txt] --crowbar-switch r.xcol.rmcb,] \
+        {is not DEVICE,DEVICE}
+} -result 1
+
+test noise-crowbar-band-past-end {a crowbar run that stops just short of the band fails} -body {
+    refused [noise noise_track.txt noise_read.txt --crowbar [file join $cases noise_crowbar_short.txt] --crowbar-switch r.xcol.rmcb] \
+        {covers 1 to 1000 Hz, not 1 to 1250 Hz}
+} -result 1
+
+test noise-crowbar-period-negative {a crowbar period that is not positive fails} -body {
+    refused [noise noise_track.txt noise_read.txt --read-periods 3e-4 0] {not a positive number}
+} -result 1
+
+test noise-crowbar-period-missing {a run without the crowbar period fails} -body {
+    refused [noise noise_track.txt noise_read.txt --read-periods] {--read-periods}
+} -result 1
+
 test noise-read-garbled {a garbled read-phase file fails too} -body {
     refused [noise noise_track.txt noise_truncated.txt] {noise_truncated.txt holds}
 } -result 1
@@ -316,8 +406,28 @@ test noise-no-switch {a run without a switch group fails} -body {
     refused [noise noise_track.txt noise_read.txt --group track:follower=m.xpix.m1] {needs a switch group}
 } -result 1
 
+test noise-crowbar-group {a group under the crowbar switch's name fails} -body {
+    refused [noise noise_track.txt noise_read.txt --group track:switch=r.xcol.rsw --group read:crowbar=m.xcol.mbuf] {reserved name}
+} -result 1
+
 test noise-garbled-group {a group that cannot be read fails} -body {
     refused [noise noise_track.txt noise_read.txt --group track:switch=] {not PHASE:NAME=DEVICE}
+} -result 1
+
+# WEIGHTED MODE
+test weighted-white {the sizing code's mode gives the plain and the weighted total, against the closed form} -body {
+    lassign [run python3 $post weighted --data [file join $cases noise_read.txt] --period 3e-4 --band 1 1250] code output
+    set values [figures $output]
+    list $code [near [dict get $values plain_uv] [expr {sqrt(1e-12 * 1249) * 1e6}] 1e-3] \
+        [near [dict get $values weighted_uv] [expr {sqrt([weighted_white 1e-12 1 1250 3e-4]) * 1e6}] 1e-3]
+} -result {0 1 1}
+
+test weighted-missing {the sizing code's mode fails on a missing run} -body {
+    refused [run python3 $post weighted --data [file join $cases absent.txt] --period 3e-4 --band 1 1250] {No such file}
+} -result 1
+
+test weighted-band-reversed {the sizing code's mode fails on a band given stop first} -body {
+    refused [run python3 $post weighted --data [file join $cases noise_read.txt] --period 3e-4 --band 1250 1] {start and stop}
 } -result 1
 
 # BENCH SCRIPT
@@ -388,11 +498,19 @@ test bench-no-switch {a column with no device gated by SHR fails} -body {
     refused [bench column_no_shr_switch.spice] {no nfet with its gate on SHR, which the track phase needs as a switch}
 } -result 1
 
+test bench-no-cb-port {a column without the CB port fails} -body {
+    refused [bench column_no_cb.spice] {the column has no port CB}
+} -result 1
+
+test bench-no-crowbar-switch {a column with no device gated by CB fails} -body {
+    refused [bench column_no_crowbar_switch.spice] {no nfet with its gate on CB, which the crowbar phase needs as a switch}
+} -result 1
+
 test bench-probed-copies {an extracted-style netlist gets HR, HS and FD as ports of the copies} -body {
     file delete -force [file join $scratch column_probed.spice] [file join $scratch pixel_probed.spice]
     bench chain_extracted.spice
     list [first_line column_probed.spice] [first_line pixel_probed.spice]
-} -result {{.subckt column_probed col nbias pbias shr shs csel hold vdd vss outr outs hr hs fr fs} {.subckt pixel_probed vddpix vss col sel rst tx fd}}
+} -result {{.subckt column_probed col nbias pbias shr shs csel hold cb vdd vss outr outs hr hs fr fs} {.subckt pixel_probed vddpix vss col sel rst tx fd}}
 
 test bench-nokit {models of a kit that is not here stop the bench} -body {
     refused [bench chain_schematic.spice] {ngspice stopped on reset.sp \(Error: Could not find library file nokit}

@@ -10,7 +10,7 @@ xmsel sfout sel col vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.0 nf=1 m=1
 
 * column
 .subckt column col nbias pbias shr
-+ shs csel hold vdd vss outr outs
++ shs csel hold cb vdd vss outr outs
 xmhold vdd hold col vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
 xmload1 col nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 xmload2 col nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
@@ -35,4 +35,5 @@ xmcr outr cselb fr vdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 m=1
 xmcs outs cselb fs vdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 m=1
 xminvp cselb csel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.84 nf=1 m=1
 xminvn cselb csel vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 nf=1 m=1
+xmcb hr cb hs vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
 .ends column

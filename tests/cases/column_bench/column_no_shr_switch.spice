@@ -9,7 +9,7 @@ XMSEL SFOUT SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.0 nf=1 m=1
 .ends pixel
 
 * column
-.subckt column COL NBIAS PBIAS SHR SHS CSEL HOLD VDD VSS OUTR OUTS
+.subckt column COL NBIAS PBIAS SHR SHS CSEL HOLD CB VDD VSS OUTR OUTS
 XMHOLD VDD HOLD COL VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
 XMLOAD1 COL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 XMLOAD2 COL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
@@ -33,4 +33,5 @@ XMCR OUTR CSELB FR VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 m=1
 XMCS OUTS CSELB FS VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 m=1
 XMINVP CSELB CSEL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.84 nf=1 m=1
 XMINVN CSELB CSEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 nf=1 m=1
+XMCB HR CB HS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
 .ends column
