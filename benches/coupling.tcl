@@ -13,6 +13,7 @@ set line_cap 2e-12
 set bus_cap 2e-12
 set gate_shift 0.01                     ;# V, on the reset channel's standing source gate
 set read_before_us 0.05                 ;# levels are read this long before an edge
+set close_before_us 0.02                ;# the level before the read, this long before CSEL rises
 set open_settle_us 1.0                  ;# the open step is read this long after CSEL falls
 set probe_frequency 1e4                 ;# Hz, well inside the follower's bandwidth
 set hold_resistance 1e12
@@ -36,34 +37,48 @@ set corner $env(SIGNOFF_CORNER)
 set vtxh [dict get $timing vtxh]
 
 # ROW WINDOWS
+# The column sits in bus slot 0, so it reads in the first window of each kind.
+dict set timing csel_first [lindex [dict get $timing csel] 0]
+dict set timing crowbar_read [lindex [dict get $timing crowbar_csel] 0]
 set flush_end [lindex [window flush] 1]
 set tx_start [lindex [window tx] 0]
 set shr_end [lindex [window shr] 1]
 set hold_start [lindex [window hold] 0]
 set precharge_start [lindex [window precharge] 0]
-set read_window [lindex [dict get $timing csel] 0]
-set csel_start [dict get $read_window start]
-set csel_end [expr {$csel_start + [dict get $read_window width]}]
+lassign [window csel_first] csel_start csel_end
+lassign [window crowbar] crowbar_start crowbar_end
+lassign [window crowbar_read] crowbar_csel_start crowbar_csel_end
 
 # HOLD rises and FD is parked just as the read starts, so the level before
-# the close is taken ahead of both. The open step must be read before the
-# precharge drives both hold nodes again.
-set before_us [expr {min($hold_start, $csel_start) - $read_before_us}]
+# the close is taken ahead of both. The first read follows the signal
+# sample's edge closely, so that level is read just before CSEL rises.
+# The open step must be read before the precharge drives both hold nodes
+# again.
+set before_us [expr {min($hold_start, $csel_start) - $close_before_us}]
 set read_us [expr {$csel_end - $read_before_us}]
 set after_us [expr {$csel_end + $open_settle_us}]
-set stop_us [expr {$after_us + $read_before_us}]
+set crowbar_before_us [expr {$crowbar_start - $read_before_us}]
+set crowbar_after_us [expr {$crowbar_csel_start - $close_before_us}]
+set crowbar_read_us [expr {$crowbar_csel_end - $read_before_us}]
+set stop_us [expr {max($after_us, $crowbar_read_us) + $read_before_us}]
 if {$stop_us >= $precharge_start} {
-    fail "the open step at [format %.2f $after_us] us runs into the precharge at $precharge_start us"
+    fail "the run to [format %.2f $stop_us] us runs into the precharge at $precharge_start us"
 }
-if {$before_us <= [lindex [window shs] 1]} {
+if {$before_us <= [lindex [window shs] 1] + $edge} {
     fail "the level before the read at [format %.2f $before_us] us falls inside the signal sample"
+}
+if {$crowbar_before_us <= $read_us} {
+    fail "CB closes at $crowbar_start us, before the first read at [format %.2f $read_us] us"
+}
+if {$crowbar_after_us <= $crowbar_start + $edge} {
+    fail "the crowbar read starts at $crowbar_csel_start us, too soon after CB closes to read the step between them"
 }
 
 # NETLIST COPIES
 set netlist [read_text $env(SIGNOFF_NETLIST)]
 set cells {
     pixel {copy pixel_probed nets {pd fd} ports {vddpix vss col sel rst tx}}
-    column {copy column_probed nets {hr hs fr fs} ports {col nbias pbias shr shs csel hold vdd vss outr outs}}
+    column {copy column_probed nets {hr hs fr fs} ports {col nbias pbias shr shs csel hold cb vdd vss outr outs}}
 }
 set cells [cell_copies $netlist $cells]
 
@@ -200,8 +215,13 @@ proc bias_devices {case} {
     return $lines
 }
 
-proc case_nodes {case} {
-    set nodes [dict create vddpix vddpix vss 0 sel sel rst rst tx tx shr shr shs shs csel csel hold hold vdd vdd]
+# A case that reads once has CSEL for the first read alone and CB low. One
+# with the crowbar read has CSEL for both reads, and CB either on its
+# crowbar switch or on an ideal switch beside it (short).
+proc case_nodes {case {read first}} {
+    set nodes [dict create vddpix vddpix vss 0 sel sel rst rst tx tx shr shr shs shs hold hold vdd vdd]
+    dict set nodes csel [expr {$read eq "first" ? "csel_first" : "csel"}]
+    dict set nodes cb [expr {$read eq "crowbar" ? "cb" : "cb_low"}]
     foreach net {col pd fd nbias pbias outr outs hr hs fr fs pbias_reset} {
         dict set nodes $net ${net}_$case
     }
@@ -224,13 +244,20 @@ proc write_deck {file lines control} {
 }
 
 # CASES
-# Column copy and whether the pixel is lit to full scale
+# Column copy, whether the pixel is lit to full scale, and its reads. The
+# cases that read once keep CB low and the bus idle after the first read,
+# so that the open step is still read 1 us after CSEL falls, past the
+# start of the crowbar read.
 set cases {
-    dark {column_probed 0}
-    full {column_probed 1}
-    dark_off {column_open 0}
-    full_off {column_open 1}
-    dark_shift {column_shifted 0}
+    dark {column_probed 0 first}
+    full {column_probed 1 first}
+    dark_off {column_open 0 first}
+    full_off {column_open 1 first}
+    dark_crowbar {column_probed 0 crowbar}
+    full_crowbar {column_probed 1 crowbar}
+    dark_shift {column_shifted 0 crowbar}
+    dark_short {column_probed 0 short}
+    full_short {column_probed 1 short}
 }
 
 # ROW TRANSIENT
@@ -245,12 +272,16 @@ set circuit [list \
     "vtx tx 0 [pwl [wave $vtxh [concat [window flush_tx] [window tx]]]]" \
     "vshr shr 0 [pwl [wave {{vdd}} [concat [window flush] [window shr]]]]" \
     "vshs shs 0 [pwl [wave {{vdd}} [concat [window flush] [window shs]]]]" \
-    "vcsel csel 0 [pwl [wave {{vdd}} [list $csel_start $csel_end]]]"]
+    "vcsel_first csel_first 0 [pwl [wave {{vdd}} [list $csel_start $csel_end]]]" \
+    "vcsel csel 0 [pwl [wave {{vdd}} [list $csel_start $csel_end $crowbar_csel_start $crowbar_csel_end]]]" \
+    "vcb cb 0 [pwl [wave {{vdd}} [list $crowbar_start $crowbar_end]]]" \
+    "vcb_low cb_low 0 0" \
+    ".model crowbar_short sw vt=2.5 vh=0.1 ron=1 roff=1e15"]
 set vectors {}
 set devices {}
 dict for {case setting} $cases {
-    lassign $setting copy lit
-    set nodes [case_nodes $case]
+    lassign $setting copy lit read
+    set nodes [case_nodes $case $read]
     lassign [instance xpix_$case pixel pixel_probed $nodes] line words
     lappend circuit $line "iph_$case pd_$case 0 [pwl [raised $flush_end $tx_start [expr {$lit ? $photocurrent : 0}]]]"
     lappend devices {*}[device_terminals xpix_$case [dict get $cells pixel text] pixel_probed $words]
@@ -258,6 +289,9 @@ dict for {case setting} $cases {
     lappend circuit $line {*}[bias_devices $case]
     if {$copy eq "column_shifted"} {
         lappend circuit "vshift_$case pbias_reset_$case pbias_$case $gate_shift"
+    }
+    if {$read eq "short"} {
+        lappend circuit "scb_$case hr_$case hs_$case cb 0 crowbar_short"
     }
     lappend devices {*}[device_terminals xcol_$case [read_text [file join $work $copy.spice]] $copy $words]
     foreach net {fd col hr hs fr fs outr outs} {
@@ -288,7 +322,7 @@ set level [post coupling_post.py [list level --data $row_data --node fd_dark --a
 set fd_reset [dict get $level level_v]
 set nodes [case_nodes dark]
 set circuit [list "vdd vdd 0 {vdd}" "vpix vddpix 0 {vdd}" "vsel sel 0 {vdd}" "vrst rst 0 0" "vtx tx 0 0" \
-    "vshr shr 0 0" "vshs shs 0 0" "vcsel csel 0 0" "vhold hold 0 0" \
+    "vshr shr 0 0" "vshs shs 0 0" "vcsel csel_first 0 0" "vcb cb_low 0 0" "vhold hold 0 0" \
     [lindex [instance xpix pixel pixel_probed $nodes] 0] \
     "vfd fd_dark 0 [format %.6f $fd_reset]" \
     [lindex [instance xcol column column_probed $nodes] 0] \
@@ -310,7 +344,8 @@ set held_data [simulate held.sp]
 
 # FIGURES
 set figures [dict merge $figures [post coupling_post.py [list figures --data $row_data --held $held_data \
-    --before [at $before_us] --read [at $read_us] --after [at $after_us] --shift $gate_shift \
+    --before [at $before_us] --read [at $read_us] --after [at $after_us] \
+    --crowbar-before [at $crowbar_before_us] --crowbar-after [at $crowbar_after_us] --crowbar-read [at $crowbar_read_us] --shift $gate_shift \
     --standing-area [format %.6g $standing_area] --mismatch-report $mismatch_report]]]
 
 dict for {name value} $figures {

@@ -82,6 +82,8 @@ def figures(arguments):
     held = read_row(arguments.held, HELD_NAMES)
     if not arguments.before < arguments.read < arguments.after:
         raise Unreadable("the moments must run before, read, after")
+    if not arguments.read < arguments.crowbar_before < arguments.crowbar_after < arguments.crowbar_read:
+        raise Unreadable("the crowbar moments must run after the read: before and after CB closes, then the crowbar read")
     edges = {"close": (arguments.before, arguments.read), "open": (arguments.read, arguments.after)}
     pairs = []
 
@@ -124,17 +126,46 @@ def figures(arguments):
     pairs.append(("follower_gain", gain))
     pairs.append(("coupling_gate_ratio", gate / node))
 
-    # OUTPUT AND STANDING SOURCE
-    def output(case):
-        return (table.at(f"outr_{case}", arguments.read) - table.at(f"outs_{case}", arguments.read)) * 1e3
+    # CROWBAR SWITCH
+    # Closing CB shorts the pair, so the difference of HR and HS it leaves
+    # should be nil. Its charge moves both nodes alike, which the mean of
+    # the two shows across the edge, before CSEL closes again. The crowbar
+    # read is set against the same case with an ideal short in place of the
+    # switch.
+    def difference(case, time):
+        return (table.at(f"outr_{case}", time) - table.at(f"outs_{case}", time)) * 1e3
 
-    dark = output("dark")
+    worst = {"common": 0.0, "diff": 0.0, "short": 0.0}
+    for level in LEVELS:
+        case = f"{level}_crowbar"
+        means = [(table.at(f"hr_{case}", time) + table.at(f"hs_{case}", time)) / 2
+                 for time in (arguments.crowbar_before, arguments.crowbar_after)]
+        values = {
+            "common": (means[1] - means[0]) * 1e3,
+            "diff": (table.at(f"hr_{case}", arguments.crowbar_read) - table.at(f"hs_{case}", arguments.crowbar_read)) * 1e3,
+            "short": difference(case, arguments.crowbar_read) - difference(f"{level}_short", arguments.crowbar_read),
+        }
+        for name, value in values.items():
+            pairs.append((f"crowbar_{name}_{level}_mv", value))
+            worst[name] = max(worst[name], abs(value))
+    pairs.append(("crowbar_step_common_mv", worst["common"]))
+    pairs.append(("crowbar_hold_diff_mv", worst["diff"]))
+    pairs.append(("crowbar_short_output_mv", worst["short"]))
+
+    # OUTPUT AND STANDING SOURCE
+    # The column's output is the first read less the crowbar read. The
+    # cases that read once give the first read alone.
+    def output(case):
+        return difference(case, arguments.read) - difference(case, arguments.crowbar_read)
+
+    dark = output("dark_crowbar")
     shifted = output("dark_shift") - dark
     sensitivity = abs(shifted) / (arguments.shift * 1e3)
     sigma = pfet_mismatch(arguments.mismatch_report) / math.sqrt(arguments.standing_area)
     pairs.append(("output_dark_mv", dark))
-    pairs.append(("full_scale_mv", output("full") - dark))
-    pairs.append(("standing_off_output_mv", output("dark_off") - dark))
+    pairs.append(("crowbar_read_dark_mv", difference("dark_crowbar", arguments.crowbar_read)))
+    pairs.append(("full_scale_mv", output("full_crowbar") - dark))
+    pairs.append(("standing_off_first_read_mv", difference("dark_off", arguments.read) - difference("dark", arguments.read)))
     pairs.append(("standing_shift_output_mv", shifted))
     pairs.append(("standing_sensitivity", sensitivity))
     pairs.append(("standing_area_um2", arguments.standing_area))
@@ -159,6 +190,9 @@ def main():
     run.add_argument("--before", type=finite, required=True, help="s, before HOLD and CSEL rise")
     run.add_argument("--read", type=finite, required=True, help="s, at the end of the read window")
     run.add_argument("--after", type=finite, required=True, help="s, after CSEL falls")
+    run.add_argument("--crowbar-before", type=finite, required=True, help="s, before CB closes")
+    run.add_argument("--crowbar-after", type=finite, required=True, help="s, after CB closes and before CSEL does")
+    run.add_argument("--crowbar-read", type=finite, required=True, help="s, at the end of the crowbar read window")
     run.add_argument("--shift", type=positive, required=True, help="V on the reset channel's standing source gate")
     run.add_argument("--standing-area", type=positive, required=True, help="um2 of standing source gate per channel")
     run.add_argument("--mismatch-report", required=True, help="the sizing report")

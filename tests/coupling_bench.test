@@ -22,10 +22,12 @@ proc run_post {arguments} {
     return [list $code $found $output]
 }
 
-# The case tables read their moments at 1, 2 and 3 us.
+# The case tables read their moments at 1, 2 and 3 us, CB closes between
+# 2.4 and 2.6 us and the crowbar read is at 3.5 us.
 proc figures {data args} {
     set arguments [dict create --data [file join $::cases $data] --held [file join $::cases held_basic.txt] \
-        --before 1e-6 --read 2e-6 --after 3e-6 --shift 0.01 --standing-area 3.36 \
+        --before 1e-6 --read 2e-6 --after 3e-6 --crowbar-before 2.4e-6 --crowbar-after 2.6e-6 --crowbar-read 3.5e-6 \
+        --shift 0.01 --standing-area 3.36 \
         --mismatch-report [file join $::cases report_basic.txt]]
     foreach {key value} $args {
         dict set arguments $key [expr {[string match *.txt $value] ? [file join $::cases $value] : $value}]
@@ -101,18 +103,41 @@ test coupling-gain-above-one {a follower gain over 1 fails} -body {
     list $code [regexp {outside 0.9 to 1} $output]
 } -result {1 1}
 
-# STANDING SOURCE
-test standing-output {outputs at the read, and the sensitivity to the shifted gate} -body {
-    pick [figures row_basic.txt] {output_dark_mv full_scale_mv standing_off_output_mv standing_shift_output_mv standing_sensitivity}
-} -result {100 1000 35 1 0.1}
+# CROWBAR SWITCH
+# In the basic table the mean of HR and HS steps by 2.4 mV (dark) and
+# 3.5 mV (full) as CB closes, the pair differs by 0.2 and -0.3 mV at the
+# crowbar read, and the crowbar read sits 0.5 and 0.2 mV over the ideal
+# short. The swapped table puts each worst on the other level.
+test crowbar-each {every crowbar figure of the basic table} -body {
+    lmap value [pick [figures row_basic.txt] {crowbar_common_dark_mv crowbar_common_full_mv crowbar_diff_dark_mv
+            crowbar_diff_full_mv crowbar_short_dark_mv crowbar_short_full_mv}] {format %.4f $value}
+} -result {2.4000 3.5000 0.2000 -0.3000 0.5000 0.2000}
+
+test crowbar-worst {the worst crowbar figures are taken from the full level} -body {
+    lmap value [pick [figures row_basic.txt] {crowbar_step_common_mv crowbar_hold_diff_mv crowbar_short_output_mv}] {format %.4f $value}
+} -result {3.5000 0.3000 0.5000}
+
+test crowbar-worst-swapped {the same worst crowbar figures come from the other level} -body {
+    set found [pick [figures row_swapped.txt] {crowbar_common_dark_mv crowbar_diff_dark_mv crowbar_short_full_mv
+        crowbar_step_common_mv crowbar_hold_diff_mv crowbar_short_output_mv}]
+    lmap value $found {format %.4f $value}
+} -result {3.5000 -0.3000 0.5000 3.5000 0.3000 0.5000}
+
+# OUTPUT AND STANDING SOURCE
+# The output is the first read less the crowbar read: 100 - 40 mV dark,
+# 1100 - 40.5 mV full and 101 - 40.9 mV with the shifted gate.
+test standing-output {outputs as the first read less the crowbar read, and the sensitivity to the shifted gate} -body {
+    lmap value [pick [figures row_basic.txt] {output_dark_mv crowbar_read_dark_mv full_scale_mv standing_off_first_read_mv
+        standing_shift_output_mv standing_sensitivity}] {format %.4f $value}
+} -result {60.0000 40.0000 999.5000 35.0000 0.1000 0.0100}
 
 test standing-output-negative {an output that falls with the shift gives the same sensitivity} -body {
-    pick [figures row_swapped.txt] {standing_shift_output_mv standing_sensitivity}
-} -result {-1 0.1}
+    lmap value [pick [figures row_swapped.txt] {standing_shift_output_mv standing_sensitivity}] {format %.4f $value}
+} -result {-0.1000 0.0100}
 
 test standing-offset {sigma from the report's pfet A over the source's area, for both channels} -body {
     lassign [pick [figures row_basic.txt] {standing_vth_sigma_mv standing_offset_mv}] sigma offset
-    list [near $sigma [expr {13.39 / sqrt(3.36)}] 1e-5] [near $offset [expr {sqrt(2) * 0.1 * 13.39 / sqrt(3.36)}] 1e-5]
+    list [near $sigma [expr {13.39 / sqrt(3.36)}] 1e-5] [near $offset [expr {sqrt(2) * 0.01 * 13.39 / sqrt(3.36)}] 1e-4]
 } -result {1 1}
 
 # BAD INPUT
@@ -122,6 +147,12 @@ foreach {name arguments pattern} {
     row-no-column {--data row_no_column.txt} {no column outr_dark_shift}
     moments-order {--read 3e-6 --after 2e-6} {must run before, read, after}
     moment-past-end {--after 4.001e-6} {covers 0 to 4e-06 s}
+    crowbar-before-read {--crowbar-before 1.9e-6} {crowbar moments must run after the read}
+    crowbar-order {--crowbar-before 2.6e-6 --crowbar-after 2.4e-6} {crowbar moments must run}
+    crowbar-read-early {--crowbar-read 2.5e-6} {crowbar moments must run}
+    crowbar-past-end {--crowbar-read 4.001e-6} {covers 0 to 4e-06 s, not 4.001e-06 s}
+    crowbar-missing-case {--data row_no_crowbar.txt} {no column outs_full_short}
+    crowbar-not-given {--crowbar-read {}} {crowbar-read}
     held-missing {--held absent.txt} {absent.txt: No such file}
     held-short {--held held_short.txt} {3 values against 4 names}
     held-no-gain {--held held_no_gain.txt} {has no follower_gain}

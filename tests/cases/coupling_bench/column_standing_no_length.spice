@@ -8,7 +8,7 @@ X4 sfout SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.85 pd=3.3 as=0.7 ps=3.4 w
 .ends pixel
 
 * column, extracted by Magic
-.subckt column COL NBIAS PBIAS SHR SHS CSEL HOLD VDD VSS OUTR OUTS
+.subckt column COL NBIAS PBIAS SHR SHS CSEL HOLD CB VDD VSS OUTR OUTS
 X0 hr VSS sky130_fd_pr__cap_mim_m3_1 l=5.44 w=5.44
 X1 fs PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=0.1218 pd=1.42 as=0.0609 ps=0.71 w=0.42 l=8
 X2 hs SHS COL VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
@@ -28,4 +28,5 @@ X14 VSS hs fs fs sky130_fd_pr__pfet_g5v0d10v5 ad=29 pd=200.58 as=29 ps=200.58 w=
 X15 hs VSS sky130_fd_pr__cap_mim_m3_1 l=5.44 w=5.44
 Cw6 COL hr 5.7265e-16
 Cw52 VDD hr 5.69202e-15
+X16 hr CB hs VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
 .ends column
