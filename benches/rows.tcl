@@ -10,8 +10,6 @@ source [file join $root benches common.tcl]
 # current is that charge over its own integration time.
 set full_scale_charge [expr {2.95e-9 * 4.0e-6}]
 set line_reference_current 1e-6         ;# into the NBIAS reference, about 8 uA in the load
-set buffer_reference_current 0.5e-6     ;# out of the PBIAS reference, standing current of each follower
-set bus_current 5e-6                    ;# ideal bus load on OUTR and OUTS
 set line_cap 2e-12
 set bus_cap 2e-12
 set forced_levels {0.0 0.8}             ;# line forced before the second row's SEL, V
@@ -20,10 +18,15 @@ set unselected_window_us 0.05           ;# PD of the other row is read this long
 set max_step_ns 2
 set spice_options "gmin=1e-15 reltol=1e-4"
 
-# The line load's reference finger sits at the top level, at the size
-# that the sizing code gives it.
-set load_size [dict get [source [file join $root build sizing sizes.tcl]] load]
+# The line load's reference finger and the IBUS reference sit at the top
+# level, at the sizes that the sizing code gives them. Each bus line takes
+# the current of its loads from an ideal source.
+set sizes [source [file join $root build sizing sizes.tcl]]
+set load_size [dict get $sizes load]
 set load_reference [dict create w [dict get $load_size reference_w] l [dict get $load_size l]]
+set bus_load [dict get $sizes bus_load]
+set buffer_reference_current [dict get $sizes bus_reference_current]
+set bus_current [dict get $bus_load current]
 
 require_environment {HEADER NETLIST DIR CORNER}
 set work $env(SIGNOFF_DIR)
@@ -38,8 +41,12 @@ lassign [window rst] rst_start rst_end
 lassign [window tx] tx_start tx_end
 lassign [window shr] shr_start shr_end
 lassign [window shs] shs_start shs_end
-set csel_start [dict get [lindex [dict get $timing csel] 0] start]
-set csel_end [expr {$csel_start + [dict get [lindex [dict get $timing csel] 0] width]}]
+# The column sits in bus slot 0, so it reads in the first window of each kind.
+foreach kind {csel crowbar_csel} name {first_read crowbar_read} {
+    dict set timing $name [lindex [dict get $timing $kind] 0]
+}
+lassign [window first_read] csel_start csel_end
+lassign [window crowbar_read] crowbar_csel_start crowbar_csel_end
 # A second frame flush follows the two rows, so that the first row's FD is
 # seen unselected for a whole row and through the flush edges.
 set second_flush [list [expr {2 * $row_us + 0.5}] [expr {2 * $row_us + 1.5}]]
@@ -49,7 +56,7 @@ set stop_us [expr {2 * $row_us + 2.0}]
 set netlist [read_text $env(SIGNOFF_NETLIST)]
 set cells {
     pixel {copy pixel_probed nets {pd fd} ports {vddpix vss col sel rst tx}}
-    column {copy column_probed nets {} ports {col nbias pbias shr shs csel hold vdd vss outr outs}}
+    column {copy column_probed nets {} ports {col nbias pbias shr shs csel hold cb vdd vss outr outs}}
 }
 set cells [cell_copies $netlist $cells]
 dict for {cell settings} $cells {
@@ -134,7 +141,8 @@ set lines [list "* two rows on one column, $corner" \
     "vhold hold 0 [pwl $hold_points]" \
     "vshr shr 0 [pwl [wave {{vdd}} [concat $flush_start $flush_end [sample_windows shr]]]]" \
     "vshs shs 0 [pwl [wave {{vdd}} [concat $flush_start $flush_end [sample_windows shs]]]]" \
-    "vcsel csel 0 [pwl [wave {{vdd}} [list $csel_start $csel_end [expr {$csel_start + $row_us}] [expr {$csel_end + $row_us}]]]]" \
+    "vcsel csel 0 [pwl [wave {{vdd}} [concat {*}[lmap row {0 1} {concat [row_windows first_read $row] [row_windows crowbar_read $row]}]]]]" \
+    "vcb cb 0 [pwl [wave {{vdd}} [row_windows crowbar {0 1}]]]" \
     "vforce_control force_control 0 [pwl [raised [expr {$row_us - 0.2}] [expr {$row_us + $sel_start}] 5]]"]
 foreach row {0 1} {
     lappend lines "vsel$row sel$row 0 [pwl [wave {{vdd}} [row_windows sel $row]]]" \
@@ -156,13 +164,13 @@ dict for {case setting} $cases {
         lappend vectors v(pd${row}_$case) v(fd${row}_$case)
     }
     lassign [instance xcol_$case column column_probed [dict create col col_$case nbias nbias_$case \
-        pbias pbias_$case shr shr shs shs csel csel hold hold vdd vdd vss 0 \
+        pbias pbias_$case shr shr shs shs csel csel hold hold cb cb vdd vdd vss 0 \
         outr outr_$case outs outs_$case]] line nodes
     lappend lines $line \
         "iline_reference_$case vdd nbias_$case $line_reference_current" \
         "xline_reference_$case nbias_$case nbias_$case 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=[dict get $load_reference w] l=[dict get $load_reference l]" \
         "ibuffer_reference_$case pbias_$case 0 $buffer_reference_current" \
-        "xbuffer_reference_$case pbias_$case pbias_$case vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8" \
+        "xbuffer_reference_$case pbias_$case pbias_$case vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load reference_w] l=[dict get $bus_load l]" \
         "cline_$case col_$case 0 $line_cap" \
         "ibus_r_$case vdd outr_$case $bus_current" "ibus_s_$case vdd outs_$case $bus_current" \
         "cbus_r_$case outr_$case 0 $bus_cap" "cbus_s_$case outs_$case 0 $bus_cap"
@@ -201,6 +209,7 @@ foreach row {0 1} {
     }
 }
 set read0 [expr {$csel_end - $read_before_us}]
+set crowbar0 [expr {$crowbar_csel_end - $read_before_us}]
 set listed {}
 dict for {case setting} $cases {
     lappend listed $case:[lindex $setting 0]:[lindex $setting 1]
@@ -208,6 +217,7 @@ dict for {case setting} $cases {
 set figures [post rows_post.py [list --data $data \
     --cases [join $listed ,] \
     --reads [at $read0] [at [expr {$read0 + $row_us}]] \
+    --crowbar-reads [at $crowbar0] [at [expr {$crowbar0 + $row_us}]] \
     --reset-samples [at $shr_end] [at [expr {$shr_end + $row_us}]] \
     {*}$pulses]]
 set figures [dict merge $figures [device_voltage rows rows.devices]]

@@ -22,10 +22,18 @@ def read_cases(text):
 def rows(arguments):
     table = Table(arguments.data)
     cases = read_cases(arguments.cases)
+    for row in (0, 1):
+        if not arguments.reads[row] < arguments.crowbar_reads[row]:
+            raise Unreadable(f"the crowbar read of row {row} at {arguments.crowbar_reads[row]:g} s does not follow "
+                             f"its first read at {arguments.reads[row]:g} s")
+    if not arguments.crowbar_reads[0] < arguments.reads[1]:
+        raise Unreadable("the crowbar read of row 0 does not come before the first read of row 1")
 
+    # The column's output is the first read less the crowbar read.
     def output(case, row):
-        time = arguments.reads[row]
-        return table.at(f"outr_{case}", time) - table.at(f"outs_{case}", time)
+        reads = [table.at(f"outr_{case}", time) - table.at(f"outs_{case}", time)
+                 for time in (arguments.reads[row], arguments.crowbar_reads[row])]
+        return reads[0] - reads[1]
 
     dark = output("dark_dark", 1)
     forced = [abs(output(case, 1) - dark) for case in cases if case.startswith("forced_")]
@@ -69,7 +77,8 @@ def main():
     parser = argparse.ArgumentParser(description="two rows on one column: figures of the row sequence")
     parser.add_argument("--data", required=True)
     parser.add_argument("--cases", required=True, help="NAME:BRIGHT0:BRIGHT1, comma separated")
-    parser.add_argument("--reads", type=finite, nargs=2, required=True, help="output read times of rows 0 and 1, s")
+    parser.add_argument("--reads", type=finite, nargs=2, required=True, help="first read times of rows 0 and 1, s")
+    parser.add_argument("--crowbar-reads", type=finite, nargs=2, required=True, help="crowbar read times of rows 0 and 1, s")
     parser.add_argument("--reset-samples", type=finite, nargs=2, required=True, help="ends of the reset samples, s")
     parser.add_argument("--pulse", type=finite, nargs=5, action="append", required=True,
                         help="row, the times before and after one of its VDDPIX pulses, and a quiet window before it, s")
