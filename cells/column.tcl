@@ -52,6 +52,16 @@ proc strap {x y1 y2} {
     rect metal1 [expr {$x - 0.16}] [expr {min($y1, $y2)}] [expr {$x + 0.16}] [expr {max($y1, $y2)}]
 }
 
+# Extent of one layer of a built cell, in its own um
+proc layer_box {cell layer} {
+    load $cell -silent
+    select top cell
+    select area $layer
+    set box [lmap value [select bbox] {expr {$value * 0.005}}]
+    select clear
+    return $box
+}
+
 # PRIMITIVES
 file mkdir build/mag build/gds
 cd build/mag
@@ -70,11 +80,14 @@ proc build {name type args} {
 build column_load mirror device [size load device] w [size load w] l [size load l] ratio {1 10} dummies 0 rows 5 reference external
 build column_sample mirror device [size sample device] w [size sample w] l [size sample l] ratio {1 1} dummies 0 reference external
 build column_clamp mirror device [size clamp device] w [size clamp w] l [size clamp l] ratio {1 1} dummies 0 reference external
+build column_crowbar mirror device [size crowbar device] w [size crowbar w] l [size crowbar l] ratio {1 1} dummies 0 \
+    reference external
 build column_hold caparray w [size hold w] l [size hold l] rows [size hold units] cols 2 spacing 0.84 \
     pattern [lrepeat [size hold units] RS] \
     nets {R HR S HS} bottom VSS dummy ends dummy_net VSS
-build column_buffer diffpair device [size buffer device] w [size buffer w] l [size buffer l] fingers 2 rows 2 dummies 0 source split well source
-build column_standing mirror device [size bus_load device] w [size bus_load reference_w] l [size bus_load l] \
+build column_buffer diffpair device [size buffer device] w [size buffer w] l [size buffer l] \
+    fingers [size buffer fingers] rows [size buffer rows] dummies 0 source split well source
+build column_standing mirror device [size standing device] w [size standing w] l [size standing l] \
     ratio {1 1 1} dummies 0 rows 2 reference external
 build column_select mirror device [size select device] w [size select w] l [size select l] ratio {1 1} dummies 0 reference external
 build column_inverter_p mirror device pfet_g5v0d10v5 w 0.84 l 0.5 ratio {1 1} dummies 0 reference external
@@ -92,16 +105,14 @@ set load [place column_load 0 0]
 set loadtop [lindex [dict get $load box] 3]
 
 # P-TAP RING BOUNDS
-# The ring's right side must keep 0.76 um from the buffer's n-taps
-# (diff/tap.20), which is 0.43 um from the buffer's wells, and so lies on
-# the cell edge. The left side runs under the buffer's metal 2 combs,
-# 0.5 um in from the edge. Its contacts then keep their spacing to the
-# neighbouring column's ring, and the notch that Magic leaves in the
-# merged thick-oxide area at the ring's lower left corner is 0.73 um wide
-# (hvi.2a needs 0.7).
+# The left side lies 0.5 um in from the edge, so its contacts keep their
+# spacing to the neighbouring column's ring, whose right side is on the
+# cell edge. The notch that Magic leaves in the merged thick-oxide area at
+# the ring's lower left corner is then 0.73 um wide (hvi.2a needs 0.7).
 set ringwidth 0.23
 set ringleft 0.5
 set innerleft [expr {$ringleft + $ringwidth}]
+set innerright [expr {$width - $ringwidth}]
 set ringbottom [expr {$loadtop + 0.5}]
 set innerbottom [expr {$ringbottom + $ringwidth}]
 
@@ -118,27 +129,64 @@ set samples [place column_sample [expr {$width - 2.3 - $samplewidth}] $sampley h
 # on the COL track. OUT1 is therefore the COL side and S the VDD side.
 set clamp [place column_clamp 6.0 $sampley]
 
+# CROWBAR SWITCH
+# MCB sits on the centre line above the switch row, upside down, so that
+# its drain and source buses face the capacitor array and its gate bus
+# faces the switches. HR and HS reach it from the two edges along the same
+# path, far from the switch gates.
+set crowbarwidth [lindex [dict get $surveys column_crowbar box] 2]
+set crowbary [expr {[lindex [dict get $sampler box] 3] + 0.3}]
+set crowbar [place column_crowbar [expr {$centre - $crowbarwidth / 2.0}] $crowbary v]
+
 # HOLD CAPACITORS
 # CR is the left unit column and CS the right one.
 set holdinfo [dict get $surveys column_hold]
 lassign [dict get $holdinfo box] hx1 hy1 hx2 hy2
 set holdx [expr {$centre - ($hx2 - $hx1) / 2.0}]
-set holdy [expr {[lindex [dict get $sampler box] 3] + 1.0}]
+set holdy [expr {[lindex [dict get $crowbar box] 3] + 1.0}]
 set hold [place column_hold $holdx $holdy]
 
 # BUFFER PAIR
-set buffery [expr {[lindex [dict get $hold box] 3] + 0.6}]
-set buffer [place column_buffer 0 $buffery]
-lassign [dict get $buffer box] bx1 by1 bx2 by2
+# The four buffer wells are centred on the centre line inside one n-well
+# ring on VDD, which keeps the 2 um of nwell.8 from them. The ring's bottom
+# and top sides run between the wells and the buses, so the ring costs
+# little height.
+lassign [layer_box column_buffer nwell] wellleft wellbottom wellright wellupper
+set wellspace 2.0
+set wellringwidth 0.23
+set wellreach [expr {-[lindex [meadow::guardring_outer [list kind nwell width $wellringwidth \
+    inner {0 0 5 5}]] 0]}]
+set bufferx [snap [expr {$centre - ($wellleft + $wellright) / 2.0}]]
+set buffery [snap [expr {[lindex [dict get $hold box] 3] + 0.3 + $wellreach + $wellspace - $wellbottom}]]
+set buffer [place column_buffer $bufferx $buffery]
+
+# N-WELL RING
+# The sides lie under the metal 4 VDD straps, 2.1 um in from the edges,
+# so that each takes VDD through one via stack. Its n-tap then keeps
+# 0.76 um from the p-tap ring (diff/tap.20) with room to spare.
+set wellinner [list 2.1 [snap [expr {$buffery + $wellbottom - $wellspace}]] [expr {$width - 2.1}] \
+    [snap [expr {$buffery + $wellupper + $wellspace}]]]
+lassign $wellinner innerx1 innery1 innerx2 innery2
+if {$innerx1 > $bufferx + $wellleft - $wellspace || $innerx2 < $bufferx + $wellright + $wellspace} {
+    error "column: the buffer wells span [snap [expr {$wellright - $wellleft}]] um, and with their n-well\
+        ring they need [snap [expr {$wellright - $wellleft + 2 * $wellspace + 4.2}]] um of the 20 um pitch"
+}
+set wellring [meadow::guardring kind nwell voltage 5.0 width $wellringwidth net VDD name column_well_ring \
+    inner $wellinner]
+load $wellring -silent
+save $wellring
+load column -silent
+box values 0 0 0 0
+getcell $wellring child 0 0 parent 0 0
+
+# The ring's tap ends 0.33 um inside its well (diff/tap.19).
+set welltap [expr {$wellreach - 0.33}]
 
 # P-TAP RING
-set innertop [expr {$by2 + 0.3}]
-set innerright [expr {$width - $ringwidth}]
-if {$innerright < $bx2 + 0.43} {
-    error "column: the buffer and its p-tap ring need [snap [expr {$bx2 + 0.43 + $ringwidth}]] um"
-}
+# Its top side keeps 0.76 um from the n-well ring's tap.
+set innertop [snap [expr {$innery2 + $welltap + 0.76}]]
 set ring [meadow::guardring kind ptap voltage 5.0 width $ringwidth net VSS name column_ring \
-    inner [list $innerleft [snap $innerbottom] [snap $innerright] [snap $innertop]]]
+    inner [list $innerleft [snap $innerbottom] [snap $innerright] $innertop]]
 load $ring -silent
 save $ring
 load column -silent
@@ -149,40 +197,49 @@ set ringtop [expr {$innertop + $ringwidth}]
 # INVERTER, STANDING CURRENT AND SELECT
 # The inverter sits by the ring, so MINVN reaches VSS on metal 1, and
 # MINVP lines its n-tap strap up with the left strap of the standing
-# current pair above it.
+# current pair above it. MINVP, the standing pair and the selects all sit
+# in VDD wells, which are joined, so the rows stack at bus spacing
+# instead of the 2 um that separate wells need (nwell.8).
 set rowy [expr {$ringtop + 0.6}]
-set standinginfo [dict get $surveys column_standing]
-set standingwidth [lindex [dict get $standinginfo box] 2]
+set standingwidth [lindex [dict get $surveys column_standing box] 2]
 set standingx [expr {$centre - $standingwidth / 2.0}]
 set inverterp [place column_inverter_p $standingx $rowy]
 set invertern [place column_inverter_n [expr {[lindex [dict get $inverterp box] 2] + 0.665}] $rowy]
 set rowtop [expr {max([lindex [dict get $inverterp box] 3], [lindex [dict get $invertern box] 3])}]
 
-set standing [place column_standing $standingx [expr {$rowtop + 3.1}]]
+set standing [place column_standing $standingx [expr {$rowtop + 0.3}]]
 
-# The standing current well is carried out to both cell edges, where it
-# merges with the neighbouring column's, because two 5 V wells closer
-# than 2 um are refused.
-load column_standing -silent
-select top cell
-select area nwell
-lassign [select bbox] wx1 wy1 wx2 wy2
-select clear
-load column -silent
-set wy1 [expr {$wy1 * 0.005 + [lindex [dict get $standing box] 1]}]
-set wy2 [expr {$wy2 * 0.005 + [lindex [dict get $standing box] 1]}]
-rect nwell 0 $wy1 [expr {$standingx + $wx1 * 0.005 + 0.5}] $wy2
-rect nwell [expr {$standingx + $wx2 * 0.005 - 0.5}] $wy1 $width $wy2
-
-set selectinfo [dict get $surveys column_select]
-set selectwidth [lindex [dict get $selectinfo box] 2]
-set selecty [expr {[lindex [dict get $standing box] 3] + 2.6}]
+set selectwidth [lindex [dict get $surveys column_select box] 2]
+set selecty [expr {[lindex [dict get $standing box] 3] + 0.3}]
 set selectr [place column_select 4.5 $selecty]
 set selects [place column_select [expr {$width - 4.5 - $selectwidth}] $selecty h]
 set selecttop [lindex [dict get $selectr box] 3]
 
 set barbottom [expr {$selecttop + 0.6}]
 set top [expr {$barbottom + 0.5}]
+
+# Well of a placed cell, in the column's um
+proc placed_well {cell placed} {
+    lassign [layer_box $cell nwell] x1 y1 x2 y2
+    load column -silent
+    lassign [dict get $placed origin] originx originy xdirection
+    set xs [list [expr {$originx + $xdirection * $x1}] [expr {$originx + $xdirection * $x2}]]
+    return [list [tcl::mathfunc::min {*}$xs] [expr {$originy + $y1}] [tcl::mathfunc::max {*}$xs] \
+        [expr {$originy + $y2}]]
+}
+
+# The standing current well is carried out to both cell edges, where it
+# merges with the neighbouring column's, and down to MINVP's and up to
+# both selects' wells.
+lassign [placed_well column_standing $standing] sx1 sy1 sx2 sy2
+rect nwell 0 $sy1 [expr {$sx1 + 0.5}] $sy2
+rect nwell [expr {$sx2 - 0.5}] $sy1 $width $sy2
+lassign [placed_well column_inverter_p $inverterp] px1 py1 px2 py2
+rect nwell $px1 $py2 $px2 $sy1
+foreach placed [list $selectr $selects] {
+    lassign [placed_well column_select $placed] px1 py1 px2 py2
+    rect nwell $px1 $sy2 $px2 $py1
+}
 
 # COL
 # The column line enters on metal 3 at the bottom edge.
@@ -207,46 +264,63 @@ foreach switch [list $sampler $samples $clamp] {
     strap [expr {($sx1 + $sx2) / 2.0}] $ringbottom $sy2
 }
 
+# MCB's tap ring takes two straps, one up each side, which go on to the
+# capacitor plate's tab. They keep clear of the gate contact on the centre
+# line.
 lassign [dict get $hold VSS] tx1 ty1 tx2 ty2
 set tab [expr {($ty1 + $ty2) / 2.0}]
-strap $centre $ringbottom [expr {$tab + 0.2}]
-rect metal1 [expr {$centre - 0.4}] [expr {$tab - 0.2}] [expr {$centre + 0.4}] [expr {$tab + 0.2}]
+lassign [dict get $crowbar B] cx1 cy1 cx2 cy2
+set crowbarstrap [expr {($cx1 + $cx2) / 2.0}]
+foreach x [list $crowbarstrap [expr {2 * $centre - $crowbarstrap}]] {
+    strap $x $ringbottom [expr {$tab + 0.2}]
+}
+rect metal1 [expr {$crowbarstrap - 0.16}] [expr {$tab - 0.2}] [expr {2 * $centre - $crowbarstrap + 0.16}] \
+    [expr {$tab + 0.2}]
 rect metal2 [expr {$centre - 0.4}] [expr {$tab - 0.2}] [expr {$centre + 0.4}] [expr {$tab + 0.2}]
 via1 [expr {$centre - 0.19}] $tab
 via2 [expr {$centre + 0.21}] $tab
 
+# The buffer drains leave on metal 2 over the n-well ring and drop to
+# the p-tap ring's right side.
 set drains {}
 foreach port {DA DB} {
-    lappend drains [mid [dict get $buffer $port] y]
+    lassign [dict get $buffer $port] dx1 dy1 dx2 dy2
+    rect metal2 $dx2 $dy1 [expr {$innerright - 0.1}] $dy2
+    lappend drains [expr {($dy1 + $dy2) / 2.0}]
 }
-rect metal1 [expr {$bx2 - 0.55}] [expr {[tcl::mathfunc::min {*}$drains] - 0.2}] \
+rect metal1 [expr {$innerright - 0.55}] [expr {[tcl::mathfunc::min {*}$drains] - 0.2}] \
     [expr {$innerright + $ringwidth}] [expr {[tcl::mathfunc::max {*}$drains] + 0.2}]
 foreach y $drains {
-    via1 [expr {$bx2 - 0.34}] $y
+    via1 [expr {$innerright - 0.34}] $y
 }
 
 # HOLD NODES
 # HR and HS run down to their switches on metal 2 under the capacitor
-# array, and up to the buffer gates on metal 3 over the buffer.
-foreach switch [list $sampler $samples] net {HR HS} side {left right} {
+# array, across to MCB's drain and source buses, and up to the buffer
+# gates on metal 3 over the buffer.
+foreach switch [list $sampler $samples] net {HR HS} side {left right} port {OUT1 S} {
     set source [mid [dict get $switch S] y]
     lassign [dict get $hold $net] px1 py1 px2 py2
     set bus [expr {($py1 + $py2) / 2.0}]
     lassign [dict get $switch S] sx1 sy1 sx2 sy2
+    lassign [dict get $crowbar $port] cx1 cy1 cx2 cy2
     if {$side eq "left"} {
         set x 0.75
         rect metal2 [expr {$x - 0.15}] [expr {$source - 0.15}] $sx1 [expr {$source + 0.15}]
+        rect metal2 [expr {$x - 0.15}] $cy1 $cx1 $cy2
         rect metal3 [expr {$x - 0.165}] $py1 $px1 $py2
     } else {
         set x [expr {$width - 0.75}]
         rect metal2 $sx2 [expr {$source - 0.15}] [expr {$x + 0.15}] [expr {$source + 0.15}]
+        rect metal2 $cx2 $cy1 [expr {$x + 0.15}] $cy2
         rect metal3 $px2 $py1 [expr {$x + 0.165}] $py2
     }
     rect metal2 [expr {$x - 0.15}] [expr {$source - 0.15}] [expr {$x + 0.15}] [expr {$bus + 0.25}]
     via2 $x $bus
 }
-# The GA bus starts at the well edge, so HR steps right before it rises.
-foreach net {HR HS} port {GA GB} x [list 3.2 [expr {$width - 3.2}]] {
+
+# The gate risers keep inside the GA bus, which starts at the well edge.
+foreach net {HR HS} port {GA GB} x [list 5.0 [expr {$width - 5.0}]] {
     lassign [dict get $hold $net] px1 py1 px2 py2
     set gate [mid [dict get $buffer $port] y]
     rect metal3 [expr {min($x - 0.165, $px1)}] $py1 [expr {max($x + 0.165, $px2)}] $py2
@@ -298,6 +372,15 @@ foreach x [list $strapx [expr {$width - $strapx}]] {
     stack $x $barmiddle
 }
 
+# The n-well ring meets both straps at its top corners.
+set wellringy [expr {$innery2 + $welltap - $wellringwidth / 2.0}]
+foreach x [list [expr {$innerx1 - $welltap + $wellringwidth / 2.0}] \
+        [expr {$innerx2 + $welltap - $wellringwidth / 2.0}]] {
+    rect metal1 [expr {$x - 0.2}] [expr {$wellringy - 0.2}] [expr {$x + 0.2}] [expr {$wellringy + 0.2}]
+    via1 $x $wellringy
+    stack $x $wellringy
+}
+
 # INVERTER
 lassign [dict get $invertern B] nx1 ny1 nx2 ny2
 set strapn [expr {($nx1 + $nx2) / 2.0}]
@@ -344,6 +427,7 @@ port_label SHS metal2 [dict get $samples REF] [incr index]
 port_label CSEL metal2 [list [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [expr {$gap + 0.15}] \
     [expr {$gatep + 0.15}]] [incr index]
 port_label HOLD metal2 [dict get $clamp REF] [incr index]
+port_label CB metal2 [dict get $crowbar REF] [incr index]
 port_label VDD metal1 [list 0 $barbottom 0.5 $top] [incr index]
 port_label VSS metal1 [list $ringleft $ringbottom [expr {$ringleft + $ringwidth}] \
     [expr {$ringbottom + 0.5}]] [incr index]

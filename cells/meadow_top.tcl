@@ -21,7 +21,7 @@ set inputs {
     pixel_array {build/gds/pixel_array.gds
         {VDD VDDPIX VSS SEL[0] SEL[1] SEL[2] SEL[3] RST[0] RST[1] RST[2] RST[3]
             TX[0] TX[1] TX[2] TX[3] COL[0] COL[1] COL[2] COL[3]}}
-    column {build/gds/column.gds {COL NBIAS PBIAS SHR SHS CSEL HOLD VDD VSS OUTR OUTS}}
+    column {build/gds/column.gds {COL NBIAS PBIAS SHR SHS CSEL HOLD CB VDD VSS OUTR OUTS}}
 }
 dict for {cell input} $inputs {
     lassign $input target ports
@@ -138,6 +138,21 @@ proc ring_centre {kind side} {
 }
 set opening [dict get $rings nwell outer]
 
+# The column's own p-tap ring, in the column's um
+set columnring ""
+foreach child [cellname list children column] {
+    load $child -silent
+    if {[catch {property gencell} kind] == 0 && $kind eq "guardring"} {
+        set parameters [property parameters]
+        if {[dict get $parameters kind] eq "ptap"} {
+            set columnring [meadow::guardring_inner $parameters]
+        }
+    }
+}
+if {$columnring eq ""} {
+    refuse "the column cell has no p-tap guard ring, run make build/gds/column.gds"
+}
+
 # PRIMITIVES
 proc build {name type args} {
     global surveys
@@ -154,9 +169,11 @@ build meadow_top_reference mirror device [size load device] w [size load referen
     ratio {1 1} dummies 0 reference external
 build meadow_top_resistor mirror device [size filter resistor device] w [size filter resistor w] \
     l [size filter resistor l] ratio {1 1} dummies 0 reference external
+# The filter capacitors stand side by side in one row, so that the bias
+# block ends above the lower pair's PBIAS and VDD bridges.
 build meadow_top_capacitor mirror device [size filter capacitor device] w [size filter capacitor w] \
     l [size filter capacitor l] ratio [list 1 [size filter capacitor count]] \
-    rows [size filter capacitor count] dummies 0 reference external
+    rows 1 dummies 0 reference external
 build meadow_top_bus_reference mirror device [size bus_load device] w [size bus_load reference_w] \
     l [size bus_load l] ratio {1 1} dummies 0 reference external
 build meadow_top_bus_load mirror device [size bus_load device] w [size bus_load w] l [size bus_load l] \
@@ -174,7 +191,7 @@ lassign [dict get $array box] arrayleft arraybottom arrayright arraytop
 # COLUMNS
 # Columns 0 and 2 sit below the array, mirrored top to bottom, and 1 and 3
 # above it, each with its COL in line with the array's.
-set gap 2.6
+set gap 3.2
 set height [expr {[lindex [dict get $surveys column box] 3] - [lindex [dict get $surveys column box] 1]}]
 set columncentre [mid [dict get $surveys column COL] x]
 set columns {}
@@ -215,11 +232,13 @@ set ibustrunk [expr {$vddtrunk + 1.3}]
 set right [expr {$ibustrunk + 0.8}]
 
 # SWITCH CONTROL LINES
-# The buses of SHR, SHS and HOLD lie inside the columns between other
+# The buses of SHR, SHS, HOLD and CB lie inside the columns between other
 # nets, so each leaves on metal 3 from its label at the bus end, which is
-# clear of the gate contact's via at the bus middle.
-set lines {HOLD SHR SHS}
-foreach net $lines offset {0.65 1.25 1.85} rise {0 0.65 1.3} {
+# clear of the gate contact's via at the bus middle. CB rises in the
+# channel past the NBIAS riser, which ends below the array's top edge,
+# because column 3's SHS riser comes down next to the fourth place.
+set lines {HOLD SHR SHS CB}
+foreach net $lines offset {0.65 1.25 1.85 2.45} rise {0 0.65 1.3 2.6} {
     set lower [expr {$arraybottom - $offset}]
     set upper [expr {$arraytop + $offset}]
     set x [expr {$channel + $rise}]
@@ -266,6 +285,15 @@ set reference [place meadow_top_reference $biasleft [expr {$y - [lindex [dict ge
 set y [expr {[lindex [dict get $reference box] 1] - 1.5}]
 set busreference [place meadow_top_bus_reference $biasleft \
     [expr {$y - [lindex [dict get $surveys meadow_top_bus_reference box] 3]}]]
+
+# The lower pair's PBIAS bridge and VDD bar run right to the trunks under
+# the bias block, so a taller block or a shorter column would cross them.
+set biasbottom [lindex [dict get $busreference box] 1]
+set bridge [lindex [dict get $column2 PBIAS] 3]
+if {$biasbottom < $bridge + 1.0} {
+    refuse "the bias block reaches down to [snap $biasbottom] um, over the lower PBIAS bridge at\
+        [snap $bridge] um"
+}
 
 # Each jumper from a drain to the next source overlaps its neighbours in
 # y, so the jumpers alternate between two x.
@@ -321,13 +349,14 @@ foreach y [list $nbiastop $nbiasjog [mid [dict get $caps REF] y] $source] {
 }
 
 # VSS
-# Ties cross each abutment ring to ring at two heights inside the
-# columns' p-tap rings, given in um from the column's array end.
+# Ties cross each abutment ring to ring at a third and two thirds of the
+# height of the columns' p-tap rings, counted from the column's array end.
 set vsswidth [expr {[lindex [dict get $surveys column VSS] 2] - [lindex [dict get $surveys column VSS] 0]}]
 set vsstop [expr {$arraytop - 3.1}]
 set vssbottom [lindex [dict get $reference box] 1]
 rect metal1 $vssbar $vssbottom [expr {$vssbar + 0.4}] [expr {$vsstop + 0.5}]
-set ties {100 250}
+lassign $columnring - ringbottom - ringtop
+set ties [lmap part {1 2} {snap [expr {$ringbottom + ($ringtop - $ringbottom) * $part / 3.0}]}]
 
 # Bar and pair ties
 foreach pair [list $bottom $top] {
@@ -569,7 +598,7 @@ getcell $shield child 0 0 parent 0 0
 
 # PORTS
 set order {VDD VDDPIX VSS IBIAS IBUS SEL[0] SEL[1] SEL[2] SEL[3] RST[0] RST[1] RST[2] RST[3]
-    TX[0] TX[1] TX[2] TX[3] SHR SHS HOLD CSEL[0] CSEL[1] CSEL[2] CSEL[3] OUTR_B OUTS_B OUTR_T OUTS_T}
+    TX[0] TX[1] TX[2] TX[3] SHR SHS HOLD CB CSEL[0] CSEL[1] CSEL[2] CSEL[3] OUTR_B OUTS_B OUTR_T OUTS_T}
 set layers {VDD metal1 VDDPIX metal4 VSS metal1 OUTR_B metal3 OUTS_B metal3 OUTR_T metal3 OUTS_T metal3}
 set index 0
 foreach name $order {

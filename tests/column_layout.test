@@ -6,6 +6,8 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+lappend auto_path $root
+package require meadow
 units microns
 addpath [file join $root build mag]
 set scratch /tmp/meadow-column-[pid]
@@ -136,7 +138,7 @@ test column-width {the column fits its 20 um pitch} -body {
 test column-ports {every port is labelled on metal in the schematic order} -body {
     ports_in_order build/mag/column.mag
 } -result {1 COL metal3 2 NBIAS metal2 3 PBIAS metal2 4 SHR metal2 5 SHS metal2 6 CSEL metal2\
-    7 HOLD metal2 8 VDD metal1 9 VSS metal1 10 OUTR metal3 11 OUTS metal3}
+    7 HOLD metal2 8 CB metal2 9 VDD metal1 10 VSS metal1 11 OUTR metal3 12 OUTS metal3}
 
 # A flipped cell's offset is its right edge, so the offsets of a mirror
 # image pair add up to the 20 um width, in nm.
@@ -152,15 +154,70 @@ test column-mirror-pairs {the two switches of each kind are mirror images about 
     set result
 } -result {column_sample -1 1 20000 1 column_select -1 1 20000 1}
 
+# Cell box of a built cell in um
+proc cell_box {cell} {
+    load $cell -silent
+    select top cell
+    set box [select bbox]
+    select clear
+    return $box
+}
+
+# Offsets in nm, so that the centre compares exactly
+test column-crowbar-centre {the crowbar switch is placed once, upside down, centred on the centre line} -body {
+    set found [lsearch -all -inline -index 0 [mag_uses build/mag/column.mag] column_crowbar]
+    lassign [lindex $found 0] cell xx xy x yx yy y
+    lassign [cell_box column_crowbar] x1 y1 x2 y2
+    list [llength $found] $xx $yy [expr {round(($x + ($x1 + $x2) / 2.0) * 1000)}]
+} -result {1 1 -1 10000}
+
+# The ring's parameters give its inner box, and the wells come from the
+# buffer cell at its placement.
+test column-well-ring {one n-well ring on VDD keeps 2 um from the buffer wells, which are centred} -body {
+    set uses [mag_uses build/mag/column.mag]
+    set rings [lsearch -all -inline -index 0 $uses column_well_ring]
+    lassign [lindex [lsearch -all -inline -index 0 $uses column_buffer] 0] cell xx xy bx yx yy by
+    load column_well_ring -silent
+    set parameters [property parameters]
+    lassign [lindex $rings 0] cell xx xy rx yx yy ry
+    lassign [meadow::guardring_inner $parameters] ix1 iy1 ix2 iy2
+    load column_buffer -silent
+    select top cell
+    select area nwell
+    lassign [select bbox] wx1 wy1 wx2 wy2
+    select clear
+    set wx1 [expr {$wx1 + $bx}]
+    set wx2 [expr {$wx2 + $bx}]
+    set wy1 [expr {$wy1 + $by}]
+    set wy2 [expr {$wy2 + $by}]
+    list [llength $rings] [dict get $parameters kind] [dict get $parameters net] \
+        [expr {$wx1 - ($ix1 + $rx) >= 2.0 - 1e-9}] [expr {($ix2 + $rx) - $wx2 >= 2.0 - 1e-9}] \
+        [expr {$wy1 - ($iy1 + $ry) >= 2.0 - 1e-9}] [expr {($iy2 + $ry) - $wy2 >= 2.0 - 1e-9}] \
+        [expr {round(($wx1 + $wx2) * 500)}]
+} -result {1 nwell VDD 1 1 1 1 10000}
+
 # DEVICES
 # Extraction runs before the DRC case, because Magic loses the 5 V nFETs
 # from every extraction after drc(full) has been loaded.
 
 set lines [extracted column]
 
-test column-devices {fourteen nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
+test column-devices {fifteen nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
     device_counts $lines
-} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 14 sky130_fd_pr__pfet_g5v0d10v5 9}
+} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 15 sky130_fd_pr__pfet_g5v0d10v5 9}
+
+# The switch is symmetric, so its drain and source may come either way.
+# HR and HS are named in the capacitor cell, so the cell path is dropped.
+test column-crowbar {one crowbar switch from HR to HS gated by CB} -body {
+    set found 0
+    foreach line $lines {
+        if {[regexp {^X\S* (\S+) CB (\S+) VSS sky130_fd_pr__nfet_g5v0d10v5} $line -> one two]
+                && [lsort [lmap net [list $one $two] {lindex [split $net ./] end}]] eq {HR HS}} {
+            incr found
+        }
+    }
+    set found
+} -result 1
 
 test column-load {ten load fingers from COL to VSS gated by NBIAS} -body {
     set found 0

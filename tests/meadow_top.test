@@ -72,15 +72,21 @@ proc mag_labels {file} {
 }
 
 # Runs the top cell script in a copy of the project that holds the given
-# input cells, a cell with an empty text being copied from build/mag.
-# Returns the exit code, whether a GDS was written, and the output.
-proc build_with {name cells} {
+# input cells, a cell with an empty text being copied from build/mag, and
+# the sizes with the given replacements. Returns the exit code, whether a
+# GDS was written, and the output.
+proc build_with {name cells {replacements {}}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir [file join $folder cells] [file join $folder build mag] [file join $folder build sizing]
     file copy [file join $::root cells meadow_top.tcl] [file join $::root cells helpers.tcl] [file join $folder cells]
     file copy [file join $::root meadow] $folder
-    file copy [file join $::root build sizing sizes.tcl] [file join $folder build sizing]
+    set handle [open [file join $::root build sizing sizes.tcl]]
+    set sizes [string map $replacements [read $handle]]
+    close $handle
+    set handle [open [file join $folder build sizing sizes.tcl] w]
+    puts -nonewline $handle $sizes
+    close $handle
     dict for {cell text} $cells {
         set file [file join $folder build mag $cell.mag]
         if {$text eq ""} {
@@ -113,7 +119,23 @@ test top-ports {the extracted ports follow the schematic's port order} -body {
     set schematic [subckt_ports [read_lines build/spice/meadow_top.spice] meadow_top]
     set layout [subckt_ports [extracted meadow_top] meadow_top]
     list [llength $layout] [expr {$layout eq $schematic}]
-} -result {28 1}
+} -result {29 1}
+
+test top-crowbar-pin {CB follows HOLD and lies on metal 2 at the left edge, like the other switch controls} -body {
+    load meadow_top -silent
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set found {}
+    foreach label [mag_labels build/mag/meadow_top.mag] {
+        lassign $label name layer x1 y1 x2 y2
+        if {$name in {SHR SHS HOLD CB}} {
+            lappend found $name $layer [expr {abs($x1 * 0.005 - $bx1) < 1e-6}]
+        }
+    }
+    set ports [subckt_ports [read_lines build/spice/meadow_top.spice] meadow_top]
+    list $found [lindex $ports [expr {[lsearch -exact $ports HOLD] + 1}]]
+} -result {{SHR metal2 1 SHS metal2 1 HOLD metal2 1 CB metal2 1} CB}
 
 test top-port-edges {every port label touches the edge of the cell} -body {
     load meadow_top -silent
@@ -169,6 +191,35 @@ test garbled-column {a column cell without its OUTS port stops the build} -body 
     }
     lassign [build_with garbled [dict merge $array_cells [list column $text]]] code written output
     list $code $written [string match {*column cell build/mag/column.mag has the ports*} $output]
+} -result {1 0 1}
+
+test old-column {a column cell without the CB port stops the build} -body {
+    set text {}
+    set skip 0
+    foreach line [read_lines build/mag/column.mag] {
+        if {$skip} {
+            set skip 0
+            continue
+        }
+        if {[string match "rlabel * CB" $line]} {
+            set skip 1
+            continue
+        }
+        append text $line \n
+    }
+    lassign [build_with old [dict merge $array_cells [list column $text]]] code written output
+    list $code $written \
+        [string match {*column.mag has the ports*expected "COL NBIAS PBIAS SHR SHS CSEL HOLD CB VDD VSS OUTR OUTS"*} $output]
+} -result {1 0 1}
+
+# Forty filter elements make the bias block about 70 um taller.
+test tall-bias-block {a bias block that reaches the lower PBIAS bridge stops the build} -body {
+    set cells $array_cells
+    foreach file [glob build/mag/column*.mag] {
+        dict set cells [file rootname [file tail $file]] {}
+    }
+    lassign [build_with tall $cells {{l 20 count 24} {l 20 count 40}}] code written output
+    list $code $written [regexp {bias block reaches down to -[0-9.]+ um, over the lower PBIAS bridge} $output]
 } -result {1 0 1}
 
 file delete -force $scratch
