@@ -6,12 +6,17 @@ drc off
 set settings {
     columns 4
     ring column_ring
-    pair_cells {column_sample column_clamp column_hold column_buffer}
+    pair_cells {column_sample column_clamp column_crowbar column_hold column_buffer}
     outside_cells {column_load column_standing column_select column_inverter_p column_inverter_n}
     ring_tap {mvpsubdiff mvpsubdiffcont}
     ring_contact mvpsubdiffcont
     ring_via viali
     ring_net VSS
+    well_ring column_well_ring
+    well_cells {column_buffer}
+    well_ring_tap {mvnsubdiff mvnsubdiffcont}
+    well_ring_contact mvnsubdiffcont
+    well_ring_net VDD
     array_ring pixel_array_nwell
     shield_layers {metal5 via4 rmetal5 mimcap2contact mrdlcontact}
     shield_net VSS
@@ -592,32 +597,31 @@ proc has_label {name text layers} {
 }
 
 # GUARD RING OF ONE BLOCK
-# Worked out once for each block cell, in the block's coordinates. The ring
-# is the tap of the ring cell. Its outer box bounds the tap, and the inner
-# opening is the largest piece of the outer box that the tap leaves free.
-proc ring_survey {block} {
-    global cells settings device_layers
-    set ringcell [dict get $settings ring]
-    set survey [dict create missing {} open {} uncontacted {} devices {} unlabelled 0]
+# Worked out once for each block cell and ring cell, in the block's
+# coordinates. The ring is the tap of the ring cell. Its outer box bounds
+# the tap, and the inner opening is the largest piece of the outer box that
+# the tap leaves free.
+proc ring_shape {block ringcell tap contact via net tapnames} {
+    global cells
+    set survey [dict create missing {} open {} uncontacted {} unlabelled 0]
     set ringuse [lsearch -inline -index 1 [lmap use [dict get $cells $block uses] {
         list [dict get $use id] [dict get $use cell] [dict get $use transform]
     }] $ringcell]
     lassign $ringuse - - ringtransform
 
-    set taps [flat_rects $ringcell [dict get $settings ring_tap] $ringtransform {}]
+    set taps [flat_rects $ringcell $tap $ringtransform {}]
     if {[llength $taps] == 0} {
-        dict lappend survey missing [list 3 "has no tap ([join [dict get $settings ring_tap_names] {, }])"]
+        dict lappend survey missing "has no tap ([join $tapnames {, }])"
         return $survey
     }
-    if {![has_label $ringcell [dict get $settings ring_net] {}]} {
+    if {![has_label $ringcell $net {}]} {
         dict set survey unlabelled 1
     }
 
     # CLOSED
-    set tap [region_from_rects $taps]
     set outer [bbox_of $taps]
     lassign $outer ox1 oy1 ox2 oy2
-    set free [region_combine [region_from_rects [list $outer]] $tap minus]
+    set free [region_combine [region_from_rects [list $outer]] [region_from_rects $taps] minus]
     set interior {}
     set largest 0
     foreach piece [region_pieces $free] {
@@ -628,7 +632,7 @@ proc ring_survey {block} {
         }
     }
     if {$interior eq ""} {
-        dict lappend survey missing {3 "has no inner opening"}
+        dict lappend survey missing "has no inner opening"
         return $survey
     }
     foreach side {left right bottom top} {
@@ -648,13 +652,14 @@ proc ring_survey {block} {
     }
     set inner [bbox_of $interior]
     dict set survey inner $inner
+    dict set survey interior $interior
     lassign $inner ix1 iy1 ix2 iy2
 
     # CONTACTED
     # A side counts as contacted when a tap contact under an mcon lies on
     # its straight part. The corners belong to no side.
-    set contacts [flat_rects $ringcell [dict get $settings ring_contact] $ringtransform {}]
-    set vias [flat_rects $ringcell [dict get $settings ring_via] $ringtransform {}]
+    set contacts [flat_rects $ringcell $contact $ringtransform {}]
+    set vias [flat_rects $ringcell $via $ringtransform {}]
     set stacks [region_combine [region_from_rects $contacts] [region_from_rects $vias] and]
     set bands [dict create \
         left [list $ox1 $iy1 $ix1 $iy2] right [list $ix2 $iy1 $ox2 $iy2] \
@@ -666,11 +671,29 @@ proc ring_survey {block} {
             dict lappend survey uncontacted [list $side $band]
         }
     }
+    return $survey
+}
+
+# The p-tap ring, with every device of the block inside it
+proc ring_survey {block} {
+    global cells settings device_layers
+    set ringcell [dict get $settings ring]
+    set survey [ring_shape $block $ringcell [dict get $settings ring_tap] [dict get $settings ring_contact] \
+        [dict get $settings ring_via] [dict get $settings ring_net] [dict get $settings ring_tap_names]]
+    dict set survey devices {}
+    set missing {}
+    foreach text [dict get $survey missing] {
+        lappend missing [list 3 $text]
+    }
+    dict set survey missing $missing
+    if {![dict exists $survey interior]} {
+        return $survey
+    }
 
     # DEVICES
     # The cells that sit outside the ring by design and the ring itself are
     # left out. Everything else in the block must lie in the opening.
-    set opening [region_from_rects $interior]
+    set opening [region_from_rects [dict get $survey interior]]
     set skip [concat [dict get $settings outside_cells] [list $ringcell]]
     set groups [list [list "" $block {1 0 0 0 1 0} 0]]
     foreach use [dict get $cells $block uses] {
@@ -707,6 +730,34 @@ proc ring_survey {block} {
     }
     if {$devicecount == 0} {
         dict lappend survey missing {5 "encloses no device layer"}
+    }
+    return $survey
+}
+
+# The n-well ring, with the n-well of every well cell inside it
+proc well_survey {block} {
+    global cells settings
+    set survey [ring_shape $block [dict get $settings well_ring] [dict get $settings well_ring_tap] \
+        [dict get $settings well_ring_contact] [dict get $settings ring_via] \
+        [dict get $settings well_ring_net] [dict get $settings well_ring_tap_names]]
+    dict set survey wells {}
+    dict set survey bare {}
+    dict set survey held 0
+    set nwell [layer_key nwell "the well check"]
+    foreach use [dict get $cells $block uses] {
+        if {[dict get $use cell] ni [dict get $settings well_cells]} continue
+        dict incr survey held
+        set wells [flat_rects [dict get $use cell] [list $nwell] [dict get $use transform] {}]
+        if {[llength $wells] == 0} {
+            dict lappend survey bare [dict get $use id]
+            continue
+        }
+        if {![dict exists $survey interior]} continue
+        set beyond [region_rects [region_combine [region_from_rects $wells] \
+            [region_from_rects [dict get $survey interior]] minus]]
+        if {$beyond ne ""} {
+            dict lappend survey wells [list [dict get $use id] [bbox_of $beyond]]
+        }
     }
     return $survey
 }
@@ -761,7 +812,7 @@ proc main {arguments} {
     # Layer names go through Magic's tech, and the names as given are kept
     # for the findings.
     set names [dict create]
-    foreach key {ring_tap ring_contact ring_via shield_layers} {
+    foreach key {ring_tap ring_contact ring_via well_ring_tap well_ring_contact shield_layers} {
         set given [dict get $settings $key]
         set layers [layer_keys $given "the $key setting"]
         foreach name $given layer $layers {
@@ -829,6 +880,7 @@ proc main {arguments} {
     }
 
     set surveys [dict create]
+    set wellsurveys [dict create]
     dict for {path block} $blocks {
         lassign $block cell transform rings
         if {$rings != 1} {
@@ -878,6 +930,50 @@ proc main {arguments} {
             lassign $device id layers box
             finding 5 "$id in column pair $path has [join $layers {, }] outside the inner edge of its\
                 guard ring, $inner, over [box_text [transform_rect $transform $box]]"
+        }
+
+        # RULE 7: N-WELL RING
+        set wellring [dict get $settings well_ring]
+        set count [llength [lsearch -all -exact $held $wellring]]
+        if {$count != 1} {
+            finding 7 "column pair $path holds $count n-well ring cells $wellring, expected one"
+            continue
+        }
+        if {![dict exists $wellsurveys $cell]} {
+            dict set wellsurveys $cell [well_survey $cell]
+        }
+        set survey [dict get $wellsurveys $cell]
+        foreach text [dict get $survey missing] {
+            finding 7 "the n-well ring of column pair $path $text"
+        }
+        foreach open [dict get $survey open] {
+            lassign $open side span
+            lassign [transform_rect $transform $span] x1 y1 x2 y2
+            finding 7 "the n-well ring of column pair $path is open on its [side_name $transform $side] side\
+                between ([microns $x1], [microns $y1]) and ([microns $x2], [microns $y2]) um"
+        }
+        foreach side [dict get $survey uncontacted] {
+            lassign $side name band
+            finding 7 "the n-well ring of column pair $path has no [dict get $settings well_ring_contact_names]\
+                under [dict get $settings ring_via_names] on its [side_name $transform $name] side,\
+                [box_text [transform_rect $transform $band]]"
+        }
+        if {[dict get $survey unlabelled]} {
+            finding 7 "the n-well ring of column pair $path carries no label [dict get $settings well_ring_net]"
+        }
+        if {[dict exists $survey inner]} {
+            set inner [box_text [transform_rect $transform [dict get $survey inner]]]
+        }
+        if {[dict get $survey held] == 0} {
+            finding 7 "column pair $path holds no well cell ([join [dict get $settings well_cells] {, }])"
+        }
+        foreach id [dict get $survey bare] {
+            finding 7 "$id in column pair $path has no nwell"
+        }
+        foreach well [dict get $survey wells] {
+            lassign $well id box
+            finding 7 "$id in column pair $path has nwell outside the inner edge of its n-well ring, $inner,\
+                over [box_text [transform_rect $transform $box]]"
         }
     }
 

@@ -100,7 +100,49 @@ test layout-device-step-outside {a device one grid step outside the inner edge f
 
 test layout-pair-without-ring {a column block without its ring cell fails} -body {
     small pair_without_ring
-} -result {1 {layout check: fail} {{rule 2: column pair column_open_0 (cell column_open) holds column_buffer, column_clamp, column_hold, column_sample but no guard ring cell column_ring}}}
+} -result {1 {layout check: fail} {{rule 2: column pair column_open_0 (cell column_open) holds column_buffer, column_clamp, column_crowbar, column_hold, column_sample but no guard ring cell column_ring}}}
+
+test layout-crowbar-step-outside {a crowbar switch one grid step outside the inner edge fails} -body {
+    small crowbar_step_outside
+} -result {1 {layout check: fail} {{rule 5: column_crowbar_0 in column pair column_0 has mvndiff outside the inner edge of its guard ring, (-2.77, -9.77) to (4.23, -3.77) um, over (-2.775, -6.47) to (-2.77, -5.47) um} {rule 5: column_crowbar_0 in column pair column_1 has mvndiff outside the inner edge of its guard ring, (4.23, 8.3) to (11.23, 14.3) um, over (4.225, 10) to (4.23, 11) um}}}
+
+test layout-pair-without-crowbar {a column block without its crowbar switch fails} -body {
+    small pair_without_crowbar
+} -result {1 {layout check: fail} {{rule 2: column pair column_0 lacks the cell column_crowbar} {rule 2: column pair column_1 lacks the cell column_crowbar}}}
+
+# N-WELL RING
+
+test layout-well-ring-side-removed {an n-well ring with its left side removed is open on that side} -body {
+    small well_ring_side_removed
+} -result {1 {layout check: fail} {{rule 7: the n-well ring of column pair column_0 is open on its left side between (-2.99, -9.57) and (-2.99, -6.77) um} {rule 7: the n-well ring of column pair column_1 is open on its left side between (4.01, 11.3) and (4.01, 14.1) um}}}
+
+test layout-well-ring-side-uncontacted {an n-well ring side with tap but no contacts is uncontacted} -body {
+    small well_ring_side_uncontacted
+} -result {1 {layout check: fail} {{rule 7: the n-well ring of column pair column_0 has no mvnsubdiffcont under viali on its bottom side, (-2.82, -9.74) to (4.03, -9.57) um} {rule 7: the n-well ring of column pair column_1 has no mvnsubdiffcont under viali on its top side, (4.18, 14.1) to (11.03, 14.27) um}}}
+
+test layout-well-on-edge {a buffer well on the inner edge of the n-well ring passes} -body {
+    small well_on_edge
+} -result $pass
+
+test layout-well-step-outside {a buffer well one grid step outside the n-well ring fails} -body {
+    small well_step_outside
+} -result {1 {layout check: fail} {{rule 7: column_buffer_0 in column pair column_0 has nwell outside the inner edge of its n-well ring, (-2.82, -9.57) to (4.03, -6.77) um, over (-2.825, -8.27) to (-2.82, -7.27) um} {rule 7: column_buffer_0 in column pair column_1 has nwell outside the inner edge of its n-well ring, (4.18, 11.3) to (11.03, 14.1) um, over (4.175, 11.8) to (4.18, 12.8) um}}}
+
+test layout-pair-without-well-ring {a column block without its n-well ring fails} -body {
+    small pair_without_well_ring
+} -result {1 {layout check: fail} {{rule 7: column pair column_0 holds 0 n-well ring cells column_well_ring, expected one} {rule 7: column pair column_1 holds 0 n-well ring cells column_well_ring, expected one}}}
+
+test layout-well-ring-no-tap {an n-well ring cell without tap fails and names the layers} -body {
+    small well_ring_no_tap
+} -result {1 {layout check: fail} {{rule 7: the n-well ring of column pair column_0 has no tap (mvnsubdiff, mvnsubdiffcont)} {rule 7: the n-well ring of column pair column_1 has no tap (mvnsubdiff, mvnsubdiffcont)}}}
+
+test layout-well-ring-unlabelled {an n-well ring without its VDD label fails} -body {
+    small well_ring_unlabelled
+} -result {1 {layout check: fail} {{rule 7: the n-well ring of column pair column_0 carries no label VDD} {rule 7: the n-well ring of column pair column_1 carries no label VDD}}}
+
+test layout-buffer-without-well {a buffer cell without n-well fails, since its wells cannot be checked} -body {
+    small buffer_without_well
+} -result {1 {layout check: fail} {{rule 7: column_buffer_0 in column pair column_0 has no nwell} {rule 7: column_buffer_0 in column pair column_1 has no nwell}}}
 
 test layout-shield-step-hole {a shield hole of one grid step fails} -body {
     small shield_step_hole
@@ -158,11 +200,15 @@ test layout-wrong-kit {a cell drawn for another kit fails} -body {
     list $code $last [string map [list $folder FOLDER] $findings]
 } -result {1 {layout check: fail} {{rule 1: the cell column_load in FOLDER/column_load.mag is drawn for nokit, but Magic runs sky130A}}}
 
+# The cut falls on the last line of the file, whichever line that is.
 test layout-truncated {a cell file cut short fails} -body {
     set folder [variant truncated column {apply {text {string range $text 0 [string first "use column_ring" $text]+10}}}]
-    lassign [check small_top $folder [file join $cases small.settings]] code last findings
-    list $code $last [string map [list $folder FOLDER] $findings]
-} -result {1 {layout check: fail} {{rule 1: FOLDER/column.mag line 23 is not understood: "use column_"}}}
+    set handle [open [file join $folder column.mag]]
+    set last [llength [split [read $handle] \n]]
+    close $handle
+    lassign [check small_top $folder [file join $cases small.settings]] code verdict findings
+    list $code $verdict [string map [list $folder FOLDER "line $last " "line LAST "] $findings]
+} -result {1 {layout check: fail} {{rule 1: FOLDER/column.mag line LAST is not understood: "use column_"}}}
 
 test layout-unknown-layer {a layer the kit does not know fails} -body {
     set folder [variant unknown_layer column_hold {apply {text {string map {"<< mimcap >>" "<< nokitcap >>"} $text}}}]

@@ -8,7 +8,10 @@ source [file join $root cells helpers.tcl]
 set position [lsearch -glob $argv *[file tail [info script]]]
 lassign [lrange $argv $position+1 end] case folder
 set cases {base ring_side_removed ring_side_uncontacted ring_no_tap ring_unlabelled device_on_edge
-    device_step_outside pair_without_ring shield_step_hole shield_pin_opening no_shield}
+    device_step_outside pair_without_ring shield_step_hole shield_pin_opening no_shield
+    well_ring_side_removed well_ring_side_uncontacted well_ring_no_tap well_ring_unlabelled
+    well_on_edge well_step_outside pair_without_well_ring buffer_without_well crowbar_step_outside
+    pair_without_crowbar}
 if {$case ni $cases || $folder eq ""} {
     puts stderr "draw.tcl: usage: draw.tcl CASE FOLDER, CASE one of $cases"
     exit 1
@@ -35,7 +38,19 @@ proc transistor {name diffusion gate} {
 transistor column_load mvndiff mvnmos
 transistor column_sample mvndiff mvnmos
 transistor column_clamp mvndiff mvnmos
+transistor column_crowbar mvndiff mvnmos
 transistor column_buffer mvpdiff mvpmos
+
+# The buffer's well covers the device, or reaches the n-well ring's inner
+# edge (0.45 um in the column) or one grid step past it.
+load column_buffer -silent
+switch $case {
+    well_on_edge {rect nwell -1.05 0 1.5 1}
+    well_step_outside {rect nwell -1.055 0 1.5 1}
+    buffer_without_well {}
+    default {rect nwell 0 0 1.5 1}
+}
+finish_cell column_buffer
 cellname create column_hold
 load column_hold -silent
 rect mimcap 0 0 1 1
@@ -71,13 +86,60 @@ switch $case {
 }
 finish_cell $ring
 
+# N-WELL RING
+# Drawn by hand as a 0.17 um n-tap with its contacts, inner box 0.45 4.5
+# 7.3 7.3, so that it stays inside the column's box and leaves every other
+# case as it was.
+cellname create column_well_ring
+load column_well_ring -silent
+rect mvnsubdiff 0.28 4.33 7.47 4.5
+rect mvnsubdiff 0.28 7.3 7.47 7.47
+rect mvnsubdiff 0.28 4.5 0.45 7.3
+rect mvnsubdiff 7.3 4.5 7.47 7.3
+rect locali 0.28 4.33 7.47 4.5
+rect locali 0.28 7.3 7.47 7.47
+rect locali 0.28 4.5 0.45 7.3
+rect locali 7.3 4.5 7.47 7.3
+rect metal1 0.28 4.33 7.47 4.5
+rect metal1 0.28 7.3 7.47 7.47
+rect metal1 0.28 4.5 0.45 7.3
+rect metal1 7.3 4.5 7.47 7.3
+foreach {x y} {3.8 4.33 3.8 7.3 0.28 5.8 7.3 5.8} {
+    rect mvnsubdiffcont $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect viali $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+switch $case {
+    well_ring_side_removed {
+        meadow::Box 0.28 4.5 0.45 7.3
+        erase
+    }
+    well_ring_side_uncontacted {
+        meadow::Box 0.45 7.3 7.3 7.47
+        erase mvnsubdiffcont
+        erase viali
+        paint mvnsubdiff
+        paint locali
+        paint metal1
+    }
+    well_ring_no_tap {
+        meadow::Box 0 4 8 8
+        erase mvnsubdiff
+        erase mvnsubdiffcont
+    }
+}
+if {$case ne "well_ring_unlabelled"} {
+    meadow::pin VDD metal1 0.28 4.33 0.45 4.5 1
+}
+finish_cell column_well_ring
+
 # COLUMN BLOCK
-proc column {name ring buffer} {
-    global surveys parent
+proc column {name ring wellring buffer} {
+    global surveys parent case
     set parent $name
     cellname create $name
     load $name -silent
-    foreach cell {column_load column_sample column_clamp column_hold column_buffer column_ring} {
+    foreach cell {column_load column_sample column_clamp column_crowbar column_hold column_buffer column_ring
+            column_well_ring} {
         dict set surveys $cell [survey $cell {}]
     }
     load $name -silent
@@ -85,22 +147,36 @@ proc column {name ring buffer} {
     if {$ring} {
         place column_ring 0.27 1.27
     }
+    if {$wellring} {
+        place column_well_ring 0.28 4.33
+    }
     place column_sample 1 2
     place column_clamp 3 2
+    if {$case eq "crowbar_step_outside"} {
+        place column_crowbar 0.495 3.2
+    } elseif {$case ne "pair_without_crowbar"} {
+        place column_crowbar 3 3.2
+    }
     place column_hold 5.5 2
     place column_buffer {*}$buffer
     finish_cell $name
 }
 
+# A buffer cell is placed by its lower left corner, which is its well's
+# when the well reaches further left than the device.
 set buffer {1.5 5}
 if {$case eq "device_on_edge"} {
     set buffer {0.5 5}
 } elseif {$case eq "device_step_outside"} {
     set buffer {0.495 5}
+} elseif {$case eq "well_on_edge"} {
+    set buffer {0.45 5}
+} elseif {$case eq "well_step_outside"} {
+    set buffer {0.445 5}
 }
-column column 1 $buffer
+column column 1 [expr {$case ne "pair_without_well_ring"}] $buffer
 if {$case eq "pair_without_ring"} {
-    column column_open 0 $buffer
+    column column_open 0 1 $buffer
 }
 
 # ARRAY
