@@ -1,14 +1,14 @@
 Top level
 =========
 
-The top cell ``meadow_top`` (built by ``cells/meadow_top.tcl``, schematic ``xschem/meadow_top.sch``) joins the 4x4 pixel array, four column blocks, the bias of the line and bus loads with the NBIAS filter, and a metal 5 light shield over the periphery. It is 76.68 x 907.62 um. Every device is drawn by the library's primitives, and every size comes from the sizing code's output, so the schematic and the layout type none.
+The top cell ``meadow_top`` (built by ``cells/meadow_top.tcl``, schematic ``xschem/meadow_top.sch``) joins the 4x4 pixel array, four column blocks, the bias of the line and bus loads with the NBIAS filter, and a metal 5 light shield over the periphery. It is 96.79 x 602.40 um. Every device is drawn by the library's primitives, and every size comes from the sizing code's output, so the schematic and the layout type none.
 
 Floorplan
 ---------
 
-The array sits at the origin. Columns 0 and 2 are placed below it, mirrored top to bottom so that their COL edge faces the array, and columns 1 and 3 above it, upright. Each pair abuts at the 20 um pitch, and each column is placed so that its COL port lies straight under or over the array's COL[i], 2.6 um away, joined on metal 3. The bus loads sit beyond the output end of each pair, one load for each bus line.
+The array sits at the origin. Columns 0 and 2 are placed below it, mirrored top to bottom so that their COL edge faces the array, and columns 1 and 3 above it, upright. Each pair abuts at the 20 um pitch, and each column is placed so that its COL port lies straight under or over the array's COL[i], 3.2 um away, joined on metal 3. The gap carries the four switch control lines. The bus loads sit beyond the output end of each pair, one load for each bus line.
 
-The bias block stands right of the lower pair, past a routing channel. From the top it holds the two NBIAS gate capacitors (207 um tall, beside the array and column 2), the 24 filter elements, the NBIAS reference and the IBUS reference.
+The bias block stands right of the lower pair, past a routing channel. From the top it holds the two NBIAS gate capacitors side by side (103 um tall, beside the array and column 2), the 24 filter elements, the NBIAS reference and the IBUS reference. It reaches down to -183.9 um, above the lower pair's PBIAS bridge (-195.3 to -195.0 um), its VDD bar and the bus-load gates, which all run right under it to the trunks. The script stops with a message when the block reaches within 1 um of that bridge. With the capacitors in two rows the block was 325 um tall, which crossed all three once the column had shrunk.
 
 .. list-table::
    :header-rows: 1
@@ -21,25 +21,25 @@ The bias block stands right of the lower pair, past a routing channel. From the 
      - ``meadow::mirror``, one diode-connected nfet, load reference_w/l (0.525/8 um), takes IBIAS
    * - NBIAS filter
      - MR[23:0], MC[1:0]
-     - 24 single-device mirrors, nfet 0.42/20 um with the gate at VDD, in series from IBIAS to NBIAS, and two nfet gate capacitors of 100/20 um with the channel at VSS
+     - 24 single-device mirrors, nfet 0.42/20 um with the gate at VDD, in series from IBIAS to NBIAS, and two nfet gate capacitors of 100/20 um in one row with the channel at VSS
    * - bus and standing current reference
      - MPREF
-     - one diode-connected pfet 0.42/16 um, takes IBUS
+     - one diode-connected pfet, bus_load reference_w/l (4.2/16 um), takes IBUS
    * - bus loads
      - MBUS_OUTR_B[9:0] and the three others
-     - ``meadow::mirror``, ten pfet fingers of 0.42/16 um in ten rows per bus line, gate on IBUS
+     - ``meadow::mirror``, ten pfet fingers of bus_load w/l (0.42/16 um) in ten rows per bus line, gate on IBUS
 
 Routing
 -------
 
-- SHR, SHS and HOLD leave each column on metal 3 and run along the gaps between the array and the columns on metal 2. The lower and upper lines meet on metal 3 in the routing channel, and the lower lines carry the pins to the left edge.
+- SHR, SHS, HOLD and CB leave each column on metal 3 and run along the gaps between the array and the columns on metal 2, 0.6 um apart. The lower and upper lines meet on metal 3 in the routing channel, and the lower lines carry the pins to the left edge. CB rises in the channel 2.6 um in, past the NBIAS riser, because column 3's SHS riser comes down next to the fourth place at 1.95 um.
 - NBIAS joins each abutting pair with metal 2 bridges. The lower pair's line rises in the channel and the upper pair's runs to a metal 3 riser on the capacitor gates and the last filter element.
 - IBUS is a metal 3 trunk along the right edge that joins the PBIAS bridges of both pairs, the bus-load gates at both ends and MPREF. Each bridge crosses the far column's standing-source joint (0.52 to 0.82 um into the column) on metal 3.
 - VDD is a metal 3 trunk beside it that joins both pairs' VDD bars, the filter gates and MPREF, and reaches the array's n-well ring on metal 4 over the bias block.
-- VSS joins the array's p-tap ring, the bias taps, the capacitors' channels and ring and the column rings, and ties the pairs ring to ring across each abutment.
+- VSS joins the array's p-tap ring, the bias taps, the capacitors' channels and ring and the column rings, and ties the pairs ring to ring across each abutment at a third and two thirds of the height of the column's p-tap ring, which the script reads from the ring's own parameters.
 - OUTR and OUTS of each pair run on metal 2 just beyond the column ends, and the outer columns' output risers carry the bus pins through the loads to the bottom and top edges.
 
-The script reads a few offsets from inside the column (where its NBIAS and PBIAS buses start, its VSS tie heights and its CSEL gate line), so a change to the column must be signed off again at the top level, where DRC and LVS will catch it.
+The script reads a few offsets from inside the column (where its NBIAS and PBIAS buses start and its CSEL gate line), so a change to the column must be signed off again at the top level, where DRC and LVS will catch it.
 
 Light shield
 ------------
@@ -71,13 +71,16 @@ Every port is labelled on metal at the edge of the top cell, in the schematic's 
      - line load reference, 1 uA into MNREF
    * - IBUS
      - input
-     - bus load and standing current reference, 0.5 uA out of MPREF
+     - bus load and standing current reference, 5 uA out of MPREF
    * - SEL[0..3], RST[0..3], TX[0..3]
      - input
      - row controls (TX high at VTXH)
    * - SHR, SHS, HOLD
      - input
      - sampling controls and line hold, shared by the four columns
+   * - CB
+     - input
+     - crowbar switch, 0 or 5 V, shared by the four columns
    * - CSEL[0..3]
      - input
      - column select
@@ -96,4 +99,4 @@ The LEF is written by Magic from the built layout (``cells/lef.tcl``, ``make lef
 Sign-off
 --------
 
-``signoff run signoff/meadow.toml`` on 2026-12-23 passed meadow_top in drc, lvs (248 devices and 28 ports), pex (6880 fF of wiring), lef and rebuilt. The tests of the script (``tests/meadow_top.test``) check the extracted port order against the schematic, that every port lies at the cell's edge and none on metal 5, and that a missing column cell, or one without its OUTS port, stops the build with a message naming it.
+``signoff run signoff/meadow.toml --only drc,lvs,pex,lef,rebuilt`` on 2026-12-23 with the crowbar column passed meadow_top in drc, lvs (252 devices and 29 ports), pex (4167 fF of wiring), lef (29 pins, 96.79 by 602.4 um) and rebuilt, with ``meadow_top.area_um2`` = 58306 um2. The benches were not run on this layout. The tests of the script (``tests/meadow_top.test``) check the extracted port order against the schematic, that every port lies at the cell's edge and none on metal 5, that CB follows HOLD on metal 2 at the left edge, and that a missing column cell, one without its OUTS or CB port, or a bias block that reaches the lower PBIAS bridge stops the build with a message naming it.
