@@ -94,19 +94,36 @@ proc wave {level windows} {
     return $points
 }
 
+# READ WINDOWS
+# Both buses read at once, in two slots: CSEL 0 and 1 in the first, 2 and
+# 3 in the second. The first reads (csel) and the crowbar reads
+# (crowbar_csel) take the slots in the same order. Reads move with the end
+# of the signal sample when a sample of the row is stretched.
+proc read_window {row column read stretch_us} {
+    global timing
+    if {![dict exists {first csel crowbar crowbar_csel} $read]} {
+        error "a read is first or crowbar, not \"$read\""
+    }
+    set slot [expr {$column < 2 ? 0 : 1}]
+    set window [lindex [dict get $timing [dict get {first csel crowbar crowbar_csel} $read]] $slot]
+    set shift [expr {[lindex [sequence_window $row shs $stretch_us] 1] - [lindex [window shs] 1]}]
+    set start [expr {[dict get $window start] + $shift}]
+    return [list $start [expr {$start + [dict get $window width]}]]
+}
+
 # The waves of the whole sequence as PWL points, keyed sel0..3, rst0..3,
-# tx0..3, csel0..3, shr, shs, hold and vddpix. A frame flush raises RST of
-# every row with HOLD, SHR and SHS high and no row selected, and TX for its
-# last part (flush_tx). HOLD is released in each row, sits at the clamp
+# tx0..3, csel0..3, shr, shs, cb, hold and vddpix. A frame flush raises RST
+# of every row with HOLD, SHR and SHS high and no row selected, and TX for
+# its last part (flush_tx). HOLD is released in each row, sits at the clamp
 # level through its reset sample and rises again after its signal sample
 # until the next row's release, or to the end of the run after the last
-# row. Both buses read at once: CSEL 0 and 1 in the first window, 2 and 3
-# in the second.
+# row. Every row of the sequence is read twice on each column, and CB is
+# high in its crowbar window only, so it stays low through the flushes.
 proc sequence_waves {rows frames stretch_us} {
     global timing edge
     set flush [window flush]
     set windows [dict create]
-    foreach name {shr shs rst0 rst1 rst2 rst3 tx0 tx1 tx2 tx3 sel0 sel1 sel2 sel3 csel0 csel1 csel2 csel3} {
+    foreach name {shr shs cb rst0 rst1 rst2 rst3 tx0 tx1 tx2 tx3 sel0 sel1 sel2 sel3 csel0 csel1 csel2 csel3} {
         dict set windows $name {}
     }
     set flush_tx [window flush_tx]
@@ -127,7 +144,6 @@ proc sequence_waves {rows frames stretch_us} {
     set low [dict get $timing vddpix_low]
     set hold [held [expr {[dict get [lindex $rows 0] start] + $release}] $level]
     set count [llength $rows]
-    lassign [dict get $timing csel] first second
     for {set index 0} {$index < $count} {incr index} {
         set row [lindex $rows $index]
         set number [dict get $row row]
@@ -138,11 +154,10 @@ proc sequence_waves {rows frames stretch_us} {
             dict lappend windows $name {*}[sequence_window $row $name $stretch_us] \
                 {*}[sequence_window $row precharge $stretch_us]
         }
-        foreach window [list $first $second] columns {{0 1} {2 3}} {
-            set shift [expr {[lindex [sequence_window $row shs $stretch_us] 1] - [lindex [window shs] 1]}]
-            set start [expr {[dict get $window start] + $shift}]
-            foreach column $columns {
-                dict lappend windows csel$column $start [expr {$start + [dict get $window width]}]
+        dict lappend windows cb {*}[sequence_window $row crowbar $stretch_us]
+        foreach read {first crowbar} {
+            foreach column {0 1 2 3} {
+                dict lappend windows csel$column {*}[read_window $row $column $read $stretch_us]
             }
         }
         lappend hold {*}[raised {*}[sequence_window $row clamp $stretch_us] $clamp_level]
@@ -301,6 +316,106 @@ proc net_names {body} {
     return [dict keys $nets]
 }
 
+# The schematic netlist keeps the array and the columns as subcircuits,
+# where the extracted one is flat. The copy of a cell is flattened with
+# inner nets named as the extraction names them (xcol0_hr) and devices by
+# their instance path (xarray_xr0c0_xmtx). Kit devices stay as they are,
+# and an instance of one of our own subcircuits with a parameter fails.
+proc flat_netlist {text cell} {
+    regsub -all {\n\+} $text " " joined
+    set cells {}
+    foreach line [split $joined \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            dict set cells [lindex $words 1] {}
+        }
+    }
+    if {![dict exists $cells $cell]} {
+        error "the netlist has no complete .subckt $cell"
+    }
+    foreach name [dict keys $cells] {
+        dict set cells $name [subcircuit $text $name]
+    }
+    lassign [dict get $cells $cell] ports body
+    # A flat netlist, as the extraction writes it, goes on untouched
+    set nested 0
+    foreach line $body {
+        set words [device_words $line]
+        if {[string index [lindex $words 0] 0] ne "x"} continue
+        foreach word [lrange $words 1 end] {
+            if {[dict exists $cells $word]} {
+                set nested 1
+            }
+        }
+    }
+    if {!$nested} {
+        return $text
+    }
+    set lines [list ".subckt $cell [join $ports]"]
+    lappend lines {*}[flat_body $cells $cell [dict create 0 0] "" 0] .ends
+    return [join $lines \n]
+}
+
+proc flat_body {cells cell nodes prefix depth} {
+    if {$depth > 8} {
+        error "the $cell subcircuit nests more than 8 deep"
+    }
+    lassign [dict get $cells $cell] ports body
+    set terminals {c 2 r 2 l 2 d 2 v 2 i 2 q 3 m 4}
+    set lines {}
+    foreach line $body {
+        if {[string index [string trim $line] 0] eq "."} {
+            error "the $cell holds a control line ([string trim $line]) that the bench does not flatten"
+        }
+        set words [device_words $line]
+        if {$words eq ""} continue
+        set name [lindex $words 0]
+        set letter [string index $name 0]
+        if {$letter eq "x"} {
+            set first_parameter [lsearch -glob $words *=*]
+            set count [expr {($first_parameter < 0 ? [llength $words] : $first_parameter) - 2}]
+        } elseif {[dict exists $terminals $letter]} {
+            set count [dict get $terminals $letter]
+        } else {
+            error "$name in the $cell is of a kind that the bench does not flatten"
+        }
+        set nets [lrange $words 1 $count]
+        set target [lindex $words [expr {$count + 1}]]
+        set rest [lrange $words [expr {$count + 1}] end]
+        if {$letter eq "x" && [dict exists $cells $target]} {
+            set rest [lrange $rest 1 end]
+            if {$rest ne ""} {
+                error "$name in the $cell, an instance of $target, takes a parameter ($rest) that the bench does not flatten"
+            }
+            set inner_ports [lindex [dict get $cells $target] 0]
+            if {[llength $nets] != [llength $inner_ports]} {
+                error "$name in the $cell has [llength $nets] nodes for the [llength $inner_ports] ports of $target"
+            }
+            set inner [dict create 0 0]
+            foreach port $inner_ports net $nets {
+                dict set inner $port [flat_net $nodes $prefix $net]
+            }
+            lappend lines {*}[flat_body $cells $target $inner ${prefix}${name}_ [expr {$depth + 1}]]
+            continue
+        }
+        # An element keeps its letter in front, so that ngspice reads its kind
+        set flat_name [expr {$letter eq "x" || $prefix eq "" ? "$prefix$name" : "$letter$prefix$name"}]
+        set mapped [lmap net $nets {flat_net $nodes $prefix $net}]
+        lappend lines [join [concat $flat_name $mapped $rest]]
+    }
+    return $lines
+}
+
+proc flat_net {nodes prefix net} {
+    if {[dict exists $nodes $net]} {
+        return [dict get $nodes $net]
+    }
+    if {$prefix eq ""} {
+        return $net
+    }
+    return $prefix$net
+}
+
 # The copy brings inner nets out as extra ports, so stimuli and probes stay
 # in the deck. Nets are found by their schematic names.
 proc probed_copy {text cell nets copy} {
@@ -413,7 +528,8 @@ proc photodiode_split {text spice_options} {
 # TOP CELL DRIVES
 # Sources for the top cell's inputs from the waves of sequence_waves, the
 # two bias references and a capacitor on every bus, with the deck node of
-# each port. Without selects every CSEL sits at 0 V.
+# each port. Without selects every CSEL and CB sits at 0 V, so nothing is
+# read and the hold nodes are never shorted.
 proc top_drives {waves references bus_cap {selects 1}} {
     set lines [list "vdd vdd 0 {vdd}" \
         "vpix vddpix 0 [pwl [dict get $waves vddpix]]" \
@@ -423,7 +539,11 @@ proc top_drives {waves references bus_cap {selects 1}} {
     foreach name {shr shs} {
         lappend lines "v$name $name 0 [pwl [dict get $waves $name]]"
     }
-    set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold]
+    set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold cb 0]
+    if {$selects} {
+        lappend lines "vcb cb 0 [pwl [dict get $waves cb]]"
+        dict set nodes cb cb
+    }
     for {set index 0} {$index < 4} {incr index} {
         foreach name {sel rst tx csel} {
             if {$name eq "csel" && !$selects} {
@@ -442,10 +562,11 @@ proc top_drives {waves references bus_cap {selects 1}} {
 }
 
 # FRAMES
-# A warm-up row with a flush of its own and no read comes first, because
-# the first row after the DC solution reads 2 to 3 mV under the same row a
-# frame later. Returns the sequence, the frame starts and the end of the
-# last row, in us.
+# A warm-up row with a flush of its own comes first and is not judged,
+# because the first row after the DC solution reads 2 to 3 mV under the
+# same row a frame later. It runs the whole row, CB and both reads
+# included. Returns the sequence, the frame starts and the end of the last
+# row, in us.
 proc frame_sequence {frames lead_us} {
     global timing
     set row_us [dict get $timing row_us]
@@ -461,14 +582,164 @@ proc frame_sequence {frames lead_us} {
     return [list $sequence $starts [expr {[dict get [lindex $sequence end] start] + $row_us}]]
 }
 
-# Moment of a column's read in a row of the sequence, before_us ahead of
-# the end of its CSEL window. Columns 0 and 1 are read in the first window,
-# 2 and 3 in the second.
-proc read_moment {row column before_us} {
-    global timing
-    set csel [lindex [dict get $timing csel] [expr {$column < 2 ? 0 : 1}]]
-    lassign [sequence_window $row sel 0.0] start
-    return [at [expr {$start + [dict get $csel start] + [dict get $csel width] - $before_us}]]
+# Moment of a column's first or crowbar read in a row of the sequence,
+# before_us ahead of the end of its CSEL window, in s
+proc read_moment {row column before_us {read first}} {
+    lassign [read_window $row $column $read 0.0] start stop
+    return [at [expr {$stop - $before_us}]]
+}
+
+# Both moments of a column's reads in a row, as the reads files give them
+proc read_moments {row column before_us} {
+    return [lmap read {first crowbar} {format %.7e [read_moment $row $column $before_us $read]}]
+}
+
+# Light of a row from the end of its frame's flush to its TX edge, in us
+proc exposure {row frame_start} {
+    set from [expr {$frame_start + [lindex [window flush] 1]}]
+    lassign [sequence_window $row tx 0.0] to
+    return [list $from $to]
+}
+
+# WINDOW CHECKS
+# Windows of a PWL wave where it is not at 0 V, as {start stop} from the
+# start of the rising edge to the end of the falling one. A wave that ends
+# high has no end to judge and fails.
+proc high_windows {points} {
+    set windows {}
+    set low_time ""
+    set high 0
+    foreach {time level} $points {
+        set is_high [expr {!([string is double -strict $level] && $level == 0)}]
+        if {$is_high && !$high} {
+            if {$low_time eq ""} {
+                error "the wave starts high at $time s"
+            }
+            set start $low_time
+        } elseif {!$is_high && $high} {
+            lappend windows [list $start $time]
+        }
+        if {!$is_high} {
+            set low_time $time
+        }
+        set high $is_high
+    }
+    if {$high} {
+        error "the wave ends high"
+    }
+    return $windows
+}
+
+# Time that two lists of windows in s overlap, summed over every pair.
+# Windows that only touch can differ by rounding, so an overlap under 1 fs
+# counts as none. The first reads of columns 2 and 3 end exactly where CB
+# starts to rise.
+proc overlap_time {windows others} {
+    set total 0.0
+    foreach window $windows {
+        lassign $window start stop
+        foreach other $others {
+            lassign $other from to
+            set piece [expr {min($stop, $to) - max($start, $from)}]
+            if {$piece > 1e-15} {
+                set total [expr {$total + $piece}]
+            }
+        }
+    }
+    return $total
+}
+
+# The parts of the windows outside every one of the cuts
+proc windows_outside {windows cuts} {
+    foreach cut $cuts {
+        lassign $cut from to
+        set pieces {}
+        foreach window $windows {
+            lassign $window start stop
+            if {$to <= $start || $from >= $stop} {
+                lappend pieces $window
+                continue
+            }
+            if {$from > $start} {
+                lappend pieces [list $start $from]
+            }
+            if {$to < $stop} {
+                lappend pieces [list $to $stop]
+            }
+        }
+        set windows $pieces
+    }
+    return $windows
+}
+
+# Each CB window must hold exactly one read of every column, and each
+# column must have one read outside CB for every CB window. Returns the
+# least time from CB being up to a crowbar read's start, and from the end
+# of a crowbar read to CB's falling edge, in s and rounded to 1 fs as the
+# overlaps are.
+proc crowbar_margins {cb reads edge_s} {
+    set lead ""
+    set tail ""
+    dict for {column windows} $reads {
+        set outside 0
+        foreach window $windows {
+            if {[overlap_time [list $window] $cb] == 0} {
+                incr outside
+            }
+        }
+        if {$outside != [llength $cb]} {
+            error "column $column has $outside reads outside CB for [llength $cb] CB windows"
+        }
+        foreach window $cb {
+            lassign $window up down
+            set inside {}
+            foreach read $windows {
+                if {[overlap_time [list $read] [list $window]] > 0} {
+                    lappend inside $read
+                }
+            }
+            if {[llength $inside] != 1} {
+                error "the CB window at [format %.4g [expr {$up * 1e6}]] us holds [llength $inside] reads of column $column"
+            }
+            lassign [lindex $inside 0] start stop
+            set before [expr {round(($start - $up - $edge_s) * 1e15) * 1e-15}]
+            set after [expr {round(($down - $edge_s - $stop) * 1e15) * 1e-15}]
+            if {$lead eq "" || $before < $lead} {
+                set lead $before
+            }
+            if {$tail eq "" || $after < $tail} {
+                set tail $after
+            }
+        }
+    }
+    if {$lead eq ""} {
+        error "no crowbar read to judge"
+    }
+    return [list $lead $tail]
+}
+
+# The readout bench's checks of the waves it drives, in s: the time that
+# any CSEL window overlaps SHR or SHS, the time that CB does so outside the
+# precharge windows of the sequence's rows, and the margins of the crowbar
+# reads inside CB.
+proc sequence_checks {waves rows} {
+    global edge
+    set samples [concat [high_windows [dict get $waves shr]] [high_windows [dict get $waves shs]]]
+    set overlap 0.0
+    set reads {}
+    foreach column {0 1 2 3} {
+        set windows [high_windows [dict get $waves csel$column]]
+        dict set reads $column $windows
+        set overlap [expr {$overlap + [overlap_time $windows $samples]}]
+    }
+    set precharges [lmap row $rows {
+        lassign [sequence_window $row precharge 0.0] start stop
+        list [at $start] [at [expr {$stop + $edge}]]
+    }]
+    set cb [high_windows [dict get $waves cb]]
+    lassign [crowbar_margins $cb $reads [expr {$edge * 1e-6}]] lead tail
+    return [dict create csel_overlap $overlap cb_overlap [overlap_time [windows_outside $cb $precharges] $samples] \
+        crowbar_lead $lead crowbar_tail $tail]
 }
 
 # BIAS CHAIN
@@ -512,9 +783,9 @@ proc filter_capacitor {capacitor} {
 # The top cell with the listed inner nets brought out as ports after its
 # own, which must be the ones that the top-level benches drive.
 proc top_copy {netlist probes} {
-    lassign [probed_copy $netlist meadow_top $probes meadow_top_probed] ports text
+    lassign [probed_copy [flat_netlist $netlist meadow_top] meadow_top $probes meadow_top_probed] ports text
     set expected {vdd vddpix vss ibias ibus sel[0] sel[1] sel[2] sel[3] rst[0] rst[1] rst[2] rst[3]
-        tx[0] tx[1] tx[2] tx[3] shr shs hold csel[0] csel[1] csel[2] csel[3] outr_b outs_b outr_t outs_t}
+        tx[0] tx[1] tx[2] tx[3] shr shs hold cb csel[0] csel[1] csel[2] csel[3] outr_b outs_b outr_t outs_t}
     if {[lrange $ports 0 end] ne [lrange $expected 0 end]} {
         error "the meadow_top ports are [string toupper $ports], not the [llength $expected] that the bench drives"
     }

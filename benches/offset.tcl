@@ -9,7 +9,7 @@ set columns 4
 set line_cap 2e-12
 set bus_cap 2e-12
 set frame_lead_us 2.0                   ;# from the flush to the first SEL edge
-set read_before_us 0.05                 ;# the output is read this long before CSEL falls
+set read_before_us 0.05                 ;# each read is taken this long before its CSEL falls
 set max_step_ns 50
 set spice_options "reltol=1e-4"
 
@@ -65,10 +65,11 @@ write_text [file join $work offset.sp] [join $lines \n]
 set data [simulate offset.sp]
 
 # READS
+# One line for each read: column, array row, first and crowbar moments
 set reads {}
 foreach row [lrange $sequence 1 end] {
     for {set column 0} {$column < $columns} {incr column} {
-        lappend reads "$column [dict get $row row] [format %.7e [read_moment $row $column $read_before_us]]"
+        lappend reads [list $column [dict get $row row] {*}[read_moments $row $column $read_before_us]]
     }
 }
 write_text [file join $work reads.txt] [join $reads \n]

@@ -7,11 +7,11 @@ source [file join $root benches common.tcl]
 # BENCH CONSTANTS
 set ripple_mv 50.0                      ;# default, or the first argument
 set ripple_hz 10e3
-set frames 3                            ;# 12 reads over 115 us, more than a period
+set frames 3                            ;# 12 reads over 125 us, more than a period
 set columns 4
 set line_cap 2e-12
 set bus_cap 2e-12
-set read_before_us 0.05                 ;# the output is read this long before CSEL falls
+set read_before_us 0.05                 ;# each read is taken this long before its CSEL falls
 set frame_lead_us 2.0                   ;# from a frame's flush to its first SEL edge
 set max_step_ns 5
 set spice_options "reltol=1e-4"
@@ -69,7 +69,7 @@ proc circuit {ripples} {
     foreach supply {vdd vddpix} {
         lappend lines "vripple_$supply $supply ${supply}_clean [dict get $ripples $supply]"
     }
-    foreach name {shr shs} {
+    foreach name {shr shs cb} {
         lappend lines "v$name $name 0 [pwl [dict get $waves $name]]"
     }
     for {set index 0} {$index < 4} {incr index} {
@@ -86,7 +86,7 @@ proc circuit {ripples} {
     return $lines
 }
 
-set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold]
+set nodes [dict create vdd vdd vddpix vddpix vss 0 ibias ibias ibus ibus shr shr shs shs hold hold cb cb]
 for {set index 0} {$index < 4} {incr index} {
     foreach name {sel rst tx csel} {
         dict set nodes $name\[$index\] $name$index
@@ -126,11 +126,11 @@ foreach run [concat quiet $supplies] {
 set tables [simulate_together [lmap run [concat quiet $supplies] {string cat psrr_$run.sp}]]
 
 # READS
-# One line for each read: column, array row, moment.
+# One line for each read: column, array row, first and crowbar moments.
 set reads {}
 foreach row [lrange $sequence 1 end] {
     for {set column 0} {$column < $columns} {incr column} {
-        lappend reads "$column [dict get $row row] [format %.7e [read_moment $row $column $read_before_us]]"
+        lappend reads [list $column [dict get $row row] {*}[read_moments $row $column $read_before_us]]
     }
 }
 write_text [file join $work reads.txt] [join $reads \n]

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from tables import Table, Unreadable, bus_output, positive, read_column_reads, report
+from tables import Table, Unreadable, column_output, positive, read_column_reads, report
 
 SUPPLIES = ("vdd", "vddpix")
 FLOOR = 1e-9                            # V, ten steps of wrdata's last digit at 5 V
@@ -14,14 +14,16 @@ CONDITION = 100                         # the most that the fit may amplify the 
 def ripple(table, quiet, reads, column, frequency):
     """Amplitude of the ripple in one column's dark outputs less those of the
     quiet run, fitted as a sine and cosine at the ripple frequency over a
-    level for each array row, and the largest residual of the fit, both in V."""
-    picked = [(row, time) for item_column, row, time in reads if item_column == column]
-    times = np.array([time for row, time in picked])
+    level for each array row, and the largest residual of the fit, both in V.
+    The phase is taken at the first read, which the crowbar read follows by
+    the same time in every row."""
+    picked = [(row, first, crowbar) for item_column, row, first, crowbar in reads if item_column == column]
+    times = np.array([first for row, first, crowbar in picked])
     if times.max() - times.min() < 1 / frequency:
         raise Unreadable(f"the reads of column {column} span {(times.max() - times.min()) * 1e6:.4g} us, "
                          f"less than one period of {1e6 / frequency:.4g} us")
-    rows = sorted({row for row, time in picked})
-    levels = np.array([[1.0 if row == level else 0.0 for level in rows] for row, time in picked])
+    rows = sorted({row for row, first, crowbar in picked})
+    levels = np.array([[1.0 if row == level else 0.0 for level in rows] for row, first, crowbar in picked])
     phase = 2 * math.pi * frequency * times
     design = np.column_stack([levels, np.sin(phase), np.cos(phase)])
     if len(picked) <= design.shape[1]:
@@ -32,7 +34,8 @@ def ripple(table, quiet, reads, column, frequency):
     if not condition <= CONDITION:
         raise Unreadable(f"the reads of column {column} cannot tell the ripple from the row levels: "
                          f"condition number {condition:.4g}, more than {CONDITION}")
-    outputs = np.array([bus_output(table, column, time) - bus_output(quiet, column, time) for row, time in picked])
+    outputs = np.array([column_output(table, column, first, crowbar) - column_output(quiet, column, first, crowbar)
+                        for row, first, crowbar in picked])
     solution = np.linalg.lstsq(design, outputs, rcond=None)[0]
     residual = np.abs(outputs - design @ solution).max()
     return math.hypot(solution[-2], solution[-1]), residual
@@ -40,7 +43,7 @@ def ripple(table, quiet, reads, column, frequency):
 
 def psrr(arguments):
     reads = read_column_reads(arguments.reads)
-    columns = sorted({column for column, row, time in reads})
+    columns = sorted({column for column, row, first, crowbar in reads})
     quiet = Table(arguments.quiet)
     pairs, worst, residual = [], {}, 0.0
     for supply in SUPPLIES:
@@ -64,7 +67,7 @@ def psrr(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description="differential supply rejection from dark rows under supply ripple")
-    parser.add_argument("--reads", required=True, help="one read a line: column, array row, moment")
+    parser.add_argument("--reads", required=True, help="one read a line: column, array row, first and crowbar moments")
     parser.add_argument("--amplitude", type=positive, required=True, help="ripple amplitude, V")
     parser.add_argument("--frequency", type=positive, required=True, help="ripple frequency, Hz")
     parser.add_argument("--quiet", required=True, help="wrdata table of the run without ripple")

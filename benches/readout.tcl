@@ -6,9 +6,10 @@ source [file join $root benches common.tcl]
 source [file join $root sizing sizing.tcl]
 
 # BENCH CONSTANTS
-# Full scale is the pixel bench's 2.95 nA over 4.0 us, about 73600 e-. A row
-# integrates from the end of its frame's flush to its own TX edge, so its
-# current is its share of that charge over its own integration time.
+# Full scale is the pixel bench's 2.95 nA over 4.0 us, about 73600 e-. Row r
+# integrates from the end of its frame's flush to its own TX edge, r row
+# times later than row 0's, so its current is its share of that charge
+# over its own integration time.
 set full_scale_current 2.95e-9
 set full_scale_us 4.0
 set electron 1.602176634e-19
@@ -16,7 +17,7 @@ set full_scale_charge [expr {$full_scale_current * $full_scale_us * 1e-6}]
 set columns 4
 set line_cap 2e-12
 set bus_cap 2e-12
-set read_before_us 0.05                 ;# the output is read this long before CSEL falls
+set read_before_us 0.05                 ;# each read is taken this long before its CSEL falls
 set frame_lead_us 2.0                   ;# from a frame's flush to its first SEL edge
 set max_step_ns 5
 set settled_us 0.1                      ;# after the flush, for the flushed photodiode level
@@ -70,7 +71,8 @@ proc part {name} {
     set status [catch {exec [info nameofexecutable] [file join $root benches $name.tcl] 2>@1} output]
     set env(SIGNOFF_DIR) $saved
     if {$status} {
-        fail "the $name bench failed: [lindex [split $output \n] end]"
+        set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+        fail "the $name bench failed: [lindex [concat {{no message}} $lines] end]"
     }
     set found {}
     foreach line [split $output \n] {
@@ -112,24 +114,38 @@ lassign [frame_sequence [llength $frames] $frame_lead_us] sequence frame_starts 
 set frame_length [expr {4 * $row_us + $frame_lead_us}]
 set waves [sequence_waves $sequence [concat 0.0 $frame_starts] 0.0]
 
-proc row_window {frame row name} {
+proc sequence_row {frame row} {
     global sequence
-    return [sequence_window [lindex $sequence [expr {1 + 4 * $frame + $row}]] $name 0.0]
+    return [lindex $sequence [expr {1 + 4 * $frame + $row}]]
+}
+
+proc row_window {frame row name} {
+    return [sequence_window [sequence_row $frame $row] $name 0.0]
+}
+
+# SEQUENCE CHECKS
+# On the waves that the bench drives, before the run
+if {[catch {sequence_checks $waves $sequence} checks]} {
+    fail "sequence check: $checks"
+}
+set sequence_figures {}
+dict for {name value} $checks {
+    lappend sequence_figures ${name}_us [format %.6g [expr {$value * 1e6}]]
 }
 
 # Light of one pixel through the run: in each frame from the end of its
-# flush to the pixel's TX edge, or to the end of the frame when it is
+# flush to the pixel's TX edge, or to the next frame's flush when it is
 # overexposed, at its share of full scale over that integration time.
 proc light {column row} {
-    global frames frame_starts flush_end full_scale_charge overexposed frame_length
+    global frames frame_starts full_scale_charge overexposed frame_length flush_start
     set points {}
     for {set frame 0} {$frame < [llength $frames]} {incr frame} {
         set fraction [lindex $frames $frame $column $row]
         if {$fraction == 0} continue
-        set from [expr {[lindex $frame_starts $frame] + $flush_end}]
-        lassign [row_window $frame $row tx] tx_start
+        set frame_start [lindex $frame_starts $frame]
+        lassign [exposure [sequence_row $frame $row] $frame_start] from tx_start
         set current [expr {$fraction * $full_scale_charge / (($tx_start - $from) * 1e-6)}]
-        set to [expr {[list $frame $row $column] in $overexposed ? [lindex $frame_starts $frame] + $frame_length - 2.0 : $tx_start}]
+        set to [expr {[list $frame $row $column] in $overexposed ? $frame_start + $frame_length + $flush_start : $tx_start}]
         lappend points {*}[raised $from $to $current]
     }
     return $points
@@ -183,19 +199,19 @@ foreach name {pd_flushed fd_reset} {
 }
 
 # READS
-# One line for each read: column, role, fraction of full scale, moment, and
-# for a lit read the moment of the same pixel's dark read. Columns 0 and 1
-# are read in the first select window, 2 and 3 in the second.
+# One line for each read: column, role, fraction of full scale, the moments
+# of its first and crowbar reads, and for a lit read the two moments of the
+# same pixel's dark read.
 set reads {}
-proc read_time {frame row column} {
-    global read_before_us sequence
-    return [read_moment [lindex $sequence [expr {1 + 4 * $frame + $row}]] $column $read_before_us]
+proc read_times {frame row column} {
+    global read_before_us
+    return [read_moments [sequence_row $frame $row] $column $read_before_us]
 }
 proc add_read {column role frame row {lit 0}} {
     global reads frames dark_frame
-    set read [list $column $role [lindex $frames $frame $column $row] [read_time $frame $row $column]]
+    set read [list $column $role [lindex $frames $frame $column $row] {*}[read_times $frame $row $column]]
     if {$lit} {
-        lappend read [read_time $dark_frame $row $column]
+        lappend read {*}[read_times $dark_frame $row $column]
     }
     lappend reads $read
 }
@@ -239,25 +255,6 @@ foreach column_index {1 3} {
 }
 write_text [file join $work reads.txt] [join $reads \n]
 
-# Overlap of the select windows with the samples that the bench drove
-set overlap 0.0
-set csel_windows {}
-foreach index {0 2} {
-    set points [lrange [dict get $waves csel$index] 2 end]
-    foreach {t1 v1 t2 v2 t3 v3 t4 v4} $points {
-        lappend csel_windows [list $t1 $t4]
-    }
-}
-foreach name {shr shs} {
-    set points [lrange [dict get $waves $name] 2 end]
-    foreach {t1 v1 t2 v2 t3 v3 t4 v4} $points {
-        foreach window $csel_windows {
-            lassign $window c1 c4
-            set overlap [expr {$overlap + max(0.0, min($t4, $c4) - max($t1, $c1))}]
-        }
-    }
-}
-
 set arguments [list --data $data --reads [file join $work reads.txt] \
     --electrons [format %.6g [expr {$full_scale_charge / $electron}]] \
     --chain-noise [dict get $column read_noise_uv] --pd-noise-e [dict get $pixel pd_noise_e] \
@@ -277,7 +274,7 @@ lassign $bound bound_db bound_side bound_charge
 puts "pixel bound set by [expr {$bound_side eq "fd" ? "FD" : "the photodiode"}]: [format %.0f $bound_charge] e- over [format %.1f [dict get $pixel pd_noise_e]] e-"
 lappend pairs pixel_bound_db [format %.6g $bound_db] \
     photodiode_flushed_v [dict get $levels pd_flushed] fd_reset_v [dict get $levels fd_reset] \
-    csel_overlap_us [format %.6g [expr {$overlap * 1e6}]] \
+    {*}$sequence_figures \
     photodiode_split_error_pct [format %.6g $split_error] \
     column_chain_noise_uv [dict get $column read_noise_uv] \
     {*}[dict get $voltage]

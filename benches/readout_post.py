@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from tables import Table, Unreadable, bus_output, positive, read_fields, report
+from tables import Table, Unreadable, bus_output, positive, read_fields, read_moments, report
 
 ROLES = ("sweep", "first_row", "later_row", "lag_before", "lag_bright", "lag_after", "over", "over_reference",
          "after_bright", "after_dark", "compare", "beside_bright", "beside_dark")
@@ -13,28 +13,36 @@ GAIN_RULE = 0.9
 
 
 def read_reads(path):
-    """Lines of COLUMN ROLE FRACTION TIME, and DARK_TIME for a lit role."""
+    """Lines of COLUMN ROLE FRACTION FIRST CROWBAR, and DARK_FIRST DARK_CROWBAR
+    for a lit role."""
     reads = []
     for number, fields in enumerate(read_fields(path), 1):
-        if len(fields) not in (4, 5) or fields[1] not in ROLES:
-            raise Unreadable(f"{path} line {number} is not COLUMN ROLE FRACTION TIME [DARK_TIME]")
-        if (len(fields) == 5) != (fields[1] in LIT):
-            raise Unreadable(f"{path} line {number}: a {fields[1]} read {'needs' if fields[1] in LIT else 'takes no'} dark time")
+        if len(fields) not in (5, 7) or fields[1] not in ROLES:
+            raise Unreadable(f"{path} line {number} is not COLUMN ROLE FRACTION FIRST CROWBAR [DARK_FIRST DARK_CROWBAR]")
+        if (len(fields) == 7) != (fields[1] in LIT):
+            raise Unreadable(f"{path} line {number}: a {fields[1]} read {'needs' if fields[1] in LIT else 'takes no'} dark read")
         try:
-            reads.append((int(fields[0]), fields[1], float(fields[2]), [float(field) for field in fields[3:]]))
+            column, fraction = int(fields[0]), float(fields[2])
         except ValueError:
             raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
+        moments = [read_moments(path, number, fields[index:index + 2]) for index in range(3, len(fields), 2)]
+        reads.append((column, fields[1], fraction, moments))
     return reads
 
 
 def read_outputs(table, reads):
-    """Each read as COLUMN ROLE FRACTION OUTPUT, a lit one less its dark read."""
+    """Each read as COLUMN ROLE FRACTION OUTPUT FIRST: the output is the
+    first read less the crowbar read, and FIRST the first read alone. A lit
+    read is taken less its dark read in both."""
     found = []
-    for column, role, fraction, times in reads:
-        value = bus_output(table, column, times[0])
-        if len(times) == 2:
-            value -= bus_output(table, column, times[1])
-        found.append((column, role, fraction, value))
+    for column, role, fraction, moments in reads:
+        buses = [(bus_output(table, column, first), bus_output(table, column, crowbar)) for first, crowbar in moments]
+        output = buses[0][0] - buses[0][1]
+        alone = buses[0][0]
+        if len(buses) == 2:
+            output -= buses[1][0] - buses[1][1]
+            alone -= buses[1][0]
+        found.append((column, role, fraction, output, alone))
     return found
 
 
@@ -57,13 +65,13 @@ def linear_span(electrons, outputs):
 
 def readout(arguments):
     reads = read_outputs(Table(arguments.data), read_reads(arguments.reads))
-    columns = sorted({column for column, role, fraction, value in reads if role == "sweep"})
+    columns = sorted({column for column, role, fraction, value, alone in reads if role == "sweep"})
     if not columns:
         raise Unreadable(f"{arguments.reads} holds no sweep read")
     pairs, rest = [], {}
     for column in columns:
         points = sorted((fraction, value)
-                        for item_column, role, fraction, value in reads if item_column == column and role == "sweep")
+                        for item_column, role, fraction, value, alone in reads if item_column == column and role == "sweep")
         if len(points) < 8:
             raise Unreadable(f"column {column} has {len(points)} sweep points, not at least 8")
         electrons = np.array([fraction for fraction, value in points]) * arguments.electrons
@@ -84,13 +92,13 @@ def readout(arguments):
                             ("cg_check_ratio", cg / expected), ("swing_check_ratio", swing / arguments.column_span)):
             rest.setdefault(name, []).append(value)
 
-    def role(name):
+    def role(name, first_alone=False):
         found = {}
-        for column, item, fraction, value in reads:
+        for column, item, fraction, value, alone in reads:
             if item == name:
                 if column in found:
                     raise Unreadable(f"column {column} has two {name} reads")
-                found[column] = value
+                found[column] = alone if first_alone else value
         return found
 
     firsts, laters = role("first_row"), role("later_row")
@@ -109,7 +117,7 @@ def readout(arguments):
         rest.setdefault("image_lag_pct", []).append(abs(after[column] - before[column]) / signal * 100)
 
     references = role("over_reference")
-    for column, item, fraction, value in reads:
+    for column, item, fraction, value, alone in reads:
         if item == "over":
             if column not in references:
                 raise Unreadable(f"column {column} has an overexposed read but no full-scale reference")
@@ -120,6 +128,8 @@ def readout(arguments):
         raise Unreadable(f"the compare role holds {len(compares)} columns, not two")
     first, second = sorted(compares)
     rest["column31_mv"] = [abs(compares[second] - compares[first]) * 1e3]
+    compares_first = role("compare", first_alone=True)
+    rest["column31_first_mv"] = [abs(compares_first[second] - compares_first[first]) * 1e3]
 
     # The compare pair is read one row later with both rows dark, so the
     # difference of the two columns' own reads cancels.
@@ -138,6 +148,9 @@ def readout(arguments):
         raise Unreadable("every column read beside bright columns needs its read beside dark ones")
     for column in sorted(bright_beside):
         rest.setdefault("crosstalk_mv", []).append(abs(bright_beside[column] - dark_beside[column]) * 1e3)
+    bright_first, dark_first = role("beside_bright", first_alone=True), role("beside_dark", first_alone=True)
+    for column in sorted(bright_first):
+        rest.setdefault("crosstalk_first_mv", []).append(abs(bright_first[column] - dark_first[column]) * 1e3)
 
     for name, values in rest.items():
         pairs.extend((name, value) for value in values)
@@ -147,7 +160,8 @@ def readout(arguments):
 def main():
     parser = argparse.ArgumentParser(description="swing, nonlinearity, noise and checks of the readout")
     parser.add_argument("--data", required=True)
-    parser.add_argument("--reads", required=True, help="one read a line: column, role, fraction, moment and, for a lit read, its dark read's moment")
+    parser.add_argument("--reads", required=True,
+                        help="one read a line: column, role, fraction, first and crowbar moments and, for a lit read, those of its dark read")
     parser.add_argument("--electrons", type=positive, required=True, help="electrons at full scale")
     parser.add_argument("--chain-noise", type=positive, required=True, help="column chain read noise, uV rms")
     parser.add_argument("--pd-noise-e", type=positive, required=True, help="photodiode reset noise, electrons rms")

@@ -81,24 +81,37 @@ def read_fields(path):
         raise Unreadable(f"{path}: {error.strerror}") from None
 
 
+def read_moments(path, number, fields):
+    """The moments of a first read and of its crowbar read, which must come later."""
+    try:
+        first, crowbar = float(fields[0]), float(fields[1])
+    except ValueError:
+        raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
+    if not (math.isfinite(first) and first >= 0):
+        raise Unreadable(f"{path} line {number} reads at {fields[0]} s")
+    if not crowbar > first:
+        raise Unreadable(f"{path} line {number} has its crowbar read at {fields[1]} s, "
+                         f"not after its first read at {fields[0]} s")
+    return first, crowbar
+
+
 def read_column_reads(path):
-    """Lines of COLUMN ROW TIME, ROW being the array row, each a pixel of the
-    4x4 array read at a moment of its own."""
+    """Lines of COLUMN ROW FIRST CROWBAR, ROW being the array row, each a
+    pixel of the 4x4 array read at moments of its own."""
     reads = []
     for number, fields in enumerate(read_fields(path), 1):
-        if len(fields) != 3:
-            raise Unreadable(f"{path} line {number} is not COLUMN ROW TIME")
+        if len(fields) != 4:
+            raise Unreadable(f"{path} line {number} is not COLUMN ROW FIRST CROWBAR")
         try:
-            column, row, time = int(fields[0]), int(fields[1]), float(fields[2])
+            column, row = int(fields[0]), int(fields[1])
         except ValueError:
             raise Unreadable(f"{path} line {number} holds a field that is not a number") from None
+        first, crowbar = read_moments(path, number, fields[2:])
         if not (0 <= column < COLUMNS and 0 <= row < ROWS):
             raise Unreadable(f"{path} line {number} names column {column}, row {row}")
-        if not (math.isfinite(time) and time >= 0):
-            raise Unreadable(f"{path} line {number} reads at {fields[2]} s")
-        if (column, row, time) in reads:
-            raise Unreadable(f"{path} line {number} repeats the read of column {column}, row {row} at {time * 1e6:.4g} us")
-        reads.append((column, row, time))
+        if any((column, row, first) == read[:3] for read in reads):
+            raise Unreadable(f"{path} line {number} repeats the read of column {column}, row {row} at {first * 1e6:.4g} us")
+        reads.append((column, row, first, crowbar))
     if not reads:
         raise Unreadable(f"{path} lists no read")
     return reads
@@ -108,6 +121,12 @@ def bus_output(table, column, time):
     """OUTR less OUTS of the bus that the column drives, columns 0 and 2 on the bottom one."""
     bus = "b" if column % 2 == 0 else "t"
     return table.at(f"outr_{bus}", time) - table.at(f"outs_{bus}", time)
+
+
+def column_output(table, column, first, crowbar):
+    """The column's output: the bus at its first read less the bus at its
+    crowbar read, which carries the buffer pair's and the bus loads' offsets."""
+    return bus_output(table, column, first) - bus_output(table, column, crowbar)
 
 
 def positive(text):

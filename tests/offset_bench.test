@@ -44,6 +44,7 @@ proc edited {name pattern replacement} {
 set names {dark_offset_bottom_mv dark_offset_top_mv dark_offset_01_mv dark_offset_23_mv pixel_pedestal_mv}
 
 # FIGURES
+# Every pixel's first read sits its dark output above its crowbar read.
 # Column means 111.5, 112, 109.5 and 112.5 mV: bottom (111.5 - 109.5) / sqrt 2,
 # top -0.5 / sqrt 2, columns 0 and 1 -0.5 / sqrt 2, columns 2 and 3 -3 / sqrt 2,
 # and the pedestal (110 - 111) / sqrt 2 from column 0.
@@ -56,6 +57,35 @@ test offset-order {with columns 0 and 2, 1 and 3 swapped the bus offsets change 
     lassign [case swapped] code pairs
     list $code [rounded $pairs $names]
 } -result {0 {-1.4142 0.3536 -2.1213 -0.3536 0.7071}}
+
+# Crowbar means 5, -2, 1 and 3 mV, first read means 116.5, 110, 110.5 and
+# 115.5 mV
+test offset-crowbar-alone {the crowbar read alone gives the pairs of the crowbar means} -body {
+    lassign [case basic] code pairs
+    list $code [rounded $pairs {dark_offset_bottom_crowbar_mv dark_offset_top_crowbar_mv
+        dark_offset_01_crowbar_mv dark_offset_23_crowbar_mv}]
+} -result {0 {2.8284 -3.5355 4.9497 -1.4142}}
+
+test offset-first-alone {the first read alone gives the pairs of the first read means} -body {
+    lassign [case basic] code pairs
+    list $code [rounded $pairs {dark_offset_bottom_first_mv dark_offset_top_first_mv
+        dark_offset_01_first_mv dark_offset_23_first_mv}]
+} -result {0 {4.2426 -3.8891 4.5962 -3.5355}}
+
+test offset-subtraction {each output pair is its first read pair less its crowbar read pair} -body {
+    lassign [case basic] code pairs
+    lmap name {bottom top 01 23} {
+        expr {abs([dict get $pairs dark_offset_${name}_first_mv] - [dict get $pairs dark_offset_${name}_crowbar_mv]
+            - [dict get $pairs dark_offset_${name}_mv]) < 1e-4}
+    }
+} -result {1 1 1 1}
+
+test offset-order-alone {with the columns swapped the first and crowbar pairs change sign and trade places too} -body {
+    lassign [case swapped] code pairs
+    list $code [rounded $pairs {dark_offset_bottom_first_mv dark_offset_top_first_mv dark_offset_01_first_mv
+        dark_offset_23_first_mv dark_offset_bottom_crowbar_mv dark_offset_top_crowbar_mv dark_offset_01_crowbar_mv
+        dark_offset_23_crowbar_mv}]
+} -result {0 {-4.2426 3.8891 -3.5355 4.5962 -2.8284 3.5355 -1.4142 4.9497}}
 
 test offset-means {the dark output of each column is its mean over four rows} -body {
     lassign [case basic] code pairs
@@ -71,9 +101,13 @@ test offset-means {the dark output of each column is its mean over four rows} -b
 # BAD INPUT
 foreach {name file pattern replacement message} {
     single-read basic_reads.txt {^(?!0 0 ).*$} {} {holds 1 reads, not one for each of the 16 pixels}
-    twice basic_reads.txt {^1 0 (\S+)$} {0 0 \1} {reads column 0, row 0 twice}
-    outside basic_reads.txt {^3 3 (\S+)$} {4 3 \1} {names column 4, row 3}
-    garbled-read basic_reads.txt {^2 2 \S+$} {2 2 1.0e-0x} {not a number}
+    twice basic_reads.txt {^1 0 (\S+ \S+)$} {0 0 \1} {reads column 0, row 0 twice}
+    outside basic_reads.txt {^3 3 (\S+ \S+)$} {4 3 \1} {names column 4, row 3}
+    garbled-read basic_reads.txt {^2 2 \S+ (\S+)$} {2 2 1.0e-0x \1} {not a number}
+    no-crowbar basic_reads.txt {^(2 2 \S+) \S+$} {\1} {line 11 is not COLUMN ROW FIRST CROWBAR}
+    crowbar-first basic_reads.txt {^2 2 (\S+) (\S+)$} {2 2 \2 \1} {line 11 has its crowbar read at 2.100000e-05 s, not after its first read at 2.200000e-05 s}
+    crowbar-same basic_reads.txt {^2 2 (\S+) (\S+)$} {2 2 \1 \1} {line 11 has its crowbar read at 2.100000e-05 s, not after}
+    crowbar-outside basic_reads.txt {^(2 2 \S+) \S+$} {\1 1.0e-03} {covers 0 to}
     garbled-data basic.txt {^3.000000000000e-06 .*$} {3.000000000000e-06 3.0 3,1 3.0 3.0} {holds a field that is not a number}
     single-sample basic.txt {^[1-9]\.\d+e-0\d .*$} {} {fewer than two time points}
 } {

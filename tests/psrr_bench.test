@@ -48,7 +48,8 @@ proc failure {reads quiet vdd vddpix message} {
 }
 
 # KNOWN RIPPLE
-# 2 mV and 0.5 mV under 50 mV: 20 log10 25 = 27.9588 and 20 log10 100 = 40 dB
+# Every first read sits its output above a crowbar read of its column's own
+# level. 2 mV and 0.5 mV under 50 mV: 20 log10 25 = 27.9588 and 20 log10 100 = 40 dB
 test psrr-amplitudes {each column's fitted ripple is the sine written into its run} -body {
     lassign [psrr reads.txt quiet.txt ripple_2mv.txt ripple_500uv.txt] code pairs
     list $code [rounded $pairs {vdd_output_uv vddpix_output_uv}]
@@ -57,6 +58,13 @@ test psrr-amplitudes {each column's fitted ripple is the sine written into its r
 test psrr-values {each supply's rejection is 20 log10 of the ripple over its output} -body {
     figures ripple_2mv.txt ripple_500uv.txt
 } -result {0 {27.9588 40.0000 27.9588}}
+
+# The crowbar reads carry 1 mV of ripple and the first reads 3 mV, so the
+# output has 2 mV: a sum of the two reads would give 4 mV.
+test psrr-crowbar-ripple {the crowbar read's ripple is taken off the first read's} -body {
+    lassign [psrr reads.txt quiet.txt crowbar_ripple.txt ripple_500uv.txt] code pairs
+    list $code [rounded $pairs {vdd_output_uv psrr_vdd_db}]
+} -result {0 {2000.0000 2000.0000 2000.0000 2000.0000 27.9588}}
 
 # WORST PICKS
 test psrr-worse-vddpix {with the runs swapped VDDPIX is the worse supply and gives psrr_db} -body {
@@ -114,12 +122,15 @@ foreach {name reads vdd message} {
     missing-table reads.txt absent.txt {absent.txt: No such file or directory}
     missing-reads absent_reads.txt ripple_2mv.txt {absent_reads.txt: No such file or directory}
     garbled-read garbled_reads.txt ripple_2mv.txt {line 6 holds a field that is not a number}
-    two-fields two_field_reads.txt ripple_2mv.txt {line 6 is not COLUMN ROW TIME}
+    two-fields two_field_reads.txt ripple_2mv.txt {line 6 is not COLUMN ROW FIRST CROWBAR}
+    no-crowbar no_crowbar_reads.txt ripple_2mv.txt {line 6 is not COLUMN ROW FIRST CROWBAR}
+    crowbar-first crowbar_first_reads.txt ripple_2mv.txt {line 6 has its crowbar read at 3.3700000e-05 s, not after its first read at 3.5400000e-05 s}
+    crowbar-same crowbar_same_reads.txt ripple_2mv.txt {line 6 has its crowbar read at 3.3700000e-05 s, not after}
     empty-reads empty_reads.txt ripple_2mv.txt {lists no read}
     outside-column outside_column_reads.txt ripple_2mv.txt {line 6 names column 4, row 1}
     outside-row outside_row_reads.txt ripple_2mv.txt {line 6 names column 1, row 4}
-    negative-time negative_time_reads.txt ripple_2mv.txt {line 6 reads at -3.2050000e-05 s}
-    duplicate-read duplicate_reads.txt ripple_2mv.txt {line 7 repeats the read of column 1, row 1 at 32.05 us}
+    negative-time negative_time_reads.txt ripple_2mv.txt {line 6 reads at -3.3700000e-05 s}
+    duplicate-read duplicate_reads.txt ripple_2mv.txt {line 7 repeats the read of column 1, row 1 at 33.7 us}
     no-ripple reads.txt quiet.txt {the vdd run shows no ripple at all}
     no-ripple-rows reads.txt row_offsets_flat.txt {the vdd run shows no ripple at all}
     missing-vector reads.txt no_outs_t.txt {has no column outs_t}

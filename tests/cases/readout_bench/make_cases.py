@@ -35,8 +35,16 @@ def bowed(percent):
 LIT = ("sweep", "first_row", "later_row", "over", "over_reference")
 DARK = 0.05     # output of every dark read that a lit read is taken against
 
+# The crowbar read of each column, and what a dark read's crowbar read and
+# a read beside bright columns add to it. Every first read sits its output
+# above its own crowbar read, so the output is the first read less the
+# crowbar read, and the first read alone differs from it.
+CROWBAR = [0.020, -0.010, 0.012, -0.004]
+DARK_CROWBAR = 0.003
+BESIDE_CROWBAR = {1: 0.001, 3: -0.0005}
 
-def write(name, columns, cases):
+
+def write(name, columns, cases, crowbars=CROWBAR, beside=BESIDE_CROWBAR):
     """columns: four sweeps of eight outputs. cases: (column, role, fraction, output).
     A lit read sits DARK above its output, with its own dark read at DARK."""
     reads = []
@@ -44,7 +52,7 @@ def write(name, columns, cases):
         for fraction, value in zip(FRACTIONS, values):
             reads.append((column, "sweep", fraction, value))
     reads.extend(cases)
-    slots = len(reads) + sum(role in LIT for column, role, fraction, value in reads)
+    slots = 2 * len(reads) + 2 * sum(role in LIT for column, role, fraction, value in reads)
     times = np.arange(slots + 2) * 1e-6
     table = np.zeros((len(times), 5))
     table[:, 0] = times
@@ -53,15 +61,16 @@ def write(name, columns, cases):
     slot = 1
     for column, role, fraction, value in reads:
         bus = 1 if column % 2 == 0 else 3
-        line = f"{column} {role} {fraction} {times[slot]:.6e}"
+        crowbar = crowbars[column] + (beside.get(column, 0.0) if role == "beside_bright" else 0.0)
+        pairs = [(crowbar + value + (DARK if role in LIT else 0.0), crowbar)]
         if role in LIT:
-            table[slot, bus] = 3.0 + DARK + value
-            table[slot + 1, bus] = 3.0 + DARK
-            line += f" {times[slot + 1]:.6e}"
+            pairs.append((crowbars[column] + DARK_CROWBAR + DARK, crowbars[column] + DARK_CROWBAR))
+        line = f"{column} {role} {fraction}"
+        for first, crowbar in pairs:
+            table[slot, bus] = 3.0 + first
+            table[slot + 1, bus] = 3.0 + crowbar
+            line += f" {times[slot]:.6e} {times[slot + 1]:.6e}"
             slot += 2
-        else:
-            table[slot, bus] = 3.0 + value
-            slot += 1
         lines.append(line)
     with open(f"{name}.txt", "w") as handle:
         handle.write(" time v(outr_b) v(outs_b) v(outr_t) v(outs_t)\n")
@@ -90,7 +99,8 @@ write("basic", columns, cases)
 # The same with the columns in the opposite order: 0 and 3, 1 and 2 swapped
 swap = {0: 3, 1: 2, 2: 1, 3: 0}
 write("swapped", [columns[3], columns[2], columns[1], columns[0]],
-      [(swap[column], role, fraction, value) for column, role, fraction, value in cases])
+      [(swap[column], role, fraction, value) for column, role, fraction, value in cases],
+      [CROWBAR[swap[column]] for column in range(4)], {swap[column]: value for column, value in BESIDE_CROWBAR.items()})
 
 # Dark read above the first lit point: the first step already fails the gain rule
 write("dark_high", [[0.3] + straight[1:]] + columns[1:], cases)
