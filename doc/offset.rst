@@ -76,7 +76,11 @@ The estimate is a check in the sizing code against the specification's 1 mV, bet
 Offset bench
 ------------
 
-The offset bench (``benches/offset.tcl``) runs a warm-up row and then one dark frame on the extracted meadow_top with both buses and 2 pF on each column line and bus line, at 40 fixed seeds at each corner. Each column's dark output is its mean over its four rows. The bench prints the difference of two columns over the square root of 2 for each bus and for columns 0 and 1 and 2 and 3, and the pixel pedestal as the difference of two pixels of column 0 over the square root of 2. Sign-off takes the sigma over the 40 samples. A sample takes 5.3 to 5.4 s on two cores (3 min 33 s to 3 min 36 s for 40 in ``signoff sim`` runs of each corner on 2026-12-23), against the plan's 8 s.
+The offset bench (``benches/offset.tcl``) runs a warm-up row and then one dark frame on the extracted meadow_top with both buses and 2 pF on each column line and bus line, at 40 fixed seeds at each corner. Each pixel's dark output is its first read less its crowbar read, and each column's dark output is its mean over its four rows. The bench prints the difference of two columns over the square root of 2 for each bus and for columns 0 and 1 and 2 and 3, and the pixel pedestal as the difference of two pixels of column 0 over the square root of 2. Sign-off takes the sigma over the 40 samples. A sample took 5.3 to 5.4 s on two cores before the crowbar read (3 min 33 s to 3 min 36 s for 40 in ``signoff sim`` runs of each corner on 2026-12-23), against the plan's 8 s.
+
+The crowbar read shorts HR and HS, so it carries the buffer pair's and the bus loads' offsets and the subtraction takes them off. The bench prints each of the four pair figures twice more, from the first read alone (``dark_offset_bottom_first_mv`` and so on) and from the crowbar read alone (``dark_offset_bottom_crowbar_mv``), and the output pair is exactly the first less the crowbar one. The crowbar read does not see what differs between the two channels at the samples: the standing sources' part frozen on the hold nodes, the switch charge, the hold capacitors and the pixel pedestal, so we expect those to remain.
+
+A schematic run at tt with 40 seeds (``signoff sim signoff/meadow.toml offset --corner tt --schematic --samples 40``, 2026-12-23) gave output sigmas of 0.17, 0.26, 0.24 and 0.24 mV for the bottom, top, 01 and 23 pairs, against 2.60 to 2.93 mV from the first read alone and 2.55 to 2.92 mV from the crowbar read alone. The pedestal sigma was 0.45 mV. The extracted figures wait for the layout with CB.
 
 .. list-table:: Dark offset sigma over 40 seeds, sign-off run of 2026-12-23, limit 1 mV
    :header-rows: 1
@@ -106,7 +110,7 @@ The offset bench (``benches/offset.tcl``) runs a warm-up row and then one dark f
      - 0.886 mV
      - 0.256 mV
 
-With the 0.42/8 um sources and loads, the same bench at tt gave 1.26, 1.28, 1.63 and 1.47 mV and a pedestal of 0.36 mV (run of 2026-12-23, before the change). All four rows now meet 1 mV at every corner. The sigma of 40 samples has a relative standard error of about 11 %, and ss_hot is within 8 % of the limit between neighbours.
+The figures above predate the crowbar read (one read a column, 2 x 100/5 um buffer). With the 0.42/8 um sources and loads, the same bench at tt gave 1.26, 1.28, 1.63 and 1.47 mV and a pedestal of 0.36 mV (run of 2026-12-23, before the change). All four rows now meet 1 mV at every corner. The sigma of 40 samples has a relative standard error of about 11 %, and ss_hot is within 8 % of the limit between neighbours.
 
 The sizing code's estimate, with half the measured pedestal added as power, gives 0.78 mV on one bus and 0.89 mV between neighbours at tt, against 0.68 to 0.76 mV and 0.88 to 0.90 mV from the bench. Before the change it gave 1.14 and 1.45 mV against 1.26 to 1.28 and 1.47 to 1.63 mV. It agrees within 16 % in every case, which is our comparison of the offset figures with a second method. Its standing sensitivity is 7 to 12 % under the coupling bench's.
 
@@ -115,13 +119,13 @@ Without mismatch, the bench reads systematic offsets that the sigma rows do not 
 Supply rejection
 ----------------
 
-The PSRR bench (``benches/psrr.tcl``) reads three dark frames on the extracted top with a 50 mV sine at 10 kHz in series with VDD, then with VDDPIX, and once without ripple. The row drives, HOLD and the bias currents stay clean. Each column's reads, less those of the quiet run, are fitted with a level for each array row and a sine and cosine at 10 kHz, and the rejection is the ripple amplitude over the largest fitted amplitude.
+The PSRR bench (``benches/psrr.tcl``) reads three dark frames on the extracted top with a 50 mV sine at 10 kHz in series with VDD, then with VDDPIX, and once without ripple. The row drives, CB, HOLD and the bias currents stay clean. Each column's outputs (first read less crowbar read), less those of the quiet run, are fitted with a level for each array row and a sine and cosine at 10 kHz, and the rejection is the ripple amplitude over the largest fitted amplitude. The sine's phase is taken at the first read, which the crowbar read follows by the same 1.7 us in every row, so the amplitude does not depend on that choice.
 
 The post-processing script (``benches/psrr_post.py``) fails without a figure when a read names a column or row outside the 4x4 array, a negative moment or one read twice, when a column's reads span less than one ripple period, and when the fit's condition number exceeds 100, so that reads which keep the ripple's phase nearly fixed within each row fail instead of giving an amplitude swamped by the tables' rounding. The bench's reads give a condition number of 1.67. ``tests/psrr_bench.test`` holds a case at 111.4 that fails and one at 92.8 that passes.
 
 The first run found VDD's rejection at 8.9 dB at tt. The NBIAS filter capacitors were pfet gates with their channels at VDD, so above the filter's pole NBIAS carried VDD's ripple, and the line loads turned it into 18 mV at the output. The capacitors are now nfet gates of the same size with their channels at VSS (11.4 pF, the filter's pole unchanged), and the array's n-well ring, which took VDD through the capacitors' ring, reaches the VDD trunk on metal 4.
 
-.. list-table:: Supply rejection at 10 kHz, sign-off run of 2026-12-23, stretch goal 40 dB
+.. list-table:: Supply rejection at 10 kHz, sign-off run of 2026-12-23 before the crowbar read, stretch goal 40 dB
    :header-rows: 1
 
    * - Corner

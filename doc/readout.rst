@@ -1,7 +1,9 @@
 Readout bench
 =============
 
-The readout bench (``benches/readout.tcl``) runs the full row sequence on the extracted top cell with all four columns and both buses, 2 pF on each column line and 2 pF on each bus line. Its copy of the netlist brings every photodiode net out by its schematic name (``xarray_xRcC_pd``) and adds one PWL current source to each. A missing net stops the bench. Each source is on from the end of its frame's flush to the pixel's TX edge, at its fraction of full scale (73600 e-, the pixel testbench's 2.95 nA over 4 us) over that integration time. An overexposed pixel keeps its light to the end of the frame.
+The readout bench (``benches/readout.tcl``) runs the full row sequence on the extracted top cell with all four columns and both buses, 2 pF on each column line and 2 pF on each bus line. Its copy of the netlist brings every photodiode net out by its schematic name (``xarray_xRcC_pd``) and adds one PWL current source to each. A missing net stops the bench. Each source is on from the end of its frame's flush to the pixel's TX edge, at its fraction of full scale (73600 e-, the pixel testbench's 2.95 nA over 4 us) over that integration time. An overexposed pixel keeps its light until the next frame's flush.
+
+The schematic netlist keeps the array and the columns as subcircuits. The top-level benches flatten it first, naming inner nets as the extraction does (``xcol0_hr``) and devices by their instance path (``xarray_xr0c0_xmtx``), so the same bench runs under ``signoff sim --schematic``.
 
 The run starts with one dark row that has its own flush and is not read, because the first row after the DC solution reads 2 to 3 mV under the same row a frame later. Four frames follow.
 
@@ -29,7 +31,9 @@ The run starts with one dark row that has its own flush and is not read, because
      - 0, 1.0, 0, 0 (column 1) and 0, 0, 0, 100 (column 3)
      - cases
 
-Each read is OUTR minus OUTS of its bus 0.05 us before its CSEL window closes. A lit read is taken against the same pixel's read in frame 0. Row r integrates r row times longer than row 0, so its dark signal is larger, about 15 mV of FD a row at ss 85 C, and without the dark frame that shows as scatter across the sweep.
+Every column is read twice in each row. The first read follows the signal sample, and the crowbar read follows with CB high, so that HR and HS are shorted and the read carries only the buffer pair's and the bus loads' offsets. Both reads take the same slot order: columns 0 and 1 in the first CSEL window of each pair, columns 2 and 3 in the second. A read is OUTR minus OUTS of the column's bus 0.05 us before its CSEL window closes, and the column's output is its first read less its crowbar read. The bench writes both moments of every read, and a read that the run does not cover stops the post-processing.
+
+A lit read is taken against the same pixel's output in frame 0. Row r integrates from the end of its frame's flush for 4.2 us plus r row times (11 us), so its dark signal is larger (about 15 mV of FD a row at ss 85 C with 10 us rows), and without the dark frame that shows as scatter across the sweep.
 
 The kit's photodiode model stops ngspice at 0.1 V of forward bias through its sidewall term, which an overexposed pixel reaches (design review G2). In the bench's copy each photodiode keeps its area in the kit's model and its sidewall becomes a linear capacitor of the sidewall's value at the flushed level. A small AC run at 1.0 V and 1.8 V gives that value and the split's error at the full-scale level, 0.002 % at every corner.
 
@@ -57,13 +61,32 @@ The cases are:
 - the dark outputs of columns 3 and 1, which share a bus and are read in the second and first CSEL windows;
 - a dark column beside three bright ones, at full scale and overexposed, against the dark frame;
 - 3, 10 and 100 times full scale against the same column's full-scale read;
-- any overlap of a CSEL window with SHR or SHS in the bench's own waves;
 - the highest voltage across any 5 V device over the whole run from the first flush, overexposure included.
+
+Columns 3 and 1 and the crosstalk are also printed from the first read alone (``column31_first_mv``, ``crosstalk_first_mv``), so that the part which the crowbar read takes off can be shown.
+
+The bench checks its own waves before the run. Every figure of this table is zero or positive when the sequence is right.
+
+.. list-table:: Sequence checks of the readout bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``csel_overlap_us``
+     - time that any of the four CSEL windows overlaps SHR or SHS
+   * - ``cb_overlap_us``
+     - time that CB overlaps SHR or SHS outside the precharge windows
+   * - ``crowbar_lead_us``
+     - least time from the end of CB's rising edge to the start of a crowbar read
+   * - ``crowbar_tail_us``
+     - least time from the end of a crowbar read to the start of CB's falling edge
+
+The bench also fails when a CB window does not hold exactly one read of each column, or when a column has a read inside CB that should be outside it. With the present timing CB is up 0.03 us before the first crowbar read and falls 0.59 us after the second ends, and the first reads of columns 2 and 3 end exactly where CB starts to rise. CB stays high into the precharge, which is allowed, because its turn-off charge lands on the held line.
 
 Results
 -------
 
-From ``signoff run signoff/meadow.toml`` on 2026-12-23 (worst column, or the range over the columns). The run after the offset sizing (offset note) moved the swing, nonlinearity and chain noise in the last digits shown, and the table gives its chain noise.
+The table below predates the crowbar read (one read a column in 10 us rows, 2 x 100/5 um buffer). From ``signoff run signoff/meadow.toml`` on 2026-12-23 (worst column, or the range over the columns). The run after the offset sizing (offset note) moved the swing, nonlinearity and chain noise in the last digits shown, and the table gives its chain noise.
 
 .. list-table::
    :header-rows: 1
