@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 69 s on two cores (under ``taskset``) on 2026-12-23, with one ngspice run at a time.
+The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, then the bus and buffer noise decks of all corners side by side, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 69 s on two cores (under ``taskset``) on 2026-12-23, with one ngspice run at a time.
 
 The pixel device sizes are read from the pixel schematic, and VTXH, the HOLD level and the row windows from the row timing (``sizing/timing.tcl``), so none is typed twice. Every figure below comes from the run of ``make sizing`` on this branch on 2026-12-23, unless another run is named.
 
@@ -38,9 +38,18 @@ Assumptions
    * - barrier margin
      - 0.2 V
      - design review, R1
-   * - buffer pair offset budget
-     - 0.6 mV
-     - meadow-column architecture, Budgets
+   * - bus settling
+     - 0.1 mV within each read window less 0.05 us
+     - the benches read 0.05 us before CSEL falls
+   * - bus lines on one PBIAS
+     - 4
+     - the top level
+   * - buffer gain flatness
+     - least over greatest incremental gain at least 0.97 over the hold range
+     - chosen here, to keep the buffer's curvature small beside the transfer's
+   * - buffer noise share
+     - least gate area within 2 % of the quietest candidate
+     - chosen here
    * - column select on-resistance
      - at most 1 kohm at a 2.1 V bus
      - 2 ns on the 2 pF bus, and 10 mV of drop at 10 uA
@@ -141,39 +150,35 @@ The first run of this code had VTXH at 2.7 V, which missed the 0.2 V margin at s
      - 13.39 mV um
      - 0.67 mV um
 
-With A = 13.39 mV um the buffer pair needs 996 um2 per device for 0.6 mV, which rounds up to two fingers of 100/5 um (1000 um2, 0.599 mV). The library's diffpair_buffer case (two fingers of 80/5 um, 800 um2) gives 0.669 mV, so it does not meet the computed need. The kit declares threshold mismatch coefficients of 8.2 mV um for the nfet and 12.0 mV um for the pfet, and our one-seed figures lie 1.7 and 2.1 standard errors above them. With the declared 12.0 mV um the 800 um2 case would meet the budget exactly.
+The kit declares threshold mismatch coefficients of 8.2 mV um for the nfet and 12.0 mV um for the pfet, and our one-seed figures lie 1.7 and 2.1 standard errors above them.
 
-The dark offset between two columns is then estimated at each locked corner from the same coefficient, for the buffer pair, the two standing sources and the bus loads, and must stay under the specification's 1 mV between neighbouring columns. The model and its comparison with the offset bench are in the offset note. An extra deck per corner gives gm/I of the follower at 0.5 and 5.5 uA, of a standing source and of a bus load, from two operating points 1 % apart, and the follower's gate capacitance to its source and well at 1 kHz with its source held.
+The dark offset between two columns is then estimated at each locked corner from the same coefficient, for the buffer pair, the two standing sources and the bus loads, and must stay under the specification's 1 mV between neighbouring columns. The model and its comparison with the offset bench are in the offset note. An extra deck per corner gives gm/I of the follower at the standing current and with the bus current added, of a standing source and of a bus load, from two operating points 1 % apart, and the follower's gate capacitance to its source and well at 1 kHz with its source held. The first read alone carries the follower's threshold, the standing sources through 1 + k and the bus loads. The crowbar read sees the same follower and bus load with the hold nodes shorted, so the column's output, the first read less the crowbar read, keeps only k times the standing and bus load terms.
 
-.. list-table:: Dark offset estimate without the pixel pedestal, run of 2026-12-23
+.. list-table:: Dark offset estimate without the pixel pedestal, buffer 2 x 10/2 um
    :header-rows: 1
 
    * - Corner
      - k
-     - standing sensitivity
-     - bus sensitivity
-     - one bus
-     - neighbours
+     - First read alone, neighbours
+     - Crowbar read, one bus
+     - Crowbar read, neighbours
    * - tt
-     - 0.953
-     - 0.0637
-     - 0.1870
-     - 0.758 mV
-     - 0.873 mV
+     - 0.0405
+     - 3.014 mV
+     - 0.023 mV
+     - 0.027 mV
    * - ss_hot
-     - 0.963
-     - 0.0645
-     - 0.1805
-     - 0.762 mV
-     - 0.868 mV
+     - 0.0406
+     - 3.010 mV
+     - 0.022 mV
+     - 0.025 mV
    * - ff_cold
-     - 0.936
-     - 0.0624
-     - 0.1971
-     - 0.752 mV
-     - 0.879 mV
+     - 0.0400
+     - 3.017 mV
+     - 0.025 mV
+     - 0.029 mV
 
-With the earlier 0.42/8 um standing sources and bus loads the same estimate was 1.42 to 1.45 mV between neighbours and failed.
+The first read alone would miss 1 mV three times over with this buffer, which is why the buffer could shrink only with the crowbar read.
 
 .. list-table:: Column sizes written to the sizes dict
    :header-rows: 1
@@ -186,10 +191,10 @@ With the earlier 0.42/8 um standing sources and bus loads the same estimate was 
      - ten fingers of 0.42/8 um, against a 0.525/8 um reference at 1 uA
    * - bus loads and IBUS reference
      - pfet_g5v0d10v5
-     - ten fingers of 0.42/16 um per bus line, against one 0.42/16 um reference at 0.5 uA
+     - ten fingers of 0.42/16 um per bus line (5 uA), against one 4.2/16 um reference at 5 uA
    * - standing sources
      - pfet_g5v0d10v5
-     - 0.42/16 um each, from the IBUS reference
+     - 0.42/16 um each (0.5 uA), from the IBUS reference
    * - NBIAS filter
      - nfet_g5v0d10v5
      - 24 nfets of 0.42/20 um in series, two nfet gate capacitors of 100/20 um
@@ -204,7 +209,10 @@ With the earlier 0.42/8 um standing sources and bus loads the same estimate was 
      - 16 units of 5.44 x 5.44 um each
    * - buffer pair
      - pfet_g5v0d10v5
-     - two fingers of 100/5 um per device, two rows
+     - two fingers of 10/2 um per device, two rows
+   * - crowbar switch
+     - nfet_g5v0d10v5
+     - 8/0.5 um
    * - column select
      - pfet_g5v0d10v5
      - 32/0.5 um
@@ -214,7 +222,7 @@ The line load carries 7.47 to 8.01 uA at the locked corners with the line at its
 Row table and line hold
 -----------------------
 
-The row table checks need no simulation. Each sample keeps its 2.0 us, the second column select window ends at 8.81 us, 1.19 us before the next SEL, and every window starts after the edge of the one before it has ended. HOLD rises 0.14 us after SHS is off (0.1 us is required, design review G4). The park pulse (RST from 6.6 us, VDDPIX low from 6.6 to 6.8 us) starts after HOLD is up and RST falls before VDDPIX returns. The precharge (SHR and SHS from 9.0 to 10.4 us) starts after the last read and ends before HOLD is released in the next row (design review D3 and H1). HOLD is released at 0.5 us, after the VDDPIX pulse and before RST ends. Its clamp window starts with SHR, after the release, and ends 0.05 us after SHR, so its edge does not reach the reset sample, and before TX rises. In the frame flush VDDPIX is low for the fill window, TX is up when the fill starts, falls at least one edge after VDDPIX is back (the spill) and before RST falls. The run fails when any of these misses.
+The row table checks need no simulation. Each sample keeps its 2.0 us. Each bus reads four windows of 0.8 us after the signal sample: the first reads of both slots (from 6.45 and 7.3 us) and then, with CB closed from 8.11 us, the crowbar reads in the same slot order (from 8.15 and 9.0 us). Each window starts after the edge of the one before it has ended, and the last ends at 9.81 us, 1.19 us before the next SEL. CB opens at 10.4 us, after its last read and inside the precharge, so its turn-off charge lands on the held line. HOLD rises 0.14 us after SHS is off (0.1 us is required, design review G4). The park pulse (RST from 6.6 us, VDDPIX low from 6.6 to 6.8 us) starts after HOLD is up and RST falls before VDDPIX returns. The precharge (SHR and SHS from 10.0 to 11.4 us) starts after the last read and ends before HOLD is released in the next row (design review D3 and H1). HOLD is released at 0.5 us, after the VDDPIX pulse and before RST ends. Its clamp window starts with SHR, after the release, and ends 0.05 us after SHR, so its edge does not reach the reset sample, and before TX rises. In the frame flush VDDPIX is low for the fill window, TX is up when the fill starts, falls at least one edge after VDDPIX is back (the spill) and before RST falls. The run fails when any of these misses. The four reads made the row 11 us long, against 10 us with two reads, because the bus needs about 0.7 us to settle to 0.1 mV (below).
 
 The line hold is a 2.0/0.5 um nfet from VDD with its gate 1.5 V under VDD (3.5 V at 5 V). The clamp level is its source against the eight-finger line load, and the line's reset level is the follower on the same load with FD at the reset level.
 
@@ -328,7 +336,118 @@ The line loads' gate line is filtered by a chain of 24 nfets of 0.42/20 um in se
 
 The capacitors were pfet gates with their channels at VDD until the PSRR bench found that NBIAS then carried VDD's ripple above the pole (design review O1). As nfet gates at VSS they give within 0.4 % of the same capacitance.
 
-The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/16 um on each bus line, mirrored from the IBUS reference (0.5 uA into a 0.42/16 um pfet), which also sets each follower's standing current through a 0.42/16 um source. The length is set by the offset estimate, since in strong inversion a source's current mismatch falls as 1/L, and 16 um is the longest at which both standing sources fit the column's pitch.
+The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/16 um on each bus line, mirrored from the IBUS reference (5 uA into a 4.2/16 um pfet), which also sets each follower's standing current through a 0.42/16 um source at 0.5 uA. The reference runs at ten times the standing current, because every bus step kicks PBIAS through the bus loads' gate overlap, and the old 0.5 uA reference in strong inversion took about 1 us to bring it back (design review H2).
+
+Buffer and bus load
+-------------------
+
+The crowbar read takes the buffer pair's offset out, so the buffer is sized for noise and the bus for its read windows. Each candidate (two fingers per device, five W/L pairs at L of 1 and 2 um and three at 5 um, the largest being the old 2 x 100/5 um) is run at every corner with each bus load width on two columns of one bus line, between the low and the high hold level of that corner. Three cases are run: a rising step, a falling step, and an idle bus that has floated up on its load since the last row and falls to the low level. All four bus lines of the top level step together and kick the one PBIAS line, so each case has a PBIAS of its own from a quarter of the reference. A candidate must settle to 0.1 mV within the 0.75 us up to the read moment at every locked corner, and its least incremental gain over the hold range must be at least 0.97 of its greatest. For each buffer the narrowest bus load that settles is kept. The idle case is the slowest everywhere, and only 0.42 um fingers settle in time.
+
+.. list-table:: Bus settling and gain flatness, worst over the locked corners (ss_hot for every row)
+   :header-rows: 1
+
+   * - Buffer finger W/L (um)
+     - Settling, 0.42 um bus fingers
+     - Settling, 0.63 um bus fingers
+     - Least over greatest gain
+   * - 5/1
+     - 0.733 us
+     - 0.978 us
+     - 0.982
+   * - 10/1
+     - 0.703 us
+     - 0.943 us
+     - 0.977
+   * - 20/1
+     - 0.685 us
+     - 0.921 us
+     - 0.969
+   * - 10/2
+     - 0.749 us
+     - 0.994 us
+     - 0.988
+   * - 20/2
+     - 0.716 us
+     - 0.957 us
+     - 0.982
+   * - 20/5
+     - 0.769 us
+     - 1.012 us
+     - 0.990
+   * - 50/5
+     - 0.725 us
+     - 0.962 us
+     - 0.982
+   * - 100/5
+     - 0.711 us
+     - 0.941 us
+     - 0.976
+
+The chosen 10/2 um buffer settles in 0.749 us against the 0.75 us it has, so its margin is 1 ns at ss_hot.
+
+The noise of each kept pair is then run. The read copy has the gate on a source at the high hold level, the select as its on-resistance and the bus load, and its spectrum is weighted by 4 sin²(pi f T) with T = 1.7 us between the first and the crowbar read. The track copy gives the buffer's noise against its gate, which a sample freezes on the hold node through k. The sample copy puts the sampling switch between a 2 pF line, driven through the follower's output resistance without noise, and the 1 pF hold capacitor with the buffer's gate on it, and weights the held node by the CDS period (3.3 us). That last part is why a large gate helped the old column: its 0.47 pF on the hold node took the switch's sampled noise from about 81 to about 63 uV (design review H1).
+
+.. list-table:: Buffer noise at ss_hot, uV rms, both channels, 0.42 um bus fingers
+   :header-rows: 1
+
+   * - Buffer finger W/L (um)
+     - k
+     - One read
+     - First read less crowbar read
+     - Frozen
+     - Sampled kT/C
+     - Total
+   * - 5/1
+     - 0.012
+     - 64.0
+     - 87.7
+     - 7.4
+     - 81.3
+     - 119.8
+   * - 10/1
+     - 0.023
+     - 59.2
+     - 82.5
+     - 9.7
+     - 81.2
+     - 116.2
+   * - 20/1
+     - 0.044
+     - 55.6
+     - 78.0
+     - 12.8
+     - 81.0
+     - 113.2
+   * - 10/2
+     - 0.048
+     - 56.8
+     - 79.6
+     - 14.6
+     - 81.4
+     - 114.8
+   * - 20/2
+     - 0.091
+     - 54.3
+     - 76.5
+     - 19.2
+     - 81.2
+     - 113.2
+   * - 50/5
+     - 0.628
+     - 60.7
+     - 85.7
+     - 61.7
+     - 82.2
+     - 133.8
+   * - 100/5
+     - 1.197
+     - 60.5
+     - 85.5
+     - 89.3
+     - 82.6
+     - 148.7
+
+The quietest candidates are 20/1 and 20/2 um at 113.2 uV. 20/1 um misses the flatness (0.969), so the choice is 10/2 um, 40 um2 of gate per device at 114.8 uV, within 2 % of the quietest. Its coupling k is 0.048, against 1.21 to 1.24 for the old buffer. The read term is white noise of the buses (the weighted read is 1.40 times the single read, close to the root of 2), so no candidate takes it much below 77 uV. The track-phase parts that the buffer does not touch (pixel follower, load, filtered reference) are not in this table, and the column bench adds them.
 
 Held node noise
 ---------------
@@ -394,4 +513,5 @@ Not covered
 
 - The conversion gain, full well and photodiode reset noise from the extracted capacitances are not coded yet.
 - The sampling switch charge injection and the capacitor mismatch are not in the offset estimate. The offset bench holds them.
-- The column select limit is a stated assumption, not derived from the bus load, which is not sized yet.
+- The column select limit is a stated assumption, not derived from the bus load.
+- The buffer candidates' noise is run on a slice of the column, not on the extracted cell. The column bench holds the chain on the extracted cell.
