@@ -17,9 +17,12 @@ set max_shift_mv 5.0                    ;# node moves allowed when switches beco
 set spice_options "gmin=1e-15 reltol=1e-5"
 
 # A node that a switch leaves floating is held to the column line through
-# this resistor, which ngspice treats as noiseless. Its pole with the hold
-# capacitor lies near 0.1 Hz, below the noise band.
-set hold_resistance 1e12
+# this resistor, which ngspice treats as noiseless. At 85 C the switches'
+# junctions leak a few pA from the held pair, which pulled it 0.3 to 1.4 V
+# under the line through 1e12 ohm and read the buffers at the wrong level.
+# Through 1e9 ohm it stays within a few mV. The pole with the hold
+# capacitor then lies near 160 Hz, where both CDS weights are under 1e-5.
+set hold_resistance 1e9
 
 # The bias of the top level, at the sizes that the sizing code gives it:
 # the line load's reference finger and the NBIAS filter, and the IBUS
