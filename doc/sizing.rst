@@ -336,7 +336,7 @@ The line loads' gate line is filtered by a chain of 24 nfets of 0.42/20 um in se
 
 The capacitors were pfet gates with their channels at VDD until the PSRR bench found that NBIAS then carried VDD's ripple above the pole (design review O1). As nfet gates at VSS they give within 0.4 % of the same capacitance.
 
-The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/16 um on each bus line, mirrored from the IBUS reference (5 uA into a 4.2/16 um pfet), which also sets each follower's standing current through a 0.42/16 um source at 0.5 uA. The reference runs at ten times the standing current, because every bus step kicks PBIAS through the bus loads' gate overlap, and the old 0.5 uA reference in strong inversion took about 1 us to bring it back (design review H2).
+The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/16 um on each bus line, mirrored from the IBUS reference (5 uA into a 4.2/16 um pfet), which also sets each follower's standing current through a 0.42/16 um source at 0.5 uA. The reference runs at ten times the standing current, because every bus step kicks PBIAS through the bus loads' gate overlap, and the old 0.5 uA reference in strong inversion took about 1 us to bring it back (design review M2).
 
 Buffer and bus load
 -------------------
@@ -385,7 +385,7 @@ The crowbar read takes the buffer pair's offset out, so the buffer is sized for 
 
 The chosen 10/2 um buffer settles in 0.749 us against the 0.75 us it has, so its margin is 1 ns at ss_hot.
 
-The noise of each kept pair is then run. The read copy has the gate on a source at the high hold level, the select as its on-resistance and the bus load, and its spectrum is weighted by 4 sin²(pi f T) with T = 1.7 us between the first and the crowbar read. The track copy gives the buffer's noise against its gate, which a sample freezes on the hold node through k. The sample copy puts the sampling switch between a 2 pF line, driven through the follower's output resistance without noise, and the 1 pF hold capacitor with the buffer's gate on it, and weights the held node by the CDS period (3.3 us). That last part is why a large gate helped the old column: its 0.47 pF on the hold node took the switch's sampled noise from about 81 to about 63 uV (design review H1).
+The noise of each kept pair is then run. The read copy has the gate on a source at the high hold level, the select as its on-resistance and the bus load, and its spectrum is weighted by 4 sin²(pi f T) with T = 1.7 us between the first and the crowbar read. The track copy gives the buffer's noise against its gate, which a sample freezes on the hold node through k. The sample copy puts the sampling switch between a 2 pF line, driven through the follower's output resistance without noise, and the 1 pF hold capacitor with the buffer's gate on it, and weights the held node by the CDS period (3.3 us). That last part is why a large gate helped the old column: its 0.47 pF on the hold node took the switch's sampled noise from about 81 to about 63 uV (design review M1).
 
 .. list-table:: Buffer noise at ss_hot, uV rms, both channels, 0.42 um bus fingers
    :header-rows: 1

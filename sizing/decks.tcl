@@ -330,7 +330,9 @@ proc sizing::bus_copy {tag candidate width settings} {
             lappend lines [instance standing_${tag}_${bus}_$turn [list $source $bias vdd vdd] $pfet \
                     [dict get $standing w] [dict get $standing l]] \
                 [instance select_${tag}_${bus}_$turn [list out_${tag}_$bus csel_${bus}_$turn $source vdd] $pfet \
-                    [dict get $select w] [dict get $select l]]
+                    [dict get $select w] [dict get $select l]] \
+                [instance select_n_${tag}_${bus}_$turn [list out_${tag}_$bus on_${bus}_$turn $source 0] nfet_g5v0d10v5 \
+                    [dict get $select_n w] [dict get $select_n l]]
         }
         for {set finger 1} {$finger <= [dict get $bus_load fingers]} {incr finger} {
             lappend lines [instance bus_${tag}_${bus}_$finger [list out_${tag}_$bus $bias vdd vdd] $pfet $width [dict get $bus_load l]]
@@ -345,7 +347,7 @@ proc sizing::bus_deck {folder settings} {
     set lines [header "meadow sizing, buffer and bus candidates at $name" $library $process $temp $options]
     lappend lines "vdd vdd 0 $vdd" "vlow low 0 $hold_low" "vhigh high 0 $hold_high"
 
-    # A select is on at 0 V.
+    # The select pfet is on at 0 V and its nfet at the supply.
     lassign $windows first gap second
     set edge 1e-8
     set off [expr {$first + $gap}]
@@ -354,6 +356,9 @@ proc sizing::bus_deck {folder settings} {
         set early [expr {$bus eq "idle" ? $vdd : 0}]
         lappend lines "vcsel_${bus}_early csel_${bus}_early 0 pwl(0 $early [format %.4e $first] $early [format %.4e [expr {$first + $edge}]] $vdd)" \
             "vcsel_${bus}_late csel_${bus}_late 0 pwl(0 $vdd [format %.4e $off] $vdd [format %.4e [expr {$off + $edge}]] 0)"
+        foreach turn {early late} {
+            lappend lines "eon_${bus}_$turn on_${bus}_$turn 0 vdd csel_${bus}_$turn 1"
+        }
     }
     set vectors {}
     set outputs {}

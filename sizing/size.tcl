@@ -75,13 +75,23 @@ set trnoise_step 1e-9
 set trnoise_window {5e-6 55e-6}         ;# s, after the line has settled
 set clamp_sweep {2.0 5.0 0.005}                                 ;# HOLD level, for the lowest that clamps
 set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24 32 40}}
+# The nfet beside each select pfet passes the bus below about 1.5 V, where
+# the pfet, its well at VDD, no longer carries the bus current.
+set select_n {device nfet_g5v0d10v5 w 2.0 l 0.5}
 # Buffer candidates per finger, two fingers per device in two rows (AB
 # over BA), each finger in a well tied to its source.
-set buffer_candidates {{w 5 l 1} {w 10 l 1} {w 20 l 1} {w 10 l 2} {w 20 l 2} {w 20 l 5} {w 50 l 5} {w 100 l 5}}
+set buffer_candidates {{w 5 l 1} {w 10 l 1} {w 20 l 1} {w 5 l 2} {w 10 l 2} {w 20 l 2} {w 5 l 5} {w 10 l 5} {w 20 l 5} {w 100 l 5}}
 set buffer_fingers 2
 set buffer_rows 2
 set buffer_flatness 0.97                ;# least over greatest gain across the hold range
 set buffer_noise_share 1.02
+# An overexposed pixel holds the clamp level on HR and about 0 V on HS.
+# Below about 1.5 V at 85 C the column select, its well at VDD, no longer
+# passes the bus current, so the bus stops following the follower. The
+# swing from the clamp down to 0 V must still beat the designed swing
+# from the line's reset level to its lowest level, with margin for the
+# dark offset, or the pixel reads under full scale.
+set buffer_overexposed 1.05
 set bus_widths {0.42 0.63}              ;# bus load finger widths
 set bus_cap 2e-12
 set bus_lines 4                         ;# on one PBIAS at the top level
@@ -577,7 +587,7 @@ set status [catch {
         }
     }
     set bus_settings [dict create library $library options $options reference_current $bus_reference_current bus_lines $bus_lines \
-        bus_load $bus_load standing $standing select [dict create w $chosen l [dict get $select l]] bus_cap $bus_cap \
+        bus_load $bus_load standing $standing select [dict create w $chosen l [dict get $select l]] select_n $select_n bus_cap $bus_cap \
         candidates $candidates pairs $pairs windows [list 1e-6 $gap [expr {$available + 0.5e-6}]] \
         settle_error $bus_settle_error]
     set settles {}
@@ -591,7 +601,7 @@ set status [catch {
         file mkdir $folder
         lassign [sizing::bus_deck $folder [dict merge $corner $bus_settings [dict create name $name \
             hold_low [format %.4f $low] hold_high [format %.4f $high] \
-            sweep [list [format %.4f $low] [format %.4f $high] 0.01]]]] deck off end
+            sweep [list 0.0 [format %.4f [expr {$high + 0.01}]] 0.01]]]] deck off end
         set file [file join $folder bus.sp]
         set handle [open $file w]
         puts $handle $deck
@@ -617,9 +627,16 @@ set status [catch {
             }
         }
         set rows [sizing::read_table [file join $folder gain.txt] [lmap pair $pairs {string cat v(out_ [lindex $pair 0] _rise)}]]
+        set low [dict get $results $name line low]
+        set high [dict get $results $name line high]
+        set clamp_level [dict get $results $name shr_clamp]
+        set range [lmap row $rows {expr {[lindex $row 0] >= $low - 1e-9 ? $row : [continue]}}]
         set column 1
         foreach pair $pairs {
-            dict set flat $name [lindex $pair 0] [sizing::flatness $rows $column "gain of [lindex $pair 0] at $name"]
+            set tag [lindex $pair 0]
+            dict set flat $name $tag [sizing::flatness $range $column "gain of $tag at $name"]
+            set curve [lmap row $rows {list [lindex $row 0] [lindex $row $column]}]
+            dict set overexposure $name $tag [sizing::overexposure $curve $clamp_level $low $high "overexposure of $tag at $name"]
             incr column
         }
     }
@@ -642,8 +659,9 @@ set status [catch {
             lassign [sizing::pick greatest $worst] where time
             set settled [sizing::at_most $time $available]
             lassign [sizing::pick least [dict map {name corner} $locked {lindex [dict get $flat $name $tag] 2}]] flat_name flat_ratio
+            lassign [sizing::pick least [dict map {name corner} $locked {dict get $overexposure $name $tag}]] over_name over_ratio
             lappend rows [list [dict get $candidate w]/[dict get $candidate l] $width [format %.3f [expr {$time * 1e6}]] $where \
-                [format %.4f $flat_ratio] $flat_name]
+                [format %.4f $flat_ratio] $flat_name [format %.3f $over_ratio] $over_name]
             if {$settled && $found eq ""} {
                 set found $pair
             }
@@ -653,7 +671,7 @@ set status [catch {
         }
     }
     say "Buffer and bus load candidates, [dict get [lindex $candidates 0] fingers] fingers per device, bus step to [format %g [expr {$bus_settle_error * 1e3}]] mV in [format %.2f [expr {$available * 1e6}]] us (read windows less [format %g $read_before] us), slot gap [format %.2f [expr {$gap * 1e6}]] us, locked corners"
-    table {"W/L per finger (um)" "bus finger W (um)" "settle (us)" "at" "least/greatest gain" "at"} $rows
+    table {"W/L per finger (um)" "bus finger W (um)" "settle (us)" "at" "least/greatest gain" "at" "overexposed" "at"} $rows
 
     # noise of the kept pairs
     set noises {}
@@ -721,8 +739,9 @@ set status [catch {
         lassign [sizing::pick greatest $worst] name total
         set flat_ratios [dict map {name corner} $locked {lindex [dict get $flat $name $tag] 2}]
         lassign [sizing::pick least $flat_ratios] flat_name flat_ratio
-        set area [expr {[dict get $candidate w] * [dict get $candidate l] * [dict get $candidate fingers]}]
-        dict set choices $tag [list $area $total [sizing::at_least $flat_ratio $buffer_flatness]]
+        lassign [sizing::pick least [dict map {name corner} $locked {dict get $overexposure $name $tag}]] over_name over_ratio
+        set area [expr {[dict get $candidate w] * [dict get $candidate fingers]}]
+        dict set choices $tag [list $area $total [expr {[sizing::at_least $flat_ratio $buffer_flatness] && [sizing::at_least $over_ratio $buffer_overexposed]}]]
     }
     say "Buffer noise of the kept pairs, both channels, in uV rms: one read, the first read less the crowbar read [format %.2f [expr {$period * 1e6}]] us later, the frozen part, and the switch's sampled noise on the hold node with the buffer's gate on it, after CDS over [format %.2f [expr {$cds_period * 1e6}]] us"
     table {"W/L per finger (um)" "bus finger W (um)" corner k "one read" "crowbar read" frozen sampled total} $rows
@@ -730,9 +749,9 @@ set status [catch {
     set pair [lsearch -inline -index 0 $kept $tag]
     lassign $pair tag index bus_width
     set buffer [lindex $candidates $index]
-    dict set buffer area [lindex [dict get $choices $tag] 0]
+    set gate_area [expr {[dict get $buffer w] * [dict get $buffer l] * [dict get $buffer fingers]}]
     lassign [dict get $choices $tag] area total
-    say "Chosen: [dict get $buffer fingers] fingers of [format %g [dict get $buffer w]]/[format %g [dict get $buffer l]] um per device ([format %g $area] um2), bus load fingers of [format %g $bus_width] um, [format %.1f $total] uV at the worst locked corner, the least gate area within [format %.0f [expr {($buffer_noise_share - 1) * 100}]] % of the quietest candidate with a least to greatest gain of at least $buffer_flatness."
+    say "Chosen: [dict get $buffer fingers] fingers of [format %g [dict get $buffer w]]/[format %g [dict get $buffer l]] um per device ([format %g $area] um of W), bus load fingers of [format %g $bus_width] um, [format %.1f $total] uV at the worst locked corner, the least W within [format %.0f [expr {($buffer_noise_share - 1) * 100}]] % of the quietest candidate with a least to greatest gain of at least $buffer_flatness and an overexposed swing of at least $buffer_overexposed times the designed one."
     verdict 1 "buffer choice"
     dict set bus_load w $bus_width
     say
@@ -743,7 +762,7 @@ set status [catch {
     # hold capacitor mismatch, which the offset bench measures. The first
     # read alone carries the follower, standing and bus load terms; the
     # crowbar read removes all but k times the standing and bus load terms.
-    set follower_sigma [expr {$coefficient / sqrt($area * 1e-12)}]
+    set follower_sigma [expr {$coefficient / sqrt($gate_area * 1e-12)}]
     set standing_sigma [expr {$coefficient / sqrt([dict get $standing w] * [dict get $standing l] * 1e-12)}]
     set bus_sigma [expr {$coefficient / sqrt([dict get $bus_load w] * [dict get $bus_load l] * [dict get $bus_load fingers] * 1e-12)}]
     set unit_current [expr {$bus_reference_current / [dict get $bus_load reference_w]}]
@@ -806,6 +825,7 @@ set status [catch {
             fingers [dict get $buffer fingers] rows $buffer_rows] \
         crowbar $crowbar \
         select [dict create device [dict get $select device] w [format %g $chosen] l [dict get $select l]] \
+        select_n $select_n \
         line_cap $line_cap]
     if {$failures eq ""} {
         set handle [open [file join $output sizes.tcl] w]

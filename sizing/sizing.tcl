@@ -764,9 +764,26 @@ proc sizing::flatness {rows column what} {
     return [list $least $greatest [expr {$least / $greatest}]]
 }
 
-# The candidate with the least gate area whose noise is within share of
-# the least noise, of those that pass. Ties in area keep the quieter one.
-# Candidates is a dict of name to {area noise pass}.
+# Swing of a DC transfer {x y} from the clamp level down to 0 V over its
+# swing from high down to low.
+proc sizing::overexposure {rows clamp low high what} {
+    foreach name {clamp low high} {
+        set $name [number [set $name] "$what $name"]
+    }
+    if {$high <= $low} {
+        fail "$what: the high level $high V is not above the low level $low V"
+    }
+    set designed [expr {[value_at $rows $high $what] - [value_at $rows $low $what]}]
+    if {$designed <= 0} {
+        fail "$what: the transfer does not rise from $low to $high V"
+    }
+    return [expr {([value_at $rows $clamp $what] - [value_at $rows 0.0 $what]) / $designed}]
+}
+
+# The candidate with the least area whose noise is within share of the
+# least noise, of those that pass. Ties in area keep the quieter one.
+# Candidates is a dict of name to {area noise pass}, where the area is what
+# the layout pays for, the fingers' summed W in a column of fixed pitch.
 proc sizing::choose_buffer {candidates share} {
     set share [positive $share "noise share"]
     set passing [dict filter $candidates script {name values} {lindex $values 2}]

@@ -588,6 +588,35 @@ test flatness-bad {a sweep that does not rise, a short one or a falling gain fai
         [refused {sizing::flatness {{0 0} {1 x} {2 2}} 1 test} {.}]
 } -result {1 1 1 1}
 
+# clamp 1.5 V, low 0.8 V, high 2.0 V on a straight transfer of gain 0.98
+# with a floor at 1.5 V: (2.47 - 1.5) / 1.176 = 0.8248, and 1.47 / 1.176 = 1.25 without it.
+proc transfer {floor} {
+    set rows {}
+    for {set index 0} {$index <= 210} {incr index} {
+        set x [expr {$index * 0.01}]
+        lappend rows [list $x [expr {max($floor, 1.0 + 0.98 * $x)}]]
+    }
+    return $rows
+}
+
+test overexposure-hand {the clamp-to-0 swing over the designed swing matches the hand figures} -body {
+    list [format %.4f [sizing::overexposure [transfer 1.5] 1.5 0.8 2.0 test]] \
+        [format %.4f [sizing::overexposure [transfer 0.0] 1.5 0.8 2.0 test]]
+} -result {0.8248 1.2500}
+
+test overexposure-limit {a swing ratio just under 1.05 fails and one at 1.05 passes} -body {
+    set under [sizing::overexposure [transfer 0.0] 1.2599 0.8 2.0 test]
+    set at [sizing::overexposure [transfer 0.0] 1.26 0.8 2.0 test]
+    list [sizing::at_least $under 1.05] [sizing::at_least $at 1.05]
+} -result {0 1}
+
+test overexposure-bad {levels in the wrong order, a clamp outside the sweep or a garbled level fails} -body {
+    list [refused {sizing::overexposure [transfer 0.0] 1.5 2.0 0.8 test} {not above the low level}] \
+        [refused {sizing::overexposure [transfer 0.0] 2.5 0.8 2.0 test} {outside the sweep}] \
+        [refused {sizing::overexposure [transfer 0.0] 1.5 0.8 2,0 test} {not a finite number}] \
+        [refused {sizing::overexposure {{0 3} {1 2} {2 1} {3 0}} 1.0 0.5 2.5 test} {does not rise}]
+} -result {1 1 1 1}
+
 test choose-buffer-area {the smallest area within 5 % of the quietest is chosen, in either order} -body {
     set one {big {80 79.0 1} mid {40 81.0 1} small {20 83.1 1}}
     set other {small {20 83.1 1} mid {40 81.0 1} big {80 79.0 1}}
@@ -607,7 +636,7 @@ test choose-buffer-failing {a candidate that fails flatness or settling is passe
 
 set bus_settings [dict create name tt process tt temp 27 vdd 5.0 library $library options gmin=1e-15 \
     reference_current 5e-6 bus_lines 1 bus_load {w 0.42 l 16 fingers 10 reference_w 4.2} standing {w 0.42 l 16} \
-    select {w 32 l 0.5} bus_cap 2e-12 candidates {{w 10 l 2 fingers 2}} pairs {{c0w0p42 0 0.42}} \
+    select {w 32 l 0.5} select_n {w 2.0 l 0.5} bus_cap 2e-12 candidates {{w 10 l 2 fingers 2}} pairs {{c0w0p42 0 0.42}} \
     windows {1e-6 4e-8 1.25e-6} settle_error 1e-4 hold_low 1.25 hold_high 2.07 sweep {1.25 2.07 0.01}]
 
 test bus-deck-shares {each bus has a PBIAS of its own from a quarter of the top's reference} -body {
@@ -626,8 +655,10 @@ test bus-deck {the bus deck reads the low column, then the high one, on the rise
         [regexp -line {^xstanding_c0w0p42_fall_late f_c0w0p42_fall_late pbias_c0w0p42_fall vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16$} $deck] \
         [regexp -line {^xref_c0w0p42_rise pbias_c0w0p42_rise pbias_c0w0p42_rise vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=16$} $deck] \
         [llength [regexp -all -inline -line {^xbus_c0w0p42_rise_\d+ } $deck]] \
-        [regexp -line {^dc vlow 1.25 2.07 0.01$} $deck]
-} -result {1.04e-06 2.29e-06 1 1 1 1 1 10 1}
+        [regexp -line {^dc vlow 1.25 2.07 0.01$} $deck] \
+        [regexp -line {^xselect_n_c0w0p42_rise_late out_c0w0p42_rise on_rise_late f_c0w0p42_rise_late 0 sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5$} $deck] \
+        [regexp -line {^eon_idle_early on_idle_early 0 vdd csel_idle_early 1$} $deck]
+} -result {1.04e-06 2.29e-06 1 1 1 1 1 10 1 1 1}
 
 test buffer-noise-deck {the noise deck writes each run's spectra from its own odd noise plot} -body {
     set deck [sizing::buffer_noise_deck $scratch [dict merge $bus_settings {pairs {{a 0 0.42} {b 0 0.42}}

@@ -254,6 +254,28 @@ C {lab_pin.sym} 420 120 0 0 {name=l73 lab=FS}
 C {lab_pin.sym} 420 180 0 0 {name=l74 lab=OUTS}
 C {lab_pin.sym} 380 150 0 0 {name=l75 lab=CSELB}
 C {lab_pin.sym} 420 150 0 0 {name=l76 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=MCRN
+W="tcleval([dict get $::meadow_sizes select_n w])"
+L="tcleval([dict get $::meadow_sizes select_n l])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 0 {name=l101 lab=FR}
+C {lab_pin.sym} 520 30 0 0 {name=l102 lab=OUTR}
+C {lab_pin.sym} 480 0 0 0 {name=l103 lab=CSEL}
+C {lab_pin.sym} 520 0 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 150 0 0 {name=MCSN
+W="tcleval([dict get $::meadow_sizes select_n w])"
+L="tcleval([dict get $::meadow_sizes select_n l])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 520 120 0 0 {name=l105 lab=FS}
+C {lab_pin.sym} 520 180 0 0 {name=l106 lab=OUTS}
+C {lab_pin.sym} 480 150 0 0 {name=l107 lab=CSEL}
+C {lab_pin.sym} 520 150 0 0 {name=l108 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -100 0 0 {name=MINVP
 W=0.84
 L=0.5
