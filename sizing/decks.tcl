@@ -301,15 +301,16 @@ proc sizing::offset_deck {folder settings} {
 # width, as the top level has them: the follower's fingers in a well tied
 # to its source, a standing source, the column select and the bus load
 # fingers with 2 pF. Each bus reads its first column (early) in a long
-# first window and its second column (late) after the slot gap. The rise
-# bus goes from the low hold level to the high one, the fall bus the other
-# way, and the idle bus selects nothing first, as at the start of a row,
+# first window and its second column (late) after the slot gap. The low
+# column holds 0 V, as an overexposed signal sample does. The rise bus goes
+# from it to the high hold level, the fall bus the other way, and the idle
+# bus selects nothing first, as at the start of a row,
 # when the bus has floated up on its load since the last row. At the top
 # level all bus lines step together and kick the one PBIAS line, so each
 # bus here has a PBIAS of its own from a reference of a share of the
 # top's width and current, one bus line's worth. No copy's noise reaches
-# another. The DC sweep moves the low column's gate over the hold range
-# while it is selected on the rise bus.
+# another. The DC sweep moves the low column's gate from 0 V over the hold
+# range while it is selected on the rise bus.
 set sizing::buses {rise {low high} fall {high low} idle {high low}}
 
 proc sizing::bus_copy {tag candidate width settings} {

@@ -61,7 +61,10 @@ set clamp {device nfet_g5v0d10v5 w 2.0 l 0.5}                   ;# line hold fro
 # read. The bus load finger width is chosen below.
 set bus_load {device pfet_g5v0d10v5 w 0.42 l 16 fingers 10 reference_w 4.2}
 set standing {device pfet_g5v0d10v5 w 0.42 l 16}
-set bus_reference_current 5e-6          ;# into IBUS
+# At 5 uA a bus that an overexposed column had left near 1.15 V came up
+# to a dark column's level 1.6 to 3 mV short at the read, at ss 85 C, so
+# the reference takes 6 uA and each standing source 0.6 uA.
+set bus_reference_current 6e-6          ;# into IBUS
 
 # NBIAS FILTER
 # A chain of long nfets with their gates at VDD in series, into nfet gate
@@ -600,7 +603,7 @@ set status [catch {
         set folder [file join $work bus_$name]
         file mkdir $folder
         lassign [sizing::bus_deck $folder [dict merge $corner $bus_settings [dict create name $name \
-            hold_low [format %.4f $low] hold_high [format %.4f $high] \
+            hold_low 0.0 hold_high [format %.4f $high] \
             sweep [list 0.0 [format %.4f [expr {$high + 0.01}]] 0.01]]]] deck off end
         set file [file join $folder bus.sp]
         set handle [open $file w]
