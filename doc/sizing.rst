@@ -154,7 +154,7 @@ The kit declares threshold mismatch coefficients of 8.2 mV um for the nfet and 1
 
 The dark offset between two columns is then estimated at each locked corner from the same coefficient, for the buffer pair, the two standing sources and the bus loads, and must stay under the specification's 1 mV between neighbouring columns. The model and its comparison with the offset bench are in the offset note. An extra deck per corner gives gm/I of the follower at the standing current and with the bus current added, of a standing source and of a bus load, from two operating points 1 % apart, and the follower's gate capacitance to its source and well at 1 kHz with its source held. The first read alone carries the follower's threshold, the standing sources through 1 + k and the bus loads. The crowbar read sees the same follower and bus load with the hold nodes shorted, so the column's output, the first read less the crowbar read, keeps only k times the standing and bus load terms.
 
-.. list-table:: Dark offset estimate without the pixel pedestal, buffer 2 x 10/2 um
+.. list-table:: Dark offset estimate without the pixel pedestal, buffer 2 x 20/1 um
    :header-rows: 1
 
    * - Corner
@@ -163,20 +163,20 @@ The dark offset between two columns is then estimated at each locked corner from
      - Crowbar read, one bus
      - Crowbar read, neighbours
    * - tt
-     - 0.0405
-     - 3.014 mV
-     - 0.023 mV
-     - 0.027 mV
-   * - ss_hot
-     - 0.0406
-     - 3.010 mV
+     - 0.0429
+     - 3.000 mV
+     - 0.021 mV
      - 0.022 mV
-     - 0.025 mV
+   * - ss_hot
+     - 0.0430
+     - 3.000 mV
+     - 0.021 mV
+     - 0.022 mV
    * - ff_cold
-     - 0.0400
-     - 3.017 mV
-     - 0.025 mV
-     - 0.029 mV
+     - 0.0425
+     - 3.001 mV
+     - 0.021 mV
+     - 0.022 mV
 
 The first read alone would miss 1 mV three times over with this buffer, which is why the buffer could shrink only with the crowbar read.
 
@@ -191,10 +191,10 @@ The first read alone would miss 1 mV three times over with this buffer, which is
      - ten fingers of 0.42/8 um, against a 0.525/8 um reference at 1 uA
    * - bus loads and IBUS reference
      - pfet_g5v0d10v5
-     - ten fingers of 0.42/16 um per bus line (5 uA), against one 4.2/16 um reference at 5 uA
+     - ten fingers of 0.42/16 um per bus line (6 uA), against one 4.2/16 um reference at 6 uA
    * - standing sources
      - pfet_g5v0d10v5
-     - 0.42/16 um each (0.5 uA), from the IBUS reference
+     - 0.42/16 um each (0.6 uA), from the IBUS reference
    * - NBIAS filter
      - nfet_g5v0d10v5
      - 24 nfets of 0.42/20 um in series, two nfet gate capacitors of 100/20 um
@@ -209,7 +209,10 @@ The first read alone would miss 1 mV three times over with this buffer, which is
      - 16 units of 5.44 x 5.44 um each
    * - buffer pair
      - pfet_g5v0d10v5
-     - two fingers of 10/2 um per device, two rows
+     - two fingers of 20/1 um per device, two rows
+   * - column select nfets, beside the pfets
+     - nfet_g5v0d10v5
+     - 2.0/0.5 um
    * - crowbar switch
      - nfet_g5v0d10v5
      - 8/0.5 um
@@ -336,56 +339,75 @@ The line loads' gate line is filtered by a chain of 24 nfets of 0.42/20 um in se
 
 The capacitors were pfet gates with their channels at VDD until the PSRR bench found that NBIAS then carried VDD's ripple above the pole (design review O1). As nfet gates at VSS they give within 0.4 % of the same capacitance.
 
-The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/16 um on each bus line, mirrored from the IBUS reference (5 uA into a 4.2/16 um pfet), which also sets each follower's standing current through a 0.42/16 um source at 0.5 uA. The reference runs at ten times the standing current, because every bus step kicks PBIAS through the bus loads' gate overlap, and the old 0.5 uA reference in strong inversion took about 1 us to bring it back (design review M2).
+The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of them (a tenth), against a reference finger of 0.525/8 um at the top level that takes IBIAS (1 uA). That gives 7.47 to 8.01 uA over the locked corners and both line levels. The bus loads are ten fingers of 0.42/16 um on each bus line, mirrored from the IBUS reference (6 uA into a 4.2/16 um pfet), which also sets each follower's standing current through a 0.42/16 um source at 0.6 uA. The reference runs at ten times the standing current, because every bus step kicks PBIAS through the bus loads' gate overlap, and the old 0.5 uA reference in strong inversion took about 1 us to bring it back (design review M2). It takes 6 uA rather than 5 uA because a bus that an overexposed column has left near 1.15 V must come back up to a dark column's level within the next window (design review T1).
 
 Buffer and bus load
 -------------------
 
-The crowbar read takes the buffer pair's offset out, so the buffer is sized for noise and the bus for its read windows. Each candidate (two fingers per device, five W/L pairs at L of 1 and 2 um and three at 5 um, the largest being the old 2 x 100/5 um) is run at every corner with each bus load width on two columns of one bus line, between the low and the high hold level of that corner. Three cases are run: a rising step, a falling step, and an idle bus that has floated up on its load since the last row and falls to the low level. All four bus lines of the top level step together and kick the one PBIAS line, so each case has a PBIAS of its own from a quarter of the reference. A candidate must settle to 0.1 mV within the 0.75 us up to the read moment at every locked corner, and its least incremental gain over the hold range must be at least 0.97 of its greatest. For each buffer the narrowest bus load that settles is kept. The idle case is the slowest everywhere, and only 0.42 um fingers settle in time.
+The crowbar read takes the buffer pair's offset out, so the buffer is sized for noise and the bus for its read windows. Each candidate (two fingers per device, at L of 1, 2 and 5 um, and the old 2 x 100/5 um for comparison) is run at every corner with each bus load width on two columns of one bus line, with the column select as a pfet and an nfet side by side. Three cases are run: a bus rising from a column that holds 0 V, as an overexposed signal sample leaves it, to one at the high hold level, the same step falling, and an idle bus that has floated up on its load since the last row and falls to 0 V. All four bus lines of the top level step together and kick the one PBIAS line, so each case has a PBIAS of its own from a quarter of the reference. A candidate must settle to 0.1 mV within the 0.75 us up to the read moment at every locked corner, its least incremental gain over the hold range must be at least 0.97 of its greatest, and the bus swing from the reset sample's clamp level down to 0 V must be at least 1.05 times the swing over the designed hold range, so that an overexposed pixel reads above full scale. For each buffer the narrowest bus load that settles is kept.
 
-.. list-table:: Bus settling and gain flatness, worst over the locked corners (ss_hot for every row)
+.. list-table:: Bus settling, gain flatness and overexposed swing, worst over the locked corners (ss_hot in every row)
    :header-rows: 1
 
    * - Buffer finger W/L (um)
      - Settling, 0.42 um bus fingers
      - Settling, 0.63 um bus fingers
      - Least over greatest gain
+     - Overexposed swing ratio
    * - 5/1
-     - 0.733 us
-     - 0.978 us
-     - 0.982
+     - 0.788 us
+     - 0.936 us
+     - 0.993
+     - 1.224
    * - 10/1
-     - 0.703 us
-     - 0.943 us
-     - 0.977
+     - 0.745 us
+     - 0.896 us
+     - 0.993
+     - 1.225
    * - 20/1
-     - 0.685 us
-     - 0.921 us
-     - 0.969
+     - 0.722 us
+     - 0.870 us
+     - 0.992
+     - 1.226
+   * - 5/2
+     - 0.889 us
+     - 1.007 us
+     - 0.994
+     - 1.228
    * - 10/2
-     - 0.749 us
-     - 0.994 us
-     - 0.988
+     - 0.806 us
+     - 0.953 us
+     - 0.994
+     - 1.228
    * - 20/2
-     - 0.716 us
-     - 0.957 us
-     - 0.982
+     - 0.762 us
+     - 0.912 us
+     - 0.994
+     - 1.228
+   * - 5/5
+     - 1.149 us
+     - 1.098 us
+     - 0.996
+     - 1.224
+   * - 10/5
+     - 0.975 us
+     - 1.029 us
+     - 0.995
+     - 1.225
    * - 20/5
-     - 0.769 us
-     - 1.012 us
-     - 0.990
-   * - 50/5
-     - 0.725 us
-     - 0.962 us
-     - 0.982
+     - 0.870 us
+     - 0.970 us
+     - 0.995
+     - 1.225
    * - 100/5
-     - 0.711 us
-     - 0.941 us
-     - 0.976
+     - 0.826 us
+     - 0.890 us
+     - 0.994
+     - 1.227
 
-The chosen 10/2 um buffer settles in 0.749 us against the 0.75 us it has, so its margin is 1 ns at ss_hot.
+The rising step from 0 V is the slowest case with 0.42 um fingers, and the idle case with 0.63 um fingers, whose larger overlap kicks PBIAS harder. Only 10/1 and 20/1 um settle in time. With the select pfet alone the bus stopped near 1.53 V at ss_hot, the overexposed swing ratio was 0.81 to 0.97 for these candidates and the gain fell at the bottom of the hold range, which is why each select has an nfet beside it (design review N1). Before the 0 V step was added to the screen, the chosen buffer was 2 x 10/2 um, and a bus left near 1.15 V by an overexposed column came back 3 mV short of a dark column's level at ss_hot (design review T1).
 
-The noise of each kept pair is then run. The read copy has the gate on a source at the high hold level, the select as its on-resistance and the bus load, and its spectrum is weighted by 4 sin²(pi f T) with T = 1.7 us between the first and the crowbar read. The track copy gives the buffer's noise against its gate, which a sample freezes on the hold node through k. The sample copy puts the sampling switch between a 2 pF line, driven through the follower's output resistance without noise, and the 1 pF hold capacitor with the buffer's gate on it, and weights the held node by the CDS period (3.3 us). That last part is why a large gate helped the old column: its 0.47 pF on the hold node took the switch's sampled noise from about 81 to about 63 uV (design review M1).
+The noise of each kept pair is then run. The read copy has the gate on a source at the high hold level, the select as the pfet's on-resistance and the bus load, and its spectrum is weighted by 4 sin²(pi f T) with T = 1.7 us between the first and the crowbar read. The track copy gives the buffer's noise against its gate, which a sample freezes on the hold node through k. The sample copy puts the sampling switch between a 2 pF line, driven through the follower's output resistance without noise, and the 1 pF hold capacitor with the buffer's gate on it, and weights the held node by the CDS period (3.3 us). That last part is why a large gate helped the old column: its 0.47 pF on the hold node took the switch's sampled noise from about 81 to about 63 uV (design review M1). With the old buffer the same copies give 148.7 uV at ss_hot.
 
 .. list-table:: Buffer noise at ss_hot, uV rms, both channels, 0.42 um bus fingers
    :header-rows: 1
@@ -397,57 +419,22 @@ The noise of each kept pair is then run. The read copy has the gate on a source 
      - Frozen
      - Sampled kT/C
      - Total
-   * - 5/1
-     - 0.012
-     - 64.0
-     - 87.7
-     - 7.4
-     - 81.3
-     - 119.8
    * - 10/1
-     - 0.023
-     - 59.2
-     - 82.5
-     - 9.7
-     - 81.2
-     - 116.2
+     - 0.024
+     - 59.8
+     - 83.2
+     - 9.8
+     - 81.3
+     - 116.8
    * - 20/1
-     - 0.044
-     - 55.6
-     - 78.0
-     - 12.8
-     - 81.0
-     - 113.2
-   * - 10/2
-     - 0.048
-     - 56.8
-     - 79.6
-     - 14.6
-     - 81.4
-     - 114.8
-   * - 20/2
-     - 0.091
-     - 54.3
-     - 76.5
-     - 19.2
-     - 81.2
-     - 113.2
-   * - 50/5
-     - 0.628
-     - 60.7
-     - 85.7
-     - 61.7
-     - 82.2
-     - 133.8
-   * - 100/5
-     - 1.197
-     - 60.5
-     - 85.5
-     - 89.3
-     - 82.6
-     - 148.7
+     - 0.045
+     - 56.3
+     - 78.9
+     - 12.9
+     - 81.1
+     - 113.9
 
-The quietest candidates are 20/1 and 20/2 um at 113.2 uV. 20/1 um misses the flatness (0.969), so the choice is 10/2 um, 40 um2 of gate per device at 114.8 uV, within 2 % of the quietest. Its coupling k is 0.048, against 1.21 to 1.24 for the old buffer. The read term is white noise of the buses (the weighted read is 1.40 times the single read, close to the root of 2), so no candidate takes it much below 77 uV. The track-phase parts that the buffer does not touch (pixel follower, load, filtered reference) are not in this table, and the column bench adds them.
+The choice is 20/1 um, 40 um of W per device at 113.9 uV. 10/1 um (116.8 uV) is not within 2 % of it. Its coupling k is 0.045, against 1.21 to 1.24 for the old buffer. The read term is white noise of the buses (the weighted read is 1.40 times the single read, close to the root of 2), so no candidate takes it much below 77 uV. The track-phase parts that the buffer does not touch (pixel follower, load, filtered reference) are not in this table, and the column bench adds them.
 
 Held node noise
 ---------------
