@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, then the bus and buffer noise decks of all corners side by side, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 69 s on two cores (under ``taskset``) on 2026-12-23, with one ngspice run at a time.
+The column sizes are computed by Tcl from the kit's models and a few stated assumptions. ``tclsh sizing/size.tcl build/sizing`` (``make sizing``) runs ngspice once per corner and once for mismatch, then the bus and buffer noise decks of all corners side by side, writes the sizes as a Tcl dict to ``build/sizing/sizes.tcl`` for the column schematic and layout scripts (``set sizes [source build/sizing/sizes.tcl]``), and writes ``build/sizing/report.txt`` beside it. The run exits non-zero and leaves no sizes when a check misses at a locked corner. It took 222 s on two cores (under ``taskset``) on 2026-12-23, with the four corners' bus and buffer decks side by side and one thread each.
 
 The pixel device sizes are read from the pixel schematic, and VTXH, the HOLD level and the row windows from the row timing (``sizing/timing.tcl``), so none is typed twice. Every figure below comes from the run of ``make sizing`` on this branch on 2026-12-23, unless another run is named.
 
@@ -344,7 +344,7 @@ The line load is ten unit fingers of 0.42/8 um, so that a fault can leave one of
 Buffer and bus load
 -------------------
 
-The crowbar read takes the buffer pair's offset out, so the buffer is sized for noise and the bus for its read windows. Each candidate (two fingers per device, at L of 1, 2 and 5 um, and the old 2 x 100/5 um for comparison) is run at every corner with each bus load width on two columns of one bus line, with the column select as a pfet and an nfet side by side. Three cases are run: a bus rising from a column that holds 0 V, as an overexposed signal sample leaves it, to one at the high hold level, the same step falling, and an idle bus that has floated up on its load since the last row and falls to 0 V. All four bus lines of the top level step together and kick the one PBIAS line, so each case has a PBIAS of its own from a quarter of the reference. A candidate must settle to 0.1 mV within the 0.75 us up to the read moment at every locked corner, its least incremental gain over the hold range must be at least 0.97 of its greatest, and the bus swing from the reset sample's clamp level down to 0 V must be at least 1.05 times the swing over the designed hold range, so that an overexposed pixel reads above full scale. For each buffer the narrowest bus load that settles is kept.
+The crowbar read takes the buffer pair's offset out, so the buffer is sized for noise and the bus for its read windows. Each candidate (two fingers per device, at L of 1 and 2 um) is run at every corner with each bus load width on two columns of one bus line, with the column select as a pfet and an nfet side by side. Three cases are run: a bus rising from a column that holds 0 V, as an overexposed signal sample leaves it, to one at the high hold level, the same step falling, and an idle bus that has floated up on its load since the last row and falls to 0 V. All four bus lines of the top level step together and kick the one PBIAS line, so each case has a PBIAS of its own from a quarter of the reference. A candidate must settle to 0.1 mV within the 0.75 us up to the read moment at every locked corner, its least incremental gain over the hold range must be at least 0.97 of its greatest, and the bus swing from the reset sample's clamp level down to 0 V must be at least 1.05 times the swing over the designed hold range, so that an overexposed pixel reads above full scale. For each buffer the narrowest bus load that settles is kept.
 
 .. list-table:: Bus settling, gain flatness and overexposed swing, worst over the locked corners (ss_hot in every row)
    :header-rows: 1
@@ -360,23 +360,23 @@ The crowbar read takes the buffer pair's offset out, so the buffer is sized for 
      - 0.993
      - 1.224
    * - 10/1
-     - 0.745 us
+     - 0.744 us
      - 0.896 us
      - 0.993
      - 1.225
    * - 20/1
      - 0.722 us
      - 0.870 us
-     - 0.992
+     - 0.990
      - 1.226
    * - 5/2
-     - 0.889 us
-     - 1.007 us
+     - 0.890 us
+     - 1.006 us
      - 0.994
      - 1.228
    * - 10/2
      - 0.806 us
-     - 0.953 us
+     - 0.952 us
      - 0.994
      - 1.228
    * - 20/2
@@ -384,30 +384,10 @@ The crowbar read takes the buffer pair's offset out, so the buffer is sized for 
      - 0.912 us
      - 0.994
      - 1.228
-   * - 5/5
-     - 1.149 us
-     - 1.098 us
-     - 0.996
-     - 1.224
-   * - 10/5
-     - 0.975 us
-     - 1.029 us
-     - 0.995
-     - 1.225
-   * - 20/5
-     - 0.870 us
-     - 0.970 us
-     - 0.995
-     - 1.225
-   * - 100/5
-     - 0.826 us
-     - 0.890 us
-     - 0.994
-     - 1.227
 
-The rising step from 0 V is the slowest case with 0.42 um fingers, and the idle case with 0.63 um fingers, whose larger overlap kicks PBIAS harder. Only 10/1 and 20/1 um settle in time. With the select pfet alone the bus stopped near 1.53 V at ss_hot, the overexposed swing ratio was 0.81 to 0.97 for these candidates and the gain fell at the bottom of the hold range, which is why each select has an nfet beside it (design review N1). Before the 0 V step was added to the screen, the chosen buffer was 2 x 10/2 um, and a bus left near 1.15 V by an overexposed column came back 3 mV short of a dark column's level at ss_hot (design review T1).
+The rising step from 0 V is the slowest case with 0.42 um fingers, and the idle case with 0.63 um fingers, whose larger overlap kicks PBIAS harder. Only 10/1 and 20/1 um settle in time. Fingers at L of 5 um (5, 10 and 20 um, and the old 100 um) took 0.83 to 1.15 us in a run of this code on 2026-12-23 and are no longer in the list. With the select pfet alone the bus stopped near 1.53 V at ss_hot, the overexposed swing ratio was 0.81 to 0.97 for these candidates and the gain fell at the bottom of the hold range, which is why each select has an nfet beside it (design review N1). Before the 0 V step was added to the screen, the chosen buffer was 2 x 10/2 um, and a bus left near 1.15 V by an overexposed column came back 3 mV short of a dark column's level at ss_hot (design review T1).
 
-The noise of each kept pair is then run. The read copy has the gate on a source at the high hold level, the select as the pfet's on-resistance and the bus load, and its spectrum is weighted by 4 sin²(pi f T) with T = 1.7 us between the first and the crowbar read. The track copy gives the buffer's noise against its gate, which a sample freezes on the hold node through k. The sample copy puts the sampling switch between a 2 pF line, driven through the follower's output resistance without noise, and the 1 pF hold capacitor with the buffer's gate on it, and weights the held node by the CDS period (3.3 us). That last part is why a large gate helped the old column: its 0.47 pF on the hold node took the switch's sampled noise from about 81 to about 63 uV (design review M1). With the old buffer the same copies give 148.7 uV at ss_hot.
+The noise of each kept pair is then run. The read copy has the gate on a source at the high hold level, the select as the pfet's on-resistance and the bus load, and its spectrum is weighted by 4 sin²(pi f T) with T = 1.7 us between the first and the crowbar read. The track copy gives the buffer's noise against its gate, which a sample freezes on the hold node through k. The sample copy puts the sampling switch between a 2 pF line, driven through the follower's output resistance without noise, and the 1 pF hold capacitor with the buffer's gate on it, and weights the held node by the CDS period (3.3 us). That last part is why a large gate helped the old column: its 0.47 pF on the hold node took the switch's sampled noise from about 81 to about 63 uV (design review M1). With the old buffer the same copies gave 148.7 uV at ss_hot, in a run of this code on 2026-12-23 before the 0 V step was added.
 
 .. list-table:: Buffer noise at ss_hot, uV rms, both channels, 0.42 um bus fingers
    :header-rows: 1

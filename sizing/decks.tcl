@@ -373,7 +373,7 @@ proc sizing::bus_deck {folder settings} {
     }
 
     lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    lappend lines "tran 1n [format %.4e $end] 0 1n" "linearize [join $outputs]" \
+    lappend lines "tran 2n [format %.4e $end] 0 2n" "linearize [join $outputs]" \
         "wrdata [file join $folder steps.txt] [join $outputs]"
     lassign $sweep from to step
     lappend lines "dc vlow $from $to $step" "wrdata [file join $folder gain.txt] [join $vectors]"

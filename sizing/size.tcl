@@ -83,7 +83,9 @@ set select {device pfet_g5v0d10v5 l 0.5 level 2.1 widths {2 4 6 8 10 12 16 20 24
 set select_n {device nfet_g5v0d10v5 w 2.0 l 0.5}
 # Buffer candidates per finger, two fingers per device in two rows (AB
 # over BA), each finger in a well tied to its source.
-set buffer_candidates {{w 5 l 1} {w 10 l 1} {w 20 l 1} {w 5 l 2} {w 10 l 2} {w 20 l 2} {w 5 l 5} {w 10 l 5} {w 20 l 5} {w 100 l 5}}
+# Fingers at L 5 um (5, 10, 20 and the old 100 um) took 0.83 to 1.15 us
+# to settle in a run of 2026-12-23 and are left out.
+set buffer_candidates {{w 5 l 1} {w 10 l 1} {w 20 l 1} {w 5 l 2} {w 10 l 2} {w 20 l 2}}
 set buffer_fingers 2
 set buffer_rows 2
 set buffer_flatness 0.97                ;# least over greatest gain across the hold range
