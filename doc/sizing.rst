@@ -385,7 +385,7 @@ The crowbar read takes the buffer pair's offset out, so the buffer is sized for 
      - 0.994
      - 1.228
 
-The rising step from 0 V is the slowest case with 0.42 um fingers, and the idle case with 0.63 um fingers, whose larger overlap kicks PBIAS harder. Only 10/1 and 20/1 um settle in time. Fingers at L of 5 um (5, 10 and 20 um, and the old 100 um) took 0.83 to 1.15 us in a run of this code on 2026-12-23 and are no longer in the list. With the select pfet alone the bus stopped near 1.53 V at ss_hot, the overexposed swing ratio was 0.81 to 0.97 for these candidates and the gain fell at the bottom of the hold range, which is why each select has an nfet beside it (design review N1). Before the 0 V step was added to the screen, the chosen buffer was 2 x 10/2 um, and a bus left near 1.15 V by an overexposed column came back 3 mV short of a dark column's level at ss_hot (design review T1).
+The rising step from 0 V is the slowest case with 0.42 um fingers, and the idle case with 0.63 um fingers, whose larger overlap kicks PBIAS harder. Only 10/1 and 20/1 um settle in time. Fingers at L of 5 um (5, 10 and 20 um, and the old 100 um) took 0.83 to 1.15 us in a run of this code on 2026-12-23 and are no longer in the list. With the select pfet alone the bus stopped near 1.53 V at ss_hot, the overexposed swing ratio was 0.81 to 0.97 for these candidates and the gain fell at the bottom of the hold range, which is why each select has an nfet beside it (design review N1). Before the 0 V step was added to the screen, the chosen buffer was 2 x 10/2 um, and a bus left near 1.15 V by an overexposed column came back 3 mV short of a dark column's level at ss_hot in the review's schematic deck (design review T1).
 
 The noise of each kept pair is then run. The read copy has the gate on a source at the high hold level, the select as the pfet's on-resistance and the bus load, and its spectrum is weighted by 4 sin²(pi f T) with T = 1.7 us between the first and the crowbar read. The track copy gives the buffer's noise against its gate, which a sample freezes on the hold node through k. The sample copy puts the sampling switch between a 2 pF line, driven through the follower's output resistance without noise, and the 1 pF hold capacitor with the buffer's gate on it, and weights the held node by the CDS period (3.3 us). That last part is why a large gate helped the old column: its 0.47 pF on the hold node took the switch's sampled noise from about 81 to about 63 uV (design review M1). With the old buffer the same copies gave 148.7 uV at ss_hot, in a run of this code on 2026-12-23 before the 0 V step was added.
 
