@@ -89,7 +89,12 @@ build column_buffer diffpair device [size buffer device] w [size buffer w] l [si
     fingers [size buffer fingers] rows [size buffer rows] dummies 0 source split well source
 build column_standing mirror device [size standing device] w [size standing w] l [size standing l] \
     ratio {1 1 1} dummies 0 rows 2 reference external
-build column_select mirror device [size select device] w [size select w] l [size select l] ratio {1 1} dummies 0 reference external
+# Each select pfet is drawn as two fingers of half its width, which halves
+# the select row's height. LVS adds the parallel fingers.
+build column_select mirror device [size select device] w [expr {[size select w] / 2.0}] l [size select l] ratio {1 2} \
+    dummies 0 reference external
+build column_select_n mirror device [size select_n device] w [size select_n w] l [size select_n l] ratio {1 1} dummies 0 \
+    reference external
 build column_inverter_p mirror device pfet_g5v0d10v5 w 0.84 l 0.5 ratio {1 1} dummies 0 reference external
 build column_inverter_n mirror device nfet_g5v0d10v5 w 0.42 l 0.5 ratio {1 1} dummies 0 reference external
 
@@ -194,26 +199,43 @@ box values 0 0 0 0
 getcell $ring child 0 0 parent 0 0
 set ringtop [expr {$innertop + $ringwidth}]
 
-# INVERTER, STANDING CURRENT AND SELECT
-# The inverter sits by the ring, so MINVN reaches VSS on metal 1, and
-# MINVP lines its n-tap strap up with the left strap of the standing
-# current pair above it. MINVP, the standing pair and the selects all sit
-# in VDD wells, which are joined, so the rows stack at bus spacing
-# instead of the 2 um that separate wells need (nwell.8).
-set rowy [expr {$ringtop + 0.6}]
+# STANDING CURRENT, SELECT AND INVERTER
+# The standing pair sits by the ring and the select row above it. The
+# standing pair, the select pfets and MINVP all sit in VDD wells, which
+# are joined, so the rows stack at bus spacing instead of the 2 um that
+# separate wells need (nwell.8).
 set standingwidth [lindex [dict get $surveys column_standing box] 2]
 set standingx [expr {$centre - $standingwidth / 2.0}]
-set inverterp [place column_inverter_p $standingx $rowy]
-set invertern [place column_inverter_n [expr {[lindex [dict get $inverterp box] 2] + 0.665}] $rowy]
-set rowtop [expr {max([lindex [dict get $inverterp box] 3], [lindex [dict get $invertern box] 3])}]
+lassign [layer_box column_standing mvnsd] standingtap - standingtapright
+set standing [place column_standing $standingx [expr {$ringtop + 0.6}]]
 
-set standing [place column_standing $standingx [expr {$rowtop + 0.3}]]
-
+# The select nfets MCRN and MCSN stand between the pfets, 0.3 um apart, on
+# the pfets' baseline, so that their source and drain buses line up with
+# the pfets' buses. Each pfet then keeps its n-tap 0.76 um from the nfet's
+# p-tap (diff/tap.20).
 set selectwidth [lindex [dict get $surveys column_select box] 2]
+set selectnwidth [lindex [dict get $surveys column_select_n box] 2]
+set selectnx [expr {$centre - 0.15 - $selectnwidth}]
+lassign [layer_box column_select_n mvpsd] tapleft tapbottom - taptop
+lassign [layer_box column_select mvnsd] - - tapright
+set selectx [snap [expr {$selectnx + $tapleft - 0.76 - $tapright}]]
 set selecty [expr {[lindex [dict get $standing box] 3] + 0.3}]
-set selectr [place column_select 4.5 $selecty]
-set selects [place column_select [expr {$width - 4.5 - $selectwidth}] $selecty h]
+set selectr [place column_select $selectx $selecty]
+set selects [place column_select [expr {$width - $selectx - $selectwidth}] $selecty h]
+set selectrn [place column_select_n $selectnx $selecty]
+set selectsn [place column_select_n [expr {$width - $selectnx - $selectnwidth}] $selecty h]
 set selecttop [lindex [dict get $selectr box] 3]
+
+# The inverter stacks on the centre line above the nfets, MINVN first, in
+# the height that the select pfets need anyway.
+set invertern [place column_inverter_n [expr {$centre - [lindex [dict get $surveys column_inverter_n box] 2] / 2.0}] \
+    [expr {[lindex [dict get $selectrn box] 3] + 0.3}]]
+set inverterp [place column_inverter_p [expr {$centre - [lindex [dict get $surveys column_inverter_p box] 2] / 2.0}] \
+    [expr {[lindex [dict get $invertern box] 3] + 0.3}]]
+if {[lindex [dict get $inverterp box] 3] > $selecttop} {
+    error "column: the inverter reaches [snap [lindex [dict get $inverterp box] 3]] um, above the select row's top at\
+        [snap $selecttop] um"
+}
 
 set barbottom [expr {$selecttop + 0.6}]
 set top [expr {$barbottom + 0.5}]
@@ -229,17 +251,17 @@ proc placed_well {cell placed} {
 }
 
 # The standing current well is carried out to both cell edges, where it
-# merges with the neighbouring column's, and down to MINVP's and up to
-# both selects' wells.
+# merges with the neighbouring column's, and up to both selects' wells.
+# MINVP's well reaches across to the selects' wells.
 lassign [placed_well column_standing $standing] sx1 sy1 sx2 sy2
 rect nwell 0 $sy1 [expr {$sx1 + 0.5}] $sy2
 rect nwell [expr {$sx2 - 0.5}] $sy1 $width $sy2
-lassign [placed_well column_inverter_p $inverterp] px1 py1 px2 py2
-rect nwell $px1 $py2 $px2 $sy1
 foreach placed [list $selectr $selects] {
     lassign [placed_well column_select $placed] px1 py1 px2 py2
     rect nwell $px1 $sy2 $px2 $py1
 }
+lassign [placed_well column_inverter_p $inverterp] px1 py1 px2 py2
+rect nwell [lindex [placed_well column_select $selectr] 2] $py1 [lindex [placed_well column_select $selects] 0] $py2
 
 # COL
 # The column line enters on metal 3 at the bottom edge.
@@ -320,7 +342,8 @@ foreach switch [list $sampler $samples] net {HR HS} side {left right} port {OUT1
 }
 
 # The gate risers keep inside the GA bus, which starts at the well edge.
-foreach net {HR HS} port {GA GB} x [list 5.0 [expr {$width - 5.0}]] {
+set gatex [expr {[snap [expr {$bufferx + $wellleft}]] + 0.36}]
+foreach net {HR HS} port {GA GB} x [list $gatex [expr {$width - $gatex}]] {
     lassign [dict get $hold $net] px1 py1 px2 py2
     set gate [mid [dict get $buffer $port] y]
     rect metal3 [expr {min($x - 0.165, $px1)}] $py1 [expr {max($x + 0.165, $px2)}] $py2
@@ -329,30 +352,32 @@ foreach net {HR HS} port {GA GB} x [list 5.0 [expr {$width - 5.0}]] {
 }
 
 # FOLLOWER OUTPUTS
-# FR and FS rise over the buffer from its lower source buses to the
-# standing current drains and the select sources.
-riser 6.0 [mid [dict get $buffer SA] y] [mid [dict get $selectr S] y]
-via2 6.0 [mid [dict get $standing OUT1] y]
-riser 14.0 [mid [dict get $buffer SB] y] [mid [dict get $selects S] y]
-via2 14.0 [mid [dict get $standing OUT2] y]
+# FR and FS rise over the buffer, 1 um inside the gate risers, from its
+# lower source buses to the standing current drains and the select sources.
+set followerx [expr {$gatex + 1.0}]
+riser $followerx [mid [dict get $buffer SA] y] [mid [dict get $selectr S] y]
+via2 $followerx [mid [dict get $standing OUT1] y]
+riser [expr {$width - $followerx}] [mid [dict get $buffer SB] y] [mid [dict get $selects S] y]
+via2 [expr {$width - $followerx}] [mid [dict get $standing OUT2] y]
 
 # VDD
 # One metal 1 bar along the top edge, with straps down to every n-tap ring.
 rect metal1 0 $barbottom $width $top
-# The standing pair's tap columns lie further in than MINVP's, so the
-# straps keep MINVP's line and the right one lands on the pair's ring.
+# The right strap lands on the right side of the standing pair's ring,
+# and its mirror image on the left takes the pair's source bus.
 lassign [dict get $standing B] vx1 vy1 vx2 vy2
-lassign [dict get $inverterp B] ix1 iy1 ix2 iy2
-set left [expr {($ix1 + $ix2) / 2.0}]
-set right [expr {$width - $left}]
-strap $left [expr {[lindex [dict get $inverterp S] 1] - 0.05}] $top
+set right [expr {$standingx + $standingtapright - (($vx1 + $vx2) / 2.0 - $standingx - $standingtap)}]
+set left [expr {$width - $right}]
+strap $left [expr {[lindex [dict get $standing S] 1] - 0.05}] $top
 strap $right $vy1 $top
 via1 $left [mid [dict get $standing S] y]
-via1 $left [mid [dict get $inverterp S] y]
 foreach switch [list $selectr $selects] {
     lassign [dict get $switch B] sx1 sy1 sx2 sy2
     strap [expr {($sx1 + $sx2) / 2.0}] $sy1 $top
 }
+lassign [dict get $inverterp B] ix1 iy1 ix2 iy2
+strap [expr {($ix1 + $ix2) / 2.0}] [expr {[lindex [dict get $inverterp S] 1] - 0.05}] $top
+via1 [expr {($ix1 + $ix2) / 2.0}] [mid [dict get $inverterp S] y]
 
 # VDD STRAPS
 # MHOLD takes VDD from a metal 4 strap along the left edge, clear of the
@@ -381,34 +406,68 @@ foreach x [list [expr {$innerx1 - $welltap + $wellringwidth / 2.0}] \
     stack $x $wellringy
 }
 
-# INVERTER
+# SELECT NFETS
+# Each nfet's buses continue the pfet's, so FR and FS reach the nfet by
+# the pfet's source bus and OUTR and OUTS by its drain bus.
+foreach pfet [list $selectr $selects] nfet [list $selectrn $selectsn] {
+    foreach port {S OUT1} {
+        lassign [dict get $pfet $port] px1 py1 px2 py2
+        lassign [dict get $nfet $port] nx1 ny1 nx2 ny2
+        rect metal2 [expr {min($px2, $nx2)}] $py1 [expr {max($px1, $nx1)}] $py2
+    }
+}
+
+# CSEL
+# A metal 2 strap left of the inverter joins the gate buses of MINVP,
+# MINVN and the nfets, whose own buses meet across their gap.
+lassign [dict get $selectrn REF] gx1 gy1 gx2 gy2
+rect metal2 $gx2 $gy1 [lindex [dict get $selectsn REF] 0] $gy2
+set cselx [expr {[lindex [dict get $inverterp box] 0] - 0.42}]
+set csel [list [expr {$cselx - 0.15}] $gy1 [expr {$cselx + 0.15}] [lindex [dict get $inverterp REF] 3]]
+rect metal2 {*}$csel
+foreach placed [list $invertern $inverterp] {
+    lassign [dict get $placed REF] x1 y1 x2 y2
+    rect metal2 $cselx $y1 [lindex [dict get $placed box] 0] $y2
+}
+
+# CSELB
+# The inverter outputs join on a metal 2 strap right of the inverter,
+# which goes on up to the select pfets' gate line across the column.
+set selectgate [dict get $selectr REF]
+rect metal2 [lindex [dict get $selectr box] 2] [lindex $selectgate 1] [lindex [dict get $selects box] 0] \
+    [lindex $selectgate 3]
+set cselbx [expr {[lindex [dict get $inverterp box] 2] + 0.42}]
+rect metal2 [expr {$cselbx - 0.15}] [lindex [dict get $invertern OUT1] 1] [expr {$cselbx + 0.15}] \
+    [lindex $selectgate 3]
+foreach placed [list $invertern $inverterp] {
+    lassign [dict get $placed OUT1] x1 y1 x2 y2
+    rect metal2 [lindex [dict get $placed box] 2] $y1 $cselbx $y2
+}
+
+# VSS rises on metal 3 along the centre line from the ring's top side to a
+# metal 1 bridge between the nfets' inner tap columns, which mirror the
+# outer ones that carry the B label.
+set tapreach [expr {[lindex [dict get $surveys column_select_n B] 2] - [lindex [dict get $surveys column_select_n box] 0]}]
+set bridgey [expr {$selecty + ($tapbottom + $taptop) / 2.0}]
+rect metal1 [expr {[lindex [dict get $selectrn box] 2] - $tapreach}] [expr {$bridgey - 0.2}] \
+    [expr {[lindex [dict get $selectsn box] 0] + $tapreach}] [expr {$bridgey + 0.2}]
+set vssy [expr {$ringtop + 0.1}]
+strap $centre [expr {$ringtop - $ringwidth}] [expr {$vssy + 0.2}]
+foreach y [list $vssy $bridgey] {
+    via1 $centre $y
+    rect metal2 [expr {$centre - 0.2}] [expr {$y - 0.2}] [expr {$centre + 0.2}] [expr {$y + 0.2}]
+}
+via2 $centre $bridgey
+riser $centre $vssy [mid [dict get $invertern S] y]
+
+# MINVN's source bus takes the riser's top, and its tap a strap down to
+# that bus.
 lassign [dict get $invertern B] nx1 ny1 nx2 ny2
 set strapn [expr {($nx1 + $nx2) / 2.0}]
 set sourcen [mid [dict get $invertern S] y]
-strap $strapn [expr {$ringtop - 0.1}] $ny2
+strap $strapn [expr {$sourcen - 0.2}] $ny2
 via1 $strapn $sourcen
 rect metal2 [expr {$strapn - 0.215}] [expr {$sourcen - 0.15}] [expr {$strapn + 0.215}] [expr {$sourcen + 0.15}]
-
-set gap [expr {([lindex [dict get $inverterp box] 2] + [lindex [dict get $invertern box] 0]) / 2.0}]
-set output [mid [dict get $inverterp OUT1] y]
-rect metal2 [lindex [dict get $inverterp box] 2] [expr {$output - 0.15}] \
-    [lindex [dict get $invertern box] 0] [expr {$output + 0.15}]
-
-set gatep [mid [dict get $inverterp REF] y]
-set gaten [mid [dict get $invertern REF] y]
-rect metal2 [lindex [dict get $inverterp box] 2] [expr {$gatep - 0.15}] [expr {$gap + 0.15}] [expr {$gatep + 0.15}]
-rect metal2 [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [expr {$gap + 0.15}] [expr {$gatep + 0.15}]
-rect metal2 [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [lindex [dict get $invertern box] 0] [expr {$gaten + 0.15}]
-
-# CSELB
-# The select gates are joined across the column and fed from the
-# inverter output on metal 3.
-set selectgate [mid [dict get $selectr REF] y]
-set feed [expr {[lindex [dict get $selectr box] 0] - 0.75}]
-rect metal2 [expr {$feed - 0.2}] [expr {$selectgate - 0.15}] [lindex [dict get $selects box] 0] \
-    [expr {$selectgate + 0.15}]
-rect metal2 [expr {$feed - 0.2}] [expr {$output - 0.15}] [expr {$feed + 0.2}] [expr {$output + 0.15}]
-riser $feed $output $selectgate
 
 # OUTPUTS
 foreach switch [list $selectr $selects] x {5.0 15.0} {
@@ -424,8 +483,7 @@ port_label NBIAS metal2 [dict get $load REF] [incr index]
 port_label PBIAS metal2 [dict get $standing REF] [incr index]
 port_label SHR metal2 [dict get $sampler REF] [incr index]
 port_label SHS metal2 [dict get $samples REF] [incr index]
-port_label CSEL metal2 [list [expr {$gap - 0.15}] [expr {$gaten - 0.15}] [expr {$gap + 0.15}] \
-    [expr {$gatep + 0.15}]] [incr index]
+port_label CSEL metal2 $csel [incr index]
 port_label HOLD metal2 [dict get $clamp REF] [incr index]
 port_label CB metal2 [dict get $crowbar REF] [incr index]
 port_label VDD metal1 [list 0 $barbottom 0.5 $top] [incr index]

@@ -7,7 +7,7 @@ set settings {
     columns 4
     ring column_ring
     pair_cells {column_sample column_clamp column_crowbar column_hold column_buffer}
-    outside_cells {column_load column_standing column_select column_inverter_p column_inverter_n}
+    outside_cells {column_load column_standing column_select column_select_n column_inverter_p column_inverter_n}
     ring_tap {mvpsubdiff mvpsubdiffcont}
     ring_contact mvpsubdiffcont
     ring_via viali

@@ -144,7 +144,7 @@ test column-ports {every port is labelled on metal in the schematic order} -body
 # image pair add up to the 20 um width, in nm.
 test column-mirror-pairs {the two switches of each kind are mirror images about the centre line} -body {
     set result {}
-    foreach cell {column_sample column_select} {
+    foreach cell {column_sample column_select column_select_n} {
         set found [lsearch -all -inline -index 0 [mag_uses build/mag/column.mag] $cell]
         lassign [lsort -index 1 $found] flipped plain
         lappend result $cell [lindex $flipped 1] [lindex $plain 1] \
@@ -152,7 +152,7 @@ test column-mirror-pairs {the two switches of each kind are mirror images about 
             [expr {[lindex $flipped 6] == [lindex $plain 6]}]
     }
     set result
-} -result {column_sample -1 1 20000 1 column_select -1 1 20000 1}
+} -result {column_sample -1 1 20000 1 column_select -1 1 20000 1 column_select_n -1 1 20000 1}
 
 # Cell box of a built cell in um
 proc cell_box {cell} {
@@ -202,9 +202,10 @@ test column-well-ring {one n-well ring on VDD keeps 2 um from the buffer wells, 
 
 set lines [extracted column]
 
-test column-devices {fifteen nFETs, nine pFETs and sixteen MIM units on each hold node} -body {
+# Each select pfet is drawn as two fingers.
+test column-devices {seventeen nFETs, eleven pFETs and sixteen MIM units on each hold node} -body {
     device_counts $lines
-} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 15 sky130_fd_pr__pfet_g5v0d10v5 9}
+} -result {HR 16 HS 16 sky130_fd_pr__nfet_g5v0d10v5 17 sky130_fd_pr__pfet_g5v0d10v5 11}
 
 # The switch is symmetric, so its drain and source may come either way.
 # HR and HS are named in the capacitor cell, so the cell path is dropped.
@@ -229,6 +230,43 @@ test column-load {ten load fingers from COL to VSS gated by NBIAS} -body {
     }
     set found
 } -result 10
+
+# Channel ends of the devices of one kind and gate that reach NET, as
+# {device other-end}
+proc channel_ends {lines model gate net} {
+    set found {}
+    foreach line $lines {
+        if {![regexp "^(X\\S*) (\\S+) $gate (\\S+) \\S+ $model" $line -> name one two]} continue
+        if {$one eq $net} {
+            lappend found [list $name $two]
+        } elseif {$two eq $net} {
+            lappend found [list $name $one]
+        }
+    }
+    return $found
+}
+
+# Each output has one nfet gated by CSEL, whose other end is the net that
+# the pfet fingers on that output reach, the follower output of its
+# channel, and the two channels' follower outputs differ.
+test column-select-gates {each output has one select nfet on CSEL beside the pfet fingers, channel by channel} -body {
+    set result {}
+    set followers {}
+    foreach output {OUTR OUTS} {
+        set nfets [channel_ends $lines sky130_fd_pr__nfet_g5v0d10v5 CSEL $output]
+        set pfets {}
+        foreach line $lines {
+            if {[regexp {^(X\S*) (\S+) (\S+) (\S+) VDD sky130_fd_pr__pfet_g5v0d10v5} $line -> name one gate two]
+                    && $gate ne "CSEL" && $output in [list $one $two]} {
+                lappend pfets [expr {$one eq $output ? $two : $one}]
+            }
+        }
+        set ends [lsort -unique [concat $pfets [lmap nfet $nfets {lindex $nfet 1}]]]
+        lappend result $output [llength $nfets] [llength $pfets] [llength $ends]
+        lappend followers {*}$ends
+    }
+    lappend result [llength [lsort -unique $followers]]
+} -result {OUTR 1 2 1 OUTS 1 2 1 2}
 
 # The hold device is symmetric, so its drain and source may come either way.
 test column-line-hold {one hold device from VDD to COL gated by HOLD} -body {
