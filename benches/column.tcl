@@ -72,27 +72,15 @@ set cells [cell_copies $netlist $cells]
 # The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so every
 # device that is on as a switch during a .noise run is replaced, in these
 # copies only, by a resistor of 1/gds at the same operating point. Switches
-# are found by the ports that reach them, which an extracted netlist keeps.
-proc kit_device {words} {
-    set model [lindex $words 5]
-    if {[string index [lindex $words 0] 0] ne "x" || ![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} $model -> type]} {
-        return ""
-    }
-    return $type
+# are found by the ports and probed nets that reach them, which an
+# extracted netlist keeps.
+proc column_devices {cell type conditions} {
+    global cells
+    return [find_devices [dict get $cells $cell text] $type $conditions]
 }
 
-proc find_devices {cell type role nets} {
-    global cells
-    set found {}
-    foreach line [split [dict get $cells $cell text] \n] {
-        set words [device_words $line]
-        if {[kit_device $words] ne $type} continue
-        lassign $words name drain gate source
-        if {($role eq "gate" && $gate in $nets) || ($role eq "channel" && ($drain in $nets || $source in $nets))} {
-            lappend found $name
-        }
-    }
-    return $found
+proc gated_devices {cell type nets} {
+    return [dict get [column_devices $cell $type [list gate $nets]] found]
 }
 
 # Names as ngspice flattens them inside the instance.
@@ -100,31 +88,36 @@ proc flat_name {instance device type} {
     return "m.$instance.$device.msky130_fd_pr__${type}_g5v0d10v5"
 }
 
+# Each select is a transmission gate, on in the read and crowbar phases
+# and off in the track phase. Its nfet is gated by CSEL like MINVN, so the
+# inverter's nfet is told apart by its channel, which stays off the buses.
 set instances {pixel xpix column xcol}
-set phases {
+set selects {{fr outr} {fs outs}}
+set phases [list \
     track {
         select {pixel nfet gate sel}
         switch {column nfet gate shr}
         inverter {column pfet gate csel}
-    }
-    read {
-        select {pixel nfet gate sel}
-        column_select {column pfet channel {outr outs}}
-        inverter {column nfet gate csel}
-    }
-    crowbar {
-        select {pixel nfet gate sel}
-        column_select {column pfet channel {outr outs}}
-        inverter {column nfet gate csel}
-        crowbar {column nfet gate cb}
-    }
-}
+    } \
+    read [dict create \
+        select {pixel nfet gate sel} \
+        column_select [list column pfet between $selects] \
+        column_select_n [list column nfet gate csel between $selects] \
+        inverter {column nfet gate csel apart {outr outs}}] \
+    crowbar [dict create \
+        select {pixel nfet gate sel} \
+        column_select [list column pfet between $selects] \
+        column_select_n [list column nfet gate csel between $selects] \
+        inverter {column nfet gate csel apart {outr outs}} \
+        crowbar {column nfet gate cb}]]
 dict for {phase groups} $phases {
     dict for {group selection} $groups {
-        lassign $selection cell type role nets
-        set devices [find_devices $cell $type $role $nets]
-        if {$devices eq ""} {
-            fail "the $cell has no $type with its [expr {$role eq "gate" ? "gate on" : "channel at"}] [string toupper [join $nets /]], which the $phase phase needs as a switch"
+        set conditions [lassign $selection cell type]
+        set result [column_devices $cell $type $conditions]
+        set devices [dict get $result found]
+        set missing [dict get $result missing]
+        if {$devices eq "" || $missing ne ""} {
+            fail "the $cell has no $type with [condition_text $conditions $missing], which the $phase phase needs as a switch"
         }
         dict set switches $phase $group [list $cell $type $devices]
     }
@@ -308,7 +301,7 @@ dict for {phase controls} $phase_controls {
     # The reset buffer's gate capacitance to its source and its source-tied
     # well, which holds the charge that a sample freezes
     set terms {}
-    foreach device [find_devices column pfet gate hr] {
+    foreach device [gated_devices column pfet hr] {
         set name [flat_name xcol $device pfet]
         lappend terms "abs(@$name\[cgs\]) + abs(@$name\[cgb\])"
     }
@@ -341,7 +334,7 @@ proc group_argument {phase name devices} {
 }
 
 proc gated {cell instance type nets} {
-    return [lmap device [find_devices $cell $type gate $nets] {flat_name $instance $device $type}]
+    return [lmap device [gated_devices $cell $type $nets] {flat_name $instance $device $type}]
 }
 
 proc resistors {phase group} {
@@ -434,7 +427,8 @@ lappend arguments {*}[group_argument track filter [concat \
     [bias_names xfilter_r [dict get $filter resistor count] nfet] [bias_names xfilter_c [dict get $filter capacitor count] [string range [dict get $filter capacitor device] 0 3]]]]
 lappend arguments {*}[group_argument track switch [resistors track switch]]
 lappend arguments {*}[group_argument track buffer_track [gated column xcol pfet {hr hs pbias}]]
-lappend arguments {*}[group_argument read buffer [concat [gated column xcol pfet {hr hs pbias}] [resistors read column_select]]]
+lappend arguments {*}[group_argument read buffer [concat [gated column xcol pfet {hr hs pbias}] [resistors read column_select] \
+    [resistors read column_select_n]]]
 lappend arguments {*}[group_argument read buffer_reference [list m.xbuffer_reference.msky130_fd_pr__pfet_g5v0d10v5]]
 lappend arguments {*}[group_argument read bus_load [concat [bias_names xbus_outr_ [dict get $bus_load fingers] pfet] \
     [bias_names xbus_outs_ [dict get $bus_load fingers] pfet]]]

@@ -959,6 +959,73 @@ proc post_pairs {script arguments} {
     return $found
 }
 
+# SWITCHES
+# The 5 V transistors of a cell copy, found by the ports and probed nets
+# that reach them, which an extracted netlist keeps.
+proc kit_device {words} {
+    set model [lindex $words 5]
+    if {[string index [lindex $words 0] 0] ne "x" || ![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} $model -> type]} {
+        return ""
+    }
+    return $type
+}
+
+# Kit transistors of one type in a netlist text. Conditions are gate NETS
+# (gated by one of them), between PAIRS (a channel from one net of a pair
+# to the other) and apart NETS (no channel end on any of them). Returns the
+# devices that meet all of them and the pairs that none of them joins.
+proc find_devices {text type conditions} {
+    set found {}
+    set joined {}
+    foreach line [split $text \n] {
+        set words [device_words $line]
+        if {[kit_device $words] ne $type} continue
+        lassign $words name drain gate source
+        set pair ""
+        set kept 1
+        dict for {condition nets} $conditions {
+            switch -- $condition {
+                gate {set kept [expr {$kept && $gate in $nets}]}
+                apart {set kept [expr {$kept && $drain ni $nets && $source ni $nets}]}
+                between {
+                    set pair [lsearch -inline -exact [lmap ends $nets {lsort $ends}] [lsort [list $drain $source]]]
+                    set kept [expr {$kept && $pair ne ""}]
+                }
+                default {error "unknown device condition $condition"}
+            }
+        }
+        if {$kept} {
+            lappend found $name
+            lappend joined $pair
+        }
+    }
+    set missing {}
+    if {[dict exists $conditions between]} {
+        foreach ends [dict get $conditions between] {
+            if {[lsort $ends] ni $joined} {
+                lappend missing $ends
+            }
+        }
+    }
+    return [dict create found $found missing $missing]
+}
+
+proc condition_text {conditions missing} {
+    set words {}
+    dict for {condition nets} $conditions {
+        set names [string toupper [join $nets /]]
+        switch -- $condition {
+            gate {lappend words "its gate on $names"}
+            apart {lappend words "no channel end on $names"}
+            between {
+                set pairs [expr {$missing eq "" ? $nets : $missing}]
+                lappend words "its channel [join [lmap ends $pairs {string cat "from " [join [lmap net $ends {string toupper $net}] { to }]}] { and }]"
+            }
+        }
+    }
+    return [join $words { and }]
+}
+
 # DEVICE VOLTAGES
 # The 5 V transistors and photodiodes of one instance of a netlist copy, as
 # {name kind node ...} with drain, gate, source and bulk, or anode and

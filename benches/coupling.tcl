@@ -82,13 +82,6 @@ set cells {
 }
 set cells [cell_copies $netlist $cells]
 
-proc kit_device {words} {
-    if {[string index [lindex $words 0] 0] ne "x" || ![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} [lindex $words 5] -> type]} {
-        return ""
-    }
-    return $type
-}
-
 proc gated_devices {text type nets} {
     set found {}
     foreach line [split $text \n] {
@@ -182,6 +175,17 @@ foreach line [split $column_text \n] {
         set standing_area [expr {$standing_area + [gate_area $words]}]
     }
 }
+# Each select is a transmission gate, a pfet and an nfet gated by CSEL from
+# a follower output to its bus, whose charge reaches the hold nodes when
+# CSEL closes.
+set selects {{fr outr} {fs outs}}
+foreach type {pfet nfet} conditions [list [list between $selects] [list gate csel between $selects]] {
+    set result [find_devices $column_text $type $conditions]
+    if {[dict get $result found] eq "" || [dict get $result missing] ne ""} {
+        fail "the column has no $type with [condition_text $conditions [dict get $result missing]] for its selects"
+    }
+}
+
 set buffer_devices [gated_devices $column_text pfet hr]
 if {$buffer_devices eq ""} {
     fail "the column has no pfet gated by HR"

@@ -506,6 +506,37 @@ test bench-no-crowbar-switch {a column with no device gated by CB fails} -body {
     refused [bench column_no_crowbar_switch.spice] {no nfet with its gate on CB, which the crowbar phase needs as a switch}
 } -result 1
 
+test bench-no-select-nfet {a column whose selects have no nfet fails} -body {
+    refused [bench column_no_select_n.spice] {the column has no nfet with its gate on CSEL and its channel from FR to OUTR and from FS to OUTS, which the read phase needs as a switch}
+} -result 1
+
+test bench-one-select-nfet {a column with the reset channel's select nfet alone fails and names the other channel} -body {
+    refused [bench column_one_select_n.spice] {the column has no nfet with its gate on CSEL and its channel from FS to OUTS, which the read phase}
+} -result 1
+
+test bench-select-nfet-crossed {select nfets from each follower output to the other channel's bus fail} -body {
+    refused [bench column_select_n_crossed.spice] {the column has no nfet with its gate on CSEL and its channel from FR to OUTR and from FS to OUTS}
+} -result 1
+
+test bench-select-nfet-cselb {select nfets gated by the inverter output fail} -body {
+    refused [bench column_select_n_cselb.spice] {the column has no nfet with its gate on CSEL and its channel from FR to OUTR}
+} -result 1
+
+test bench-no-select-pfet {a column whose selects have no pfet fails} -body {
+    refused [bench column_no_select_p.spice] {the column has no pfet with its channel from FR to OUTR and from FS to OUTS, which the read phase needs as a switch}
+} -result 1
+
+# The select nfets are gated by CSEL too, so the inverter's nfet must not
+# be found in them.
+test bench-no-inverter-nfet {a column without MINVN fails even with the select nfets on CSEL} -body {
+    refused [bench column_no_minvn.spice] {the column has no nfet with its gate on CSEL and no channel end on OUTR/OUTS, which the read phase needs as a switch}
+} -result 1
+
+test bench-select-both-orders {select nfets written with drain and source either way reach ngspice} -body {
+    list [refused [bench chain_extracted.spice] {ngspice stopped on reset.sp}] \
+        [refused [bench chain_schematic.spice] {ngspice stopped on reset.sp}]
+} -result {1 1}
+
 test bench-probed-copies {an extracted-style netlist gets HR, HS and FD as ports of the copies} -body {
     file delete -force [file join $scratch column_probed.spice] [file join $scratch pixel_probed.spice]
     bench chain_extracted.spice

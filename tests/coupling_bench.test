@@ -246,5 +246,20 @@ test bench-no-length {a standing source without its length fails} -body {
     list $code [regexp {x3 of the column gives no plain w, l and m} $output]
 } -result {1 1}
 
+test bench-no-select-nfet {a column whose selects have no nfet fails} -body {
+    lassign [bench column_no_select_n.spice] code output
+    list $code [regexp {the column has no nfet with its gate on CSEL and its channel from FR to OUTR and from FS to OUTS for its selects} $output]
+} -result {1 1}
+
+test bench-select-nfet-crossed {select nfets from each follower output to the other channel's bus fail} -body {
+    lassign [bench column_select_n_crossed.spice] code output
+    list $code [regexp {the column has no nfet with its gate on CSEL and its channel from FR to OUTR and from FS to OUTS} $output]
+} -result {1 1}
+
+test bench-select-nfet-off {select nfets gated by VSS fail} -body {
+    lassign [bench column_select_n_vss.spice] code output
+    list $code [regexp {the column has no nfet with its gate on CSEL} $output]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

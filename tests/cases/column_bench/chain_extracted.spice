@@ -33,6 +33,8 @@ xmir fr pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 xmis fs pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 xmcr outr cselb fr vdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 m=1
 xmcs outs cselb fs vdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 m=1
+x12 outr csel fr vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
+x13 fs csel outs vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
 xminvp cselb csel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.84 nf=1 m=1
 xminvn cselb csel vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 nf=1 m=1
 xmcb hr cb hs vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1

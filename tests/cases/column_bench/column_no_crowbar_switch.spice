@@ -31,6 +31,8 @@ XMIR FR PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 XMIS FS PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
 XMCR OUTR CSELB FR VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 m=1
 XMCS OUTS CSELB FS VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 m=1
+XMCRN FR CSEL OUTR VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
+XMCSN FS CSEL OUTS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
 XMINVP CSELB CSEL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.84 nf=1 m=1
 XMINVN CSELB CSEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 nf=1 m=1
 .ends column

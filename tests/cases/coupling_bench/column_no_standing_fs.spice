@@ -20,6 +20,8 @@ X7 VSS hr fr fr sky130_fd_pr__pfet_g5v0d10v5 ad=29 pd=200.58 as=29 ps=200.58 w=1
 X8 VSS hs fs fs sky130_fd_pr__pfet_g5v0d10v5 ad=29 pd=200.58 as=29 ps=200.58 w=100 l=5
 X9 COL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=8
 X10 fs cselb OUTS VDD sky130_fd_pr__pfet_g5v0d10v5 ad=9.28 pd=64.58 as=9.28 ps=64.58 w=32 l=0.5
+X17 fr CSEL OUTR VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+X18 OUTS CSEL fs VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
 X11 COL SHR hr VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
 X12 COL HOLD VDD VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
 X13 cselb CSEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5
