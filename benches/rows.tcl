@@ -18,15 +18,16 @@ set unselected_window_us 0.05           ;# PD of the other row is read this long
 set max_step_ns 2
 set spice_options "gmin=1e-15 reltol=1e-4"
 
-# The line load's reference finger and the IBUS reference sit at the top
-# level, at the sizes that the sizing code gives them. Each bus line takes
-# the current of its loads from an ideal source.
+# The line load's reference finger, the IBUS reference and the bus loads
+# sit at the top level, at the sizes that the sizing code gives them. The
+# bus loads are kit pfets on PBIAS, as drawn, because an ideal source
+# drives an unselected bus past VDD into the select's drain junction, and
+# the select nfet's gate would then see the excess.
 set sizes [source [file join $root build sizing sizes.tcl]]
 set load_size [dict get $sizes load]
 set load_reference [dict create w [dict get $load_size reference_w] l [dict get $load_size l]]
 set bus_load [dict get $sizes bus_load]
 set buffer_reference_current [dict get $sizes bus_reference_current]
-set bus_current [dict get $bus_load current]
 
 require_environment {HEADER NETLIST DIR CORNER}
 set work $env(SIGNOFF_DIR)
@@ -172,8 +173,13 @@ dict for {case setting} $cases {
         "ibuffer_reference_$case pbias_$case 0 $buffer_reference_current" \
         "xbuffer_reference_$case pbias_$case pbias_$case vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $bus_load reference_w] l=[dict get $bus_load l]" \
         "cline_$case col_$case 0 $line_cap" \
-        "ibus_r_$case vdd outr_$case $bus_current" "ibus_s_$case vdd outs_$case $bus_current" \
         "cbus_r_$case outr_$case 0 $bus_cap" "cbus_s_$case outs_$case 0 $bus_cap"
+    foreach bus {outr outs} {
+        for {set finger 1} {$finger <= [dict get $bus_load fingers]} {incr finger} {
+            lappend lines "xbus_${bus}_${finger}_$case ${bus}_$case pbias_$case vdd vdd sky130_fd_pr__pfet_g5v0d10v5\
+                w=[dict get $bus_load w] l=[dict get $bus_load l]"
+        }
+    }
     lappend devices {*}[device_terminals xcol_$case [dict get $cells column text] column_probed $nodes]
     if {$forced ne ""} {
         lappend lines "vforce_$case force_$case 0 $forced" \
