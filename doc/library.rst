@@ -39,7 +39,7 @@ Procs
 
 The transistor primitives share one finger-row core (``meadow/device.tcl``). Every finger is one device in the netlist with ``nf=1``, and the dummies have gate, source and drain on their tap net, so sign-off drops them on both sides. Each device primitive carries its own taps, because Magic's full rules check tap distance on a lone cell.
 
-Every diffusion must lie within 15 um of a tap contact of its well (LU.2 and LU.3 in Magic's full rules, which grow each contact by 14.915 um). The ring around a row reaches the whole diffusion from its top and bottom sides up to W 27.86 um on an nfet and 27.96 um on a pfet, with 0.415 um kept in hand. Past that width the row also gets tap stripes of the ring's own kind, joined to the ring at both ends. Walking the row from the left, a gap gets a stripe when the next finger would end more than 14.5 um from the last tap, and the stripes are then mirrored about the row centre so that matched fingers keep their centroid. A stripe ends the shared diffusion on both sides, like a break. It is 0.35 um wide on an nfet, because HVNTM stops 0.185 um short of a tap and its gap over the stripe must reach 0.7 um (hvntm.2), and 0.29 um on a pfet. Rows with one finger per ring, such as the column buffer and select switch, need no stripe at any width. The netlist does not change, since a stripe is part of the tap net.
+Every diffusion must lie within 15 um of a tap contact of its well (LU.2 and LU.3 in Magic's full rules, which grow each contact by 14.915 um). The ring around a row reaches the whole diffusion from its top and bottom sides up to W 27.86 um on an nfet and 27.96 um on a pfet, with 0.415 um kept in hand. Past that width the row also gets tap stripes of the ring's own kind, joined to the ring at both ends. Walking the row from the left, a gap gets a stripe when the next finger would end more than 14.5 um from the last tap, and the stripes are then mirrored about the row centre so that matched fingers keep their centroid. A stripe ends the shared diffusion on both sides, like a break. It is 0.35 um wide on an nfet, because HVNTM stops 0.185 um short of a tap and its gap over the stripe must reach 0.7 um (hvntm.2), and 0.29 um on a pfet. Rows with one finger per ring, such as the column buffer, need no stripe at any width. The netlist does not change, since a stripe is part of the tap net.
 
 Magic writes NPC as the gate contact's cuts grown by 0.1 um and closes gaps up to 0.26 um. Two fingers that share a diffusion leave l + 0.26 - 0.34 n um between their NPC shapes (n cuts), which is 0.265 um, under the 0.27 um of npc.2, whenever l is 0.34 n + 0.005 um (0.685, 1.025, 1.365 um and so on). At those lengths the gate contact is drawn 0.01 um narrower on each side, which drops one cut and opens the gap to 0.605 um.
 

@@ -4,7 +4,7 @@ Read noise budget
 The column's output is the first read less the crowbar read, and its read noise counts both reads with both channels added as power. The column testbench computes it from ``.noise`` runs of the static column in three states, with every switch that is on replaced by its on-resistance, because the PDK gives a fully-on nfet_g5v0d10v5 negative thermal noise:
 
 - track, with SHR on and CB off, for the held-node spectrum,
-- read, with both samples held, CSEL on and CB off, for the differential bus spectrum of the first read,
+- read, with both samples held, CSEL on and CB off, for the differential bus spectrum of the first read (both devices of each select, the pfet and the nfet, become resistors),
 - crowbar read, as the read but with CB on, for the crowbar switch.
 
 The parts add as power:
