@@ -551,3 +551,119 @@ The column was sized for the offset budget without a change of its architecture 
      - PSRR bench.
      - Open, a stretch goal.
 
+
+Review of the crowbar read
+--------------------------
+
+Before the crowbar column was built, its amendment went to a reviewer who had no part in it and was given only the requirements, the plan and the amendment: a crowbar switch between the hold nodes on a new control CB, four read windows of 0.58 us in the 10 us row (the first reads of both bus slots, then the crowbar reads), a buffer sized by the sizing code from candidates of L 1 and 2 um, the IBUS reference left at 0.5 uA, and a column chain expected near 130 uV at ss 85 C. The reviewer worked cases with ngspice decks on the kit models at schematic level. The sign-off figures below are from the run of 2026-12-23 with the transmission-gate select.
+
+.. list-table:: Findings on the crowbar read
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The chain comes to about 149 uV at ss 85 C, not 130 uV. The sampled kT/C is 81 uV, not 63, because the small buffer no longer adds 0.47 pF of gate to the held node, and the white bus noise of two reads adds as power (86 uV for the weighted read phase against 62 uV for one read).
+     - high
+     - The sizing code's buffer choice counts the sampled kT/C with the buffer's gate on the hold node and the weighted two-read bus noise, and takes the least W within 2 % of the quietest candidate. The crowbar switch is 8/0.5 um, four times the sampling switch, so its own noise passes the bus pole in a smaller share. The 125 uV goal is not claimed.
+     - Sizing report (buffer noise of the kept pairs), column bench by contributor.
+     - The chain is 133.7, 144.8 and 118.6 uV at tt, ss_hot and ff_cold, under 150 uV at every corner (read noise budget note). The crowbar switch gives 7.4 to 9.4 uV.
+   * - M2
+     - With the real IBUS mirror the bus does not settle in a 0.58 us window. After a row the bus lines have floated to VDD, the first read pulls all four down 2 to 3 V, the fall kicks PBIAS through the bus loads' overlap, and the 0.5 uA reference needs about 1 us to bring it back. The column outputs were 0.9 to 5.0 mV off at the read, over the corners and the 4.5 V crossing.
+     - low
+     - The row is 11 us with four windows of 0.8 us. The IBUS reference takes ten times the standing current in a 4.2/16 um pfet. The sizing code's bus deck runs the real mirror with a PBIAS share per bus line, in rising, falling and idle cases, and requires 0.1 mV at the read moment.
+     - Sizing report (bus settling table), readout bench.
+     - Closed. The chosen buffer settles in 0.722 us at ss_hot against 0.75 us.
+   * - M3
+     - The buffer's coupling k is 0.05 to 0.07, about twice the 0.03 that the amendment assumed, so the frozen part is 3 to 5 times larger in power.
+     - low
+     - The sizing code measures k at the operating point of each candidate.
+     - Sizing report, coupling bench.
+     - Closed. k is 0.045 in the sizing code and 0.062 in the coupling bench, and the frozen part is 6.1 to 7.8 uV.
+   * - M4
+     - The plan's row table has no precharge, and the crowbar's turn-off charge relies on one. Running to 10.4 us it also leaves both hold capacitors on the line through the next SEL edge and the start of RST.
+     - low
+     - None. The precharge is in the project's row table since the held line (column note, design review D3), and the sizing code checks that it ends before HOLD is released. The dark-after-bright, first row and device voltage cases of the rows and readout benches run with it.
+     - Rows and readout benches.
+     - Closed. The dark row after a full-scale row reads at most 0.34 mV, the first row 0.38 %, and the highest device voltage 5.46 V.
+
+The reviewer found no fault in the crowbar timing and its closing (the hold nodes equal within 7 uV 30 ns after the edge), the crowbar switch's leakage while open, the offset cancellation (the output is the mean of the two channel gains times the held difference), the noise method or the column current. It did not check extracted netlists, the pixel with the precharge, Monte Carlo offset, PSRR or CI time.
+
+Review of the transmission-gate select
+--------------------------------------
+
+With the crowbar read and the select pfet alone, the readout bench read the 100 times overexposed pixel at 0.987 of full scale at ss_hot (case N1 below). A 2/0.5 um nfet beside each select pfet, gated by CSEL, went to a second reviewer who had no part in it and was given the requirements, the plan and both amendments. The reviewer worked cases with ngspice decks on the kit models at schematic level.
+
+.. list-table:: Findings on the transmission-gate select
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The nfet lets a bus fall to about 1.15 V under an overexposed column at ss 85 C, and the next column's 5.5 uA takes about 0.73 us to pull it back to a dark level. A dark column read after an overexposed one on the same bus was 2.8 to 3.0 mV off, in both slot orders. The sizing code's settling screen stepped only between the low and high hold levels.
+     - medium
+     - The settling screen steps from a column holding 0 V, in both directions. The IBUS reference takes 6 uA (standing sources 0.6 uA). The 2 x 10/2 um buffer then missed the screen (0.806 us) and the sizing code chose 2 x 20/1 um.
+     - Sizing report, readout bench crosstalk and overexposure cases.
+     - Closed in the sizing code. The column bias current is at most 9.58 uA (ff_cold) against 10 uA.
+   * - T2
+     - At the ff 85 C, 4.5 V crossing the overexposed pixel reads 0.988 of full scale. The cause is the reset sample clamp, which sits 12 mV under the line's swing at that crossing.
+     - low
+     - None. The crossing is printed and not gated, like the clamp check of the sizing code. It stands in the corner crossings row of the pending list.
+     - Sizing report (clamp table), corner crossings note.
+     - Open.
+   * - T3
+     - A select nfet left as a device in a .noise run understates the read noise, by 9 % near a 0 V hold level.
+     - low
+     - The column bench finds each select's pfet and nfet by the follower output and bus they join and turns both into resistors. The sizing code's read copy stands the select as the pfet's on-resistance alone, which is higher.
+     - Column bench tests (cases without the select nfets, with one, crossed or on the wrong gate).
+     - Closed.
+
+The reviewer found no fault in the charge injection at either CSEL edge (0.07 to 0.14 mV on the hold difference, as with the pfet alone), the off-state leakage, or the bus levels over the whole range. It did not check the extracted layout, the drawn PBIAS, Monte Carlo offset, PSRR or the full row sequence.
+
+Cases found while building the crowbar column
+---------------------------------------------
+
+.. list-table:: Cases found on the extracted top cell with the crowbar read
+   :header-rows: 1
+   :widths: 5 30 9 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - N1
+     - With the select pfet alone, its well at VDD, the bus stops near 1.53 V at ss 85 C. An overexposed pixel (reset sample clamped near 1.53 V, signal near 0 V) read 0.987 of full scale, against 1.07 with the old buffer, whose source-gate voltage was about 0.1 V larger.
+     - medium
+     - A 2/0.5 um nfet beside each select pfet (reviewed above). The sizing code requires the bus swing from the clamp down to 0 V to be at least 1.05 times the designed swing.
+     - Readout bench overexposure cases, sizing report.
+     - Closed. 1.39 to 1.66 at the sign-off corners.
+   * - N2
+     - The column bench held floating nodes on 1e12 ohm to the line. At 85 C the switches' junctions leak a few pA, which pulled the held pair 0.3 V under the line with the old column and 1.4 V with the 8 um crowbar switch, so the read phase ran with the buffers at the wrong level, and the crowbar phase's check of the resistor copy failed at 10 mV.
+     - medium
+     - The holders are 1e9 ohm, which keeps the pair within a few mV, with the pole near 160 Hz where both CDS weights are under 1e-5.
+     - Column bench at ss_hot, its switch shift figure (0.8 mV).
+     - Closed.
+   * - N3
+     - The signal sample's error at 2 us grew from 0.06 to 0.205 mV at ss_hot, over the project's 0.2 mV goal (the 1 mV row holds). The line's tail is slower, because the old buffer's 1.2 pF gate, bootstrapped by its source, helped the hold node down.
+     - low
+     - None yet. A faster tail needs more line current, and the column current is already 9.58 uA against 10 uA.
+     - Settle bench.
+     - Open, in the pending list.
+   * - N4
+     - Column 3 reads 2.2 to 4.3 mV under column 1 in the dark, as before, and the first read alone gives the same figure.
+     - low
+     - None. The crowbar read shows that the difference lies in the held values, not in the buffers or the bus.
+     - Readout bench, column31 and column31_first.
+     - Open (design review O2).

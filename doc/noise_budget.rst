@@ -16,84 +16,112 @@ The parts add as power:
 
 Beside this chain the testbench prints the chain of a single read without the crowbar, with the read phase unweighted (``read_noise_single_uv``, and the read-phase parts with names ending in ``_single``). It also prints the rest of the crowbar-read run without the switch (``noise_crowbar_rest_uv``). The weight assumes that both reads see the same devices, so this figure should match the single read's read phase, and on the schematic it came 3 % under it at tt and ss_hot.
 
-The figures below are from ``signoff run signoff/meadow.toml`` on 2026-12-23 after the offset sizing, with the extracted pixel and the extracted column (buffer 2 x 100/5 um, select 32/0.5 um, ten load fingers of 0.42/8 um). The bias is the top level's, drawn in the bench as kit devices at the sizes of the sizing code, not extracted: NBIAS comes from a 0.525/8 um reference at 1 uA through the filter (24 nfets of 0.42/20 um in series into 11.4 pF of nfet gate), and each bus line has ten pfet fingers of 0.42/16 um mirrored from a 0.42/16 um reference at 0.5 uA, with 2 pF.
+The figures below are from the sign-off run of 2026-12-23 with the transmission-gate select (``signoff run signoff/meadow.toml``, SIGNOFF FAIL on the project's goals, see the pending list), on the extracted pixel and the extracted column: buffer 2 x 20/1 um per device, select 32/0.5 um pfet with a 2/0.5 um nfet beside it, crowbar switch 8/0.5 um, ten load fingers of 0.42/8 um. The bias is the top level's, drawn in the bench as kit devices at the sizes of the sizing code, not extracted: NBIAS comes from a 0.525/8 um reference at 1 uA through the filter (24 nfets of 0.42/20 um in series into 11.4 pF of nfet gate), and each bus line has ten pfet fingers of 0.42/16 um mirrored from a 4.2/16 um reference at 6 uA, with 2 pF. The column before the crowbar read (buffer 2 x 100/5 um, one read) is the sign-off run of 2026-12-23 after the offset sizing.
 
 .. list-table:: Differential read noise by contributor (uV rms)
    :header-rows: 1
 
    * - Source
-     - Budget of the architecture plan (85 C)
+     - Before, ss_hot
      - tt
      - ss_hot
      - ff_cold
    * - hold capacitor and switch kT/C
-     - 99
-     - 57.4
      - 62.7
-     - 50.6
+     - 69.5
+     - 76.1
+     - 61.1
    * - pixel follower
-     - 70
-     - 65.5
      - 69.9
-     - 59.3
+     - 67.1
+     - 71.7
+     - 60.7
+   * - pixel select device
+     - 16.6
+     - 15.0
+     - 17.3
+     - 12.6
    * - column load
-     - 40 (with the reference)
-     - 52.7
      - 55.9
-     - 47.6
+     - 54.6
+     - 57.8
+     - 49.3
    * - load bias reference (NBIAS), through the filter
-     - (with the load)
+     - 1.4
      - 1.8
      - 1.4
      - 2.5
    * - NBIAS filter chain and capacitors
-     - none
+     - 3.9
      - 4.3
      - 3.9
      - 4.6
    * - buffer pair and select switches, read phase
-     - 60
-     - 66.6
      - 73.3
-     - 57.8
+     - 69.5
+     - 76.1
+     - 60.5
    * - bus loads, read phase
-     - (with the buffer)
-     - 18.8
      - 20.2
-     - 16.9
-   * - buffer noise frozen on the hold node, both channels
+     - 18.5
+     - 20.4
+     - 16.3
+   * - crowbar switch, crowbar read
      - none
-     - 69.7
+     - 8.5
+     - 9.4
+     - 7.4
+   * - buffer noise frozen on the hold node, both channels
      - 77.0
-     - 60.0
+     - 7.1
+     - 7.8
+     - 6.1
+   * - track phase in all
+     - 111.6
+     - 112.1
+     - 120.8
+     - 100.2
+   * - read phase in all, first read less crowbar read
+     - 76.0
+     - 72.0
+     - 78.8
+     - 62.6
    * - total
-     - 140
-     - 142.9
      - 155.4
-     - 126.0
+     - 133.7
+     - 144.8
+     - 118.6
 
-The filter takes the reference from 113 to 133 uV, fed straight from the diode, down to 1.4 to 2.5 uV. The chain's own thermal noise adds 4 uV, and the real bus loads (0.42/16 um fingers since the offset sizing) add 17 to 20 uV that the ideal bus sources of the earlier runs left out.
+The chain now meets 150 uV at every corner, against 126, 143 and 155 uV before. It does not reach the 125 uV goal at tt or ss_hot, and the rest lies where the crowbar cannot reach it: in the track phase the pixel follower (67 to 72 uV), the load (55 to 58 uV) and the sampled kT/C (70 to 76 uV) give 112 to 121 uV together, so even a noiseless read leaves ss_hot at 121 uV. Read once without the crowbar the same column gives 123.5, 133.5 and 109.9 uV (tt, ss_hot, ff_cold), but then the buffer pair's offset stands at 2.0 to 2.8 mV between columns (offset note).
 
-When a sample opens, the hold node floats and the buffer's noise against its gate at that moment is frozen into the node's charge through the buffer's gate capacitance (design review E2). The bench takes the track-phase spectrum of FR against HR, integrates it without the CDS weight, and scales it by k, the reset buffer's gate capacitance (cgs and cgb at the operating point) over the 1 pF hold capacitor, for each of the two channels. k is 1.14 to 1.19, a little under the review's 1.25, and the frozen part comes to 63 to 81 uV against the review's estimate of 123 uV. With it the total is 145 uV at tt and 158 uV at ss_hot, 5 % over the 150 uV goal there. The goal stands in the pending list.
+What the crowbar changed, at ss_hot:
 
-The kT/C part is lower than the plan's 99 uV because the switch noise divides between the held node and the column line, which leaves less than two thirds of the power on the held node. The bench measures both capacitances in the track phase with a 1 A AC current at 10 GHz into one node at a time, where the switch's resistance isolates the two: 1.47 pF on the held node (the 1 pF capacitor, the buffer's gate and the wiring) and 2.04 pF on the line. The hand value with them is 40.4 uV against 40.6 uV from the noise run at tt (goal column_ktc_ratio, 1.005). With exactly 1 pF and 2 pF the same comparison gave 0.772.
+- The frozen part fell from 77.0 to 7.8 uV, because the buffer's gate is now 0.045 of the hold capacitance (k, against 1.14 to 1.19 before) and the coupling bench's k is 0.062.
+- The read phase stayed near 78 uV. Two reads double the power of the white bus noise, and the weight takes out the 1/f part that a small buffer would otherwise add.
+- The sampled kT/C rose from 62.7 to 76.1 uV, because the old buffer's 0.47 pF of gate on the held node had lowered it (design review M1).
+
+The kT/C part is lower than the plan's 99 uV because the switch noise divides between the held node and the column line, which leaves less than two thirds of the power on the held node. The bench measures both capacitances in the track phase with a 1 A AC current at 10 GHz into one node at a time, where the switch's resistance isolates the two. The hand value with them agrees with the noise run to 1.0006 at tt (goal column_ktc_ratio). With exactly 1 pF and 2 pF the same comparison gave 0.772 in an earlier run.
+
+When a sample opens, the hold node floats and the buffer's noise against its gate at that moment is frozen into the node's charge through the buffer's gate capacitance (design review E2). The bench takes the track-phase spectrum of FR against HR, integrates it without the CDS weight, and scales it by k, the reset buffer's gate capacitance (cgs and cgb at the operating point) over the 1 pF hold capacitor, for each of the two channels.
+
+Floating nodes in the noise runs hang on 1e9 ohm resistors to the line, without noise. Through the earlier 1e12 ohm the switches' junction leakage at 85 C pulled the held pair 0.3 V (old column) to 1.4 V (8 um crowbar switch) under the line, so the read phase at ss_hot ran with the buffers at the wrong level (design review N2).
 
 Crowbar weight check
 --------------------
 
-We checked the crowbar-weighted read phase twice on the schematic netlists with the buffer at 2 x 10/2 um per device (``signoff sim signoff/meadow.toml column --schematic`` at tt and ss_hot):
+The crowbar-weighted read phase was checked twice:
 
-- Where the read-phase spectrum is white above 1/T2 the weight averages 2, so the crowbar read should give √2 times a single read. The buffer and select share came to 1.395 times its single-read figure at tt and 1.400 at ss_hot. The flicker noise below 1/T2 (590 kHz) keeps the ratio just under √2.
-- The sizing code's buffer noise deck, which builds the read path on its own, gives 76.8 uV at tt and 79.7 uV at ss_hot for the crowbar read of the chosen buffer (sizing report, buffer noise of the kept pairs). The testbench's read phase gives 75.4 and 78.7 uV. For a single read the two give 55.0 against 54.0 uV and 56.9 against 56.2 uV.
+- Where the read-phase spectrum is white above 1/T2 the weight averages 2, so the crowbar read should give √2 times a single read. In the sign-off run the buffer and select share came to 1.401 times its single-read figure at every corner (goal column_crowbar_ratio, 1.25 to 1.5, which a factor of 2 in power either way would miss). The flicker noise below 1/T2 (590 kHz) keeps the ratio just under √2.
+- The sizing code's buffer noise deck builds the read path on its own. On the schematic, with the 2 x 10/2 um buffer of the first sizing, it gave 76.8 uV at tt and 79.7 uV at ss_hot for the crowbar read, against 75.4 and 78.7 uV from the testbench (``signoff sim ... column --schematic``), and 55.0 against 54.0 uV and 56.9 against 56.2 uV for a single read.
 
 Levers
 ------
 
-- The crowbar read let the buffer gate shrink from about 1.2 to about 0.05 of the hold capacitance, which removes most of the frozen part (design review E2). The buffer gate no longer adds to the held node, though, so the sampled kT/C rises (1.02 pF on the held node on the schematic against 1.47 pF before). A larger hold capacitor is the lever for that part.
-- Lengthen the load fingers. The load's gm is 0.77 to 0.85 of the follower's, not well under it as the plan asks, and the load contributes 48 to 56 uV.
-- Raise the pixel follower's gate area beyond 10 um2. Its 1/f noise gives 59 to 70 uV.
+- The sampled kT/C is set by the 1 pF hold capacitors of the specification and the line's share of the switch noise, and no buffer size moves it much.
+- Lengthen the load fingers. The load's gm is 0.77 to 0.85 of the follower's, not well under it as the plan asks, and the load contributes 49 to 58 uV. The line already runs at 0.71 V at full scale at ss_hot, under the 0.8 V that the load needs (goal column_line_min), so a longer load needs more headroom first.
+- Raise the pixel follower's gate area beyond 10 um2. Its 1/f noise gives 61 to 72 uV.
 
 Photodiode reset noise
 ----------------------
 
-The photodiode is not pinned, so the flush and the transfer each leave it at the barrier with a fresh noise sample, and CDS removes only the FD reset noise (second design review, case C3). The readout bench takes it as kT/C of the extracted photodiode (14 fF at tt) at the conversion gain that its sweep measures, 520 to 759 uV at the output over the three corners, several times the whole readout budget, and reads 536 to 775 uV of read noise (readout note). No sizing of the readout can bring that under 150 uV. The figure is an estimate until the photodiode noise study checks it against a noise simulation of the flush and the transfer.
+The photodiode is not pinned, so the flush and the transfer each leave it at the barrier with a fresh noise sample, and CDS removes only the FD reset noise (second design review, case C3). The readout bench takes it as kT/C of the extracted photodiode (14 fF at tt) at the conversion gain that its sweep measures, 525 to 763 uV at the output over the three corners, several times the whole readout budget, and reads 538 to 777 uV of read noise (readout note, sign-off run of 2026-12-23 with the transmission-gate select). No sizing of the readout can bring that under 150 uV. The figure is an estimate until the photodiode noise study checks it against a noise simulation of the flush and the transfer.

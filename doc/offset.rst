@@ -80,9 +80,39 @@ The offset bench (``benches/offset.tcl``) runs a warm-up row and then one dark f
 
 The crowbar read shorts HR and HS, so it carries the buffer pair's and the bus loads' offsets and the subtraction takes them off. The bench prints each of the four pair figures twice more, from the first read alone (``dark_offset_bottom_first_mv`` and so on) and from the crowbar read alone (``dark_offset_bottom_crowbar_mv``), and the output pair is exactly the first less the crowbar one. The crowbar read does not see what differs between the two channels at the samples: the standing sources' part frozen on the hold nodes, the switch charge, the hold capacitors and the pixel pedestal, so we expect those to remain.
 
-A schematic run at tt with 40 seeds (``signoff sim signoff/meadow.toml offset --corner tt --schematic --samples 40``, 2026-12-23) gave output sigmas of 0.17, 0.26, 0.24 and 0.24 mV for the bottom, top, 01 and 23 pairs, against 2.60 to 2.93 mV from the first read alone and 2.55 to 2.92 mV from the crowbar read alone. The pedestal sigma was 0.45 mV. The extracted figures wait for the layout with CB.
+.. list-table:: Dark offset sigma over 40 seeds with the crowbar read, sign-off run of 2026-12-23 with the transmission-gate select, limit 1 mV
+   :header-rows: 1
 
-.. list-table:: Dark offset sigma over 40 seeds, sign-off run of 2026-12-23, limit 1 mV
+   * - Corner
+     - columns 0 and 2
+     - columns 1 and 3
+     - columns 0 and 1
+     - columns 2 and 3
+     - pixel pedestal
+   * - tt
+     - 0.178 mV
+     - 0.168 mV
+     - 0.184 mV
+     - 0.191 mV
+     - 0.352 mV
+   * - ss_hot
+     - 0.261 mV
+     - 0.226 mV
+     - 0.278 mV
+     - 0.221 mV
+     - 0.502 mV
+   * - ff_cold
+     - 0.130 mV
+     - 0.133 mV
+     - 0.134 mV
+     - 0.175 mV
+     - 0.263 mV
+
+From the first read alone the same pairs give 2.00 to 2.76 mV at every corner, and from the crowbar read alone 2.03 to 2.76 mV, so the crowbar read takes off a tenfold larger offset than the one it leaves. That is the 2 x 20/1 um buffer's own offset, which no longer has to be small. What remains follows the pixel pedestal: half the pedestal's sigma (the column mean of four pixels) with the sizing code's crowbar estimate of 0.022 mV added as power gives 0.177, 0.252 and 0.133 mV at tt, ss_hot and ff_cold, against 0.168 to 0.191, 0.221 to 0.278 and 0.130 to 0.175 mV from the bench. With the first read alone the sizing code estimates 3.0 mV between neighbours, against 2.0 to 2.8 mV from the bench.
+
+A schematic run at tt with 40 seeds (``signoff sim signoff/meadow.toml offset --corner tt --schematic --samples 40``, 2026-12-23, buffer 2 x 10/2 um of the first sizing) gave 0.17 to 0.26 mV, against 2.60 to 2.93 mV from the first read alone.
+
+.. list-table:: Dark offset sigma over 40 seeds before the crowbar read, sign-off run of 2026-12-23, limit 1 mV
    :header-rows: 1
 
    * - Corner
@@ -110,7 +140,7 @@ A schematic run at tt with 40 seeds (``signoff sim signoff/meadow.toml offset --
      - 0.886 mV
      - 0.256 mV
 
-The figures above predate the crowbar read (one read a column, 2 x 100/5 um buffer). With the 0.42/8 um sources and loads, the same bench at tt gave 1.26, 1.28, 1.63 and 1.47 mV and a pedestal of 0.36 mV (run of 2026-12-23, before the change). All four rows now meet 1 mV at every corner. The sigma of 40 samples has a relative standard error of about 11 %, and ss_hot is within 8 % of the limit between neighbours.
+These figures predate the crowbar read (one read a column, 2 x 100/5 um buffer). With the 0.42/8 um sources and loads, the same bench at tt had given 1.26, 1.28, 1.63 and 1.47 mV and a pedestal of 0.36 mV. The sigma of 40 samples has a relative standard error of about 11 %.
 
 The sizing code's estimate, with half the measured pedestal added as power, gives 0.78 mV on one bus and 0.89 mV between neighbours at tt, against 0.68 to 0.76 mV and 0.88 to 0.90 mV from the bench. Before the change it gave 1.14 and 1.45 mV against 1.26 to 1.28 and 1.47 to 1.63 mV. It agrees within 16 % in every case, which is our comparison of the offset figures with a second method. Its standing sensitivity is 7 to 12 % under the coupling bench's.
 
@@ -125,21 +155,31 @@ The post-processing script (``benches/psrr_post.py``) fails without a figure whe
 
 The first run found VDD's rejection at 8.9 dB at tt. The NBIAS filter capacitors were pfet gates with their channels at VDD, so above the filter's pole NBIAS carried VDD's ripple, and the line loads turned it into 18 mV at the output. The capacitors are now nfet gates of the same size with their channels at VSS (11.4 pF, the filter's pole unchanged), and the array's n-well ring, which took VDD through the capacitors' ring, reaches the VDD trunk on metal 4.
 
-.. list-table:: Supply rejection at 10 kHz, sign-off run of 2026-12-23 before the crowbar read, stretch goal 40 dB
+.. list-table:: Supply rejection at 10 kHz, stretch goal 40 dB
    :header-rows: 1
 
    * - Corner
-     - VDD
-     - VDDPIX
+     - VDD, before the crowbar read
+     - VDDPIX, before the crowbar read
+     - VDD, crowbar read
+     - VDDPIX, crowbar read
    * - tt
      - 39.6 dB
      - 32.3 dB
+     - 38.9 dB
+     - 32.1 dB
    * - ss_hot
      - 38.7 dB
      - 32.6 dB
+     - 39.8 dB
+     - 32.5 dB
    * - ff_cold
      - 38.4 dB
      - 32.4 dB
+     - 41.2 dB
+     - 32.1 dB
+
+Both are from sign-off runs of 2026-12-23, the second with the transmission-gate select. The crowbar read changes little, because the ripple reaches the output through the samples, which both reads share.
 
 The outputs follow the ripple's slope rather than its level, as a CDS difference of a sampled supply should. A second run at tt with 25 mV gave 40.3 and 31.7 dB, within 0.7 dB of the 50 mV run, so the bench scales with the amplitude. The fit leaves up to 0.43 mV on single reads at 50 mV and 0.34 mV at 25 mV, about the size of the VDD figure, so the VDD figure is known to about a dB. The VDDPIX path is not through the selected pixel's FD alone: an AC run of the extracted pixel with RST and TX off puts 3.9 % of VDDPIX on FD and 0.4 % on the line at 10 kHz, less than the bench shows. We have not found the rest, nor the remaining VDD path.
 

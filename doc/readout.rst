@@ -86,7 +86,7 @@ The bench also fails when a CB window does not hold exactly one read of each col
 Results
 -------
 
-The table below predates the crowbar read (one read a column in 10 us rows, 2 x 100/5 um buffer). From ``signoff run signoff/meadow.toml`` on 2026-12-23 (worst column, or the range over the columns). The run after the offset sizing (offset note) moved the swing, nonlinearity and chain noise in the last digits shown, and the table gives its chain noise.
+From the sign-off run of 2026-12-23 with the crowbar read and the transmission-gate select (worst column, or the range over the columns). Figures in brackets are from the first read alone.
 
 .. list-table::
    :header-rows: 1
@@ -97,39 +97,39 @@ The table below predates the crowbar read (one read a column in 10 us rows, 2 x 
      - ff_cold
      - Row or goal
    * - swing
-     - 0.810 to 0.994 V
-     - 0.787 to 0.947 V
-     - 0.826 to 1.013 V
+     - 0.815 to 1.001 V
+     - 0.793 to 0.967 V
+     - 0.833 to 1.022 V
      - at least 0.8 V
    * - nonlinearity
      - 1.00 to 1.52 %
-     - 0.91 to 1.51 %
-     - 1.09 to 1.55 %
+     - 0.97 to 1.57 %
+     - 1.07 to 1.53 %
      - at most 1.5 %
    * - conversion gain at the output
-     - 13.3 to 13.8 uV/e-
-     - 12.9 to 13.5 uV/e-
-     - 13.5 to 14.1 uV/e-
+     - 13.4 to 13.9 uV/e-
+     - 13.0 to 13.6 uV/e-
+     - 13.6 to 14.2 uV/e-
      - at least 20 (stretch)
    * - column chain read noise
-     - 143 uV
-     - 155 uV
-     - 126 uV
+     - 134 uV
+     - 145 uV
+     - 119 uV
      - 150 uV (goal)
    * - photodiode reset noise (estimate)
-     - 636 to 662 uV
-     - 727 to 759 uV
-     - 520 to 542 uV
+     - 641 to 666 uV
+     - 731 to 763 uV
+     - 525 to 546 uV
      - none
    * - read noise
-     - 653 to 678 uV
-     - 744 to 775 uV
-     - 536 to 557 uV
+     - 654 to 680 uV
+     - 745 to 777 uV
+     - 538 to 559 uV
      - at most 150 uV
    * - dynamic range
      - 61.6 to 63.5 dB
      - 60.2 to 62.1 dB
-     - 63.4 to 65.4 dB
+     - 63.5 to 65.4 dB
      - at least 72 dB
    * - pixel bound
      - 64.0 dB
@@ -137,45 +137,85 @@ The table below predates the crowbar read (one read a column in 10 us rows, 2 x 
      - 65.6 dB
      - none
    * - image lag
-     - 0.016 %
      - 0.004 %
-     - 0.003 %
+     - 0.002 %
+     - 0.013 %
      - at most 1 % (stretch)
    * - first row against a later row
-     - 0.40 %
+     - 0.38 %
      - 0.31 %
-     - 0.50 %
+     - 0.37 %
      - 1 % (goal)
    * - dark row after a full-scale row
-     - 0.027 mV
-     - 0.231 mV
-     - 0.0001 mV
+     - 0.030 mV
+     - 0.337 mV
+     - 0.021 mV
      - 1 mV (goal)
    * - column 3 against column 1, dark
-     - 3.1 mV
-     - 4.2 mV
-     - 2.1 mV
+     - 3.16 mV (3.16 from the first read alone)
+     - 4.29 mV (4.29)
+     - 2.22 mV (2.22)
      - 1 mV (goal)
    * - dark column beside three bright ones
-     - 2.3 to 3.3 mV
-     - 2.4 to 3.9 mV
-     - 2.0 to 2.2 mV
+     - 1.32 to 1.48 mV (1.32 to 1.48)
+     - 1.55 to 1.79 mV (1.55 to 1.79)
+     - 0.03 to 1.37 mV (0.03 to 1.37)
      - 1 mV (goal)
    * - overexposed over full scale
-     - 1.10 to 1.41
-     - 1.07 to 1.42
-     - 1.10 to 1.24
+     - 1.44 to 1.66
+     - 1.39 to 1.63
+     - 1.44 to 1.53
      - at least 1 (goal)
-   * - CSEL overlap with SHR or SHS
+   * - CSEL and CB overlap with SHR or SHS
      - 0 us
      - 0 us
      - 0 us
      - 0 (goal)
    * - highest device voltage
-     - 5.42 V
-     - 5.33 V
-     - 5.47 V
+     - 5.41 V
+     - 5.29 V
+     - 5.46 V
      - at most 5.5 V
+
+The run before the crowbar read (one read a column in 10 us rows, 2 x 100/5 um buffer, sign-off run of 2026-12-23 after the offset sizing) gave these figures where they differ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - swing
+     - 0.810 to 0.994 V
+     - 0.787 to 0.947 V
+     - 0.826 to 1.013 V
+   * - nonlinearity
+     - 1.00 to 1.52 %
+     - 0.91 to 1.51 %
+     - 1.09 to 1.55 %
+   * - column chain read noise
+     - 143 uV
+     - 155 uV
+     - 126 uV
+   * - dark row after a full-scale row
+     - 0.027 mV
+     - 0.231 mV
+     - 0.0001 mV
+   * - column 3 against column 1, dark
+     - 3.1 mV
+     - 4.2 mV
+     - 2.1 mV
+   * - dark column beside three bright ones
+     - 2.3 to 3.3 mV
+     - 2.4 to 3.9 mV
+     - 2.0 to 2.2 mV
+   * - overexposed over full scale
+     - 1.10 to 1.41
+     - 1.07 to 1.42
+     - 1.10 to 1.24
+
+With the crowbar read but the select pfet alone, the 100 times case read 0.987 of full scale at ss_hot (sign-off run of 2026-12-23 before the select nfets), because the bus could not fall below about 1.53 V (design review N1).
 
 The highest device voltage in every corner is the gate to drain of a pixel follower at 100 times full scale, where FD follows the forward-biased photodiode to about -0.4 V against VDDPIX at 5 V.
 
@@ -184,18 +224,18 @@ Two figures were compared once with other runs, tightly enough that a factor of 
 Misses
 ------
 
-Read noise and dynamic range miss by a wide margin because of the photodiode's own reset noise, as the plan expected. The column chain alone meets 150 uV at tt and ff_cold and misses at ss_hot (155 uV), because the frozen buffer noise (60 to 77 uV) is now counted. The pixel bound of 63 to 66 dB shows that no readout reaches 72 dB with this photodiode. Both rows wait for the photodiode noise study.
+Read noise and dynamic range miss by a wide margin because of the photodiode's own reset noise, as the plan expected. The column chain alone meets 150 uV at every corner with the crowbar read (119 to 145 uV, read noise budget note). The pixel bound of 63 to 66 dB shows that no readout reaches 72 dB with this photodiode. Both rows wait for the photodiode noise study.
 
 Swing and nonlinearity miss narrowly. The transfer is concave in every column: the incremental gain is 1.09 to 1.10 of the fitted gain between 0.15 and 0.3 of full scale and falls to 0.86 to 0.88 (tt, ff_cold) and 0.80 to 0.81 (ss_hot) between 1.0 and 1.2. The 90 % rule then ends the span at 1.0 of full scale at tt and ff_cold, and at 0.8 at ss_hot. In a probed run at ss_hot (made before VTXH was lowered to 2.55 V) the line's share of the FD step fell from 0.81 to 0.74 over the sweep, as the line nears the 0.8 V that the load needs (goal column_line_min, 0.71 V at FD = 2.3 V), and FD's own step per electron fell too, as its junction capacitance grows with FD going down. The levers are the load's headroom and the bias charge.
 
-Column 3 reads 2.1 to 4.1 mV under column 1 in the dark and about 2 % lower at full scale. The bus settles within the window for both, so the difference is in the held values. The offset bench without mismatch finds systematic differences between every pair of columns (offset note, design review O2). The cause is not found yet.
+Column 3 reads 2.2 to 4.3 mV under column 1 in the dark. The crowbar read leaves the difference as it was, and the first read alone gives the same figure, so it lies in the held values and not in the buffers or the bus. The offset bench without mismatch finds systematic differences between every pair of columns (offset note, design review O2). The cause is not found yet.
 
-A dark column beside three bright ones reads 2 to 4 mV low. In a probed run at tt the filtered NBIAS line moved between 1.381 and 1.386 V with the light. A bright line falls between the two samples and kicks NBIAS, which every load shares, so the dark column's signal sample sees a different load current from its reset sample (review of the reset sample clamp, K2).
+A dark column beside three bright ones reads up to 1.8 mV off, against 2 to 4 mV before the crowbar read. The first read alone gives the same figures, so the change comes from the new column and bias, not from the subtraction. In a probed run at tt the filtered NBIAS line moved between 1.381 and 1.386 V with the light. A bright line falls between the two samples and kicks NBIAS, which every load shares, so the dark column's signal sample sees a different load current from its reset sample (review of the reset sample clamp, K2).
 
 Runtime
 -------
 
-``signoff sim signoff/meadow.toml readout`` took 1 min 40 s for the three corners at once on six cores on 2026-12-23. One corner took about 105 s, of which 75 s is the transient of 180 us. The column and pixel testbenches run inside the bench first (about 11 s).
+``signoff sim signoff/meadow.toml readout`` took 1 min 40 s for the three corners at once on six cores on 2026-12-23, before the rows grew to 11 us. One corner took about 105 s, of which 75 s is the transient of 180 us. The column and pixel testbenches run inside the bench first (about 11 s).
 
 Not covered
 -----------

@@ -10,7 +10,7 @@ The whole top cell has no DC operating point in ngspice at gmin 1e-15, and a tra
 Results
 -------
 
-From ``signoff run signoff/meadow.toml`` on 2026-12-23, on the extracted top cell, with the fill and spill flush, the reset sample clamp and VTXH at 2.55 V (readout note). Each range covers the four columns.
+From ``signoff run signoff/meadow.toml`` on 2026-12-23 with the crowbar read and the transmission-gate select, on the extracted top cell. Each range covers the four columns. The bench drives neither CSEL nor CB, so only the column's line, samples and currents matter here.
 
 .. list-table::
    :header-rows: 1
@@ -21,41 +21,43 @@ From ``signoff run signoff/meadow.toml`` on 2026-12-23, on the extracted top cel
      - ff_cold
      - Limit
    * - reset sample error at 2 us
-     - 0.001 to 0.004 mV
-     - 0.057 to 0.070 mV
-     - 0.039 to 0.040 mV
+     - 0.034 to 0.041 mV
+     - 0.167 to 0.186 mV
+     - 0.035 mV
      - 1 mV
    * - signal sample error at 2 us
-     - 0.020 to 0.024 mV
-     - 0.030 to 0.038 mV
-     - 0.060 to 0.061 mV
+     - 0.075 to 0.080 mV
+     - 0.198 to 0.205 mV
+     - 0.067 to 0.068 mV
      - 1 mV
    * - reset sample within 1 mV after
-     - 1.17 to 1.20 us
-     - 1.37 to 1.40 us
-     - 0.94 to 0.96 us
+     - 1.27 to 1.29 us
+     - 1.49 to 1.52 us
+     - 1.00 to 1.02 us
      - none
    * - signal sample within 1 mV after
-     - 1.28 to 1.30 us
-     - 1.46 to 1.47 us
-     - 1.06 to 1.08 us
+     - 1.39 to 1.40 us
+     - 1.60 us
+     - 1.12 to 1.13 us
      - none
    * - column current, line at reset and at full-scale level
-     - 8.70 to 8.81 uA
-     - 8.41 to 8.59 uA
-     - 8.93 to 9.02 uA
+     - 9.11 to 9.22 uA
+     - 8.68 to 8.87 uA
+     - 9.48 to 9.58 uA
      - 5 to 10 uA
 
-The current is the line load (7.4 to 8.0 uA) and the 1 uA of the two standing sources. The sign-off configuration holds both errors to 0.2 mV with goals, well inside the specification's 1 mV, so that a drifting fit or leakage would show first.
+Before the crowbar read (2 x 100/5 um buffer, 0.5 uA standing sources) the same bench read 0.001 to 0.070 mV for the reset sample, 0.020 to 0.061 mV for the signal sample and 8.41 to 9.02 uA. The samples now settle more slowly at ss_hot, because the old buffer's 1.2 pF gate, bootstrapped by its source, helped the hold node along, and the signal sample's 0.205 mV there misses the project's 0.2 mV goal (design review N3). The specification's 1 mV row holds with five times that margin.
+
+The current is the line load (7.4 to 8.0 uA) and the 1.2 uA of the two standing sources. The sign-off configuration holds both errors to 0.2 mV with goals, well inside the specification's 1 mV, so that a drifting fit or leakage would show first.
 
 The sizing code's estimate for the signal sample is 1.02 us at tt, a slew of 1.1 V into 3 pF at 8 uA and seven time constants of the follower. The bench takes 1.28 to 1.30 us, 25 to 27 % longer, which is inside a factor of 2 and on the side that the estimate leaves out. In the bench the step starts from the precharge level, about 1.4 V above full scale, and the hold node also carries the buffer's gate, which the estimate does not count.
 
-The same bench at ngspice's default gmin (1e-12 S, bench settle_gmin) reads 0.037 to 0.045 mV on the signal sample at ss_hot. The default gmin leaks several pA from every floating junction, and the fitted line takes that drift out as it should. The goal holds it to 1 mV.
+The same bench at ngspice's default gmin (1e-12 S, bench settle_gmin) reads 0.203 to 0.209 mV on the signal sample at ss_hot (0.037 to 0.045 mV before the crowbar read), within 0.005 mV of the run at 1e-15. The default gmin leaks several pA from every floating junction, and the fitted line takes that drift out as it should. The goal holds it to 1 mV.
 
 Faults
 ------
 
-The patch ``tests/faults/mirror_w_tenth.patch`` leaves one of the ten load fingers of every column on the line and ties the drains of the other nine to VSS, in the schematic and in the layout. The patched top still matches its schematic in LVS. A run of the settle bench on it at tt read 358 to 380 mV of signal sample error and 1.78 uA of column current, and the sign-off faults mirror_w_tenth_settle and mirror_w_tenth_current fail the rows settle_signal and bias_current with it.
+The patch ``tests/faults/mirror_w_tenth.patch`` leaves one of the ten load fingers of every column on the line and ties the drains of the other nine to VSS, in the schematic and in the layout. The patched top still matches its schematic in LVS. A run of the settle bench on it at tt read 358 to 380 mV of signal sample error and 1.78 uA of column current before the crowbar read, and the sign-off faults mirror_w_tenth_settle and mirror_w_tenth_current fail the rows settle_signal and bias_current with it.
 
 Held node noise for transient benches
 -------------------------------------

@@ -71,7 +71,7 @@ Every port is labelled on metal at the edge of the top cell, in the schematic's 
      - line load reference, 1 uA into MNREF
    * - IBUS
      - input
-     - bus load and standing current reference, 5 uA out of MPREF
+     - bus load and standing current reference, 6 uA out of MPREF
    * - SEL[0..3], RST[0..3], TX[0..3]
      - input
      - row controls (TX high at VTXH)
