@@ -763,6 +763,26 @@ proc well_survey {block} {
 }
 
 # MAIN
+# Open sides, uncontacted sides and a missing label of one ring, as seen
+# by its survey, under the rules given for a gap and for a contact.
+proc ring_sides {open_rule contact_rule ring transform survey contacts net} {
+    global settings
+    foreach open [dict get $survey open] {
+        lassign $open side span
+        lassign [transform_rect $transform $span] x1 y1 x2 y2
+        finding $open_rule "$ring is open on its [side_name $transform $side] side\
+            between ([microns $x1], [microns $y1]) and ([microns $x2], [microns $y2]) um"
+    }
+    foreach side [dict get $survey uncontacted] {
+        lassign $side name band
+        finding $contact_rule "$ring has no $contacts under [dict get $settings ring_via_names] on its\
+            [side_name $transform $name] side, [box_text [transform_rect $transform $band]]"
+    }
+    if {[dict get $survey unlabelled]} {
+        finding $contact_rule "$ring carries no label $net"
+    }
+}
+
 proc main {arguments} {
     global settings device_layers search cells finding_count finding_limit identity
 
@@ -903,24 +923,9 @@ proc main {arguments} {
             finding $rule "the guard ring of column pair $path $text"
         }
 
-        # RULE 3: CLOSED
-        foreach open [dict get $survey open] {
-            lassign $open side span
-            lassign [transform_rect $transform $span] x1 y1 x2 y2
-            finding 3 "the guard ring of column pair $path is open on its [side_name $transform $side] side\
-                between ([microns $x1], [microns $y1]) and ([microns $x2], [microns $y2]) um"
-        }
-
-        # RULE 4: CONTACTED
-        foreach side [dict get $survey uncontacted] {
-            lassign $side name band
-            finding 4 "the guard ring of column pair $path has no [dict get $settings ring_contact_names]\
-                under [dict get $settings ring_via_names] on its [side_name $transform $name] side,\
-                [box_text [transform_rect $transform $band]]"
-        }
-        if {[dict get $survey unlabelled]} {
-            finding 4 "the guard ring of column pair $path carries no label [dict get $settings ring_net]"
-        }
+        # RULES 3 AND 4: CLOSED AND CONTACTED
+        ring_sides 3 4 "the guard ring of column pair $path" $transform $survey \
+            [dict get $settings ring_contact_names] [dict get $settings ring_net]
 
         # RULE 5: DEVICES INSIDE
         if {[dict exists $survey inner]} {
@@ -946,21 +951,8 @@ proc main {arguments} {
         foreach text [dict get $survey missing] {
             finding 7 "the n-well ring of column pair $path $text"
         }
-        foreach open [dict get $survey open] {
-            lassign $open side span
-            lassign [transform_rect $transform $span] x1 y1 x2 y2
-            finding 7 "the n-well ring of column pair $path is open on its [side_name $transform $side] side\
-                between ([microns $x1], [microns $y1]) and ([microns $x2], [microns $y2]) um"
-        }
-        foreach side [dict get $survey uncontacted] {
-            lassign $side name band
-            finding 7 "the n-well ring of column pair $path has no [dict get $settings well_ring_contact_names]\
-                under [dict get $settings ring_via_names] on its [side_name $transform $name] side,\
-                [box_text [transform_rect $transform $band]]"
-        }
-        if {[dict get $survey unlabelled]} {
-            finding 7 "the n-well ring of column pair $path carries no label [dict get $settings well_ring_net]"
-        }
+        ring_sides 7 7 "the n-well ring of column pair $path" $transform $survey \
+            [dict get $settings well_ring_contact_names] [dict get $settings well_ring_net]
         if {[dict exists $survey inner]} {
             set inner [box_text [transform_rect $transform [dict get $survey inner]]]
         }
