@@ -646,7 +646,7 @@ Cases found while building the crowbar column
    * - N1
      - With the select pfet alone, its well at VDD, the bus stops near 1.53 V at ss 85 C. An overexposed pixel (reset sample clamped near 1.53 V, signal near 0 V) read 0.987 of full scale, against 1.07 with the old buffer, whose source-gate voltage was about 0.1 V larger.
      - medium
-     - A 2/0.5 um nfet beside each select pfet (reviewed above). The sizing code requires the bus swing from the clamp down to 0 V to be at least 1.05 times the designed swing.
+     - A 2/0.5 um nfet beside each select pfet (review of the transmission-gate select, above). The sizing code requires the bus swing from the clamp down to 0 V to be at least 1.05 times the designed swing.
      - Readout bench overexposure cases, sizing report.
      - Closed. 1.39 to 1.66 at the sign-off corners.
    * - N2

@@ -87,7 +87,7 @@ switch $case {
 finish_cell $ring
 
 # N-WELL RING
-# Drawn by hand as a 0.17 um n-tap with its contacts, inner box 0.45 4.5
+# Drawn in plain rectangles as a 0.17 um n-tap with its contacts, inner box 0.45 4.5
 # 7.3 7.3, so that it stays inside the column's box and leaves every other
 # case as it was.
 cellname create column_well_ring
