@@ -38,6 +38,12 @@ def offset(arguments):
     pairs = pair_offsets(dark, "")
     pairs.extend(("dark_output_mv", value) for value in dark.mean(axis=1))
 
+    # The specification's column-to-column offset counts every difference
+    # between the four columns, the part that every chip shares included:
+    # the variance of this run's column dark outputs about their own mean,
+    # with n - 1 = 3, whose mean over the runs is the pooled sigma squared.
+    pairs.append(("column_variance_mv2", float(np.var(dark.mean(axis=1), ddof=1))))
+
     # Two pixels of one column share its chain, so their difference over the
     # square root of 2 has one pixel's pedestal sigma. The rows' systematic
     # offsets stay in its mean, which a sigma does not see.

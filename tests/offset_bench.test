@@ -98,6 +98,37 @@ test offset-means {the dark output of each column is its mean over four rows} -b
     set means
 } -result {111.5 112 109.5 112.5}
 
+# COLUMN VARIANCE
+# Column means 111.5, 112, 109.5 and 112.5 mV about their mean 111.375 mV:
+# (0.125^2 + 0.625^2 + 1.875^2 + 1.125^2) / 3 = 5.1875 / 3 mV2.
+test offset-variance {the column variance is the variance of the four column means with n - 1 = 3} -body {
+    lassign [case basic] code pairs
+    list $code [format %.5f [dict get $pairs column_variance_mv2]]
+} -result {0 1.72917}
+
+test offset-variance-order {the same four columns in another order give the same variance} -body {
+    lassign [case swapped] code pairs
+    list $code [format %.5f [dict get $pairs column_variance_mv2]]
+} -result {0 1.72917}
+
+# One column 2 mV above the rest gives 1.0 mV2, the limit, where n in
+# place of n - 1 would give 0.75; one 2.01 mV above gives 1.010025 mV2.
+test offset-variance-limit {one column 2 mV off gives 1 mV2, with the high column first} -body {
+    lassign [case column0_high] code pairs
+    list $code [format %.6f [dict get $pairs column_variance_mv2]]
+} -result {0 1.000000}
+
+test offset-variance-past {one column 2.01 mV off gives just past 1 mV2, with the high column last} -body {
+    lassign [case column3_past] code pairs
+    set value [dict get $pairs column_variance_mv2]
+    list $code [expr {$value > 1.0}] [expr {abs($value - 1.010025) < 1e-5}]
+} -result {0 1 1}
+
+test offset-variance-pairs {the pair rows of a column past the limit stay those of the column means} -body {
+    lassign [case column3_past] code pairs
+    list $code [rounded $pairs {dark_offset_bottom_mv dark_offset_top_mv dark_offset_01_mv dark_offset_23_mv}]
+} -result {0 {0.0000 -1.4213 0.0000 -1.4213}}
+
 # BAD INPUT
 foreach {name file pattern replacement message} {
     single-read basic_reads.txt {^(?!0 0 ).*$} {} {holds 1 reads, not one for each of the 16 pixels}

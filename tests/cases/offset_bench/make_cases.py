@@ -40,3 +40,11 @@ def write(name, dark, crowbar):
 write("basic", DARK, CROWBAR)
 # Columns 0 and 2, 1 and 3 swapped
 write("swapped", DARK[[2, 3, 0, 1]], CROWBAR[[2, 3, 0, 1]])
+
+# Column 0 dark 2 mV above the other three: its deviation is 1.5 mV and
+# theirs -0.5 mV, so the variance with n - 1 = 3 is (2.25 + 3 * 0.25) / 3
+# = 1.0 mV2, at the limit. Column 3 2.01 mV above the rest: 2.01 ** 2 / 4
+# = 1.010025 mV2, just past it.
+LEVEL = np.full((4, 4), 110.0)
+write("column0_high", LEVEL + np.array([[2.0], [0.0], [0.0], [0.0]]), CROWBAR)
+write("column3_past", LEVEL + np.array([[0.0], [0.0], [0.0], [2.01]]), CROWBAR)
