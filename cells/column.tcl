@@ -341,6 +341,28 @@ foreach switch [list $sampler $samples] net {HR HS} side {left right} port {OUT1
     via2 $x $bus
 }
 
+# HOLD NODE SHIELDS
+# A metal 2 line on VSS runs along each cell edge beside the HR and HS
+# lines, from the ring's bottom side to above the capacitor ports, 0.2 um
+# clear of each. Side by side the shields of two columns merge into one
+# line between the HS line of one and the HR line of the other, so no hold
+# node couples to its neighbour's, and each sees VSS at the same distance
+# whether a column or the cell's surroundings lie beyond. The right shield
+# meets the buffer drains on VSS, and the left one takes the ring's left
+# side through metal 1 tabs at both ends.
+set shieldtop [expr {max([lindex [dict get $hold HR] 3], [lindex [dict get $hold HS] 3]) + 1.0}]
+set shieldbottom $ringbottom
+rect metal2 0 $shieldbottom 0.4 $shieldtop
+rect metal2 [expr {$width - 0.4}] $shieldbottom $width $shieldtop
+foreach y [list [expr {$shieldbottom + 0.15}] [expr {$shieldtop - 0.2}]] {
+    rect metal1 0 [expr {$y - 0.15}] [expr {$ringleft + $ringwidth}] [expr {$y + 0.15}]
+    via1 0.2 $y
+}
+foreach y [list [expr {$shieldbottom + 0.15}] [expr {$shieldtop - 0.2}]] {
+    rect metal1 [expr {$width - 0.4}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    via1 [expr {$width - 0.2}] $y
+}
+
 # The gate risers keep inside the GA bus, which starts at the well edge.
 set gatex [expr {[snap [expr {$bufferx + $wellleft}]] + 0.36}]
 foreach net {HR HS} port {GA GB} x [list $gatex [expr {$width - $gatex}]] {

@@ -236,7 +236,9 @@ set right [expr {$ibustrunk + 0.8}]
 # nets, so each leaves on metal 3 from its label at the bus end, which is
 # clear of the gate contact's via at the bus middle. CB rises in the
 # channel past the NBIAS riser, which ends below the array's top edge,
-# because column 3's SHS riser comes down next to the fourth place.
+# because column 3's SHS riser comes down next to the fourth place. The
+# upper lines run on to the left edge as the lower ones do, so that every
+# pixel of the top row has the same lines over it.
 set lines {HOLD SHR SHS CB}
 foreach net $lines offset {0.65 1.25 1.85 2.45} rise {0 0.65 1.3 2.6} {
     set lower [expr {$arraybottom - $offset}]
@@ -248,7 +250,7 @@ foreach net $lines offset {0.65 1.25 1.85 2.45} rise {0 0.65 1.3 2.6} {
     via2 $x $lower
     via2 $x $upper
     track $left [expr {$x + 0.15}] $lower
-    track [expr {[mid [dict get $column1 $net] x] - 0.15}] [expr {$x + 0.15}] $upper
+    track $left [expr {$x + 0.15}] $upper
 
     # Column taps
     foreach placed $columns {

@@ -19,6 +19,13 @@ set pitch 10.0
 set size 4
 set core [expr {$pitch * $size}]
 set edge 2.6
+# The rings' left and right sides stand this much further out than their
+# bottom and top, so that the first column's photodiode and the last
+# column's follower gate see little more of the VSS ring than the inner
+# columns see of their neighbours. Each adds to the node's capacitance,
+# and the dark output follows the photodiode's and FD's capacitance.
+set side 3.0
+set xedge [expr {$edge + $side}]
 
 # Magic keeps a subcell's path relative to the folder it was loaded from,
 # so the array is drawn and saved from the folder of its pixel.
@@ -35,9 +42,9 @@ load pixel_array -silent
 # beside the pixels. The n-well ring keeps 0.45 um from the p-tap ring and
 # at least 1.6 um from the pixels' own thick-oxide areas.
 set ptap [meadow::guardring kind ptap voltage 1.8 width 0.50 net VSS name pixel_array_ptap \
-    inner [list -0.30 -0.30 [expr {$core + 0.30}] [expr {$core + 0.30}]]]
+    inner [list [expr {-0.30 - $side}] -0.30 [expr {$core + 0.30 + $side}] [expr {$core + 0.30}]]]
 set nwell [meadow::guardring kind nwell voltage 5.0 width 0.41 net VDD name pixel_array_nwell \
-    inner [list -1.25 -1.25 [expr {$core + 1.25}] [expr {$core + 1.25}]]]
+    inner [list [expr {-1.25 - $side}] -1.25 [expr {$core + 1.25 + $side}] [expr {$core + 1.25}]]]
 foreach ring [list $ptap $nwell] {
     load $ring -silent
     save $ring
@@ -51,8 +58,8 @@ foreach ring [list $ptap $nwell] {
 # Every row's VSS line joins the p-tap ring on both sides.
 for {set row 0} {$row < $size} {incr row} {
     set y [expr {$row * $pitch}]
-    rect metal1 -0.30 [expr {$y + 0.30}] 0 [expr {$y + 0.80}]
-    rect metal1 $core [expr {$y + 0.30}] [expr {$core + 0.30}] [expr {$y + 0.80}]
+    rect metal1 [expr {-0.30 - $side}] [expr {$y + 0.30}] 0 [expr {$y + 0.80}]
+    rect metal1 $core [expr {$y + 0.30}] [expr {$core + 0.30 + $side}] [expr {$y + 0.80}]
 }
 
 # ROW LINES
@@ -60,7 +67,7 @@ for {set row 0} {$row < $size} {incr row} {
 for {set row 0} {$row < $size} {incr row} {
     set y [expr {$row * $pitch}]
     foreach {low high} {1.75 2.05 3.40 3.70 4.40 4.70} {
-        rect metal2 -$edge [expr {$y + $low}] 0 [expr {$y + $high}]
+        rect metal2 -$xedge [expr {$y + $low}] 0 [expr {$y + $high}]
     }
 }
 
@@ -76,6 +83,19 @@ for {set col 0} {$col < $size} {incr col} {
     }
 }
 
+# EDGE LINE
+# Each photodiode couples to the column line of the pixel on its left,
+# which moves with every read. The first column has no such neighbour, so
+# a metal 3 line in the place of that neighbour's column line, left of the
+# array, is joined to COL[0] on metal 2 below the array: every photodiode
+# then sees a moving column line on its left at the same distance, and the
+# four dark outputs keep the same share of it.
+rect metal3 -1.00 -1.25 -0.60 $core
+rect metal2 -0.985 -1.15 9.385 -0.85
+foreach x {-0.80 9.20} {
+    rect via2 [expr {$x - 0.14}] -1.14 [expr {$x + 0.14}] -0.86
+}
+
 # VDDPIX STRAPS
 # The VDDPIX lines join on metal 4 straps below and above the array.
 set straps [list -$edge [expr {0.60 - $edge}] [expr {$core + $edge - 0.60}] [expr {$core + $edge}]]
@@ -89,18 +109,18 @@ for {set col 0} {$col < $size} {incr col} {
     }
 }
 foreach {low high} $straps {
-    rect metal4 -$edge $low [expr {$core + $edge}] $high
+    rect metal4 -$xedge $low [expr {$core + $xedge}] $high
 }
 
 # PORTS
 set index 0
-port_label VDD metal1 -2.10 19.75 -1.47 20.25 [incr index]
-port_label VDDPIX metal4 -$edge -$edge [expr {0.40 - $edge}] [expr {0.60 - $edge}] [incr index]
-port_label VSS metal1 -0.80 19.75 -0.30 20.25 [incr index]
+port_label VDD metal1 [expr {-2.10 - $side}] 19.75 [expr {-1.47 - $side}] 20.25 [incr index]
+port_label VDDPIX metal4 -$xedge -$edge [expr {0.40 - $xedge}] [expr {0.60 - $edge}] [incr index]
+port_label VSS metal1 [expr {-0.80 - $side}] 19.75 [expr {-0.30 - $side}] 20.25 [incr index]
 foreach {name low high} {SEL 1.75 2.05 RST 3.40 3.70 TX 4.40 4.70} {
     for {set row 0} {$row < $size} {incr row} {
         set y [expr {$row * $pitch}]
-        port_label $name\[$row\] metal2 -$edge [expr {$y + $low}] [expr {0.40 - $edge}] \
+        port_label $name\[$row\] metal2 -$xedge [expr {$y + $low}] [expr {0.40 - $xedge}] \
             [expr {$y + $high}] [incr index]
     }
 }
@@ -123,7 +143,7 @@ gds write build/gds/pixel_array.gds
 
 drc style drc(full)
 drc on
-box values -${edge}um -${edge}um [expr {$core + $edge}]um [expr {$core + $edge}]um
+box values -${xedge}um -${edge}um [expr {$core + $xedge}]um [expr {$core + $edge}]um
 drc check
 drc catchup
 puts "pixel_array DRC errors: [drc listall count total]"

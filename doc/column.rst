@@ -161,13 +161,13 @@ Routing
 -------
 
 - COL rises on metal 3 at the centre line from the bottom edge to the load drains and the switch drains. The hold device's OUT1 bus lies on the metal 2 COL track between the switches, so its mirror terminal S is the schematic drain on VDD. The device is symmetric and LVS accepts the swap.
-- HR and HS run on metal 2 along both edges (0.75 and 19.25 um) from the switches to the array's top-plate buses. From the same lines, 8.2 um of metal 2 on each side reaches MCB's drain (HR) and source (HS) buses. Both run on metal 3 over the buffer to its gate buses, at 6.0 and 14.0 um, 0.36 um inside the wells' outer edges where the gate buses start.
+- HR and HS run on metal 2 along both edges (0.75 and 19.25 um) from the switches to the array's top-plate buses. A metal 2 line on VSS runs beside each, 0.2 um clear, along the cell edge (0 to 0.4 um and 19.6 to 20.0 um) from the p-tap ring's bottom side to 1 um above the capacitor array's HR and HS ports. The right one meets the buffer drains, and the left one takes the ring's left side through a metal 1 tab at each end. Two columns side by side merge their shields into one line between the HS line of one and the HR line of the other, so that no hold node sees its neighbour's, and every hold node sees VSS at the same distance whether a column or the top cell's wiring lies beyond the edge. From the same lines, 8.2 um of metal 2 on each side reaches MCB's drain (HR) and source (HS) buses. Both run on metal 3 over the buffer to its gate buses, at 6.0 and 14.0 um, 0.36 um inside the wells' outer edges where the gate buses start.
 - FR and FS rise on metal 3 over the buffer, at 7.0 and 13.0 um, from its lower source buses to the standing current drains and the select sources, which the select nfets share.
 - CSEL joins the gate buses of the select nfets, MINVN and MINVP through a metal 2 strap at 8.15 um, left of the inverter. CSELB joins the two inverter outputs through a metal 2 strap at 11.85 um, right of the inverter, which goes on up to the select pfets' gate line across the top of the select row.
 - VSS is the p-tap ring, joined on metal 1 to the load, the switch taps and the capacitor plate's tab. A metal 3 riser on the centre line takes VSS from the ring's top side to a metal 1 bridge between the select nfets' inner tap columns and on to MINVN's source bus, where a strap takes MINVN's tap. MCB's tap ring takes two straps, one up each side (8.945 and 11.055 um), which go on to the tab, so that the centre line stays clear of MCB's gate contact. The buffer drains leave on metal 2 over the n-well ring and drop to the p-tap ring's right side.
 - VDD is a metal 1 bar along the top edge with straps down to every n-tap ring and to MINVP's source. Two metal 4 straps, 0.9 um wide, run from the bar down both edges to the switch row, 0.4 um clear of the capacitor array's metal 4. The left one feeds the hold device, and the right one mirrors it so that VDD couples equally into HR and HS. The n-well ring's sides lie under both straps, and one via stack at each of its top corners takes VDD.
 
-Sign-off's extraction of this layout (``signoff sim signoff/meadow.toml column --corner tt``, which extracts the column as sign-off does) gives these wiring couplings of the hold nodes.
+Sign-off's extraction of this layout (``signoff sim signoff/meadow.toml column --corner tt`` on 2026-12-24, which extracts the column as sign-off does) gives these wiring couplings of the hold nodes.
 
 .. list-table::
    :header-rows: 1
@@ -176,8 +176,8 @@ Sign-off's extraction of this layout (``signoff sim signoff/meadow.toml column -
      - HR (fF)
      - HS (fF)
    * - VSS
-     - 52.76
-     - 50.78
+     - 61.25
+     - 58.19
    * - own follower output (FR to HR, FS to HS)
      - 5.74
      - 5.69
@@ -201,6 +201,8 @@ Sign-off's extraction of this layout (``signoff sim signoff/meadow.toml column -
      - 0.09
 
 HR and HS couple to each other by 3.26 fF. HOLD, PBIAS, CSEL and the buses reach neither hold node by more than 0.002 fF. CB's 0.01 fF of imbalance moves the hold nodes apart by well under 0.1 mV when CB rises, and MCB shorts them right after and CB falls inside the precharge, so neither edge reaches an output. The follower outputs couple more than before (4.68 and 4.77 fF) because the 20/1 um buffer brings its wells and the risers closer together.
+
+In the extracted meadow_top (``signoff sim signoff/meadow.toml offset`` on 2026-12-24) the HS node of each left column couples to the HR node of the column beside it by 0.024 fF through the merged shields. The top cell adds 0.34 fF of VDD to HR in the right column of each pair and to HS in the left one, from the neighbour's metal 4 VDD strap, so those nodes differ by 0.34 fF of a 1 pF hold capacitor.
 
 Ports
 -----
@@ -258,5 +260,5 @@ Known limits
 
 - The n-well ring encloses the four buffer wells together, not each well. A ring of 0.89 um at 2 um from one 3.36 um wide well is 9.14 um wide, so two side by side take 18.28 um of the 19.04 um inside the p-tap ring, and their taps would then sit closer to the p-tap ring than the 0.76 um of diff/tap.20.
 - SHR, SHS, CSEL, HOLD, CB and PBIAS are labelled where their buses end inside the cell. The top level must reach them there on metal 2 or from above.
-- Sign-off extracts wiring capacitance only (471 fF), and no wire resistance.
+- Sign-off extracts wiring capacitance only (487 fF), and no wire resistance.
 - The select row is 19.88 um tall for the pfets, and the inverter leaves 5.5 um of it unused above MINVP. Drawing the pfets as four fingers of 8 um would trade that for width in the side margins, which we have not tried.

@@ -60,7 +60,7 @@ The architecture plan had one review before any design work. The reviewers had n
      - medium
      - Each bus reads one column at a time and both buses read at once. Row time is 10 us, and every CSEL window ends at least 1 us before the next SEL edge.
      - The readout bench fails on any CSEL window that overlaps SHR or SHS, and compares column 3 with column 1.
-     - Closed for the overlap (0 us at every corner). Column 3 reads 2.1 to 4.2 mV under column 1 in the dark (sign-off run of 2026-12-23), against a 1 mV goal, with no cause found yet. The goal stands in the pending list.
+     - Closed. The overlap is 0 us at every corner, and column 3 reads within 0.04 to 0.21 mV of column 1 in the dark (sign-off run of 2026-12-24, design review O2).
    * - R9
      - At 3 to 30 times full scale ngspice stops with "timestep too small" at the PD. At 100 times full scale the pixel reads black because FD leaks during the reset sample.
      - medium
@@ -366,9 +366,9 @@ Cases found with the readout bench
    * - J4
      - Column 3 reads 2.1 to 4.2 mV under column 1 in the dark and about 2 % lower at full scale. Columns 0 and 2 agree within 0.8 mV.
      - medium
-     - None yet. The bus settles within the read window for both, so the difference is in the held values.
+     - The fix of O2. The bus settles within the read window for both, so the difference was in the held values.
      - Goal readout_column31.
-     - Open, listed.
+     - Closed with O2: 0.04 to 0.21 mV (sign-off run of 2026-12-24).
    * - J5
      - A dark column beside three bright ones reads 2.0 to 3.9 mV low. The shared NBIAS line moves by a few mV with the light, and a bright line that falls between the two samples kicks it (K2).
      - medium
@@ -509,7 +509,7 @@ The fill and spill flush went to a second reviewer, with only the requirements, 
      - medium
      - None yet.
      - The offset bench at 40 seeds.
-     - Closed for the sigma rows, which meet 1 mV with it in the bench. The systematic part is open with the readout goal between columns 3 and 1 (O2).
+     - Closed. The pair rows and the column-to-column row meet their limits with it in the bench (offset note, O2).
    * - L7
      - The photodiode's capacitance depends on its bias, and FD is still on its soft-reset tail during the spill.
      - low
@@ -539,11 +539,11 @@ The column was sized for the offset budget without a change of its architecture 
      - PSRR bench at three corners, sizing code's NBIAS filter table.
      - Closed. VDD rejection is 38.4 to 39.6 dB (sign-off run of 2026-12-23), and the filter's pole is unchanged (1.72 to 4.33 kHz).
    * - O2
-     - Without mismatch the offset bench reads 1.6 to 1.9 mV between columns 0 and 2, 0.6 to 2.8 mV between columns 1 and 3 and 0.7 to 7.3 mV between rows 0 and 1 of column 0. The sigma rows do not see it.
-     - medium
-     - None yet.
-     - Offset bench without mismatch, readout goal between columns 3 and 1.
-     - Open. The cause is not found (offset note).
+     - Without mismatch the four columns' dark outputs differed by 2.4 to 3.0 mV, from layout couplings at the array's edges and between neighbouring hold nodes. The pair rows take it out; the specification's column-to-column row counts it (1.18 to 2.01 mV2 against 1 mV2).
+     - high
+     - A line on COL[0] left of the array, the array's rings 3 um further out at the sides, the upper switch lines across the whole top row, and VSS shields along each column's edges beside HR and HS.
+     - Offset bench, row dark_offset_columns at 40 seeds; readout goal between columns 3 and 1.
+     - Closed. 0.064, 0.087 and 0.076 mV2 at tt, ss_hot and ff_cold (sign-off run of 2026-12-24).
    * - O3
      - VDDPIX rejection is 32.3 to 32.6 dB against the 40 dB stretch goal. The selected pixel's FD coupling to VDDPIX accounts for about a quarter of it.
      - low
@@ -664,6 +664,6 @@ Cases found while building the crowbar column
    * - N4
      - Column 3 reads 2.2 to 4.3 mV under column 1 in the dark, as before, and the first read alone gives the same figure.
      - low
-     - None. The crowbar read shows that the difference lies in the held values, not in the buffers or the bus.
+     - The fix of O2. The crowbar read showed that the difference lay in the held values, not in the buffers or the bus.
      - Readout bench, column31 and column31_first.
-     - Open (design review O2).
+     - Closed with O2: 0.04 to 0.21 mV (sign-off run of 2026-12-24).

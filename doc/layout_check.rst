@@ -22,7 +22,7 @@ Each finding is one line that starts with ``rule N:``. The last line is ``layout
 3. Closed. The ring is the tap (``mvpsubdiff`` and its contact) of the ring cell. Its outer box bounds the tap, and its opening is the largest connected piece of the outer box that the tap leaves free, pieces that meet at a corner counting as joined. Where that piece reaches the outer box, the ring is open on that side. A ring without tap, or with no opening, fails.
 4. Contacted. Each side's straight part, between the opening and the outer box with the corners left out, holds at least one tap contact (``mvpsubdiffcont``) under an mcon (``viali``). The ring cell carries the label ``VSS``.
 5. Devices inside. Every device layer of the block (gates, source and drain diffusion with their contacts, diodes, poly and diffusion resistors, MIM capacitors and bipolar bases) lies inside the ring's opening, edge on edge allowed. The load, the standing current pair, the select pfets and nfets and the inverter (``column_load``, ``column_standing``, ``column_select``, ``column_select_n``, ``column_inverter_p``, ``column_inverter_n``) sit outside the ring by design (column block note) and are left out, with the ring cell itself. A device cell added to the block later is checked.
-6. Shield. The periphery is the top cell's box less the outer box of the array's guard ring (``pixel_array_nwell``, the n-well ring, -2.32 to 42.32 um on both axes). Metal 5, and the types that carry metal 5 (``via4``, ``rmetal5``, ``mimcap2contact``, ``mrdlcontact``), cover all of it except the listed pin openings. Each uncovered piece is one finding, with its area and box, up to 20. A label ``VSS`` on a shield layer ties the shield.
+6. Shield. The periphery is the top cell's box less the outer box of the array's guard ring (``pixel_array_nwell``, the n-well ring, -5.32 to 45.32 um across and -2.32 to 42.32 um up). Metal 5, and the types that carry metal 5 (``via4``, ``rmetal5``, ``mimcap2contact``, ``mrdlcontact``), cover all of it except the listed pin openings. Each uncovered piece is one finding, with its area and box, up to 20. A label ``VSS`` on a shield layer ties the shield.
 7. N-well ring. Each block holds exactly one ``column_well_ring``. Its ring is the n-tap (``mvnsubdiff`` and its contact), and it must be closed and contacted on every side as in rules 3 and 4, and carry the label ``VDD``. Every n-well of the block's ``column_buffer`` lies inside its opening, edge on edge allowed, and a buffer cell without n-well fails. The 2 um from the wells to the ring (nwell.8) is left to DRC.
 
 Pin openings

@@ -76,11 +76,11 @@ The estimate is a check in the sizing code against the specification's 1 mV, bet
 Offset bench
 ------------
 
-The offset bench (``benches/offset.tcl``) runs a warm-up row and then one dark frame on the extracted meadow_top with both buses and 2 pF on each column line and bus line, at 40 fixed seeds at each corner. Each pixel's dark output is its first read less its crowbar read, and each column's dark output is its mean over its four rows. The bench prints the difference of two columns over the square root of 2 for each bus and for columns 0 and 1 and 2 and 3, and the pixel pedestal as the difference of two pixels of column 0 over the square root of 2. Sign-off takes the sigma over the 40 samples. A sample took 5.3 to 5.4 s on two cores before the crowbar read (3 min 33 s to 3 min 36 s for 40 in ``signoff sim`` runs of each corner on 2026-12-23), against the plan's 8 s.
+The offset bench (``benches/offset.tcl``) runs a warm-up row and then one dark frame on the extracted meadow_top with both buses and 2 pF on each column line and bus line, at 40 fixed seeds at each corner. Each pixel's dark output is its first read less its crowbar read, and each column's dark output is its mean over its four rows. The bench prints the difference of two columns over the square root of 2 for each bus and for columns 0 and 1 and 2 and 3, and the pixel pedestal as the difference of two pixels of column 0 over the square root of 2. Sign-off takes the sigma of these over the 40 samples. A pair's sigma is taken about the pair's own mean, so it holds only the random part of the offset. The specification's column-to-column offset counts every difference between the columns, the part that every chip shares included, so the bench also prints ``column_variance_mv2``, the variance of the run's four column dark outputs about their own mean with n - 1 = 3, and sign-off takes its mean over the 40 samples, which is the pooled sigma squared (row dark_offset_columns, at most 1 mV2). A sample took 5.3 to 5.4 s on two cores before the crowbar read (3 min 33 s to 3 min 36 s for 40 in ``signoff sim`` runs of each corner on 2026-12-23), against the plan's 8 s.
 
 The crowbar read shorts HR and HS, so it carries the buffer pair's and the bus loads' offsets and the subtraction takes them off. The bench prints each of the four pair figures twice more, from the first read alone (``dark_offset_bottom_first_mv`` and so on) and from the crowbar read alone (``dark_offset_bottom_crowbar_mv``), and the output pair is exactly the first less the crowbar one. The crowbar read does not see what differs between the two channels at the samples: the standing sources' part frozen on the hold nodes, the switch charge, the hold capacitors and the pixel pedestal, so we expect those to remain.
 
-.. list-table:: Dark offset sigma over 40 seeds with the crowbar read, sign-off run of 2026-12-23 with the transmission-gate select, limit 1 mV
+.. list-table:: Dark offset over 40 seeds with the crowbar read, sign-off run of 2026-12-24: pair sigma (rows dark_offset_bottom, _top, _01 and _23, at most 1 mV), pixel pedestal sigma, and the mean column variance (row dark_offset_columns, at most 1 mV2) with its square root
    :header-rows: 1
 
    * - Corner
@@ -89,26 +89,30 @@ The crowbar read shorts HR and HS, so it carries the buffer pair's and the bus l
      - columns 0 and 1
      - columns 2 and 3
      - pixel pedestal
+     - column variance
    * - tt
-     - 0.178 mV
-     - 0.168 mV
-     - 0.184 mV
-     - 0.191 mV
-     - 0.352 mV
+     - 0.200 mV
+     - 0.230 mV
+     - 0.214 mV
+     - 0.160 mV
+     - 0.381 mV
+     - 0.064 mV2 (0.25 mV)
    * - ss_hot
-     - 0.261 mV
-     - 0.226 mV
-     - 0.278 mV
-     - 0.221 mV
-     - 0.502 mV
+     - 0.309 mV
+     - 0.291 mV
+     - 0.273 mV
+     - 0.215 mV
+     - 0.506 mV
+     - 0.087 mV2 (0.29 mV)
    * - ff_cold
-     - 0.130 mV
-     - 0.133 mV
-     - 0.134 mV
-     - 0.175 mV
-     - 0.263 mV
+     - 0.144 mV
+     - 0.182 mV
+     - 0.167 mV
+     - 0.145 mV
+     - 0.258 mV
+     - 0.076 mV2 (0.28 mV)
 
-From the first read alone the same pairs give 2.00 to 2.76 mV at every corner, and from the crowbar read alone 2.03 to 2.76 mV, so the crowbar read takes off a tenfold larger offset than the one it leaves. That is the 2 x 20/1 um buffer's own offset, which no longer has to be small. What remains follows the pixel pedestal: half the pedestal's sigma (the column mean of four pixels) with the sizing code's crowbar estimate of 0.022 mV added as power gives 0.177, 0.252 and 0.133 mV at tt, ss_hot and ff_cold, against 0.168 to 0.191, 0.221 to 0.278 and 0.130 to 0.175 mV from the bench. With the first read alone the sizing code estimates 3.0 mV between neighbours, against 2.0 to 2.8 mV from the bench.
+From the first read alone the same pairs give 1.82 to 2.92 mV at every corner, and from the crowbar read alone 1.81 to 2.85 mV, so the crowbar read takes off a tenfold larger offset than the one it leaves. That is the 2 x 20/1 um buffer's own offset, which no longer has to be small. What remains follows the pixel pedestal: half the pedestal's sigma (the column mean of four pixels) with the sizing code's crowbar estimate of 0.022 mV added as power gives 0.192, 0.254 and 0.131 mV at tt, ss_hot and ff_cold, against 0.160 to 0.230, 0.215 to 0.309 and 0.144 to 0.182 mV from the bench. With the first read alone the sizing code estimates 3.0 mV between neighbours, against 2.0 to 2.8 mV from the bench.
 
 A schematic run at tt with 40 seeds (``signoff sim signoff/meadow.toml offset --corner tt --schematic --samples 40``, 2026-12-23, buffer 2 x 10/2 um of the first sizing) gave 0.17 to 0.26 mV, against 2.60 to 2.93 mV from the first read alone.
 
@@ -144,7 +148,9 @@ These figures predate the crowbar read (one read a column, 2 x 100/5 um buffer).
 
 The sizing code's estimate, with half the measured pedestal added as power, gives 0.78 mV on one bus and 0.89 mV between neighbours at tt, against 0.68 to 0.76 mV and 0.88 to 0.90 mV from the bench. Before the change it gave 1.14 and 1.45 mV against 1.26 to 1.28 and 1.47 to 1.63 mV. It agrees within 16 % in every case, which is our comparison of the offset figures with a second method. Its standing sensitivity is 7 to 12 % under the coupling bench's.
 
-Without mismatch, the bench reads systematic offsets that the sigma rows do not see: columns 0 and 2 differ by 1.6 to 1.9 mV and columns 1 and 3 by 0.6 to 2.8 mV, and rows 0 and 1 of column 0 differ by 0.7 to 7.3 mV. The readout bench's goal between columns 3 and 1 misses for the same reason (readout note). We have not found the cause.
+Without mismatch (``signoff sim signoff/meadow.toml offset --samples 0`` on 2026-12-24) the four column dark outputs lie within 0.34, 0.31 and 0.50 mV of each other at tt, ss_hot and ff_cold, a column variance of 0.024, 0.020 and 0.044 mV2. The mean column variance over the seeds is about this systematic part plus the mean square of the four pair sigmas: 0.065, 0.096 and 0.069 mV2 at tt, ss_hot and ff_cold against 0.064, 0.087 and 0.076 mV2 from the bench, which is our comparison of the column variance with a second figure.
+
+The dark output follows the capacitance of each photodiode and FD and the charge that moving lines couple into them, so the columns agree only where their pixels and hold nodes have the same surroundings. In the extracted top each photodiode couples by 0.071 fF to the column line on its left, which for the first column is the array's edge line on COL[0]; the HS node of one column and the HR node of its neighbour couple by 0.024 fF through the column's edge shields; and the first column's photodiodes and the last column's FD see 0.05 and 0.04 fF more of the array's VSS ring than the inner columns see of their neighbours (top level note, column block note).
 
 Supply rejection
 ----------------
@@ -166,20 +172,20 @@ The first run found VDD's rejection at 8.9 dB at tt. The NBIAS filter capacitors
    * - tt
      - 39.6 dB
      - 32.3 dB
-     - 38.9 dB
-     - 32.1 dB
+     - 39.0 dB
+     - 32.5 dB
    * - ss_hot
      - 38.7 dB
      - 32.6 dB
-     - 39.8 dB
-     - 32.5 dB
+     - 40.3 dB
+     - 32.0 dB
    * - ff_cold
      - 38.4 dB
      - 32.4 dB
-     - 41.2 dB
-     - 32.1 dB
+     - 40.3 dB
+     - 31.7 dB
 
-Both are from sign-off runs of 2026-12-23, the second with the transmission-gate select. The crowbar read changes little, because the ripple reaches the output through the samples, which both reads share.
+The first two columns are from a sign-off run of 2026-12-23, the last two from the sign-off run of 2026-12-24 with the crowbar read, the transmission-gate select and the array's edge line. The crowbar read changes little, because the ripple reaches the output through the samples, which both reads share.
 
 The outputs follow the ripple's slope rather than its level, as a CDS difference of a sampled supply should. A second run at tt with 25 mV gave 40.3 and 31.7 dB, within 0.7 dB of the 50 mV run, so the bench scales with the amplitude. The fit leaves up to 0.43 mV on single reads at 50 mV and 0.34 mV at 25 mV, about the size of the VDD figure, so the VDD figure is known to about a dB. The VDDPIX path is not through the selected pixel's FD alone: an AC run of the extracted pixel with RST and TX off puts 3.9 % of VDDPIX on FD and 0.4 % on the line at 10 kHz, less than the bench shows. We have not found the rest, nor the remaining VDD path.
 

@@ -86,7 +86,7 @@ The bench also fails when a CB window does not hold exactly one read of each col
 Results
 -------
 
-From the sign-off run of 2026-12-23 with the crowbar read and the transmission-gate select (worst column, or the range over the columns). Figures in brackets are from the first read alone.
+From the sign-off run of 2026-12-24 with the crowbar read, the transmission-gate select and the array's edge line (worst column, or the range over the columns). Figures in brackets are from the first read alone.
 
 .. list-table::
    :header-rows: 1
@@ -97,38 +97,38 @@ From the sign-off run of 2026-12-23 with the crowbar read and the transmission-g
      - ff_cold
      - Row or goal
    * - swing
-     - 0.815 to 1.001 V
-     - 0.793 to 0.967 V
-     - 0.833 to 1.022 V
+     - 0.819 to 1.000 V
+     - 0.794 to 0.797 V
+     - 0.836 to 1.023 V
      - at least 0.8 V
    * - nonlinearity
-     - 1.00 to 1.52 %
-     - 0.97 to 1.57 %
+     - 1.01 to 1.53 %
+     - 0.95 to 1.05 %
      - 1.07 to 1.53 %
      - at most 1.5 %
    * - conversion gain at the output
-     - 13.4 to 13.9 uV/e-
-     - 13.0 to 13.6 uV/e-
-     - 13.6 to 14.2 uV/e-
+     - 13.6 to 14.0 uV/e-
+     - 13.5 to 13.6 uV/e-
+     - 13.9 to 14.2 uV/e-
      - at least 20 (stretch)
    * - column chain read noise
-     - 134 uV
-     - 145 uV
-     - 119 uV
+     - 133 uV
+     - 144 uV
+     - 118 uV
      - 150 uV (goal)
    * - photodiode reset noise (estimate)
-     - 641 to 666 uV
-     - 731 to 763 uV
-     - 525 to 546 uV
+     - 652 to 669 uV
+     - 761 to 764 uV
+     - 535 to 549 uV
      - none
    * - read noise
-     - 654 to 680 uV
-     - 745 to 777 uV
-     - 538 to 559 uV
+     - 666 to 682 uV
+     - 775 to 777 uV
+     - 548 to 561 uV
      - at most 150 uV
    * - dynamic range
      - 61.6 to 63.5 dB
-     - 60.2 to 62.1 dB
+     - 60.2 dB
      - 63.5 to 65.4 dB
      - at least 72 dB
    * - pixel bound
@@ -137,34 +137,34 @@ From the sign-off run of 2026-12-23 with the crowbar read and the transmission-g
      - 65.6 dB
      - none
    * - image lag
+     - 0.010 %
      - 0.004 %
-     - 0.002 %
-     - 0.013 %
+     - 0.011 %
      - at most 1 % (stretch)
    * - first row against a later row
+     - 0.39 %
+     - 0.30 %
      - 0.38 %
-     - 0.31 %
-     - 0.37 %
      - 1 % (goal)
    * - dark row after a full-scale row
-     - 0.030 mV
-     - 0.337 mV
-     - 0.021 mV
+     - 0.004 mV
+     - 0.042 mV
+     - 0.005 mV
      - 1 mV (goal)
    * - column 3 against column 1, dark
-     - 3.16 mV (3.16 from the first read alone)
-     - 4.29 mV (4.29)
-     - 2.22 mV (2.22)
+     - 0.04 mV (0.04 from the first read alone)
+     - 0.17 mV (0.17)
+     - 0.21 mV (0.21)
      - 1 mV (goal)
    * - dark column beside three bright ones
-     - 1.32 to 1.48 mV (1.32 to 1.48)
-     - 1.55 to 1.79 mV (1.55 to 1.79)
-     - 0.03 to 1.37 mV (0.03 to 1.37)
+     - 1.00 to 2.80 mV (1.00 to 2.80)
+     - 1.69 to 2.42 mV (1.69 to 2.42)
+     - 0.16 to 2.89 mV (0.16 to 2.89)
      - 1 mV (goal)
    * - overexposed over full scale
-     - 1.44 to 1.66
-     - 1.39 to 1.63
-     - 1.44 to 1.53
+     - 1.41 to 1.64
+     - 1.36 to 1.62
+     - 1.43 to 1.51
      - at least 1 (goal)
    * - CSEL and CB overlap with SHR or SHS
      - 0 us
@@ -173,8 +173,8 @@ From the sign-off run of 2026-12-23 with the crowbar read and the transmission-g
      - 0 (goal)
    * - highest device voltage
      - 5.41 V
-     - 5.29 V
-     - 5.46 V
+     - 5.30 V
+     - 5.47 V
      - at most 5.5 V
 
 The run before the crowbar read (one read a column in 10 us rows, 2 x 100/5 um buffer, sign-off run of 2026-12-23 after the offset sizing) gave these figures where they differ:
@@ -228,9 +228,9 @@ Read noise and dynamic range miss by a wide margin because of the photodiode's o
 
 Swing and nonlinearity miss narrowly. The transfer is concave in every column: the incremental gain is 1.09 to 1.10 of the fitted gain between 0.15 and 0.3 of full scale and falls to 0.86 to 0.88 (tt, ff_cold) and 0.80 to 0.81 (ss_hot) between 1.0 and 1.2. The 90 % rule then ends the span at 1.0 of full scale at tt and ff_cold, and at 0.8 at ss_hot. In a probed run at ss_hot (made before VTXH was lowered to 2.55 V) the line's share of the FD step fell from 0.81 to 0.74 over the sweep, as the line nears the 0.8 V that the load needs (goal column_line_min, 0.71 V at FD = 2.3 V), and FD's own step per electron fell too, as its junction capacitance grows with FD going down. The levers are the load's headroom and the bias charge.
 
-Column 3 reads 2.2 to 4.3 mV under column 1 in the dark. The crowbar read leaves the difference as it was, and the first read alone gives the same figure, so it lies in the held values and not in the buffers or the bus. The offset bench without mismatch finds systematic differences between every pair of columns (offset note, design review O2). The cause is not found yet.
+Column 3 reads within 0.04 to 0.21 mV of column 1 in the dark. The columns' dark outputs follow the surroundings of their pixels and hold nodes, which the array's edge line, its wider sides and the column's edge shields make the same for the four columns (offset note).
 
-A dark column beside three bright ones reads up to 1.8 mV off, against 2 to 4 mV before the crowbar read. The first read alone gives the same figures, so the change comes from the new column and bias, not from the subtraction. In a probed run at tt the filtered NBIAS line moved between 1.381 and 1.386 V with the light. A bright line falls between the two samples and kicks NBIAS, which every load shares, so the dark column's signal sample sees a different load current from its reset sample (review of the reset sample clamp, K2).
+A dark column beside three bright ones reads up to 2.9 mV off (column 3 beside full scale) and up to 1.7 mV (column 1 beside three times full scale). The first read alone gives the same figures, so the crowbar read neither adds nor takes off any of it. In a probed run at tt, before the crowbar read, the filtered NBIAS line moved between 1.381 and 1.386 V with the light. A bright line falls between the two samples and kicks NBIAS, which every load shares, so the dark column's signal sample sees a different load current from its reset sample (review of the reset sample clamp, K2). Each photodiode also couples by 0.071 fF to the bright column line on its left. The column's edge shields removed a 4.44 fF coupling from a bright column's HS node into the HR node of the dark column beside it, which had offset part of the sum: on the extracted top drawn without the shields, the readout bench at ss_hot (2026-12-24) gives column 3 1.55 mV, and 2.43 mV with that coupling taken out of the netlist.
 
 Runtime
 -------

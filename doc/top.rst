@@ -1,12 +1,12 @@
 Top level
 =========
 
-The top cell ``meadow_top`` (built by ``cells/meadow_top.tcl``, schematic ``xschem/meadow_top.sch``) joins the 4x4 pixel array, four column blocks, the bias of the line and bus loads with the NBIAS filter, and a metal 5 light shield over the periphery. It is 96.79 x 602.40 um. Every device is drawn by the library's primitives, and every size comes from the sizing code's output, so the schematic and the layout type none.
+The top cell ``meadow_top`` (built by ``cells/meadow_top.tcl``, schematic ``xschem/meadow_top.sch``) joins the 4x4 pixel array, four column blocks, the bias of the line and bus loads with the NBIAS filter, and a metal 5 light shield over the periphery. It is 102.79 x 612.36 um. Every device is drawn by the library's primitives, and every size comes from the sizing code's output, so the schematic and the layout type none.
 
 Floorplan
 ---------
 
-The array sits at the origin. Columns 0 and 2 are placed below it, mirrored top to bottom so that their COL edge faces the array, and columns 1 and 3 above it, upright. Each pair abuts at the 20 um pitch, and each column is placed so that its COL port lies straight under or over the array's COL[i], 3.2 um away, joined on metal 3. The gap carries the four switch control lines. The bus loads sit beyond the output end of each pair, one load for each bus line.
+The array sits at the origin. Its p-tap and n-well rings stand 3 um further from the pixels at the left and right than at the bottom and top, and a metal 3 line left of column 0, where a neighbouring pixel's column line would lie, is joined to COL[0] on metal 2 below the array. Each photodiode couples to the column line on its left (0.071 fF), and each follower gate and photodiode to the nearest VSS ring, and the dark output follows these couplings, so the edge line and the wider sides give the four columns the same surroundings (offset note). Columns 0 and 2 are placed below it, mirrored top to bottom so that their COL edge faces the array, and columns 1 and 3 above it, upright. Each pair abuts at the 20 um pitch, and each column is placed so that its COL port lies straight under or over the array's COL[i], 3.2 um away, joined on metal 3. The gap carries the four switch control lines. The bus loads sit beyond the output end of each pair, one load for each bus line.
 
 The bias block stands right of the lower pair, past a routing channel. From the top it holds the two NBIAS gate capacitors side by side (103 um tall, beside the array and column 2), the 24 filter elements, the NBIAS reference and the IBUS reference. It reaches down to -183.9 um, above the lower pair's PBIAS bridge (-195.3 to -195.0 um), its VDD bar and the bus-load gates, which all run right under it to the trunks. The script stops with a message when the block reaches within 1 um of that bridge. With the capacitors in two rows the block was 325 um tall, which crossed all three once the column had shrunk.
 
@@ -32,7 +32,7 @@ The bias block stands right of the lower pair, past a routing channel. From the 
 Routing
 -------
 
-- SHR, SHS, HOLD and CB leave each column on metal 3 and run along the gaps between the array and the columns on metal 2, 0.6 um apart. The lower and upper lines meet on metal 3 in the routing channel, and the lower lines carry the pins to the left edge. CB rises in the channel 2.6 um in, past the NBIAS riser, because column 3's SHS riser comes down next to the fourth place at 1.95 um.
+- SHR, SHS, HOLD and CB leave each column on metal 3 and run along the gaps between the array and the columns on metal 2, 0.6 um apart. The lower and upper lines meet on metal 3 in the routing channel, and the lower lines carry the pins to the left edge. The upper lines run on to the left edge too, so that every photodiode of the top row has the same lines above it. CB rises in the channel 2.6 um in, past the NBIAS riser, because column 3's SHS riser comes down next to the fourth place at 1.95 um.
 - NBIAS joins each abutting pair with metal 2 bridges. The lower pair's line rises in the channel and the upper pair's runs to a metal 3 riser on the capacitor gates and the last filter element.
 - IBUS is a metal 3 trunk along the right edge that joins the PBIAS bridges of both pairs, the bus-load gates at both ends and MPREF. Each bridge crosses the far column's standing-source joint (0.52 to 0.82 um into the column) on metal 3.
 - VDD is a metal 3 trunk beside it that joins both pairs' VDD bars, the filter gates and MPREF, and reaches the array's n-well ring on metal 4 over the bias block.
@@ -44,7 +44,7 @@ The script reads a few offsets from inside the column (where its NBIAS and PBIAS
 Light shield
 ------------
 
-One ``meadow::shield`` cell on metal 5 covers the whole cell, tied to VSS, with one opening over the array that ends at the outer edge of the array's n-well ring (-2.32 to 42.32 um on both axes). No pin needs an opening, since every pin lies at the cell's edge on a lower metal. Nothing else is routed on metal 5. The shield reaches VSS through three stacks from metal 1 to metal 5.
+One ``meadow::shield`` cell on metal 5 covers the whole cell, tied to VSS, with one opening over the array that ends at the outer edge of the array's n-well ring (-5.32 to 45.32 um across and -2.32 to 42.32 um up). No pin needs an opening, since every pin lies at the cell's edge on a lower metal. Nothing else is routed on metal 5. The shield reaches VSS through three stacks from metal 1 to metal 5.
 
 Ports
 -----
@@ -99,4 +99,4 @@ The LEF is written by Magic from the built layout (``cells/lef.tcl``, ``make lef
 Sign-off
 --------
 
-``signoff run signoff/meadow.toml --only drc,lvs,pex,lef,rebuilt`` on 2026-12-23 with the crowbar column passed meadow_top in drc, lvs (252 devices and 29 ports), pex (4167 fF of wiring), lef (29 pins, 96.79 by 602.4 um) and rebuilt, with ``meadow_top.area_um2`` = 58306 um2. The benches were not run on this layout. The tests of the script (``tests/meadow_top.test``) check the extracted port order against the schematic, that every port lies at the cell's edge and none on metal 5, that CB follows HOLD on metal 2 at the left edge, and that a missing column cell, one without its OUTS or CB port, or a bias block that reaches the lower PBIAS bridge stops the build with a message naming it.
+``signoff run signoff/meadow.toml --only drc,lvs,pex,lef,rebuilt`` on 2026-12-24 passed meadow_top in drc, lvs (260 devices and 29 ports), pex (4368 fF of wiring), lef (29 pins, 102.79 by 612.36 um) and rebuilt, with ``meadow_top.area_um2`` = 62944 um2. The benches ran on this layout in the sign-off run of the same day. The tests of the script (``tests/meadow_top.test``) check the extracted port order against the schematic, that every port lies at the cell's edge and none on metal 5, that CB follows HOLD on metal 2 at the left edge, and that a missing column cell, one without its OUTS or CB port, or a bias block that reaches the lower PBIAS bridge stops the build with a message naming it.

@@ -280,6 +280,59 @@ test column-line-hold {one hold device from VDD to COL gated by HOLD} -body {
     set found
 } -result 1
 
+# HOLD NODE SHIELDS
+# Two columns side by side, flattened and extracted with every coupling.
+# The nets take the crowbar switch's names: its OUT1 is HR and its S is HS.
+# The shields along the cell edges keep the left column's HS from the
+# right column's HR, against 3.3 fF between the two hold nodes of one
+# column, which shows that the nets were found.
+proc pair_couplings {} {
+    load column -silent
+    cellname create column_pair_caps
+    load column_pair_caps -silent
+    foreach x {0 20} {
+        box values ${x}um 0 ${x}um 0
+        getcell column child 0 0 parent ${x}um 0
+    }
+    flatten column_pair_caps_flat
+    load column_pair_caps_flat -silent
+    set folder [file join $::scratch pair_caps]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    extract do local
+    extract all
+    ext2spice hierarchy off
+    ext2spice cthresh 0
+    ext2spice -o pair.spice
+    cd $here
+    set file [file join $folder pair.spice]
+    if {![file readable $file]} {
+        error "extraction of the column pair wrote no pair.spice"
+    }
+    set handle [open $file]
+    set caps [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpa]?)(\s.*)?$} $line -> a b value unit]} {
+            set key [lsort [list $a $b]]
+            set scale [dict get {f 1.0 p 1000.0 a 0.001 {} 1e15} $unit]
+            dict set caps $key [expr {[expr {[dict exists $caps $key] ? [dict get $caps $key] : 0.0}] + $value * $scale}]
+        }
+    }
+    close $handle
+    return $caps
+}
+
+test column-hold-shields {the HS node of one column reaches the HR node of the column beside it by under 0.1 fF} -body {
+    set caps [pair_couplings]
+    set apart [lsort [list column_0.column_crowbar_0.S column_1.column_crowbar_0.OUT1]]
+    set own [lsort [list column_0.column_crowbar_0.S column_0.column_crowbar_0.OUT1]]
+    set across [expr {[dict exists $caps $apart] ? [dict get $caps $apart] : 0.0}]
+    set inside [expr {[dict exists $caps $own] ? [dict get $caps $own] : 0.0}]
+    list [expr {$across < 0.1}] [expr {$inside > 1.0}]
+} -result {1 1}
+
 # PITCH
 # Last of the Magic cases: drc(full) stays loaded from here on.
 

@@ -160,6 +160,85 @@ test array-devices {64 nFETs and 16 photodiodes} -body {
     device_counts pixel_array
 } -result {sky130_fd_pr__diode_pw2nd_05v5 16 sky130_fd_pr__nfet_g5v0d10v5 64}
 
+# EDGE COUPLINGS
+# The dark output follows each photodiode's and FD's capacitance and the
+# charge that a moving line couples into them, so the four columns need
+# the same surroundings. Couplings in fF between two nets of a Magic
+# extraction of the flattened array, as sign-off extracts it, each pair
+# once in sorted order. Extracted with its pixels as subcells, the array
+# loses the coupling of the last column's photodiodes to COL[2].
+proc couplings {cell} {
+    set folder [file join $::scratch couple_$cell]
+    file delete -force $folder
+    file mkdir $folder
+    load $cell -silent
+    flatten ${cell}_flat
+    load ${cell}_flat -silent
+    set here [pwd]
+    cd $folder
+    extract do local
+    extract all
+    ext2spice hierarchy off
+    ext2spice cthresh 0
+    ext2spice -o $cell.spice
+    cd $here
+    set file [file join $folder $cell.spice]
+    if {![file readable $file]} {
+        error "extraction of $cell wrote no $cell.spice"
+    }
+    set handle [open $file]
+    set caps [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpa]?)(\s.*)?$} $line -> a b value unit]} {
+            set key [lsort [list $a $b]]
+            set scale [dict get {f 1.0 p 1000.0 a 0.001 {} 1e15} $unit]
+            dict set caps $key [expr {[expr {[dict exists $caps $key] ? [dict get $caps $key] : 0.0}] + $value * $scale}]
+        }
+    }
+    close $handle
+    if {[dict size $caps] == 0} {
+        error "extraction of $cell holds no coupling capacitor"
+    }
+    return $caps
+}
+
+proc coupling {caps a b} {
+    set key [lsort [list $a $b]]
+    return [expr {[dict exists $caps $key] ? [dict get $caps $key] : 0.0}]
+}
+
+set array_caps [couplings pixel_array]
+
+# The first column's photodiodes see the array's edge line on COL[0].
+test array-left-line {every photodiode couples to the column line on its left by the same 0.07 fF, the first column to COL[0]} -body {
+    set found {}
+    for {set row 0} {$row < 4} {incr row} {
+        set values {}
+        foreach column {0 1 2 3} left {0 0 1 2} {
+            lappend values [coupling $array_caps pixel_r${row}c$column.PD COL\[$left\]]
+        }
+        set least [tcl::mathfunc::min {*}$values]
+        set most [tcl::mathfunc::max {*}$values]
+        lappend found [expr {$least > 0.05 && $most < 0.1 && ($most - $least) < 0.02 * $most}]
+    }
+    set found
+} -result {1 1 1 1}
+
+# The rings stand 3 um further out at the sides, so the first column's
+# photodiode and the last column's FD see little more ground than the
+# inner columns.
+test array-edge-ground {in every row the photodiodes' and the FDs' ground couplings lie within 0.05 fF of each other} -body {
+    set found {}
+    for {set row 0} {$row < 4} {incr row} {
+        foreach node {PD FD} {
+            set values [lmap column {0 1 2 3} {coupling $array_caps pixel_r${row}c$column.$node VSS}]
+            lappend found [expr {[tcl::mathfunc::min {*}$values] > 0.2 && \
+                [tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values] < 0.05}]
+        }
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1}
+
 # DRC
 # Extraction runs before these cases because Magic loses the 5 V nFETs
 # from every later extraction once drc(full) has been loaded.
