@@ -116,7 +116,7 @@ From the first read alone the same pairs give 1.82 to 2.92 mV at every corner, a
 
 A schematic run at tt with 40 seeds (``signoff sim signoff/meadow.toml offset --corner tt --schematic --samples 40``, 2026-12-23, buffer 2 x 10/2 um of the first sizing) gave 0.17 to 0.26 mV, against 2.60 to 2.93 mV from the first read alone.
 
-.. list-table:: Dark offset sigma over 40 seeds before the crowbar read, sign-off run of 2026-12-23, limit 1 mV
+.. list-table:: Dark offset sigma over 40 seeds before the crowbar read, sign-off run of 2026-12-23 (pair rows dark_offset_bottom, _top, _01 and _23, at most 1 mV)
    :header-rows: 1
 
    * - Corner

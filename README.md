@@ -1,6 +1,6 @@
 # meadow-column
 
-meadow-column is a library of parameterised Magic Tcl layout primitives for the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5 and cap_mim_m3_1). The library is proved by a 4T active pixel on a 10 um pitch, a 4x4 array tiled by the library, and a column correlated double sampling readout, all signed off after extraction at tt 27 C, ss 85 C and ff -40 C and under mismatch.
+meadow-column is a library of parameterised Magic Tcl layout primitives for the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5 and cap_mim_m3_1). The library is proved by a 4T active pixel on a 10 um pitch, a 4x4 array tiled by the library, and a column correlated double sampling readout, signed off after extraction at tt 27 C, ss 85 C and ff -40 C and under mismatch except for the rows that signoff/pending names: read noise, swing, nonlinearity and dynamic range of the specification, and some of the project's own goals. The column-to-column dark offset, which counts the columns' systematic differences, holds at every corner (offset note).
 
 The pixel follows the photogate APS sequence of "CMOS active pixel image sensor" (section II) with an n+ to p-well photodiode in place of the photogate. The transfer gate is driven to VTXH (2.55 V), well below the 5 V rail, so that it acts as a barrier below the floating diffusion and moves the whole signal charge. Each column samples its reset and signal levels onto two 1 pF hold capacitors and reads the difference twice through a small PMOS follower pair and transmission-gate selects onto a differential bus, the second time with the two hold nodes shorted by a crowbar switch. The column's output is the first read less this crowbar read, which takes off the follower pair's and the bus loads' offsets. A row takes 11 us. Between rows the column line is held at a clamp level, FD is flushed low at the start of each reset and parked low after each read, and both hold capacitors are precharged to the held line, so that no row remembers the one before it (column block note). The frame flush fills every photodiode and lets it spill back to the barrier, so that every transfer starts from the same bias charge, and the same line hold catches an overexposed line during the reset sample (readout note). The top cell, meadow_top, joins the 4x4 array, four columns, the line and bus bias with a filtered NBIAS, and a metal 5 light shield over the periphery (top level note).
 
