@@ -656,7 +656,7 @@ Cases found while building the crowbar column
      - Column bench at ss_hot, its switch shift figure (0.8 mV).
      - Closed.
    * - N3
-     - The signal sample's error at 2 us grew from 0.06 to 0.205 mV at ss_hot, over the project's 0.2 mV goal (the 1 mV row holds). The line's tail is slower, because the old buffer's 1.2 pF gate, bootstrapped by its source, helped the hold node down.
+     - The signal sample's error at 2 us grew from 0.06 to 0.21 mV at ss_hot, over the project's 0.2 mV goal (the 1 mV row holds). The line's tail is slower, because the old buffer's 1.2 pF gate, bootstrapped by its source, helped the hold node down.
      - low
      - None yet. A faster tail needs more line current, and the column current is already 9.58 uA against 10 uA.
      - Settle bench.

@@ -10,7 +10,7 @@ The whole top cell has no DC operating point in ngspice at gmin 1e-15, and a tra
 Results
 -------
 
-From ``signoff run signoff/meadow.toml`` on 2026-12-23 with the crowbar read and the transmission-gate select, on the extracted top cell. Each range covers the four columns. The bench drives neither CSEL nor CB, so only the column's line, samples and currents matter here.
+From ``signoff run signoff/meadow.toml`` on 2026-12-24 with the crowbar read, the transmission-gate select and the column's edge shields, on the extracted top cell. Each range covers the four columns. The bench drives neither CSEL nor CB, so only the column's line, samples and currents matter here.
 
 .. list-table::
    :header-rows: 1
@@ -21,24 +21,24 @@ From ``signoff run signoff/meadow.toml`` on 2026-12-23 with the crowbar read and
      - ff_cold
      - Limit
    * - reset sample error at 2 us
-     - 0.034 to 0.041 mV
-     - 0.167 to 0.186 mV
-     - 0.035 mV
+     - 0.040 to 0.043 mV
+     - 0.186 to 0.192 mV
+     - 0.034 mV
      - 1 mV
    * - signal sample error at 2 us
-     - 0.075 to 0.080 mV
-     - 0.198 to 0.205 mV
-     - 0.067 to 0.068 mV
+     - 0.081 to 0.083 mV
+     - 0.207 to 0.210 mV
+     - 0.069 to 0.070 mV
      - 1 mV
    * - reset sample within 1 mV after
-     - 1.27 to 1.29 us
-     - 1.49 to 1.52 us
-     - 1.00 to 1.02 us
+     - 1.29 to 1.30 us
+     - 1.52 to 1.53 us
+     - 1.02 us
      - none
    * - signal sample within 1 mV after
-     - 1.39 to 1.40 us
-     - 1.60 us
-     - 1.12 to 1.13 us
+     - 1.40 us
+     - 1.61 us
+     - 1.14 us
      - none
    * - column current, line at reset and at full-scale level
      - 9.11 to 9.22 uA
@@ -50,9 +50,9 @@ Before the crowbar read (2 x 100/5 um buffer, 0.5 uA standing sources) the same 
 
 The current is the line load (7.4 to 8.0 uA) and the 1.2 uA of the two standing sources. The sign-off configuration holds both errors to 0.2 mV with goals, well inside the specification's 1 mV, so that a drifting fit or leakage would show first.
 
-The sizing code's estimate for the signal sample is 1.02 us at tt, a slew of 1.1 V into 3 pF at 8 uA and seven time constants of the follower. The bench takes 1.28 to 1.30 us, 25 to 27 % longer, which is inside a factor of 2 and on the side that the estimate leaves out. In the bench the step starts from the precharge level, about 1.4 V above full scale, and the hold node also carries the buffer's gate, which the estimate does not count.
+The sizing code's estimate for the signal sample is 1.02 us at tt, a slew of 1.1 V into 3 pF at 8 uA and seven time constants of the follower. The bench takes 1.40 us in the sign-off run of 2026-12-24, 37 % longer, which is inside a factor of 2 and on the side that the estimate leaves out. In the bench the step starts from the precharge level, about 1.4 V above full scale, and the hold node also carries the buffer's gate, which the estimate does not count.
 
-The same bench at ngspice's default gmin (1e-12 S, bench settle_gmin) reads 0.203 to 0.209 mV on the signal sample at ss_hot (0.037 to 0.045 mV before the crowbar read), within 0.005 mV of the run at 1e-15. The default gmin leaks several pA from every floating junction, and the fitted line takes that drift out as it should. The goal holds it to 1 mV.
+The same bench at ngspice's default gmin (1e-12 S, bench settle_gmin) reads 0.211 to 0.214 mV on the signal sample at ss_hot in the sign-off run of 2026-12-24 (0.037 to 0.045 mV before the crowbar read), within 0.005 mV of the run at 1e-15. The default gmin leaks several pA from every floating junction, and the fitted line takes that drift out as it should. The goal holds it to 1 mV.
 
 Faults
 ------
