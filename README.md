@@ -36,4 +36,4 @@ The project needs Magic, netgen, KLayout, xschem 3.4, ngspice 45, tclsh 8.6, Pyt
 
 ## CI time
 
-The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` on 2026-12-23 at the commit that added the own layout check: 31 min 16 s, ending 902 passed, 0 failed, with the project's tests, the sizing run, every layout, the layout check, and both sign-off configurations, the meadow one with the pixel, column, rows, settle, readout, offset, coupling and PSRR benches at three corners and the faults. At the commit that added the readout bench, before the offset, coupling and PSRR benches, it took 24 min 33 s. The budget is 60 minutes on two cores.
+The whole `.ci/run` was timed on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-24 at the commit of the column-to-column offset's documents (6415d28): 52 min 33 s, ending 1059 passed, 0 failed, with the project's tests, the sizing run, every layout, the layout check, and both sign-off configurations (meadow SIGNOFF OPEN on its pending rows). The meadow spec group, the pixel, column, rows, settle, readout, offset, coupling and PSRR benches at three corners, took 1724 s of it; the offset bench's 120 runs take about 19 s each (one run timed alone on 2026-12-24), so about 19 minutes of that on two cores. On 2026-12-23, at the commit that added the own layout check and before the crowbar read, it took 31 min 16 s. The budget is 60 minutes on two cores.
