@@ -357,8 +357,6 @@ rect metal2 [expr {$width - 0.4}] $shieldbottom $width $shieldtop
 foreach y [list [expr {$shieldbottom + 0.15}] [expr {$shieldtop - 0.2}]] {
     rect metal1 0 [expr {$y - 0.15}] [expr {$ringleft + $ringwidth}] [expr {$y + 0.15}]
     via1 0.2 $y
-}
-foreach y [list [expr {$shieldbottom + 0.15}] [expr {$shieldtop - 0.2}]] {
     rect metal1 [expr {$width - 0.4}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     via1 [expr {$width - 0.2}] $y
 }

@@ -12,6 +12,7 @@ units microns
 addpath [file join $root build mag]
 set scratch /tmp/meadow-column-[pid]
 file mkdir $scratch
+source [file join $root tests extract_helpers.tcl]
 
 # HELPERS
 # Top cell labels as written in a .mag file, with their port index
@@ -80,29 +81,6 @@ proc mag_uses {file} {
         error "$file: use of $cell without a transform"
     }
     return $uses
-}
-
-# Flat netlist lines of a cell from Magic's extraction
-proc extracted {cell} {
-    set folder [file join $::scratch extract_$cell]
-    file delete -force $folder
-    file mkdir $folder
-    load $cell -silent
-    set here [pwd]
-    cd $folder
-    extract do local
-    extract all
-    ext2spice hierarchy off
-    ext2spice -o $cell.spice
-    cd $here
-    set file [file join $folder $cell.spice]
-    if {![file readable $file]} {
-        error "extraction of $cell wrote no $cell.spice"
-    }
-    set handle [open $file]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
 }
 
 # Transistors by model, and MIM units by top plate net with the VSS
@@ -200,7 +178,7 @@ test column-well-ring {one n-well ring on VDD keeps 2 um from the buffer wells, 
 # Extraction runs before the DRC case, because Magic loses the 5 V nFETs
 # from every extraction after drc(full) has been loaded.
 
-set lines [extracted column]
+set lines [extract_lines column extract_column]
 
 # Each select pfet is drawn as two fingers.
 test column-devices {seventeen nFETs, eleven pFETs and sixteen MIM units on each hold node} -body {
@@ -295,41 +273,13 @@ proc pair_couplings {} {
         getcell column child 0 0 parent ${x}um 0
     }
     flatten column_pair_caps_flat
-    load column_pair_caps_flat -silent
-    set folder [file join $::scratch pair_caps]
-    file delete -force $folder
-    file mkdir $folder
-    set here [pwd]
-    cd $folder
-    extract do local
-    extract all
-    ext2spice hierarchy off
-    ext2spice cthresh 0
-    ext2spice -o pair.spice
-    cd $here
-    set file [file join $folder pair.spice]
-    if {![file readable $file]} {
-        error "extraction of the column pair wrote no pair.spice"
-    }
-    set handle [open $file]
-    set caps [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpa]?)(\s.*)?$} $line -> a b value unit]} {
-            set key [lsort [list $a $b]]
-            set scale [dict get {f 1.0 p 1000.0 a 0.001 {} 1e15} $unit]
-            dict set caps $key [expr {[expr {[dict exists $caps $key] ? [dict get $caps $key] : 0.0}] + $value * $scale}]
-        }
-    }
-    close $handle
-    return $caps
+    return [coupling_caps [extract_lines column_pair_caps_flat pair_caps 0] column_pair_caps]
 }
 
 test column-hold-shields {the HS node of one column reaches the HR node of the column beside it by under 0.1 fF} -body {
     set caps [pair_couplings]
-    set apart [lsort [list column_0.column_crowbar_0.S column_1.column_crowbar_0.OUT1]]
-    set own [lsort [list column_0.column_crowbar_0.S column_0.column_crowbar_0.OUT1]]
-    set across [expr {[dict exists $caps $apart] ? [dict get $caps $apart] : 0.0}]
-    set inside [expr {[dict exists $caps $own] ? [dict get $caps $own] : 0.0}]
+    set across [coupling $caps column_0.column_crowbar_0.S column_1.column_crowbar_0.OUT1]
+    set inside [coupling $caps column_0.column_crowbar_0.S column_0.column_crowbar_0.OUT1]
     list [expr {$across < 0.1}] [expr {$inside > 1.0}]
 } -result {1 1}
 

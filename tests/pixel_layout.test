@@ -10,6 +10,7 @@ units microns
 addpath [file join $root build mag]
 set scratch /tmp/meadow-pixel-[pid]
 file mkdir $scratch
+source [file join $root tests extract_helpers.tcl]
 
 # Labels and ports as written in a .mag file, in file order
 proc mag_labels {file} {
@@ -46,29 +47,12 @@ proc ports_in_order {file} {
 
 # Device count by model, from a flat Magic extraction of one cell
 proc device_counts {cell} {
-    set folder [file join $::scratch extract_$cell]
-    file delete -force $folder
-    file mkdir $folder
-    load $cell -silent
-    set here [pwd]
-    cd $folder
-    extract do local
-    extract all
-    ext2spice hierarchy off
-    ext2spice -o $cell.spice
-    cd $here
-    set file [file join $folder $cell.spice]
-    if {![file readable $file]} {
-        error "extraction of $cell wrote no $cell.spice"
-    }
-    set handle [open $file]
     set counts [dict create]
-    foreach line [split [read $handle] \n] {
+    foreach line [extract_lines $cell extract_$cell] {
         if {[regexp {^X\S*\s.*\s(sky130_fd_pr__\S+)} $line -> model]} {
             dict incr counts $model
         }
     }
-    close $handle
     return [lsort -stride 2 -index 0 $counts]
 }
 
@@ -168,43 +152,9 @@ test array-devices {64 nFETs and 16 photodiodes} -body {
 # once in sorted order. Extracted with its pixels as subcells, the array
 # loses the coupling of the last column's photodiodes to COL[2].
 proc couplings {cell} {
-    set folder [file join $::scratch couple_$cell]
-    file delete -force $folder
-    file mkdir $folder
     load $cell -silent
     flatten ${cell}_flat
-    load ${cell}_flat -silent
-    set here [pwd]
-    cd $folder
-    extract do local
-    extract all
-    ext2spice hierarchy off
-    ext2spice cthresh 0
-    ext2spice -o $cell.spice
-    cd $here
-    set file [file join $folder $cell.spice]
-    if {![file readable $file]} {
-        error "extraction of $cell wrote no $cell.spice"
-    }
-    set handle [open $file]
-    set caps [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpa]?)(\s.*)?$} $line -> a b value unit]} {
-            set key [lsort [list $a $b]]
-            set scale [dict get {f 1.0 p 1000.0 a 0.001 {} 1e15} $unit]
-            dict set caps $key [expr {[expr {[dict exists $caps $key] ? [dict get $caps $key] : 0.0}] + $value * $scale}]
-        }
-    }
-    close $handle
-    if {[dict size $caps] == 0} {
-        error "extraction of $cell holds no coupling capacitor"
-    }
-    return $caps
-}
-
-proc coupling {caps a b} {
-    set key [lsort [list $a $b]]
-    return [expr {[dict exists $caps $key] ? [dict get $caps $key] : 0.0}]
+    return [coupling_caps [extract_lines ${cell}_flat couple_$cell 0] $cell]
 }
 
 set array_caps [couplings pixel_array]
